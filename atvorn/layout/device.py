@@ -1,0 +1,338 @@
+# ----------------------------------------------------------------------------
+# device.py : one hv transistor alone in its own guard ring
+# ----------------------------------------------------------------------------
+"""sg13_hv_nmos / sg13_hv_pmos inside a closed ptap1 / ntap1 ring.
+
+The device is built in a local frame with its gate contact toward the
+routing channel (up) and mirrored for the pmos row, whose channel lies
+below it.
+"""
+
+import math
+from dataclasses import dataclass
+
+from atvorn.layout.geometry import Rect, Shapes, snap
+
+
+class DeviceError(ValueError):
+    pass
+
+
+# ---- dimensions from the rule table ----------------------------------------
+@dataclass(frozen=True)
+class DeviceRules:
+    cont: float
+    cont_space: float
+    act_encl_cont: float
+    cont_to_gate: float
+    poly_encl_cont: float
+    cont_poly_to_act: float
+    endcap: float
+    poly_to_act: float
+    act_space: float
+    m1_width: float
+    m1_space: float
+    m1_area: float
+    m1_endcap: float
+    via: float
+    via_space: float
+    m1_encl_via: float
+    m1_endcap_via: float
+    m2_encl_via: float
+    m2_endcap_via: float
+    m2_width: float
+    m2_space: float
+    m2_area: float
+    psd_encl_ptap: float
+    psd_to_nact: float
+    psd_encl_pact_nwell: float
+    psd_to_nact_nwell: float
+    psd_encl_pgate: float
+    psd_to_ngate: float
+    nwell_encl_pact: float
+    nwell_to_nact: float
+    nwell_encl_ntap: float
+    nwell_to_ptap: float
+    tgo_over_act: float
+    min_l_n: float
+    min_l_p: float
+
+    @classmethod
+    def from_rules(cls, rules):
+        return cls(
+            cont=rules["Cnt_a"], cont_space=rules["Cnt_b"],
+            act_encl_cont=rules["Cnt_c"], cont_to_gate=rules["Cnt_f"],
+            poly_encl_cont=rules["Cnt_d"], cont_poly_to_act=rules["Cnt_e"],
+            endcap=rules["Gat_c"], poly_to_act=rules["Gat_d"],
+            act_space=rules["Act_b"],
+            m1_width=rules["M1_a"], m1_space=rules["M1_b"],
+            m1_area=rules["M1_d"], m1_endcap=rules["M1_c1"],
+            via=rules["V1_a"], via_space=rules["V1_b"],
+            m1_encl_via=rules["V1_c"], m1_endcap_via=rules["V1_c1"],
+            m2_encl_via=rules["Mn_c"], m2_endcap_via=rules["V1_c1"],
+            m2_width=rules["Mn_a"], m2_space=rules["Mn_b"],
+            m2_area=rules["Mn_d"],
+            psd_encl_ptap=rules["pSD_c1"], psd_to_nact=rules["pSD_d"],
+            psd_encl_pact_nwell=rules["pSD_c"],
+            psd_to_nact_nwell=rules["pSD_d1"],
+            psd_encl_pgate=rules["pSD_i1"], psd_to_ngate=rules["pSD_j1"],
+            nwell_encl_pact=rules["NW_c1"], nwell_to_nact=rules["NW_d1"],
+            nwell_encl_ntap=rules["NW_e1"], nwell_to_ptap=rules["NW_f1"],
+            tgo_over_act=rules["TGO_a"],
+            min_l_n=rules["Gat_a3"], min_l_p=rules["Gat_a4"])
+
+    # ---- derived spacings ----
+    @property
+    def diff_end(self):
+        """Activ beyond the gate on each side of a single finger."""
+        return self.act_encl_cont + self.cont + self.cont_to_gate
+
+    @property
+    def gate_to_column(self):
+        """Gate edge to source/drain contact centre."""
+        return self.cont_to_gate + self.cont / 2
+
+    @property
+    def pad_half_x(self):
+        return self.via / 2 + self.m1_encl_via
+
+    @property
+    def pad_top(self):
+        """Top of the gate contact's Metal1 pad above the device Activ."""
+        centre = self.cont_poly_to_act + self.cont / 2
+        return centre + self.via / 2 + self.m1_endcap_via
+
+    @property
+    def pad_height(self):
+        """Gate pad length along the gate, enough for Metal1 area."""
+        least = self.via + 2 * self.m1_endcap_via
+        area = self.m1_area / (2 * self.pad_half_x)
+        return math.ceil(round(max(least, area) / 0.005, 6)) * 0.005
+
+    @property
+    def poly_top(self):
+        return self.cont_poly_to_act + self.cont + self.poly_encl_cont
+
+    def ring_metal_inset(self, ring_width):
+        return (ring_width - self.cont - 2 * self.m1_endcap) / 2
+
+    def gap_side(self):
+        """Device Activ to ring Activ across the channel direction."""
+        return max(self.act_space,
+                   self.psd_encl_pact_nwell + self.psd_to_nact_nwell,
+                   self.psd_to_nact + self.psd_encl_ptap)
+
+    def gap_far(self):
+        """Device Activ to ring Activ on the side away from the channel."""
+        return max(self.endcap + self.poly_to_act, self.act_space,
+                   self.psd_to_ngate + self.psd_encl_ptap,
+                   self.psd_encl_pgate + self.psd_to_nact_nwell)
+
+    def gap_pad(self, ring_width):
+        """Device Activ to ring Activ on the gate contact side."""
+        metal = self.pad_top + self.m1_space - \
+            self.ring_metal_inset(ring_width)
+        return max(self.poly_top + self.poly_to_act, metal,
+                   self.psd_to_ngate + self.psd_encl_ptap,
+                   self.psd_encl_pgate + self.psd_to_nact_nwell)
+
+
+# ---- contact rows ----------------------------------------------------------
+def contact_row(start, stop, size, pitch):
+    """Contact lower edges from start to stop at a fixed pitch.
+
+    Contacts sit at exactly the pitch from each end inward. Where the
+    length is no multiple of the pitch, the one gap in the middle is wider.
+    """
+    span = stop - start - size
+    if span < -1e-9:
+        return []
+    count = int(math.floor(span / pitch + 1e-9)) + 1
+    if count == 1:
+        return [snap(start + span / 2)]
+    left = (count + 1) // 2
+    right = count - left
+    edges = [snap(start + i * pitch) for i in range(left)]
+    edges += [snap(stop - size - i * pitch) for i in reversed(range(right))]
+    return edges
+
+
+# ---- one ringed device -----------------------------------------------------
+class Device:
+    """A single-finger hv transistor and its ring, placed in a cell."""
+
+    def __init__(self, name, kind, w, l, nets, gate_x, row, dims, template):
+        if kind not in ("nmos", "pmos"):
+            raise DeviceError(f"{name}: unknown device kind {kind}")
+        limit = template.nmos_finger_max if kind == "nmos" \
+            else template.pmos_finger_max
+        min_l = dims.min_l_n if kind == "nmos" else dims.min_l_p
+        if w > limit + 1e-9:
+            raise DeviceError(f"{name}: W {w} um is wider than the {kind} "
+                              f"finger limit {limit} um")
+        if w < dims.act_encl_cont * 2 + dims.cont - 1e-9:
+            raise DeviceError(f"{name}: W {w} um holds no contact")
+        if l < min_l - 1e-9:
+            raise DeviceError(f"{name}: L {l} um is below the kit's {min_l} um")
+        if l < dims.cont + 2 * dims.poly_encl_cont - 1e-9:
+            raise DeviceError(f"{name}: L {l} um cannot hold a gate contact")
+        self.name, self.kind, self.w, self.l = name, kind, w, l
+        self.nets = dict(nets)
+        self.gate_x = snap(gate_x)
+        self.row = row
+        self.dims = dims
+        self.template = template
+        self.local = Shapes()
+        self._draw()
+
+    # ---- frame ----
+    def to_abs_y(self, y):
+        if self.kind == "nmos":
+            return snap(self.row.y0 + y)
+        return snap(self.row.y1 - y)
+
+    def to_abs(self, rect):
+        if self.kind == "nmos":
+            return rect.moved(0, self.row.y0)
+        return rect.flipped_y(0).moved(0, self.row.y1)
+
+    def shapes(self):
+        out = Shapes()
+        out.rects = [self.to_abs(rect) for rect in self.local.rects]
+        return out
+
+    # ---- geometry ----
+    def _draw(self):
+        d, t = self.dims, self.template
+        rw = t.ring_width
+        half = self.l / 2
+        gx = self.gate_x
+
+        # activ and ring outline in the local frame, pad side up
+        act_x0 = gx - half - d.diff_end
+        act_x1 = gx + half + d.diff_end
+        act_y1 = self.row.act_top
+        act_y0 = act_y1 - self.w
+        self.act = (snap(act_x0), snap(act_y0), snap(act_x1), snap(act_y1))
+        ring_x0 = act_x0 - d.gap_side() - rw
+        ring_x1 = act_x1 + d.gap_side() + rw
+        self.ring = (snap(ring_x0), 0.0, snap(ring_x1), self.row.height)
+        self.hole = (snap(ring_x0 + rw), rw, snap(ring_x1 - rw),
+                     snap(self.row.height - rw))
+        if act_y0 < self.hole[1] + d.gap_far() - 1e-9:
+            raise DeviceError(f"{self.name}: device does not fit its row")
+
+        add = self.local.add
+        supply = self.nets["B"]
+        add("Activ", act_x0, act_y0, act_x1, act_y1)
+
+        # guard ring activ, contacts and metal on all four sides
+        rx0, ry0, rx1, ry1 = self.ring
+        hx0, hy0, hx1, hy1 = self.hole
+        for x0, y0, x1, y1 in ((rx0, ry0, rx1, hy0), (rx0, hy1, rx1, ry1),
+                               (rx0, hy0, hx0, hy1), (hx1, hy0, rx1, hy1)):
+            add("Activ", x0, y0, x1, y1, supply)
+        inset = d.ring_metal_inset(rw)
+        for x0, y0, x1, y1 in ((rx0, ry0, rx1, hy0), (rx0, hy1, rx1, ry1),
+                               (rx0, ry0, hx0, ry1), (hx1, ry0, rx1, ry1)):
+            add("Metal1", x0 + inset, y0 + inset, x1 - inset, y1 - inset,
+                supply)
+        pitch = d.cont + d.cont_space
+        edge = d.act_encl_cont
+        for x in contact_row(rx0 + edge, rx1 - edge, d.cont, pitch):
+            add("Cont", x, ry0 + edge, x + d.cont, ry0 + edge + d.cont)
+            add("Cont", x, ry1 - edge - d.cont, x + d.cont, ry1 - edge)
+        side_start = ry0 + edge + d.cont + d.cont_space
+        side_stop = ry1 - edge - d.cont - d.cont_space
+        for y in contact_row(side_start, side_stop, d.cont, pitch):
+            add("Cont", rx0 + edge, y, rx0 + edge + d.cont, y + d.cont)
+            add("Cont", rx1 - edge - d.cont, y, rx1 - edge, y + d.cont)
+        self.ring_metal_inner = (snap(hx0 - inset), snap(hy0 - inset),
+                                 snap(hx1 + inset), snap(hy1 + inset))
+
+        # gate: one straight rectangle from the far end cap to the pad
+        add("GatPoly", gx - half, act_y0 - d.endcap, gx + half,
+            act_y1 + d.poly_top)
+        cy = act_y1 + d.cont_poly_to_act + d.cont / 2
+        add("Cont", gx - d.cont / 2, cy - d.cont / 2, gx + d.cont / 2,
+            cy + d.cont / 2)
+        pad_y1 = act_y1 + d.pad_top
+        add("Metal1", gx - d.pad_half_x, pad_y1 - d.pad_height,
+            gx + d.pad_half_x,
+            pad_y1, self.nets["G"])
+        self.gate_via = (gx, snap(cy))
+
+        # source and drain contact columns
+        column_len = max(self.w, d.m1_area / d.cont)
+        column_len = math.ceil(column_len / 0.005 - 1e-6) * 0.005
+        col_y0 = (act_y0 + act_y1) / 2 - column_len / 2
+        self.columns = {}
+        for terminal, sign in (("S", -1), ("D", +1)):
+            cx = snap(gx + sign * (half + d.gate_to_column))
+            add("Metal1", cx - d.cont / 2, col_y0, cx + d.cont / 2,
+                col_y0 + column_len, self.nets[terminal])
+            for y in contact_row(act_y0 + edge, act_y1 - edge, d.cont, pitch):
+                add("Cont", cx - d.cont / 2, y, cx + d.cont / 2, y + d.cont)
+            self.columns[terminal] = (cx, snap(col_y0),
+                                      snap(col_y0 + column_len))
+
+        # implants and wells local to the device
+        if self.kind == "pmos":
+            ext_x = d.psd_encl_pact_nwell
+            ext_y = d.psd_encl_pgate
+            add("pSD", act_x0 - ext_x, act_y0 - ext_y, act_x1 + ext_x,
+                act_y1 + ext_y)
+
+    # ---- terminal access ----
+    def terminal_net(self, terminal):
+        return self.nets[terminal]
+
+    def via_point(self, terminal, track_x):
+        """Draw Via1 for a terminal at track_x; return its absolute centre."""
+        d = self.dims
+        add = self.local.add
+        net = self.nets[terminal]
+        if terminal == "G":
+            x, y = self.gate_via
+            if abs(x - track_x) > 1e-6:
+                raise DeviceError(f"{self.name}: gate at x = {x} um is off "
+                                  f"track {track_x} um")
+        else:
+            cx, c0, c1 = self.columns[terminal]
+            x = snap(track_x)
+            half_x = d.via / 2 + d.m1_encl_via
+            outward = 1 if cx > self.gate_x else -1
+            offset = (x - cx) * outward
+            reach = (self.ring_metal_inner[2] - d.m1_space - half_x - cx
+                     if outward > 0 else
+                     cx - self.ring_metal_inner[0] - d.m1_space - half_x)
+            if offset < -1e-6 or offset > reach + 1e-6:
+                raise DeviceError(f"{self.name}: track {track_x} um cannot "
+                                  f"reach its {terminal} column at {cx} um")
+            half_y = d.via / 2 + d.m1_endcap_via
+            y = snap(self.act[3] - half_y)
+            add("Metal1", min(x - half_x, cx - d.cont / 2), y - half_y,
+                max(x + half_x, cx + d.cont / 2), y + half_y, net)
+        hv = d.via / 2
+        add("Via1", x - hv, y - hv, x + hv, y + hv, net)
+        return x, self.to_abs_y(y)
+
+    def tie_to_ring(self, terminal):
+        """Join a source column to the ring metal beside it."""
+        cx, c0, c1 = self.columns[terminal]
+        inner = self.ring_metal_inner
+        if cx < self.gate_x:
+            x0, x1 = inner[0] - 0.01, cx + self.dims.cont / 2
+        else:
+            x0, x1 = cx - self.dims.cont / 2, inner[2] + 0.01
+        self.local.add("Metal1", x0, c0, x1, c1, self.nets["B"])
+
+    @property
+    def abs_ring(self):
+        rx0, ry0, rx1, ry1 = self.ring
+        return (rx0, min(self.to_abs_y(ry0), self.to_abs_y(ry1)),
+                rx1, max(self.to_abs_y(ry0), self.to_abs_y(ry1)))
+
+    def abs_pad_edge(self):
+        """Absolute y of the ring's channel-side outer edge."""
+        return self.to_abs_y(self.row.height)
