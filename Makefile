@@ -1,0 +1,40 @@
+# ----------------------------------------------------------------------------
+# Makefile : build and test the Atvorn library
+# ----------------------------------------------------------------------------
+SHELL    := /bin/bash
+PYTHON   ?= python3
+VENV     := .venv
+PY       := $(VENV)/bin/python
+export PDK_ROOT ?= /opt/pdk
+
+.PHONY: library views test pytest signoff clean
+
+# ---- Python environment ----
+$(VENV)/.installed: pyproject.toml
+	$(PYTHON) -m venv $(VENV)
+	$(VENV)/bin/pip install -q --disable-pip-version-check -e '.[test]'
+	touch $@
+
+# ---- every cell and view into build/ ----
+library: $(VENV)/.installed
+	$(PY) -m atvorn.cli build
+
+# ---- refresh the committed views from build/ ----
+views: library
+	cp build/lef/*.lef lef/
+	cp build/verilog/*.v verilog/
+	cp build/cdl/atvorn.cdl cdl/
+
+# ---- tests, then sign-off ----
+test: library
+	$(PY) -m pytest -q -p no:cacheprovider tests
+	signoff run signoff/atvorn.toml
+
+pytest: $(VENV)/.installed
+	$(PY) -m pytest -q -p no:cacheprovider tests
+
+signoff:
+	signoff run signoff/atvorn.toml
+
+clean:
+	rm -rf build
