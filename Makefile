@@ -27,8 +27,8 @@ views: library
 
 # ---- tests, then sign-off ----
 test: library
-	$(PY) -m pytest -q -p no:cacheprovider tests
-	signoff run signoff/atvorn.toml
+	@TIMEFORMAT='==== pytest: %0R s ===='; time $(PY) -m pytest -q -p no:cacheprovider tests
+	@TIMEFORMAT='==== signoff: %0R s ===='; time signoff run signoff/atvorn.toml
 
 pytest: $(VENV)/.installed
 	$(PY) -m pytest -q -p no:cacheprovider tests

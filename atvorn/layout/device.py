@@ -11,7 +11,7 @@ below it.
 import math
 from dataclasses import dataclass
 
-from atvorn.layout.geometry import Rect, Shapes, snap
+from atvorn.layout.geometry import Shapes, snap, snap_up
 
 
 class DeviceError(ValueError):
@@ -107,7 +107,7 @@ class DeviceRules:
         """Gate pad length along the gate, enough for Metal1 area."""
         least = self.via + 2 * self.m1_endcap_via
         area = self.m1_area / (2 * self.pad_half_x)
-        return math.ceil(round(max(least, area) / 0.005, 6)) * 0.005
+        return snap_up(max(least, area))
 
     @property
     def poly_top(self):
@@ -263,8 +263,7 @@ class Device:
         self.gate_via = (gx, snap(cy))
 
         # source and drain contact columns
-        column_len = max(self.w, d.m1_area / d.cont)
-        column_len = math.ceil(column_len / 0.005 - 1e-6) * 0.005
+        column_len = snap_up(max(self.w, d.m1_area / d.cont))
         col_y0 = (act_y0 + act_y1) / 2 - column_len / 2
         self.columns = {}
         for terminal, sign in (("S", -1), ("D", +1)):
@@ -322,9 +321,9 @@ class Device:
         cx, c0, c1 = self.columns[terminal]
         inner = self.ring_metal_inner
         if cx < self.gate_x:
-            x0, x1 = inner[0] - 0.01, cx + self.dims.cont / 2
+            x0, x1 = inner[0] - self.dims.cont / 2, cx + self.dims.cont / 2
         else:
-            x0, x1 = cx - self.dims.cont / 2, inner[2] + 0.01
+            x0, x1 = cx - self.dims.cont / 2, inner[2] + self.dims.cont / 2
         self.local.add("Metal1", x0, c0, x1, c1, self.nets["B"])
 
     @property

@@ -7,7 +7,7 @@ import math
 from dataclasses import dataclass
 
 from atvorn.layout.device import DeviceRules
-from atvorn.layout.geometry import snap
+from atvorn.layout.geometry import GRID, snap, snap_up
 
 
 class FloorplanError(ValueError):
@@ -40,11 +40,10 @@ class Floorplan:
     trunk_width: float
 
 
-def _snap_up(value):
-    return round(math.ceil(round(value / 0.005, 6)) * 0.005, 4)
-
-
 def build(rules, template):
+    if abs(rules.grid - GRID) > 1e-9:
+        raise FloorplanError(f"kit grid {rules.grid} um differs from the "
+                             f"generator's {GRID} um")
     dims = DeviceRules.from_rules(rules)
     rw = template.ring_width
     if rw < dims.cont + 2 * dims.act_encl_cont - 1e-9:
@@ -53,8 +52,8 @@ def build(rules, template):
     if margin < dims.act_space / 2 - 1e-9:
         raise FloorplanError(f"ring edge margin {margin} um is below half "
                              "of Act.b")
-    gap_far = _snap_up(dims.gap_far())
-    gap_pad = _snap_up(dims.gap_pad(rw))
+    gap_far = snap_up(dims.gap_far())
+    gap_pad = snap_up(dims.gap_pad(rw))
 
     # ---- ring rows ----
     rows = {}
@@ -80,8 +79,8 @@ def build(rules, template):
         raise FloorplanError(
             f"row of {template.height} um is too short: NWell at "
             f"{nwell_y0} um lies within NW.f1 of the ptap rings")
-    nwell_y1 = max(template.height, _snap_up(pmos.y1 + dims.nwell_encl_ntap))
-    overhang = _snap_up(max(0.0, dims.nwell_encl_ntap - margin))
+    nwell_y1 = max(template.height, snap_up(pmos.y1 + dims.nwell_encl_ntap))
+    overhang = snap_up(max(0.0, dims.nwell_encl_ntap - margin))
     psd_top = snap(nmos.y1 + dims.psd_encl_ptap)
 
     # ---- channel trunks on the Metal1 track grid ----

@@ -3,6 +3,7 @@
 # ----------------------------------------------------------------------------
 """Plain rectangle geometry shared by devices, router and writers."""
 
+import math
 from dataclasses import dataclass, field
 
 # ---- kit layers (GDS layer, datatype) ----
@@ -29,6 +30,11 @@ GRID = 0.005
 def snap(value):
     """Round to the 5 nm manufacturing grid."""
     return round(round(value / GRID) * GRID, 4)
+
+
+def snap_up(value):
+    """Round up onto the manufacturing grid."""
+    return round(math.ceil(round(value / GRID, 6)) * GRID, 4)
 
 
 @dataclass(frozen=True)

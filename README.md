@@ -1,0 +1,81 @@
+# Atvorn
+
+Atvorn is a radiation-tolerant standard-cell library for the IHP SG13G2
+process. Every transistor is a thick-oxide `sg13_hv_nmos` or `sg13_hv_pmos`
+with a straight gate, alone in its own closed `ptap1` or `ntap1` guard ring,
+and drains of different signal nets are kept 1.20 um apart. The library is
+aimed at always-on logic, where standby leakage matters more than speed.
+
+The cells are generated. The Python package `atvorn` reads the kit's rule
+table and the row template in `spec/template.toml`, draws each cell with
+gdstk from its own device primitive, wires it with its own router on Metal1
+and Metal2, and writes every view from that one source.
+
+## 1. Set-up
+
+The library is built and tested on a fresh machine with two commands.
+
+```
+make library
+make test
+```
+
+`make library` creates the Python environment in `.venv`, draws every cell
+and writes all views into `build/`. `make test` runs the pytest suite and
+then `signoff run signoff/atvorn.toml`. `make views` copies the views in
+`build/` over the committed ones in `lef/`, `verilog/` and `cdl/`.
+
+## 2. Sign-off
+
+The command `signoff` (installed on the machine, not part of this
+repository) is the project's sign-off and is required. Only a run whose last
+line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything
+that failed is listed in `signoff/pending`, which also lists every cell,
+study and fault of the plan that is not built yet. The configuration is
+`signoff/atvorn.toml`, and `signoff/atvorn.limits.toml` is locked.
+
+## 3. Tools and packages
+
+The tools below are used as installed on the machine.
+
+| Tool | Use |
+|---|---|
+| signoff | DRC, LVS, extraction, LEF, abutment, logic and model checks |
+| ngspice 45 | simulation, with the kit's `.spiceinit` and `cornerMOShv.lib` |
+| Magic, netgen | extraction and LVS, run by signoff |
+| KLayout | the kit's DRC deck, and the project's own geometry checks |
+| OpenROAD, OpenSTA | block place and route, timing |
+| Yosys, Icarus Verilog | synthesis and Verilog simulation |
+| gdstk, networkx, numpy, klayout (PyPI) | layout generation and own checks |
+| pytest | the test suite |
+
+The Python packages are installed from PyPI into `.venv` by `make library`.
+The PyPI `klayout` module stands in for the Python inside the KLayout
+installation, so that the generator needs only the virtual environment.
+
+## 4. Library
+
+The cells drawn so far are listed below, with areas from `make library` on
+2026-12-19.
+
+| Cell | Function | Sites | Size (um) | Area (um2) |
+|---|---|---|---|---|
+| INV_X1 | Y = !A | 5 | 2.40 x 6.72 | 16.13 |
+| TAP | ptap1 and ntap1 under the rails | 2 | 0.96 x 6.72 | 6.45 |
+| FILL | template bands only | 1 | 0.48 x 6.72 | 3.23 |
+
+The kit's `sg13g2_inv_1` is 5.44 um2, so INV_X1 is about three times larger.
+The thick-oxide devices, the two guard rings and their well spacings set that
+price.
+
+## 5. Repository
+
+| Folder | Contents |
+|---|---|
+| atvorn/ | the generator package |
+| spec/ | row template and hardening rules |
+| cells/CELL/ | hand-written schematic and cell description |
+| lef/, verilog/, cdl/ | committed views, each naming its generator |
+| signoff/ | sign-off configuration, locked limits, pending list |
+| doc/ | design review and plan notes |
+| tests/ | pytest suite, own cases and faults |
