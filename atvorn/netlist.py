@@ -130,7 +130,10 @@ def read_info(path):
     path = Path(path)
     if not path.is_file():
         raise NetlistError(f"cell description not found: {path}")
-    data = tomllib.loads(path.read_text())
+    try:
+        data = tomllib.loads(path.read_text())
+    except tomllib.TOMLDecodeError as error:
+        raise NetlistError(f"{path}: {error}")
     table = data.get("cell", {})
     keys = {"name", "kind", "function", "pins", "inputs", "outputs",
             "drive", "sites"}

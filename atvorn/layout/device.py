@@ -11,7 +11,7 @@ below it.
 import math
 from dataclasses import dataclass
 
-from atvorn.layout.geometry import Shapes, snap, snap_up
+from atvorn.layout.geometry import Rect, Shapes, snap, snap_up
 
 
 class DeviceError(ValueError):
@@ -237,7 +237,10 @@ class Device:
                                (rx0, ry0, hx0, ry1), (hx1, ry0, rx1, ry1)):
             add("Metal1", x0 + inset, y0 + inset, x1 - inset, y1 - inset,
                 supply)
-        pitch = d.cont + d.cont_space
+        pitch = t.ring_contact_pitch_max
+        if pitch < d.cont + d.cont_space - 1e-9:
+            raise DeviceError(f"ring contact pitch {pitch} um is below the "
+                              f"kit's {d.cont + d.cont_space} um")
         edge = d.act_encl_cont
         for x in contact_row(rx0 + edge, rx1 - edge, d.cont, pitch):
             add("Cont", x, ry0 + edge, x + d.cont, ry0 + edge + d.cont)
@@ -270,7 +273,8 @@ class Device:
             cx = snap(gx + sign * (half + d.gate_to_column))
             add("Metal1", cx - d.cont / 2, col_y0, cx + d.cont / 2,
                 col_y0 + column_len, self.nets[terminal])
-            for y in contact_row(act_y0 + edge, act_y1 - edge, d.cont, pitch):
+            for y in contact_row(act_y0 + edge, act_y1 - edge, d.cont,
+                                 d.cont + d.cont_space):
                 add("Cont", cx - d.cont / 2, y, cx + d.cont / 2, y + d.cont)
             self.columns[terminal] = (cx, snap(col_y0),
                                       snap(col_y0 + column_len))
@@ -287,10 +291,14 @@ class Device:
         return self.nets[terminal]
 
     def via_point(self, terminal, track_x):
-        """Draw Via1 for a terminal at track_x; return its absolute centre."""
+        """Via1 and Metal1 access for a terminal at track_x.
+
+        Returns the absolute Via1 centre and the absolute rectangles for the
+        router to draw and record.
+        """
         d = self.dims
-        add = self.local.add
         net = self.nets[terminal]
+        drawn = []
         if terminal == "G":
             x, y = self.gate_via
             if abs(x - track_x) > 1e-6:
@@ -310,21 +318,22 @@ class Device:
                                   f"reach its {terminal} column at {cx} um")
             half_y = d.via / 2 + d.m1_endcap_via
             y = snap(self.act[3] - half_y)
-            add("Metal1", min(x - half_x, cx - d.cont / 2), y - half_y,
-                max(x + half_x, cx + d.cont / 2), y + half_y, net)
+            drawn.append(Rect("Metal1", min(x - half_x, cx - d.cont / 2),
+                              y - half_y, max(x + half_x, cx + d.cont / 2),
+                              y + half_y, net))
         hv = d.via / 2
-        add("Via1", x - hv, y - hv, x + hv, y + hv, net)
-        return x, self.to_abs_y(y)
+        drawn.append(Rect("Via1", x - hv, y - hv, x + hv, y + hv, net))
+        return x, self.to_abs_y(y), [self.to_abs(rect) for rect in drawn]
 
-    def tie_to_ring(self, terminal):
-        """Join a source column to the ring metal beside it."""
+    def ring_tie(self, terminal):
+        """Absolute Metal1 joining a source column to the ring beside it."""
         cx, c0, c1 = self.columns[terminal]
         inner = self.ring_metal_inner
         if cx < self.gate_x:
             x0, x1 = inner[0] - self.dims.cont / 2, cx + self.dims.cont / 2
         else:
             x0, x1 = cx - self.dims.cont / 2, inner[2] + self.dims.cont / 2
-        self.local.add("Metal1", x0, c0, x1, c1, self.nets["B"])
+        return self.to_abs(Rect("Metal1", x0, c0, x1, c1, self.nets["B"]))
 
     @property
     def abs_ring(self):

@@ -21,7 +21,7 @@ class RouteError(ValueError):
 @dataclass
 class Wire:
     net: str
-    kind: str          # branch, trunk, via, pin
+    kind: str          # pad, tie, via, branch, trunk, pin
     rect: Rect
 
     def record(self):
@@ -42,7 +42,7 @@ class Routing:
         return wire
 
 
-def _terminal_points(devices, template):
+def _terminal_points(devices, template, routing):
     """Via1 points per net, and supply ties made inside the rings."""
     points, terminals = {}, []
     pitch = template.pin_pitch
@@ -56,7 +56,8 @@ def _terminal_points(devices, template):
                 if net != device.nets["B"]:
                     raise RouteError(f"{device.name}: {terminal} on {net} "
                                      "differs from its ring's supply")
-                device.tie_to_ring(terminal)
+                routing.wires.append(Wire(net, "tie",
+                                          device.ring_tie(terminal)))
                 terminals.append((device.name, terminal, net, "ring"))
                 continue
             if terminal == "G":
@@ -64,7 +65,10 @@ def _terminal_points(devices, template):
             else:
                 side = -1 if terminal == "S" else 1
                 track_x = snap(device.gate_x + side * pitch)
-            x, y = device.via_point(terminal, track_x)
+            x, y, drawn = device.via_point(terminal, track_x)
+            for rect in drawn:
+                kind = "via" if rect.layer == "Via1" else "pad"
+                routing.wires.append(Wire(net, kind, rect))
             points.setdefault(net, []).append((x, y))
             terminals.append((device.name, terminal, net, (x, y)))
     return points, terminals
@@ -72,7 +76,7 @@ def _terminal_points(devices, template):
 
 def route(devices, ports, rules, template, plan, dims):
     routing = Routing()
-    points, routing.terminals = _terminal_points(devices, template)
+    points, routing.terminals = _terminal_points(devices, template, routing)
     via, half_via = dims.via, dims.via / 2
     m2_half = half_via + dims.m2_encl_via
     cap = half_via + dims.m2_endcap_via

@@ -1,0 +1,223 @@
+====================
+Atvorn Design Review
+====================
+
+Atvorn is a radiation-tolerant standard-cell library for IHP SG13G2. It uses
+only the thick-oxide sg13_hv_nmos and sg13_hv_pmos devices, and each
+transistor is placed alone in a closed guard ring of ptap1 (nmos) or ntap1
+(pmos). The architecture was examined twice before cells beyond INV_X1, TAP
+and FILL were drawn, and each failing case found led to a change of the
+design.
+
+
+1 Method
+========
+
+The first review divided the search by kind of failure. Three separate
+review passes were started afresh, without any part in writing the plan, and
+each looked for a single kind across the whole design. The kinds were
+ordinary operation, limits with errors and mode changes, and the time
+budgets. Each pass worked concrete cases through the plan and ran small
+ngspice decks on the hv models of the kit where a number was needed. A pass
+stopped after five faults. Findings that two or three passes reached
+separately were merged into one row, which gave R1 to R10. The plan was then
+changed for each finding, and no requirement was eased.
+
+The second review read the architecture and the specification and simulated
+nothing. It found the three cases S1 to S3, all in parts that are not built
+yet.
+
+
+2 Findings of the First Review
+==============================
+
+The findings are listed below. The last column gives the test or run that
+covers each finding in the repository today, or the part that will cover it
+and its release when that part is not built yet. In the sign-off run of
+2026-12-19 on INV_X1, TAP and FILL, the drc, lvs, pex, lef, original,
+abutment, logic and lock items passed. The liberty and arcs items fail because
+there is no characteriser yet, the routed item fails because there is no block
+yet, and all three are named in signoff/pending.
+
+.. list-table:: First review
+   :header-rows: 1
+   :widths: 5 27 12 30 26
+
+   * - No.
+     - Case
+     - Severity
+     - Fix or reason
+     - Covering test or run
+   * - R1
+     - Two INV_X1 side by side, one of them mirrored, put their Y drains
+       1.27 um to 1.31 um apart across the shared edge. This was below the
+       first spacing rule of 1.50 um, and the per-cell checks did not look
+       across an edge.
+     - High, because ordinary placement broke a hardening rule.
+     - The rule is now 1.20 um between drains of different signal nets in
+       different rings. Rings keep their own sides, never merge and stay
+       0.105 um inside the side edges, so any diffusion lies at least
+       0.615 um from an edge and the rule holds across abutment in any flip.
+     - Partly covered today by signoff's abutment check of every pair and
+       flip, which passed. It applies the kit rules, and these do not
+       contain the 1.20 um rule. The project's guard ring check (next issue)
+       and drain spacing check (the issue after) are not built yet. Both will
+       run on the cells and on signoff's abutment array in release 0.1, with
+       the gap and drain faults, and on the routed block in release 0.2.
+   * - R2
+     - A plain DC operating point of DFFR_X1 at CLK=0, D=0, RN=1 settled at
+       the metastable point (q 1.595 V, qb 1.581 V) and drew 116 uA, about
+       3e8 times the real leakage.
+     - High, because Liberty would carry a leakage wrong by eight orders of
+       magnitude.
+     - Storage states are reached by a transient or set with .nodeset, the
+       when condition names Q, and a point with a storage node more than
+       10 % of VDD from a rail is rejected. The hardening study reaches its
+       states in the same way.
+     - Not built yet. The leakage state check will carry a case with an
+       unresolved latch, which must fail (release 0.1). DFFR_X1 is measured
+       from release 0.2.
+   * - R3
+     - The budget rows added up to 26 min on 8 cores, not 20, and pools of
+       single-thread ngspice runs and signoff take four times as long on
+       2 cores. That gave 71 min to 89 min against the 60 min limit. The run
+       count was also about 5,250 instead of 3,000.
+     - High, because CI would overrun its limit on the smallest machine.
+     - The budget is kept per stage on 2 cores (the architecture, section
+       12). Constraint bisections start from the neighbouring grid point,
+       constraint grids are sized to fit, the leakage fault rewrites Liberty
+       from stored results, and CI sweeps only 50 mV on each side of the
+       lowest supply.
+     - .ci/run prints the time of each stage. The timing run pinned to two
+       cores (taskset -c 0,1) is recorded in the CI report of the first
+       issue. Stages that do not exist yet are timed as they are added.
+   * - R4
+     - At N = 16 with single fingers (Wn 0.6 um, Wp 1.4 um), the channel
+       between the ring rows holds three Metal1 trunks with Via1 pads. Any cut
+       of DFFR_X1 between its master, slave and clock groups is crossed by
+       both clock phases, RN and the master-to-slave net, which needs four.
+     - High, because the flip-flop would not route and a new row height
+       redraws all cells.
+     - The channel density of DFFR_X1 and MUX2_X1 as placed is counted
+       first, and the track count N is chosen together with a finger limit
+       per device type, for the least total area in which both netlists
+       route. Area becomes a reported result.
+     - Not built yet. The channel-density study, with routing-only cases of
+       DFFR_X1 and MUX2_X1 in tests/cases, comes in the issue after the guard
+       ring check (release 0.1). Until then the template holds the probe
+       value of 16 tracks (6.72 um).
+   * - R5
+     - For a true hold of D at -60 ps, a result of -42 ps is within 30 % of
+       it. The cell still works at -54.6 ps, which is 30 % beyond -42 ps, so
+       signoff's check fails the item.
+     - Medium, because a correct cell fails sign-off.
+     - A bisection stops only when the cell works at v and fails at
+       v - 0.3 abs(v), with a floor of 0.5 ps, so negative hold and removal
+       values converge as well.
+     - Not built yet. A characteriser test with a negative hold, with
+       DFFR_X1 in release 0.2.
+   * - R6
+     - The drain spacing check named diffusions from the extracted SPICE
+       netlist. That netlist has no coordinates and renumbers the devices,
+       so the check could not run or would have to guess.
+     - Medium, because the check could not run.
+     - Nets are taken from a KLayout connectivity extraction of the GDS and
+       named by the rail and pin labels. The net count must match the
+       extracted netlist, and an unlabelled diffusion is a failure.
+     - Not built yet. The drain spacing check will carry a case with a
+       missing label, which must fail (release 0.1).
+   * - R7
+     - The lowest working supply followed the settling window (about 0.7 V
+       with 10 ns, 0.45 V with 1 us), while the levels held down to about
+       0.13 V at tt and 0.15 V at ss. The dense sweep used the same test, so
+       its agreement said nothing about the circuit. Below 0.7 V the ss
+       corner is faster than tt but fails first on level.
+     - Medium, because the study would report a window instead of a supply.
+     - Working is judged on output levels. Each transient runs for ten times
+       the measured delay and is doubled up to a fixed count. Both corners
+       are searched and the higher minimum is reported. The dense sweep spans
+       50 mV on each side in CI and 0.05 V to 0.60 V in the study run.
+     - Not built yet. The supply study, with its bisection run against the
+       dense sweep at both corners (release 0.1).
+   * - R8
+     - Fitted at Vds = VDD, the thesis model gave 0.071 pA for a NAND2 stack
+       (A=0, B=0) at tt against 0.025 pA measured, 2.8 times too high,
+       because it has no drain-induced barrier lowering.
+     - Medium, because stacked states would be overestimated.
+     - The fit lowers the threshold with drain bias (Vth = Vth0 - eta Vds,
+       as in the thesis). States with one off device in each conducting
+       path must agree within a factor of 2, and stacked states are reported
+       beside them.
+     - Not built yet. The leakage model study, its report and its test
+       (release 0.1).
+   * - R9
+     - Release 0.2 asks for the delay and leakage of each cell beside the
+       nearest sg13g2_stdcell cell, and no part of the plan produced them.
+     - Medium, because a release requirement had no owner.
+     - A comparison step reads the typ and slow Liberty files of the kit and
+       adds to each datasheet a context table that names the supply of the
+       kit.
+     - Not built yet. The kit comparison, with a datasheet test that each
+       cell has its kit row (release 0.2).
+   * - R10
+     - The critical-charge study (about 290 node states, 7 to 10 runs each,
+       two corners) had no budget row and was as large as characterisation.
+     - Medium, because a stage as large as characterisation had no place
+       in the 60 min limit.
+     - Each search starts from C_node x swing, which brackets the factor of 2
+       in about four runs, and one deck per cell and state is reused with
+       alterparam. The study has a row of 10 min on 2 cores.
+     - Not built yet. The stage timer of the hardening study in .ci/run
+       (release 0.3).
+
+
+3 Cases of the Second Review
+============================
+
+The cases found by the second review are listed below in the same form. Each
+fix is now part of the design description of the parts not yet built.
+
+.. list-table:: Second review
+   :header-rows: 1
+   :widths: 5 27 12 30 26
+
+   * - No.
+     - Case
+     - Severity
+     - Fix or reason
+     - Covering test or run
+   * - S1
+     - A .nodeset is only a starting guess, and the operating point after a
+       transient is solved again from scratch. DFFR_X1 at RN=1, CLK=0, D=0
+       with Q=1 wanted can therefore settle at Q=0 with all nodes on rails.
+       The 10 % rail test accepts that point, and the leakage state check
+       repeats the same kind of measurement.
+     - High, because the leakage of the opposite state would be written
+       under the wrong when condition.
+     - The characteriser and the leakage state check reject any operating
+       point in which Q or a storage node is not at the rail that the named
+       state requires.
+     - Not built yet. The leakage state check will carry a case whose latch
+       settles at the opposite value, which must fail (release 0.1), and
+       DFFR_X1 is measured from release 0.2.
+   * - S2
+     - A DICE latch recovers from a hit on one node and flips only when two
+       particular nodes collect charge together. Injection at single nodes
+       cannot find those pairs, and none of its results depends on distance,
+       so it cannot set their spacing.
+     - Medium, because DICE cells come only in release 0.3.
+     - Charge is also injected at node pairs at the same time, with a stated
+       model of the shared charge against distance. The least separation of
+       each sensitive pair is derived from that model and checked in the DICE
+       layout.
+     - Not built yet. The hardening study (release 0.3).
+   * - S3
+     - The arcs of DFFR_X1 are CLK to Q and RN to Q only, so edges that leave
+       Q unchanged carry no energy. An idle flip-flop switches about 10 fF of
+       clock load at 3.3 V, which is 109 fJ a cycle (109 nW at 1 MHz).
+     - High, because the missing power is far above the leakage of the
+       cell.
+     - The energy of CLK, D and RN edges that leave Q unchanged is measured
+       in each state and written as internal_power of those pins. It is not
+       counted again in the CLK to Q energy.
+     - Not built yet. The characteriser with DFFR_X1 (release 0.2).

@@ -1,0 +1,11 @@
+* ----------------------------------------------------------------------------
+* CHAIN_X1.sp : three inverters in a row, two channel trunks
+* ----------------------------------------------------------------------------
+.subckt CHAIN_X1 A Y VDD VSS
+XMN0 n1 A VSS VSS sg13_hv_nmos w=0.6u l=0.45u ng=1 m=1
+XMN1 n2 n1 VSS VSS sg13_hv_nmos w=0.6u l=0.45u ng=1 m=1
+XMN2 Y n2 VSS VSS sg13_hv_nmos w=0.6u l=0.45u ng=1 m=1
+XMP0 n1 A VDD VDD sg13_hv_pmos w=1.4u l=0.4u ng=1 m=1
+XMP1 n2 n1 VDD VDD sg13_hv_pmos w=1.4u l=0.4u ng=1 m=1
+XMP2 Y n2 VDD VDD sg13_hv_pmos w=1.4u l=0.4u ng=1 m=1
+.ends CHAIN_X1

@@ -1,0 +1,7 @@
+* ----------------------------------------------------------------------------
+* SWAPPED_X1.sp : ports in another order than cell.toml
+* ----------------------------------------------------------------------------
+.subckt SWAPPED_X1 Y A VDD VSS
+XMN0 Y A VSS VSS sg13_hv_nmos w=0.6u l=0.45u ng=1 m=1
+XMP0 Y A VDD VDD sg13_hv_pmos w=1.4u l=0.4u ng=1 m=1
+.ends SWAPPED_X1
