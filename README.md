@@ -77,5 +77,5 @@ price.
 | cells/CELL/ | hand-written schematic and cell description |
 | lef/, verilog/, cdl/ | committed views, each naming its generator |
 | signoff/ | sign-off configuration, locked limits, pending list |
-| doc/ | design review and plan notes |
+| doc/ | design review, plan notes and CI stage times |
 | tests/ | pytest suite, own cases and faults |
