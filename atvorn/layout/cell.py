@@ -12,7 +12,6 @@ import gdstk
 from atvorn.layout import floorplan, place, route
 from atvorn.layout.device import DeviceRules, contact_row
 from atvorn.layout.geometry import LAYERS, Label, Rect, Shapes, snap
-from atvorn.netlist import SUPPLIES
 
 
 class CellError(ValueError):

@@ -287,9 +287,6 @@ class Device:
                 act_y1 + ext_y)
 
     # ---- terminal access ----
-    def terminal_net(self, terminal):
-        return self.nets[terminal]
-
     def via_point(self, terminal, track_x):
         """Via1 and Metal1 access for a terminal at track_x.
 
@@ -340,7 +337,3 @@ class Device:
         rx0, ry0, rx1, ry1 = self.ring
         return (rx0, min(self.to_abs_y(ry0), self.to_abs_y(ry1)),
                 rx1, max(self.to_abs_y(ry0), self.to_abs_y(ry1)))
-
-    def abs_pad_edge(self):
-        """Absolute y of the ring's channel-side outer edge."""
-        return self.to_abs_y(self.row.height)

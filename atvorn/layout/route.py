@@ -77,7 +77,7 @@ def _terminal_points(devices, template, routing):
 def route(devices, ports, rules, template, plan, dims):
     routing = Routing()
     points, routing.terminals = _terminal_points(devices, template, routing)
-    via, half_via = dims.via, dims.via / 2
+    half_via = dims.via / 2
     m2_half = half_via + dims.m2_encl_via
     cap = half_via + dims.m2_endcap_via
     keep_lo = template.rail_keepout
