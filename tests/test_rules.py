@@ -5,6 +5,7 @@ import json
 
 import pytest
 
+from atvorn.layout.geometry import GRID, snap_up
 from atvorn.layout.rules import KIT, TABLE, Rules, RuleError
 
 
@@ -28,10 +29,11 @@ def test_real_kit_values(rules):
 
 
 def test_snap_up_rounds_onto_grid(rules):
-    assert rules.snap_up(0.1) == 0.1
-    assert rules.snap_up(0.101) == 0.105
-    assert rules.snap_up(0.104) == 0.105
-    assert rules.snap_up(0.105) == 0.105
+    assert GRID == rules.grid
+    assert snap_up(0.1) == 0.1
+    assert snap_up(0.101) == 0.105
+    assert snap_up(0.104) == 0.105
+    assert snap_up(0.105) == 0.105
 
 
 def test_unknown_rule_name(rules):

@@ -47,8 +47,3 @@ class Rules:
     @property
     def grid(self):
         return self["grid"]
-
-    def snap_up(self, value):
-        """Round a length up onto the manufacturing grid."""
-        steps = math.ceil(round(value / self.grid, 6))
-        return round(steps * self.grid, 4)
