@@ -8,19 +8,21 @@ from dataclasses import replace
 import pytest
 
 from atvorn.layout import floorplan
-from atvorn.layout.device import Device, DeviceError, contact_row
+from atvorn.layout.device import (Device, DeviceError, contact_row,
+                                  finger_pitch, ring_extent)
 from atvorn.layout.floorplan import FloorplanError
 from atvorn.layout.rules import TABLE, Rules
 
 EPS = 1e-6
 NETS = {"S": "VSS", "D": "Y", "G": "A", "B": "VSS"}
 
-LOGIC = [("INV_X1", None), ("CHAIN_X1", "cells")]
+LOGIC = [("INV_X1", None), ("NAND2_X1", None), ("NOR2_X1", None),
+         ("CHAIN_X1", "cells")]
 
 
-def device(plan, dims, template, kind, w, l):
+def device(plan, dims, template, kind, w, l, ng=1, nets=NETS):
     row = plan.nmos if kind == "nmos" else plan.pmos
-    return Device("XM0", kind, w, l, NETS, 1.2, row, dims, template)
+    return Device("XM0", kind, w, l, nets, 1.2, row, dims, template, ng=ng)
 
 
 @pytest.fixture(params=LOGIC, ids=[name for name, _ in LOGIC])
@@ -91,6 +93,88 @@ def test_length_at_kit_minimum(plan, dims, template, kind, l):
 def test_length_below_kit_minimum(plan, dims, template, kind, l):
     with pytest.raises(DeviceError, match="below the kit"):
         device(plan, dims, template, kind, 0.6, l)
+
+
+@pytest.mark.parametrize("kind, w, ng", [("nmos", 1.2, 2), ("pmos", 2.8, 2),
+                                         ("nmos", 2.4, 4), ("pmos", 4.2, 3)])
+def test_fingers_within_limits(plan, dims, template, kind, w, ng):
+    unit = device(plan, dims, template, kind, w, 0.45, ng)
+    assert unit.finger_w * ng == pytest.approx(w)
+
+
+@pytest.mark.parametrize("kind, w, ng, message", [
+    ("nmos", 1.21, 2, "finger W 0.605 um is wider than the nmos finger"),
+    ("pmos", 2.81, 2, "finger W 1.405 um is wider than the pmos finger"),
+    ("nmos", 1.205, 2, "off the 5 nm grid"),
+    ("nmos", 0.59, 2, "finger W 0.295 um holds no contact"),
+    ("nmos", 0.6, 0, "finger count 0"),
+])
+def test_fingers_past_limits(plan, dims, template, kind, w, ng, message):
+    with pytest.raises(DeviceError, match=message):
+        device(plan, dims, template, kind, w, 0.45, ng)
+
+
+@pytest.mark.parametrize("l, pitch", [(0.45, 0.96), (0.58, 0.96),
+                                      (0.585, 1.92)])
+def test_finger_pitch_in_whole_track_pairs(dims, template, l, pitch):
+    assert finger_pitch(l, dims, template) == pytest.approx(pitch)
+
+
+def test_finger_layout(plan, dims, template):
+    unit = device(plan, dims, template, "nmos", 1.2, 0.45, 2,
+                  {"S": "n1", "D": "Y", "G": "A", "B": "VSS"})
+    assert unit.gate_xs == [1.2, 2.16]
+    assert [c[0] for c in unit.columns] == ["S", "D", "S"]
+    assert unit.columns[1][1] == pytest.approx(1.68)
+    gates = unit.local.on("GatPoly")
+    assert len(gates) == 2 and all(g.width == 0.45 for g in gates)
+    assert len(unit.local.on("Activ")) == 5
+    left, right = ring_extent(0.45, 2, dims, template)
+    assert (unit.ring[0], unit.ring[2]) == pytest.approx((1.2 - left,
+                                                         1.2 + right))
+    bars = [r for r in unit.local.on("Metal1")
+            if r.net == "A" and r.width > 1.0]
+    assert len(bars) == 1
+    assert bars[0].y0 - unit.act[3] >= dims.m1_space - EPS
+    (inner,) = unit.access("D")
+    (outer_left, outer_right) = unit.access("S")
+    assert (inner.x, outer_left.x, outer_right.x) == (1.68, 0.72, 2.64)
+
+
+def test_gate_bar_limit(plan, dims, template):
+    bar_gap = round(dims.pad_top - dims.m1_width, 4)
+    device(plan, replace(dims, m1_space=bar_gap), template, "nmos", 1.2,
+           0.45, 2)
+    with pytest.raises(DeviceError, match="gate bar lies within M1.b"):
+        device(plan, replace(dims, m1_space=bar_gap + 0.005), template,
+               "nmos", 1.2, 0.45, 2)
+
+
+def test_inner_supply_ties_to_far_side(plan, dims, template):
+    unit = device(plan, dims, template, "nmos", 1.2, 0.45, 2,
+                  {"S": "Y", "D": "VSS", "G": "A", "B": "VSS"})
+    (tie,) = unit.ring_ties("D")
+    ring_metal = unit.row.y0 + unit.ring_metal_inner[1]
+    assert tie.x0 == pytest.approx(1.68 - dims.cont / 2)
+    assert tie.y0 < ring_metal < tie.y1
+
+
+@pytest.mark.parametrize("kind", ["nmos", "pmos"])
+def test_far_access_clears_ring_metal(plan, dims, template, kind):
+    w = 0.6 if kind == "nmos" else 1.4
+    unit = device(plan, dims, template, kind, w, 0.45)
+    (point,) = unit.access("D", "far")
+    pad = point.rects[0]
+    ring_metal = unit.to_abs_y(unit.ring_metal_inner[1])
+    gap = pad.y0 - ring_metal if kind == "nmos" else ring_metal - pad.y1
+    assert gap == pytest.approx(dims.m1_space)
+    assert [r.layer for r in point.rects][-1] == "Via1"
+
+
+def test_gate_has_no_far_access(plan, dims, template):
+    unit = device(plan, dims, template, "nmos", 0.6, 0.45)
+    with pytest.raises(DeviceError, match="no far access"):
+        unit.access("G", "far")
 
 
 def test_unknown_kind(plan, dims, template):
@@ -250,12 +334,12 @@ def test_rings_are_closed(logic, template):
                 r.y1 <= hy0 + EPS or r.y0 >= hy1 - EPS, unit.name
 
 
-def test_one_gate_per_ring(logic):
+def test_one_device_per_ring(logic):
     gates = logic.shapes.on("GatPoly")
-    assert len(gates) == len(logic.devices)
+    assert len(gates) == sum(unit.ng for unit in logic.devices)
     for unit in logic.devices:
         held = [g for g in gates if inside(g, abs_hole(unit))]
-        assert len(held) == 1, unit.name
+        assert len(held) == unit.ng, unit.name
 
 
 def test_ring_contact_pitch(logic, template, dims):

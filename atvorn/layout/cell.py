@@ -63,12 +63,29 @@ def _bands(width, template, plan, holes):
 
 
 # ---- logic cells -----------------------------------------------------------
+def arrange(netlist, rules, template, plan, dims):
+    """The routable choice of terminal orders that uses the fewest channel
+    tracks and the least wire; the first one's error if none routes."""
+    best, first_error = None, None
+    for devices, _, sites in place.arrangements(netlist, rules, template,
+                                                plan):
+        try:
+            routing = route.route(devices, netlist.ports, rules, template,
+                                  plan, dims)
+        except route.RouteError as error:
+            first_error = first_error or error
+            continue
+        if best is None or routing.cost() < best[1].cost():
+            best = (devices, routing, sites)
+    if best is None:
+        raise first_error
+    return best
+
+
 def build_logic(info, netlist, rules, template):
     plan = floorplan.build(rules, template)
     dims = DeviceRules.from_rules(rules)
-    devices, columns, sites = place.place(netlist, rules, template, plan)
-    routing = route.route(devices, netlist.ports, rules, template, plan,
-                          dims)
+    devices, routing, sites = arrange(netlist, rules, template, plan, dims)
     width = snap(sites * template.site_width)
     shapes = Shapes()
     pins = _rails(shapes, width, template)

@@ -3,9 +3,9 @@
 # ----------------------------------------------------------------------------
 """sg13_hv_nmos / sg13_hv_pmos inside a closed ptap1 / ntap1 ring.
 
-The device is built in a local frame with its gate contact toward the
+The device is built in a local frame with its gate contacts toward the
 routing channel (up) and mirrored for the pmos row, whose channel lies
-below it.
+below it. Fingers share one Activ island in the kit's S G D G S order.
 """
 
 import math
@@ -157,31 +157,77 @@ def contact_row(start, stop, size, pitch):
     return edges
 
 
-# ---- one ringed device -----------------------------------------------------
-class Device:
-    """A single-finger hv transistor and its ring, placed in a cell."""
+# ---- finger pitch and ring extent ------------------------------------------
+def finger_pitch(l, dims, template):
+    """Gate pitch of an even number of tracks, so that inner columns sit on
+    tracks and their Via1 needs no stub."""
+    least = max(l + 2 * dims.cont_to_gate + dims.cont,
+                4 * dims.pad_half_x + 2 * dims.m1_space)
+    step = 2 * template.pin_pitch
+    return snap(step * math.ceil(least / step - 1e-9))
 
-    def __init__(self, name, kind, w, l, nets, gate_x, row, dims, template):
+
+def ring_extent(l, ng, dims, template):
+    """Ring edges left of the first gate and right of it."""
+    side = l / 2 + dims.diff_end + dims.gap_side() + template.ring_width
+    return side, (ng - 1) * finger_pitch(l, dims, template) + side
+
+
+# ---- one ringed device -----------------------------------------------------
+@dataclass(frozen=True)
+class Access:
+    """One Via1 reaching a terminal, with the Metal1 drawn to it."""
+    device: str
+    terminal: str
+    net: str
+    x: float
+    y: float
+    side: str            # near (channel side) or far
+    rects: tuple
+
+
+class Device:
+    """An hv transistor of one or more fingers and its ring, in a cell.
+
+    nets["S"] is the terminal of the leftmost column. Columns alternate S
+    and D from left to right, so with an even finger count both outer
+    columns are S.
+    """
+
+    def __init__(self, name, kind, w, l, nets, gate_x, row, dims, template,
+                 ng=1):
         if kind not in ("nmos", "pmos"):
             raise DeviceError(f"{name}: unknown device kind {kind}")
+        if not isinstance(ng, int) or ng < 1:
+            raise DeviceError(f"{name}: finger count {ng!r} is not a whole "
+                              "number of at least 1")
         limit = template.nmos_finger_max if kind == "nmos" \
             else template.pmos_finger_max
         min_l = dims.min_l_n if kind == "nmos" else dims.min_l_p
-        if w > limit + 1e-9:
-            raise DeviceError(f"{name}: W {w} um is wider than the {kind} "
-                              f"finger limit {limit} um")
-        if w < dims.act_encl_cont * 2 + dims.cont - 1e-9:
-            raise DeviceError(f"{name}: W {w} um holds no contact")
+        finger = snap(w / ng)
+        if abs(finger * ng - w) > 1e-6:
+            raise DeviceError(f"{name}: W {w} um in {ng} fingers is off the "
+                              "5 nm grid")
+        if finger > limit + 1e-9:
+            raise DeviceError(f"{name}: finger W {finger} um is wider than "
+                              f"the {kind} finger limit {limit} um")
+        if finger < dims.act_encl_cont * 2 + dims.cont - 1e-9:
+            raise DeviceError(f"{name}: finger W {finger} um holds no "
+                              "contact")
         if l < min_l - 1e-9:
             raise DeviceError(f"{name}: L {l} um is below the kit's {min_l} um")
         if l < dims.cont + 2 * dims.poly_encl_cont - 1e-9:
             raise DeviceError(f"{name}: L {l} um cannot hold a gate contact")
         self.name, self.kind, self.w, self.l = name, kind, w, l
+        self.ng, self.finger_w = ng, finger
         self.nets = dict(nets)
         self.gate_x = snap(gate_x)
         self.row = row
         self.dims = dims
         self.template = template
+        self.finger_pitch = finger_pitch(l, dims, template)
+        self.gate_xs = [snap(self.gate_x + i * self.finger_pitch)
+                        for i in range(ng)]
         self.local = Shapes()
         self._draw()
 
@@ -206,13 +252,13 @@ class Device:
         d, t = self.dims, self.template
         rw = t.ring_width
         half = self.l / 2
-        gx = self.gate_x
+        first, last = self.gate_xs[0], self.gate_xs[-1]
 
         # activ and ring outline in the local frame, pad side up
-        act_x0 = gx - half - d.diff_end
-        act_x1 = gx + half + d.diff_end
+        act_x0 = first - half - d.diff_end
+        act_x1 = last + half + d.diff_end
         act_y1 = self.row.act_top
-        act_y0 = act_y1 - self.w
+        act_y0 = act_y1 - self.finger_w
         self.act = (snap(act_x0), snap(act_y0), snap(act_x1), snap(act_y1))
         ring_x0 = act_x0 - d.gap_side() - rw
         ring_x1 = act_x1 + d.gap_side() + rw
@@ -253,31 +299,41 @@ class Device:
         self.ring_metal_inner = (snap(hx0 - inset), snap(hy0 - inset),
                                  snap(hx1 + inset), snap(hy1 + inset))
 
-        # gate: one straight rectangle from the far end cap to the pad
-        add("GatPoly", gx - half, act_y0 - d.endcap, gx + half,
-            act_y1 + d.poly_top)
+        # gates: one straight rectangle per finger, pads joined in Metal1
         cy = act_y1 + d.cont_poly_to_act + d.cont / 2
-        add("Cont", gx - d.cont / 2, cy - d.cont / 2, gx + d.cont / 2,
-            cy + d.cont / 2)
         pad_y1 = act_y1 + d.pad_top
-        add("Metal1", gx - d.pad_half_x, pad_y1 - d.pad_height,
-            gx + d.pad_half_x,
-            pad_y1, self.nets["G"])
-        self.gate_via = (gx, snap(cy))
+        for gx in self.gate_xs:
+            add("GatPoly", gx - half, act_y0 - d.endcap, gx + half,
+                act_y1 + d.poly_top)
+            add("Cont", gx - d.cont / 2, cy - d.cont / 2, gx + d.cont / 2,
+                cy + d.cont / 2)
+            add("Metal1", gx - d.pad_half_x, pad_y1 - d.pad_height,
+                gx + d.pad_half_x, pad_y1, self.nets["G"])
+        if self.ng > 1:
+            bar_y0 = pad_y1 - d.m1_width
+            if bar_y0 - act_y1 < d.m1_space - 1e-9:
+                raise DeviceError(f"{self.name}: gate bar lies within M1.b "
+                                  "of the source and drain pads")
+            add("Metal1", first - d.pad_half_x, bar_y0, last + d.pad_half_x,
+                pad_y1, self.nets["G"])
+        self.gate_via = (self.gate_x, snap(cy))
 
-        # source and drain contact columns
-        column_len = snap_up(max(self.w, d.m1_area / d.cont))
-        col_y0 = (act_y0 + act_y1) / 2 - column_len / 2
-        self.columns = {}
-        for terminal, sign in (("S", -1), ("D", +1)):
-            cx = snap(gx + sign * (half + d.gate_to_column))
-            add("Metal1", cx - d.cont / 2, col_y0, cx + d.cont / 2,
-                col_y0 + column_len, self.nets[terminal])
+        # source and drain contact columns, grown away from the channel
+        column_len = snap_up(max(self.finger_w, d.m1_area / d.cont))
+        col_y0 = act_y1 - column_len
+        xs = [first - half - d.gate_to_column]
+        xs += [(a + b) / 2 for a, b in zip(self.gate_xs, self.gate_xs[1:])]
+        xs += [last + half + d.gate_to_column]
+        self.columns = []
+        for index, x in enumerate(xs):
+            terminal = "S" if index % 2 == 0 else "D"
+            cx = snap(x)
+            add("Metal1", cx - d.cont / 2, col_y0, cx + d.cont / 2, act_y1,
+                self.nets[terminal])
             for y in contact_row(act_y0 + edge, act_y1 - edge, d.cont,
                                  d.cont + d.cont_space):
                 add("Cont", cx - d.cont / 2, y, cx + d.cont / 2, y + d.cont)
-            self.columns[terminal] = (cx, snap(col_y0),
-                                      snap(col_y0 + column_len))
+            self.columns.append((terminal, cx, snap(col_y0), snap(act_y1)))
 
         # implants and wells local to the device
         if self.kind == "pmos":
@@ -287,50 +343,85 @@ class Device:
                 act_y1 + ext_y)
 
     # ---- terminal access ----
-    def via_point(self, terminal, track_x):
-        """Via1 and Metal1 access for a terminal at track_x.
+    def _column_track(self, index, cx):
+        """Track of a column's Via1: its own x for an inner column, the
+        nearest track outward for an outer one."""
+        t, d = self.template, self.dims
+        position = (cx - t.pin_offset) / t.pin_pitch
+        if 0 < index < self.ng:
+            if not t.is_pin_track(cx):
+                raise DeviceError(f"{self.name}: inner column at {cx} um is "
+                                  "off the Metal2 tracks")
+            return cx
+        outward = -1 if index == 0 else 1
+        track = math.floor(position + 1e-6) if outward < 0 \
+            else math.ceil(position - 1e-6)
+        x = t.pin_x(track)
+        half_x = d.via / 2 + d.m1_encl_via
+        reach = (cx - self.ring_metal_inner[0] - d.m1_space - half_x
+                 if outward < 0 else
+                 self.ring_metal_inner[2] - d.m1_space - half_x - cx)
+        if abs(x - cx) > reach + 1e-6:
+            raise DeviceError(f"{self.name}: no track within reach of its "
+                              f"column at {cx} um")
+        return x
 
-        Returns the absolute Via1 centre and the absolute rectangles for the
-        router to draw and record.
-        """
+    def far_y(self):
+        """Local height of a far Via1, clear of the ring metal."""
+        d = self.dims
+        return snap_up(self.ring_metal_inner[1] + d.m1_space + d.via / 2 +
+                       d.m1_endcap_via)
+
+    def access(self, terminal, side="near"):
+        """Via1 points of a terminal, in absolute coordinates."""
         d = self.dims
         net = self.nets[terminal]
-        drawn = []
-        if terminal == "G":
-            x, y = self.gate_via
-            if abs(x - track_x) > 1e-6:
-                raise DeviceError(f"{self.name}: gate at x = {x} um is off "
-                                  f"track {track_x} um")
-        else:
-            cx, c0, c1 = self.columns[terminal]
-            x = snap(track_x)
-            half_x = d.via / 2 + d.m1_encl_via
-            outward = 1 if cx > self.gate_x else -1
-            offset = (x - cx) * outward
-            reach = (self.ring_metal_inner[2] - d.m1_space - half_x - cx
-                     if outward > 0 else
-                     cx - self.ring_metal_inner[0] - d.m1_space - half_x)
-            if offset < -1e-6 or offset > reach + 1e-6:
-                raise DeviceError(f"{self.name}: track {track_x} um cannot "
-                                  f"reach its {terminal} column at {cx} um")
-            half_y = d.via / 2 + d.m1_endcap_via
-            y = snap(self.act[3] - half_y)
-            drawn.append(Rect("Metal1", min(x - half_x, cx - d.cont / 2),
-                              y - half_y, max(x + half_x, cx + d.cont / 2),
-                              y + half_y, net))
         hv = d.via / 2
-        drawn.append(Rect("Via1", x - hv, y - hv, x + hv, y + hv, net))
-        return x, self.to_abs_y(y), [self.to_abs(rect) for rect in drawn]
+        if terminal == "G":
+            if side != "near":
+                raise DeviceError(f"{self.name}: a gate has no far access")
+            x, y = self.gate_via
+            via = Rect("Via1", x - hv, y - hv, x + hv, y + hv, net)
+            return [Access(self.name, "G", net, x, self.to_abs_y(y), side,
+                           (self.to_abs(via),))]
+        points = []
+        half_x = hv + d.m1_encl_via
+        half_y = hv + d.m1_endcap_via
+        for index, (name, cx, c0, c1) in enumerate(self.columns):
+            if name != terminal:
+                continue
+            x = self._column_track(index, cx)
+            y = snap(self.act[3] - half_y) if side == "near" \
+                else self.far_y()
+            drawn = [Rect("Metal1", min(x - half_x, cx - d.cont / 2),
+                          y - half_y, max(x + half_x, cx + d.cont / 2),
+                          y + half_y, net)]
+            if side == "far" and y < c0:
+                drawn.append(Rect("Metal1", cx - d.cont / 2, y, cx +
+                                  d.cont / 2, c0, net))
+            drawn.append(Rect("Via1", x - hv, y - hv, x + hv, y + hv, net))
+            points.append(Access(self.name, terminal, net, x, self.to_abs_y(y), side,
+                                 tuple(self.to_abs(r) for r in drawn)))
+        return points
 
-    def ring_tie(self, terminal):
-        """Absolute Metal1 joining a source column to the ring beside it."""
-        cx, c0, c1 = self.columns[terminal]
+    def ring_ties(self, terminal):
+        """Absolute Metal1 joining each column of a terminal to its ring:
+        sideways for an outer column, to the far side for an inner one."""
+        d = self.dims
         inner = self.ring_metal_inner
-        if cx < self.gate_x:
-            x0, x1 = inner[0] - self.dims.cont / 2, cx + self.dims.cont / 2
-        else:
-            x0, x1 = cx - self.dims.cont / 2, inner[2] + self.dims.cont / 2
-        return self.to_abs(Rect("Metal1", x0, c0, x1, c1, self.nets["B"]))
+        ties = []
+        for index, (name, cx, c0, c1) in enumerate(self.columns):
+            if name != terminal:
+                continue
+            if index == 0:
+                box = (inner[0] - d.cont / 2, c0, cx + d.cont / 2, c1)
+            elif index == self.ng:
+                box = (cx - d.cont / 2, c0, inner[2] + d.cont / 2, c1)
+            else:
+                box = (cx - d.cont / 2, inner[1] - d.cont / 2,
+                       cx + d.cont / 2, c1)
+            ties.append(self.to_abs(Rect("Metal1", *box, self.nets["B"])))
+        return ties
 
     @property
     def abs_ring(self):

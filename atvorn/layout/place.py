@@ -3,11 +3,16 @@
 # ----------------------------------------------------------------------------
 """Places devices in columns with complementary gates aligned."""
 
+import itertools
 import math
 from dataclasses import dataclass
 
-from atvorn.layout.device import Device, DeviceRules
+from atvorn.layout.device import Device, DeviceRules, ring_extent
 from atvorn.netlist import SUPPLIES
+
+# Each device may be mirrored; past this many combinations the search
+# would take minutes per cell.
+MAX_ARRANGEMENTS = 1024
 
 
 class PlaceError(ValueError):
@@ -38,24 +43,34 @@ def _pair(netlist):
     return columns
 
 
-def _half_width(dims, template, transistor):
-    return transistor.l / 2 + dims.diff_end + dims.gap_side() + \
-        template.ring_width
+def orders(transistor):
+    """(S, D) nets of the leftmost column first, the preferred one first.
+
+    A supply goes left. With an even finger count both outer columns carry
+    S, and a supply must be there to reach its ring sideways.
+    """
+    source, drain = transistor.source, transistor.drain
+    preferred = (drain, source) if drain in SUPPLIES and \
+        source not in SUPPLIES else (source, drain)
+    other = preferred[::-1]
+    if transistor.ng % 2 == 0 and (set(preferred) & set(SUPPLIES)):
+        return [preferred]
+    return [preferred] if other == preferred else [preferred, other]
 
 
-def _orient(transistor):
-    """Terminal nets left and right of the gate: the supply side goes left."""
-    if transistor.drain in SUPPLIES and transistor.source not in SUPPLIES:
-        return {"S": transistor.drain, "D": transistor.source}
-    return {"S": transistor.source, "D": transistor.drain}
-
-
-def place(netlist, rules, template, plan):
-    dims = DeviceRules.from_rules(rules)
+def _check(netlist):
     for transistor in netlist.devices:
-        if transistor.ng != 1 or transistor.m != 1:
-            raise PlaceError(f"{netlist.name} {transistor.name}: only single "
-                             "fingers are drawn (ng = 1, m = 1)")
+        if transistor.m != 1:
+            raise PlaceError(f"{netlist.name} {transistor.name}: m = "
+                             f"{transistor.m}; parallel devices need one "
+                             "ring each, so write them out")
+
+
+def place(netlist, rules, template, plan, chosen=None):
+    """Devices, columns and width for one choice of terminal orders."""
+    _check(netlist)
+    dims = DeviceRules.from_rules(rules)
+    chosen = chosen or {}
     pitch = template.pin_pitch
     margin = template.ring_margin
     devices, columns = [], []
@@ -67,8 +82,9 @@ def place(netlist, rules, template, plan):
         for transistor in pair:
             if transistor is None:
                 continue
-            half = _half_width(dims, template, transistor)
-            edge = right_edge[transistor.kind] + dims.act_space + half
+            left, _ = ring_extent(transistor.l, transistor.ng, dims,
+                                  template)
+            edge = right_edge[transistor.kind] + dims.act_space + left
             needed = max(needed, edge)
         track = max(0, math.ceil((needed - template.pin_offset) / pitch
                                  - 1e-9))
@@ -77,11 +93,14 @@ def place(netlist, rules, template, plan):
         for transistor in pair:
             if transistor is None:
                 continue
-            nets = _orient(transistor)
-            nets.update(G=transistor.gate, B=transistor.bulk)
+            source, drain = chosen.get(transistor.name,
+                                       orders(transistor)[0])
+            nets = {"S": source, "D": drain, "G": transistor.gate,
+                    "B": transistor.bulk}
             row = plan.nmos if transistor.kind == "nmos" else plan.pmos
             device = Device(transistor.name, transistor.kind, transistor.w,
-                            transistor.l, nets, gate_x, row, dims, template)
+                            transistor.l, nets, gate_x, row, dims, template,
+                            ng=transistor.ng)
             devices.append(device)
             setattr(column, transistor.kind, device)
             right_edge[transistor.kind] = device.ring[2]
@@ -89,3 +108,16 @@ def place(netlist, rules, template, plan):
     extent = max(right_edge.values()) + margin
     sites = max(1, math.ceil(extent / template.site_width - 1e-9))
     return devices, columns, sites
+
+
+def arrangements(netlist, rules, template, plan):
+    """Every choice of terminal orders, the preferred one first."""
+    _check(netlist)
+    names = [t.name for t in netlist.devices]
+    options = [orders(t) for t in netlist.devices]
+    count = math.prod(len(o) for o in options)
+    if count > MAX_ARRANGEMENTS:
+        raise PlaceError(f"{netlist.name}: {count} terminal orders exceed "
+                         f"the search limit of {MAX_ARRANGEMENTS}")
+    for choice in itertools.product(*options):
+        yield place(netlist, rules, template, plan, dict(zip(names, choice)))
