@@ -7,7 +7,7 @@ VENV     := .venv
 PY       := $(VENV)/bin/python
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: library views test pytest signoff clean
+.PHONY: library views test pytest signoff rings rings-abutment clean
 
 # ---- Python environment ----
 $(VENV)/.installed: pyproject.toml
@@ -24,11 +24,20 @@ views: library
 	cp build/lef/*.lef lef/
 	cp build/verilog/*.v verilog/
 	cp build/cdl/atvorn.cdl cdl/
+	cp build/doc/cells.md doc/
 
-# ---- tests, then sign-off ----
+# ---- tests, sign-off, then own checks on signoff's abutment array ----
 test: library
 	@TIMEFORMAT='==== pytest: %0R s ===='; time $(PY) -m pytest -q -p no:cacheprovider tests
 	@TIMEFORMAT='==== signoff: %0R s ===='; time signoff run signoff/atvorn.toml
+	@TIMEFORMAT='==== own checks: %0R s ===='; time $(MAKE) --no-print-directory rings rings-abutment
+
+# ---- own guard-ring check ----
+rings: library
+	$(PY) -m atvorn.checks.rings build/gds/*.gds
+
+rings-abutment:
+	$(PY) -m atvorn.checks.rings build/signoff/atvorn/abutment/placed.gds
 
 pytest: $(VENV)/.installed
 	$(PY) -m pytest -q -p no:cacheprovider tests
