@@ -13,7 +13,7 @@ from atvorn.layout import cell as cells
 from atvorn.layout import template as templates
 from atvorn.layout.rules import Rules
 from atvorn.netlist import load_cell
-from atvorn.views import cdl, lef, verilog
+from atvorn.views import catalogue, cdl, lef, verilog
 
 CONFIG = ROOT / "signoff" / "atvorn.toml"
 
@@ -27,8 +27,9 @@ def build(out, names, kit):
     out = Path(out)
     rules = Rules(kit=kit)
     template = templates.load()
-    loaded = []
-    for folder in ("gds", "lef", "verilog", "cdl", "route"):
+    loaded, built = [], []
+    kit = catalogue.kit_sizes()
+    for folder in ("gds", "lef", "verilog", "cdl", "route", "doc"):
         (out / folder).mkdir(parents=True, exist_ok=True)
     (out / "lef" / "atvorn_site.lef").write_text(lef.site_lef(template))
     for name in names:
@@ -41,9 +42,12 @@ def build(out, names, kit):
         (out / "verilog" / f"{name}.v").write_text(
             verilog.cell_verilog(info))
         loaded.append((info, netlist))
+        built.append((info, cell))
         print(f"{name:8s} {cell.sites:3d} sites {cell.width:6.2f} x "
               f"{cell.height:.2f} um  {cell.area:7.3f} um2")
     (out / "cdl" / "atvorn.cdl").write_text(cdl.library_cdl(loaded))
+    (out / "doc" / "cells.md").write_text(
+        catalogue.cells_doc(built, template, kit))
 
 
 def main(argv=None):

@@ -60,6 +60,7 @@ class CellInfo:
     outputs: tuple
     drive: int
     sites: int
+    kit_cell: str = ""
 
 
 def _length(text, where):
@@ -136,17 +137,17 @@ def read_info(path):
         raise NetlistError(f"{path}: {error}")
     table = data.get("cell", {})
     keys = {"name", "kind", "function", "pins", "inputs", "outputs",
-            "drive", "sites"}
+            "drive", "sites", "kit_cell"}
     unknown = set(table) - keys
     if unknown:
         raise NetlistError(f"{path}: unknown keys {sorted(unknown)}")
-    missing = keys - set(table) - {"sites", "function"}
+    missing = keys - set(table) - {"sites", "function", "kit_cell"}
     if missing:
         raise NetlistError(f"{path}: missing keys {sorted(missing)}")
     return CellInfo(table["name"], table["kind"], table.get("function", ""),
                     tuple(table["pins"]), tuple(table["inputs"]),
                     tuple(table["outputs"]), int(table["drive"]),
-                    int(table.get("sites", 0)))
+                    int(table.get("sites", 0)), table.get("kit_cell", ""))
 
 
 def load_cell(name, cells=CELLS):

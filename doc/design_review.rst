@@ -34,10 +34,11 @@ yet.
 The findings are listed below. The last column gives the test or run that
 covers each finding in the repository today, or the part that will cover it
 and its release when that part is not built yet. In the sign-off run of
-2026-12-19 on INV_X1, TAP and FILL, the drc, lvs, pex, lef, original,
-abutment, logic and lock items passed. The liberty and arcs items fail because
-there is no characteriser yet, the routed item fails because there is no block
-yet, and all three are named in signoff/pending.
+`make test` on 2026-12-19 on INV_X1, NAND2_X1, NOR2_X1, TAP and FILL, the
+drc, lvs, pex, lef, original, abutment, logic, rebuilt, faults and lock items
+passed. The liberty and arcs items fail because there is no characteriser
+yet, the routed item fails because there is no block yet, and all three are
+named in signoff/pending.
 
 .. list-table:: First review
    :header-rows: 1
@@ -58,12 +59,15 @@ yet, and all three are named in signoff/pending.
        different rings. Rings keep their own sides, never merge and stay
        0.105 um inside the side edges, so any diffusion lies at least
        0.615 um from an edge and the rule holds across abutment in any flip.
-     - Partly covered today by signoff's abutment check of every pair and
-       flip, which passed. It applies the kit rules, and these do not
-       contain the 1.20 um rule. The project's guard ring check (next issue)
-       and drain spacing check (the issue after) are not built yet. Both will
-       run on the cells and on signoff's abutment array in release 0.1, with
-       the gap and drain faults, and on the routed block in release 0.2.
+     - Partly covered. Signoff's abutment check of every pair and flip
+       passed, but it applies the kit rules, which do not contain the
+       1.20 um rule. The project's guard ring check (atvorn.checks.rings,
+       tests/test_rings.py) runs in `make test` on every cell and on
+       signoff's abutment array, and the fault ring_gap shows that it
+       catches a ring opened by 5 nm. The drain spacing check is not built
+       yet. It will run on the cells and the abutment array with the drain
+       fault in release 0.1, and both checks will run on the routed block in
+       release 0.2.
    * - R2
      - A plain DC operating point of DFFR_X1 at CLK=0, D=0, RN=1 settled at
        the metastable point (q 1.595 V, qb 1.581 V) and drew 116 uA, about

@@ -21,9 +21,12 @@ make test
 ```
 
 `make library` creates the Python environment in `.venv`, draws every cell
-and writes all views into `build/`. `make test` runs the pytest suite and
-then `signoff run signoff/atvorn.toml`. `make views` copies the views in
-`build/` over the committed ones in `lef/`, `verilog/` and `cdl/`.
+and writes all views into `build/`. `make test` runs the pytest suite, then
+`signoff run signoff/atvorn.toml`, then the project's own guard-ring check
+on every cell and on the abutment array that signoff leaves behind
+(`make rings rings-abutment`). `make views` copies the views in `build/`
+over the committed ones in `lef/`, `verilog/`, `cdl/` and `doc/cells.md`,
+and signoff's rebuilt check fails when they differ.
 
 ## 2. Sign-off
 
@@ -55,27 +58,32 @@ installation, so that the generator needs only the virtual environment.
 
 ## 4. Library
 
-The cells drawn so far are listed below, with areas from `make library` on
-2026-12-19.
+The cells drawn so far are listed below, with sizes from `make library` on
+2026-12-19. doc/cells.md, written by the same run, sets each cell beside the
+nearest cell of the kit.
 
 | Cell | Function | Sites | Size (um) | Area (um2) |
 |---|---|---|---|---|
 | INV_X1 | Y = !A | 5 | 2.40 x 6.72 | 16.13 |
+| NAND2_X1 | Y = !(A & B) | 14 | 6.72 x 6.72 | 45.16 |
+| NOR2_X1 | Y = !(A \| B) | 14 | 6.72 x 6.72 | 45.16 |
 | TAP | ptap1 and ntap1 under the rails | 2 | 0.96 x 6.72 | 6.45 |
 | FILL | template bands only | 1 | 0.48 x 6.72 | 3.23 |
 
-The kit's `sg13g2_inv_1` is 5.44 um2, so INV_X1 is about three times larger.
-The thick-oxide devices, the two guard rings and their well spacings set that
-price.
+The series devices of NAND2_X1 and NOR2_X1 are twice the width of INV_X1's
+and are drawn as two fingers in one ring. The kit's `sg13g2_inv_1` is
+5.44 um2 and its `sg13g2_nand2_1` 7.26 um2, so the Atvorn cells are three to
+six times larger. The thick-oxide devices, one guard ring per transistor and
+the well spacings set that price.
 
 ## 5. Repository
 
 | Folder | Contents |
 |---|---|
-| atvorn/ | the generator package |
+| atvorn/ | the generator package and the own geometry checks |
 | spec/ | row template and hardening rules |
 | cells/CELL/ | hand-written schematic and cell description |
 | lef/, verilog/, cdl/ | committed views, each naming its generator |
 | signoff/ | sign-off configuration, locked limits, pending list |
-| doc/ | design review, plan notes and CI stage times |
-| tests/ | pytest suite, own cases and faults |
+| doc/ | cell sizes, design review, plan notes and CI stage times |
+| tests/ | pytest suite, own cases (tests/cases) and planted faults (tests/faults) |
