@@ -37,7 +37,8 @@ def generated(build_cell, tmp_path):
 
 # ---- generated cells -------------------------------------------------------
 @pytest.mark.parametrize("name, transistors, count", [
-    ("INV_X1", 2, 2), ("TAP", 0, 0), ("FILL", 0, 0)])
+    ("INV_X1", 2, 2), ("NAND2_X1", 4, 4), ("NOR2_X1", 4, 4), ("TAP", 0, 0),
+    ("FILL", 0, 0)])
 def test_generated_cells_pass(generated, name, transistors, count):
     _, path = generated(name)
     report = rings.check(path)

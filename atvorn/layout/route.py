@@ -275,7 +275,7 @@ def route(devices, ports, rules, template, plan, dims, limit=MAX_TRIALS):
                                           "ring"))
                 continue
             nets.setdefault(net, []).append((device, terminal))
-    fixed += [w for w in routing.wires]
+    fixed += routing.wires
     for net in ports:
         if net not in SUPPLIES and net not in nets:
             raise RouteError(f"port {net} reaches no terminal")
