@@ -28,7 +28,7 @@ def build(out, names, kit):
     rules = Rules(kit=kit)
     template = templates.load()
     loaded, built = [], []
-    kit = catalogue.kit_sizes()
+    kit_cells = catalogue.kit_sizes()
     for folder in ("gds", "lef", "verilog", "cdl", "route", "doc"):
         (out / folder).mkdir(parents=True, exist_ok=True)
     (out / "lef" / "atvorn_site.lef").write_text(lef.site_lef(template))
@@ -47,7 +47,7 @@ def build(out, names, kit):
               f"{cell.height:.2f} um  {cell.area:7.3f} um2")
     (out / "cdl" / "atvorn.cdl").write_text(cdl.library_cdl(loaded))
     (out / "doc" / "cells.md").write_text(
-        catalogue.cells_doc(built, template, kit))
+        catalogue.cells_doc(built, template, kit_cells))
 
 
 def main(argv=None):

@@ -400,7 +400,8 @@ class Device:
                 drawn.append(Rect("Metal1", cx - d.cont / 2, y, cx +
                                   d.cont / 2, c0, net))
             drawn.append(Rect("Via1", x - hv, y - hv, x + hv, y + hv, net))
-            points.append(Access(self.name, terminal, net, x, self.to_abs_y(y), side,
+            points.append(Access(self.name, terminal, net, x,
+                                 self.to_abs_y(y), side,
                                  tuple(self.to_abs(r) for r in drawn)))
         return points
 

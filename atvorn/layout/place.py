@@ -112,7 +112,6 @@ def place(netlist, rules, template, plan, chosen=None):
 
 def arrangements(netlist, rules, template, plan):
     """Every choice of terminal orders, the preferred one first."""
-    _check(netlist)
     names = [t.name for t in netlist.devices]
     options = [orders(t) for t in netlist.devices]
     count = math.prod(len(o) for o in options)

@@ -86,7 +86,7 @@ def _centre(rect):
     return snap((rect.x0 + rect.x1) / 2), snap((rect.y0 + rect.y1) / 2)
 
 
-class _Rules:
+class _Spacing:
     def __init__(self, dims, template, plan):
         self.dims, self.template, self.plan = dims, template, plan
         self.half_via = dims.via / 2
@@ -117,8 +117,8 @@ class _Rules:
 
 
 # ---- one net's forms -------------------------------------------------------
-def _branch(rules, net, x, y0, y1, kind="branch"):
-    cap, half = rules.cap, rules.m2_half
+def _branch(spacing, net, x, y0, y1, kind="branch"):
+    cap, half = spacing.cap, spacing.m2_half
     return Wire(net, kind, Rect("Metal2", x - half, min(y0, y1) - cap,
                                 x + half, max(y0, y1) + cap, net))
 
@@ -132,38 +132,38 @@ def _access_wires(points):
     return wires
 
 
-def _pin(rules, net, wires):
+def _pin(spacing, net, wires):
     """Pin on the longest branch, stretched to the least length."""
-    template = rules.template
+    template = spacing.template
     branches = [w for w in wires if w.kind == "branch"]
     best = max(branches, key=lambda w: (w.rect.height, -w.rect.x0)).rect
     if best.height >= template.pin_min_length - 1e-9:
         return best, None
     grow = (template.pin_min_length - best.height) / 2
     centre_x = _centre(best)[0]
-    y0 = max(rules.keep_lo, best.y0 - grow)
-    y1 = min(rules.keep_hi, y0 + template.pin_min_length)
+    y0 = max(spacing.keep_lo, best.y0 - grow)
+    y1 = min(spacing.keep_hi, y0 + template.pin_min_length)
     y0 = y1 - template.pin_min_length
-    extra = _branch(rules, net, centre_x, y0 + rules.cap, y1 - rules.cap,
+    extra = _branch(spacing, net, centre_x, y0 + spacing.cap, y1 - spacing.cap,
                     "pin")
     return extra.rect, extra
 
 
-def _validate(rules, option, is_port):
+def _validate(spacing, option, is_port):
     """Pin, keep-out and Metal2 area of one form, or the reason it fails."""
-    d, t = rules.dims, rules.template
+    d, t = spacing.dims, spacing.template
     if is_port:
-        pin, extra = _pin(rules, option.net, option.wires)
+        pin, extra = _pin(spacing, option.net, option.wires)
         if extra is not None:
             option.wires.append(extra)
         x = _centre(pin)[0]
         if not t.is_pin_track(x):
             return f"pin at x = {x} um is off the Metal2 tracks"
         option.pin = pin
+    low, high = spacing.keep_lo - 1e-9, spacing.keep_hi + 1e-9
     for wire in option.wires:
         r = wire.rect
-        if r.layer in ("Metal2", "Via1") and (
-                r.y0 < rules.keep_lo - 1e-9 or r.y1 > rules.keep_hi + 1e-9):
+        if r.layer in ("Metal2", "Via1") and (r.y0 < low or r.y1 > high):
             x, y = _centre(r)
             return f"{r.layer} at ({x}, {y}) lies in the rail keep-out"
         if r.layer == "Metal2" and r.width * r.height < d.m2_area - 1e-6 \
@@ -173,7 +173,7 @@ def _validate(rules, option, is_port):
     return None
 
 
-def _options(rules, net, terminals, is_port):
+def _options(spacing, net, terminals, is_port):
     """Every form the net may take, best first, and the reasons of those
     that cannot stand on their own."""
     near = [p for device, terminal in terminals
@@ -187,7 +187,7 @@ def _options(rules, net, terminals, is_port):
     candidates = []
     if len(columns) == 1:
         (x, ys), = columns.items()
-        wires = _access_wires(near) + [_branch(rules, net, x, min(ys),
+        wires = _access_wires(near) + [_branch(spacing, net, x, min(ys),
                                                max(ys))]
         candidates.append(Option(net, "branch", wires, near))
     else:
@@ -199,21 +199,21 @@ def _options(rules, net, terminals, is_port):
             xs = sorted(p.x for p in far)
             y = far[0].y
             jumper = Wire(net, "jumper", Rect(
-                "Metal2", xs[0] - rules.cap, y - rules.m2_half,
-                xs[-1] + rules.cap, y + rules.m2_half, net))
+                "Metal2", xs[0] - spacing.cap, y - spacing.m2_half,
+                xs[-1] + spacing.cap, y + spacing.m2_half, net))
             candidates.append(Option(net, "jumper",
                                      _access_wires(far) + [jumper], far))
         centre = statistics.fmean(p.y for p in near)
-        half_via = rules.half_via
-        end = half_via + rules.dims.m1_endcap_via
-        half_w = rules.plan.trunk_width / 2
-        for y in sorted(rules.plan.trunks,
+        half_via = spacing.half_via
+        end = half_via + spacing.dims.m1_endcap_via
+        half_w = spacing.plan.trunk_width / 2
+        for y in sorted(spacing.plan.trunks,
                         key=lambda t: (abs(t - centre), t)):
             wires = _access_wires(near)
             xs = sorted(columns)
             for x in xs:
                 ys = columns[x] + [y]
-                wires.append(_branch(rules, net, x, min(ys), max(ys)))
+                wires.append(_branch(spacing, net, x, min(ys), max(ys)))
                 wires.append(Wire(net, "via", Rect(
                     "Via1", x - half_via, y - half_via, x + half_via,
                     y + half_via, net)))
@@ -223,7 +223,7 @@ def _options(rules, net, terminals, is_port):
             candidates.append(Option(net, "trunk", wires, near, trunk=y))
     options, reasons = [], []
     for option in candidates:
-        reason = _validate(rules, option, is_port)
+        reason = _validate(spacing, option, is_port)
         if reason:
             reasons.append(f"net {net}: {reason}")
         else:
@@ -234,16 +234,16 @@ def _options(rules, net, terminals, is_port):
 
 
 # ---- search ----------------------------------------------------------------
-def _conflict(rules, option, placed):
+def _conflict(spacing, option, placed):
     wires = option.wires
     for i, wire in enumerate(wires):
         for other in wires[i + 1:]:
             if wire.rect.layer == other.rect.layer == "Via1":
-                reason = rules.conflict(wire, other)
+                reason = spacing.conflict(wire, other)
                 if reason:
                     return reason
         for other in placed:
-            reason = rules.conflict(wire, other)
+            reason = spacing.conflict(wire, other)
             if reason:
                 return reason
     return None
@@ -251,7 +251,7 @@ def _conflict(rules, option, placed):
 
 def route(devices, ports, rules, template, plan, dims, limit=MAX_TRIALS):
     routing = Routing()
-    checks = _Rules(dims, template, plan)
+    spacing = _Spacing(dims, template, plan)
 
     # ---- supply terminals tie to their ring, signal terminals collect ----
     nets, fixed = {}, []
@@ -282,7 +282,7 @@ def route(devices, ports, rules, template, plan, dims, limit=MAX_TRIALS):
 
     options, reasons = {}, {}
     for net in sorted(nets):
-        options[net], reasons[net] = _options(checks, net, nets[net],
+        options[net], reasons[net] = _options(spacing, net, nets[net],
                                               net in ports)
     order = sorted(nets, key=lambda n: (len(options[n]), n))
 
@@ -308,7 +308,7 @@ def route(devices, ports, rules, template, plan, dims, limit=MAX_TRIALS):
             if trials[0] > limit:
                 raise RouteError(f"no routing within {limit} trials; "
                                  f"deepest failure: {failure[1]}")
-            reason = _conflict(checks, option, placed)
+            reason = _conflict(spacing, option, placed)
             if reason:
                 conflicts.append((option, reason))
                 continue

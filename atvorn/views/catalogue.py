@@ -68,8 +68,8 @@ def cells_doc(built, template, kit):
             kit_cols = "none | | |"
         function = info.function or ROLES.get(info.kind, info.kind)
         function = function.replace("|", "\\|")
-        rows.append(f"| {info.name} | {function} | "
-                    f"{cell.sites} | {size} | {_num(cell.area)} | {kit_cols} |")
+        rows.append(f"| {info.name} | {function} | {cell.sites} | {size} | "
+                    f"{_num(cell.area)} | {kit_cols} |")
     kit_height = {h for w, h in kit.values()}
     kit_row = _num(max(kit_height)) if len(kit_height) == 1 else "varied"
 
