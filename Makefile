@@ -5,9 +5,10 @@ SHELL    := /bin/bash
 PYTHON   ?= python3
 VENV     := .venv
 PY       := $(VENV)/bin/python
+JOBS     ?= 4
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: library views test pytest signoff rings rings-abutment clean
+.PHONY: library views test pytest signoff rings rings-abutment row-height clean
 
 # ---- Python environment ----
 $(VENV)/.installed: pyproject.toml
@@ -38,6 +39,10 @@ rings: library
 
 rings-abutment:
 	$(PY) -m atvorn.checks.rings build/signoff/atvorn/abutment/placed.gds
+
+# ---- track count and finger limits, rewrites doc/template.md ----
+row-height: $(VENV)/.installed
+	$(PY) -m atvorn.study.row_height --jobs $(JOBS)
 
 pytest: $(VENV)/.installed
 	$(PY) -m pytest -q -p no:cacheprovider tests

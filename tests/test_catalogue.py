@@ -63,9 +63,9 @@ def test_rows_and_ratios(library, template):
     text = catalogue.cells_doc(library, template, catalogue.kit_sizes())
     rows = {line.split(" | ")[0][2:]: line.split(" | ")
             for line in text.splitlines() if line.startswith("| ")}
-    assert rows["INV_X1"][2:5] == ["5", "2.40 x 6.72", "16.13"]
+    assert rows["INV_X1"][2:5] == ["5", "2.40 x 7.56", "18.14"]
     assert rows["INV_X1"][5:9] == ["sg13g2_inv_1", "1.44 x 3.78", "5.44",
-                                   "3.0 |"]
+                                   "3.3 |"]
     assert rows["NOR2_X1"][1] == "Y = !(A \\| B)"
     assert rows["TAP"][5] == "none"
 

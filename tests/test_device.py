@@ -292,7 +292,7 @@ def test_contact_row_sweep():
 
 # ---- ring geometry ---------------------------------------------------------
 def test_inverter_outline(inverter, template):
-    assert (inverter.width, inverter.height, inverter.sites) == (2.4, 6.72, 5)
+    assert (inverter.width, inverter.height, inverter.sites) == (2.4, 7.56, 5)
     assert [unit.kind for unit in inverter.devices] == ["nmos", "pmos"]
 
 

@@ -1,6 +1,8 @@
 # ----------------------------------------------------------------------------
 # test_place.py : terminal orders and the choice of arrangement
 # ----------------------------------------------------------------------------
+import itertools
+import math
 from dataclasses import replace
 
 import pytest
@@ -57,14 +59,64 @@ def test_arrangement_count(rules, template, plan, name, count):
     assert len({sites for _, _, sites in found}) == 1
 
 
-def test_arrangement_limit(cases, rules, template, plan, monkeypatch):
+def counted(monkeypatch):
+    """Counts calls of the placer."""
+    calls = []
+    original = place.place
+
+    def wrapper(*args, **kwargs):
+        calls.append(1)
+        return original(*args, **kwargs)
+    monkeypatch.setattr(place, "place", wrapper)
+    return calls
+
+
+def test_every_choice_estimated_up_to_limit(cases, rules, template, plan,
+                                            monkeypatch):
     netlist = load_cell("CHAIN_X1", cases / "cells")[1]
     monkeypatch.setattr(place, "MAX_ARRANGEMENTS", 64)
-    assert len(list(place.arrangements(netlist, rules, template, plan))) \
-        == 64
+    calls = counted(monkeypatch)
+    found = list(place.arrangements(netlist, rules, template, plan))
+    assert len(found) == place.ROUTED_CANDIDATES
+    assert len(calls) == 64 + place.ROUTED_CANDIDATES
+
+
+def test_improving_search_past_limit(cases, rules, template, plan,
+                                     monkeypatch):
+    netlist = load_cell("CHAIN_X1", cases / "cells")[1]
     monkeypatch.setattr(place, "MAX_ARRANGEMENTS", 63)
-    with pytest.raises(PlaceError, match="64 terminal orders exceed"):
-        next(place.arrangements(netlist, rules, template, plan))
+    calls = counted(monkeypatch)
+    found = list(place.arrangements(netlist, rules, template, plan))
+    assert 1 <= len(found) <= place.ROUTED_CANDIDATES
+    assert len(calls) - len(found) <= 63
+
+
+def test_best_estimate_first(cases, rules, template, plan, dims):
+    netlist = load_cell("CHAIN_X1", cases / "cells")[1]
+    ports = set(netlist.ports)
+    scores = [place.estimate(devices, ports, dims) for devices, _, _ in
+              place.arrangements(netlist, rules, template, plan)]
+    assert scores == sorted(scores)
+    names = [t.name for t in netlist.devices]
+    every = [place.estimate(place.place(netlist, rules, template, plan,
+                                        dict(zip(names, key)))[0], ports,
+                            dims)
+             for key in itertools.product(*[place.orders(t)
+                                            for t in netlist.devices])]
+    assert scores[0] == min(every)
+    assert len(set(every)) > 1
+
+
+def test_improving_search_never_worse_than_preferred(cases, rules, template,
+                                                     plan, dims):
+    netlist = load_cell("DFFR_X1", cases / "cells")[1]
+    ports = set(netlist.ports)
+    assert math.prod(len(place.orders(t)) for t in netlist.devices) > \
+        place.MAX_ARRANGEMENTS
+    preferred = place.estimate(place.place(netlist, rules, template,
+                                           plan)[0], ports, dims)
+    devices, _, _ = next(place.arrangements(netlist, rules, template, plan))
+    assert place.estimate(devices, ports, dims) <= preferred
 
 
 def test_preferred_order_puts_supply_left(rules, template, plan):

@@ -38,9 +38,9 @@ def load_with(tmp_path, section, key, value):
 
 # ---- committed template ----------------------------------------------------
 def test_committed_template(template):
-    assert template.tracks == 16
+    assert template.tracks == 18
     assert template.site_width == 0.48
-    assert template.height == 6.72
+    assert template.height == 7.56
     assert template.site_name == "AtvornSite"
     assert template.pin_x(0) == 0.24
     assert template.pin_x(3) == 1.68

@@ -68,14 +68,14 @@ def test_headers(inverter, inverter_info, template):
 def test_site_lef(template):
     text = lef.site_lef(template)
     assert re.search(r"(?ms)^SITE AtvornSite\n.*"
-                     r"^  SIZE 0\.48 BY 6\.72 ;\n^END AtvornSite$", text)
+                     r"^  SIZE 0\.48 BY 7\.56 ;\n^END AtvornSite$", text)
     assert "  CLASS CORE ;" in text
     assert text.rstrip().endswith("END LIBRARY")
 
 
 def test_inverter_lef(inverter, inverter_info, template):
     text = lef.cell_lef(inverter, inverter_info, template)
-    assert "  SIZE 2.4 BY 6.72 ;" in text
+    assert "  SIZE 2.4 BY 7.56 ;" in text
     assert "  SITE AtvornSite ;" in text
     assert "  CLASS CORE ;" in text
     assert lef_pins(text) == {"A":   ("INPUT", "SIGNAL"),

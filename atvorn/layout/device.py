@@ -11,7 +11,7 @@ below it. Fingers share one Activ island in the kit's S G D G S order.
 import math
 from dataclasses import dataclass
 
-from atvorn.layout.geometry import Rect, Shapes, snap, snap_up
+from atvorn.layout.geometry import GRID, Rect, Shapes, snap, snap_up
 
 
 class DeviceError(ValueError):
@@ -155,6 +155,21 @@ def contact_row(start, stop, size, pitch):
     edges = [snap(start + i * pitch) for i in range(left)]
     edges += [snap(stop - size - i * pitch) for i in reversed(range(right))]
     return edges
+
+
+# ---- fingers ---------------------------------------------------------------
+def least_fingers(w, limit, grid=GRID):
+    """Fewest fingers no wider than the limit, each on the layout grid."""
+    if w <= 0 or limit <= 0:
+        raise DeviceError(f"W {w} um and finger limit {limit} um must be "
+                          "positive")
+    least = max(1, math.ceil(w / limit - 1e-9))
+    for ng in range(least, least + 100):
+        steps = w / ng / grid
+        if abs(steps - round(steps)) < 1e-6:
+            return ng
+    raise DeviceError(f"W {w} um splits into no fingers on the {grid} um "
+                      "grid")
 
 
 # ---- finger pitch and ring extent ------------------------------------------

@@ -7,12 +7,17 @@ import itertools
 import math
 from dataclasses import dataclass
 
+from atvorn.layout import density
 from atvorn.layout.device import Device, DeviceRules, ring_extent
 from atvorn.netlist import SUPPLIES
 
-# Each device may be mirrored; past this many combinations the search
-# would take minutes per cell.
+# Each device may be mirrored. Every combination is placed and estimated
+# up to this count; past it, the preferred choice is improved one device
+# at a time, with this many placements at most.
 MAX_ARRANGEMENTS = 1024
+
+# Arrangements of best estimate handed to the router.
+ROUTED_CANDIDATES = 16
 
 
 class PlaceError(ValueError):
@@ -110,13 +115,60 @@ def place(netlist, rules, template, plan, chosen=None):
     return devices, columns, sites
 
 
+def estimate(devices, ports, dims):
+    """Channel density, then total span length, of one placement."""
+    spans = density.placed_spans(devices, ports, dims)
+    return density.density(spans), round(sum(s.x1 - s.x0 for s in spans), 4)
+
+
+def _improved(netlist, rules, template, plan, score):
+    """Every choice met while flipping one device at a time, with its
+    estimate. Each flip that lowers the estimate is kept, and passes
+    repeat until none does or the placement count is spent."""
+    choice = {t.name: orders(t)[0] for t in netlist.devices}
+    flippable = [t for t in netlist.devices if len(orders(t)) == 2]
+    seen = {tuple(choice.values()): score(choice)}
+    best = seen[tuple(choice.values())]
+    improved = True
+    while improved and len(seen) < MAX_ARRANGEMENTS:
+        improved = False
+        for transistor in flippable:
+            trial = dict(choice)
+            first, second = orders(transistor)
+            trial[transistor.name] = second if choice[transistor.name] == \
+                first else first
+            key = tuple(trial.values())
+            if key in seen:
+                continue
+            seen[key] = score(trial)
+            if seen[key] < best:
+                choice, best, improved = trial, seen[key], True
+            if len(seen) >= MAX_ARRANGEMENTS:
+                break
+    return seen
+
+
 def arrangements(netlist, rules, template, plan):
-    """Every choice of terminal orders, the preferred one first."""
+    """Choices of terminal orders for the router, best estimate first and
+    the preferred one first among equals."""
+    _check(netlist)
+    dims = DeviceRules.from_rules(rules)
+    ports = set(netlist.ports)
     names = [t.name for t in netlist.devices]
+
+    def score(chosen):
+        devices, _, _ = place(netlist, rules, template, plan, chosen)
+        return estimate(devices, ports, dims)
+
     options = [orders(t) for t in netlist.devices]
     count = math.prod(len(o) for o in options)
     if count > MAX_ARRANGEMENTS:
-        raise PlaceError(f"{netlist.name}: {count} terminal orders exceed "
-                         f"the search limit of {MAX_ARRANGEMENTS}")
-    for choice in itertools.product(*options):
-        yield place(netlist, rules, template, plan, dict(zip(names, choice)))
+        seen = _improved(netlist, rules, template, plan,
+                         score)
+    else:
+        seen = {key: score(dict(zip(names, key)))
+                for key in itertools.product(*options)}
+    ranked = sorted(enumerate(seen.items()),
+                    key=lambda item: (item[1][1], item[0]))
+    for _, (key, _) in ranked[:ROUTED_CANDIDATES]:
+        yield place(netlist, rules, template, plan, dict(zip(names, key)))

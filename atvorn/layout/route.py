@@ -117,6 +117,14 @@ class _Spacing:
 
 
 # ---- one net's forms -------------------------------------------------------
+def jumper_allowed(terminals, is_port):
+    """A net may cross the far side of its rings when it lies in one ring
+    row and has no port and no gate."""
+    rows = {device.kind for device, _ in terminals}
+    return not is_port and len(rows) == 1 and \
+        all(terminal != "G" for _, terminal in terminals)
+
+
 def _branch(spacing, net, x, y0, y1, kind="branch"):
     cap, half = spacing.cap, spacing.m2_half
     return Wire(net, kind, Rect("Metal2", x - half, min(y0, y1) - cap,
@@ -191,9 +199,7 @@ def _options(spacing, net, terminals, is_port):
                                                max(ys))]
         candidates.append(Option(net, "branch", wires, near))
     else:
-        rows = {device.kind for device, _ in terminals}
-        if not is_port and len(rows) == 1 and \
-                all(terminal != "G" for _, terminal in terminals):
+        if jumper_allowed(terminals, is_port):
             far = [p for device, terminal in terminals
                    for p in device.access(terminal, "far")]
             xs = sorted(p.x for p in far)
@@ -287,47 +293,79 @@ def route(devices, ports, rules, template, plan, dims, limit=MAX_TRIALS):
     order = sorted(nets, key=lambda n: (len(options[n]), n))
 
     # ---- depth-first choice of one form per net ----
-    chosen, placed = {}, list(fixed)
+    # Each choice strikes the options of later nets that it conflicts
+    # with, so a branch that leaves a net without options ends at once.
+    between = {}
+
+    def pair(option, other):
+        key = (id(option), id(other))
+        if key not in between:
+            between[key] = next(
+                (reason for wire in option.wires for theirs in other.wires
+                 if (reason := spacing.conflict(wire, theirs))), None)
+        return between[key]
+
     failure = [-1, ""]
     trials = [0]
 
-    def fail(depth, message):
-        if depth > failure[0]:
-            failure[:] = [depth, message]
+    def fail(net, conflicts):
+        depth = order.index(net)
+        if depth <= failure[0]:
+            return
+        if all(option.form == "trunk" for option, _ in conflicts):
+            message = f"net {net}: no free channel track for its trunk " \
+                      f"({conflicts[0][1]})"
+        else:
+            message = f"net {net}: {conflicts[0][1]}"
+        failure[:] = [depth, message]
 
-    def search(depth):
+    live = {}
+    for net in order:
+        if not options[net]:
+            failure[:] = [order.index(net), reasons[net][0]]
+            raise RouteError(failure[1])
+        conflicts = [(option, reason) for option in options[net]
+                     if (reason := _conflict(spacing, option, fixed))]
+        live[net] = [option for option in options[net]
+                     if option not in [o for o, _ in conflicts]]
+        if not live[net]:
+            fail(net, conflicts)
+            raise RouteError(failure[1])
+
+    chosen = {}
+
+    def search(depth, live):
         if depth == len(order):
             return True
         net = order[depth]
-        if not options[net]:
-            fail(depth, reasons[net][0])
-            return False
-        conflicts = []
-        for option in options[net]:
+        for option in live[net]:
             trials[0] += 1
             if trials[0] > limit:
                 raise RouteError(f"no routing within {limit} trials; "
                                  f"deepest failure: {failure[1]}")
-            reason = _conflict(spacing, option, placed)
-            if reason:
-                conflicts.append((option, reason))
+            remaining, dead = {}, None
+            for later in order[depth + 1:]:
+                kept, struck = [], []
+                for other in live[later]:
+                    reason = pair(other, option)
+                    if reason:
+                        struck.append((other, reason))
+                    else:
+                        kept.append(other)
+                if not kept:
+                    dead = (later, struck)
+                    break
+                remaining[later] = kept
+            if dead:
+                fail(*dead)
                 continue
             chosen[net] = option
-            placed.extend(option.wires)
-            if search(depth + 1):
+            if search(depth + 1, remaining):
                 return True
-            del placed[len(placed) - len(option.wires):]
             del chosen[net]
-        if conflicts and len(conflicts) == len(options[net]):
-            trunks = [o for o, _ in conflicts if o.form == "trunk"]
-            if len(trunks) == len(conflicts):
-                fail(depth, f"net {net}: no free channel track for its "
-                     f"trunk ({conflicts[0][1]})")
-            else:
-                fail(depth, f"net {net}: {conflicts[0][1]}")
         return False
 
-    if not search(0):
+    if not search(0, live):
         raise RouteError(failure[1])
 
     # ---- record ----
