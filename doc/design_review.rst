@@ -107,10 +107,15 @@ named in signoff/pending.
        first, and the track count N is chosen together with a finger limit
        per device type, for the least total area in which both netlists
        route. Area becomes a reported result.
-     - Not built yet. The channel-density study, with routing-only cases of
-       DFFR_X1 and MUX2_X1 in tests/cases, comes in the issue after the guard
-       ring check (release 0.1). Until then the template holds the probe
-       value of 16 tracks (6.72 um).
+     - Covered. `make row-height` on 2026-12-19 placed and routed the
+       routing cases of DFFR_X1 and MUX2_X1 (tests/cases/cells) with the
+       release 0.1 and 0.2 cells for 16 pairs of finger limits. DFFR_X1 has
+       a channel density of 4 and MUX2_X1 of 2, and the choice is N = 18
+       (7.56 um, four channel tracks) with finger limits of 0.60 um (nmos)
+       and 1.40 um (pmos), as given in the row template datasheet. The
+       tests test_density_of_routing_cases and test_routing_case_routes
+       (tests/test_density.py) hold that both cases route in the committed
+       template with those densities.
    * - R5
      - For a true hold of D at -60 ps, a result of -42 ps is within 30 % of
        it. The cell still works at -54.6 ps, which is 30 % beyond -42 ps, so
@@ -226,3 +231,30 @@ fix is now part of the design description of the parts not yet built.
        in each state and written as internal_power of those pins. It is not
        counted again in the CLK to Q energy.
      - Not built yet. The characteriser with DFFR_X1 (release 0.2).
+
+
+4 Findings of the First Build
+=============================
+
+The first build of INV_X1, TAP and FILL measured what the plan had stated
+differently. Each finding taken up so far is listed below.
+
+.. list-table:: First build
+   :header-rows: 1
+   :widths: 5 27 12 30 26
+
+   * - No.
+     - Case
+     - Severity
+     - Fix or reason
+     - Covering test or run
+   * - F2
+     - The plan's three trunks at N = 16 left out the gate contact's Metal1
+       pad, which needs 0.525 um to its ring. The channel held two trunks.
+     - Medium, because DFFR_X1 needs four.
+     - The ring rows hold the gate pad inside the ring, and the channel's
+       tracks are counted between the ring metal of the two rows. The row
+       height study counts trunks in that channel.
+     - Covered by the same run and tests as R4. At N = 18 the floorplan
+       holds four trunk tracks, and the routed density of DFFR_X1 equals
+       them.

@@ -113,6 +113,13 @@ def test_report_names_the_run(template):
                              "a named run")
     assert "made by one run: a named run." in text
     assert "| Track count N | 18 |" in text
+    assert "spec/template.toml holds the same values." in text
+
+
+def test_report_names_a_differing_spec(template):
+    text = row_height.report([trial(17, 0.6, 0.7, 700.0)], template,
+                             "a named run")
+    assert "spec/template.toml differs from them (N = 18" in text
 
 
 def test_spec_holds_the_documented_choice(template):

@@ -179,6 +179,14 @@ def _limits(trial):
     return f"{trial.nmos_limit:.2f} / {trial.pmos_limit:.2f}"
 
 
+def _agreement(chosen, base):
+    held = (base.tracks, base.nmos_finger_max, base.pmos_finger_max)
+    if held == (chosen.tracks, chosen.nmos_limit, chosen.pmos_limit):
+        return "spec/template.toml holds the same values."
+    return (f"spec/template.toml differs from them (N = {held[0]}, limits "
+            f"{held[1]:.2f} / {held[2]:.2f} um).")
+
+
 def report(trials, base, run_name):
     chosen = choose(trials)
     pitch = base.track_pitch
@@ -210,8 +218,7 @@ def report(trials, base, run_name):
         "",
         "## 2. Chosen Template",
         "",
-        "The chosen values are listed below and are the ones in "
-        "spec/template.toml.",
+        f"The chosen values are listed below. {_agreement(chosen, base)}",
         "",
         "| Item | Value |",
         "|---|---|",
@@ -276,7 +283,11 @@ def report(trials, base, run_name):
         "",
         "The cells of the sum and their sites in the chosen template are "
         "listed below. Release 0.2 cells are routing cases in "
-        "tests/cases/cells and are not signed off yet.",
+        "tests/cases/cells and are not signed off yet. Their devices are "
+        "sized as in INV_X1, with series devices widened by the depth of "
+        "their stack, and keepers of DFFR_X1 at the INV_X1 widths. The "
+        "tie cells hold no gate on a rail and use a diode-connected device "
+        "and two inverting stages.",
         "",
         "| Cell | Release | Sites | Area (um2) |",
         "|---|---|---|---|",

@@ -64,17 +64,23 @@ nearest cell of the kit.
 
 | Cell | Function | Sites | Size (um) | Area (um2) |
 |---|---|---|---|---|
-| INV_X1 | Y = !A | 5 | 2.40 x 6.72 | 16.13 |
-| NAND2_X1 | Y = !(A & B) | 14 | 6.72 x 6.72 | 45.16 |
-| NOR2_X1 | Y = !(A \| B) | 14 | 6.72 x 6.72 | 45.16 |
-| TAP | ptap1 and ntap1 under the rails | 2 | 0.96 x 6.72 | 6.45 |
-| FILL | template bands only | 1 | 0.48 x 6.72 | 3.23 |
+| INV_X1 | Y = !A | 5 | 2.40 x 7.56 | 18.14 |
+| NAND2_X1 | Y = !(A & B) | 14 | 6.72 x 7.56 | 50.80 |
+| NOR2_X1 | Y = !(A \| B) | 14 | 6.72 x 7.56 | 50.80 |
+| TAP | ptap1 and ntap1 under the rails | 2 | 0.96 x 7.56 | 7.26 |
+| FILL | template bands only | 1 | 0.48 x 7.56 | 3.63 |
 
 The series devices of NAND2_X1 and NOR2_X1 are twice the width of INV_X1's
 and are drawn as two fingers in one ring. The kit's `sg13g2_inv_1` is
 5.44 um2 and its `sg13g2_nand2_1` 7.26 um2, so the Atvorn cells are three to
-six times larger. The thick-oxide devices, one guard ring per transistor and
-the well spacings set that price.
+seven times larger. The thick-oxide devices, one guard ring per transistor
+and the well spacings set that price.
+
+The row is 18 Metal1 tracks (7.56 um) high, with finger limits of 0.60 um
+for nmos and 1.40 um for pmos. `make row-height` chose them as the pair of
+least total area in which every release 0.1 and 0.2 cell routes, with
+DFFR_X1 and MUX2_X1 as routing cases, and rewrites doc/template.md. It takes
+about 2 min on 8 workers (`JOBS=8`) and is not part of `make library`.
 
 ## 5. Repository
 
@@ -85,5 +91,5 @@ the well spacings set that price.
 | cells/CELL/ | hand-written schematic and cell description |
 | lef/, verilog/, cdl/ | committed views, each naming its generator |
 | signoff/ | sign-off configuration, locked limits, pending list |
-| doc/ | cell sizes, design review, plan notes and CI stage times |
+| doc/ | cell sizes, row template study, design review, plan notes and CI stage times |
 | tests/ | pytest suite, own cases (tests/cases) and planted faults (tests/faults) |
