@@ -121,7 +121,7 @@ def estimate(devices, ports, dims):
     return density.density(spans), round(sum(s.x1 - s.x0 for s in spans), 4)
 
 
-def _improved(netlist, rules, template, plan, score):
+def _improved(netlist, score):
     """Every choice met while flipping one device at a time, with its
     estimate. Each flip that lowers the estimate is kept, and passes
     repeat until none does or the placement count is spent."""
@@ -163,8 +163,7 @@ def arrangements(netlist, rules, template, plan):
     options = [orders(t) for t in netlist.devices]
     count = math.prod(len(o) for o in options)
     if count > MAX_ARRANGEMENTS:
-        seen = _improved(netlist, rules, template, plan,
-                         score)
+        seen = _improved(netlist, score)
     else:
         seen = {key: score(dict(zip(names, key)))
                 for key in itertools.product(*options)}

@@ -322,12 +322,14 @@ def route(devices, ports, rules, template, plan, dims, limit=MAX_TRIALS):
     live = {}
     for net in order:
         if not options[net]:
-            failure[:] = [order.index(net), reasons[net][0]]
-            raise RouteError(failure[1])
-        conflicts = [(option, reason) for option in options[net]
-                     if (reason := _conflict(spacing, option, fixed))]
-        live[net] = [option for option in options[net]
-                     if option not in [o for o, _ in conflicts]]
+            raise RouteError(reasons[net][0])
+        live[net], conflicts = [], []
+        for option in options[net]:
+            reason = _conflict(spacing, option, fixed)
+            if reason:
+                conflicts.append((option, reason))
+            else:
+                live[net].append(option)
         if not live[net]:
             fail(net, conflicts)
             raise RouteError(failure[1])
