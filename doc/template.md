@@ -6,7 +6,7 @@
 
 The row holds one ring row of nmos above VSS and one of pmos below VDD, and the routing channel between them. Its height is a whole number N of 0.42 um Metal1 tracks. Each ring row is as tall as the widest finger of its device type (the finger limit), so a device wider than the limit is drawn as fingers in its one ring. Narrower fingers widen the channel and the cells, and more tracks raise every cell's height. The track count and the two finger limits are therefore chosen together, as the pair of least total area of the release 0.1 and 0.2 cells in which every cell routes.
 
-Every figure in this document was made by one run: `make row-height` on 2026-12-19, sources at commit 1f5fdd0.
+Every figure in this document was made by one run: `make row-height` on 2026-12-19, sources at commit 0823fa8.
 
 ## 2. Chosen Template
 
@@ -23,7 +23,7 @@ The chosen values are listed below. spec/template.toml holds the same values.
 
 ## 3. Channel Density
 
-The channel density is the most trunks that cross one vertical cut of the channel. A trunk's span runs from its net's leftmost to its rightmost Via1 and is widened at each end by the trunk's Metal1 end (half of V1.a plus V1.c1) and half of M1.b, so two trunks that may share a track do not count at one cut. The gate contact's Metal1 pad lies inside its ring, 0.525 um from the ring metal, so the channel's track count is taken between the ring metal of the two rows. The placed density counts every net that the placer leaves on more than one Metal2 track, except nets that may jump across the far side of their rings, so it is the least the router can need. The routed density counts the trunks that the router drew. Both are given below for the chosen template.
+The channel density is the most trunks that cross one vertical cut of the channel. A trunk's span runs from its net's leftmost to its rightmost Via1 and is widened at each end by the trunk's Metal1 end (half of V1.a plus V1.c1) and half of M1.b, so two trunks that may share a track do not count at one cut. The gate contact and its Metal1 pad lie inside the ring, between the device's Activ and the ring's Activ on the channel side, so the channel's tracks are counted between the ring metal of the two rows, M1.b clear of it. The placed density counts every net that the placer leaves on more than one Metal2 track, except nets that may jump across the far side of their rings, so it is the least the router can need. The routed density counts the trunks that the router drew. Both are given below for the chosen template.
 
 | Case | Sites | Placed density | Routed density | Channel tracks |
 |---|---|---|---|---|
