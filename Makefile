@@ -6,9 +6,11 @@ PYTHON   ?= python3
 VENV     := .venv
 PY       := $(VENV)/bin/python
 JOBS     ?= 4
+CASES    := DFFR_X1 MUX2_X1 INV_X4 BUF_X2 AOI21_X1 TIEHI TIELO
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: library views test pytest signoff rings rings-abutment row-height clean
+.PHONY: library views cases test pytest signoff rings rings-abutment connectivity \
+        row-height clean
 
 # ---- Python environment ----
 $(VENV)/.installed: pyproject.toml
@@ -27,11 +29,15 @@ views: library
 	cp build/cdl/atvorn.cdl cdl/
 	cp build/doc/cells.md doc/
 
-# ---- tests, sign-off, then own checks on signoff's abutment array ----
-test: library
+# ---- routing cases, layout and route record only ----
+cases: $(VENV)/.installed
+	$(PY) -m atvorn.cli build --layout-only --source tests/cases/cells --out build/cases $(CASES)
+
+# ---- tests, sign-off, then own checks on what signoff leaves ----
+test: library cases
 	@TIMEFORMAT='==== pytest: %0R s ===='; time $(PY) -m pytest -q -p no:cacheprovider tests
 	@TIMEFORMAT='==== signoff: %0R s ===='; time signoff run signoff/atvorn.toml
-	@TIMEFORMAT='==== own checks: %0R s ===='; time $(MAKE) --no-print-directory rings rings-abutment
+	@TIMEFORMAT='==== own checks: %0R s ===='; time $(MAKE) --no-print-directory rings rings-abutment connectivity
 
 # ---- own guard-ring check ----
 rings: library
@@ -39,6 +45,12 @@ rings: library
 
 rings-abutment:
 	$(PY) -m atvorn.checks.rings build/signoff/atvorn/abutment/placed.gds
+
+# ---- router connectivity, which must agree with signoff's lvs ----
+connectivity:
+	$(PY) -m atvorn.checks.connectivity --routes build/route --lvs build/signoff/atvorn/report.json $$($(PY) -m atvorn.cli cells)
+	signoff run signoff/cases.toml --only lvs
+	$(PY) -m atvorn.checks.connectivity --routes build/cases/route --cells-dir tests/cases/cells --lvs build/signoff/atvorn-cases/report.json $(CASES)
 
 # ---- track count and finger limits, rewrites doc/template.md ----
 row-height: $(VENV)/.installed

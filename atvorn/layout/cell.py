@@ -189,5 +189,15 @@ def write_route_record(cell, path):
     data = {"cell": cell.name,
             "wires": [w.record() for w in routing.wires] if routing else [],
             "terminals": [list(t) for t in routing.terminals]
-            if routing else []}
+            if routing else [],
+            "pins": {net: [r.x0, r.y0, r.x1, r.y1]
+                     for net, r in sorted(routing.pins.items())}
+            if routing else {},
+            "rails": {net: [r.x0, r.y0, r.x1, r.y1]
+                      for net, (r,) in sorted(cell.pins.items())
+                      if r.layer == "Metal1"},
+            "rings": [{"device": unit.name, "net": unit.nets["B"],
+                       "boxes": [[r.x0, r.y0, r.x1, r.y1]
+                                 for r in unit.ring_metal()]}
+                      for unit in cell.devices]}
     path.write_text(json.dumps(data, indent=1) + "\n")

@@ -294,10 +294,11 @@ class Device:
                                (rx0, hy0, hx0, hy1), (hx1, hy0, rx1, hy1)):
             add("Activ", x0, y0, x1, y1, supply)
         inset = d.ring_metal_inset(rw)
-        for x0, y0, x1, y1 in ((rx0, ry0, rx1, hy0), (rx0, hy1, rx1, ry1),
-                               (rx0, ry0, hx0, ry1), (hx1, ry0, rx1, ry1)):
+        self.ring_sides = [
             add("Metal1", x0 + inset, y0 + inset, x1 - inset, y1 - inset,
                 supply)
+            for x0, y0, x1, y1 in ((rx0, ry0, rx1, hy0), (rx0, hy1, rx1, ry1),
+                                   (rx0, ry0, hx0, ry1), (hx1, ry0, rx1, ry1))]
         pitch = t.ring_contact_pitch_max
         if pitch < d.cont + d.cont_space - 1e-9:
             raise DeviceError(f"ring contact pitch {pitch} um is below the "
@@ -419,6 +420,15 @@ class Device:
                                  self.to_abs_y(y), side,
                                  tuple(self.to_abs(r) for r in drawn)))
         return points
+
+    def column_points(self, terminal):
+        """Absolute centre of each contact column of a terminal."""
+        return [(cx, self.to_abs_y(snap((c0 + c1) / 2)))
+                for name, cx, c0, c1 in self.columns if name == terminal]
+
+    def ring_metal(self):
+        """Absolute Metal1 of the four ring sides."""
+        return [self.to_abs(rect) for rect in self.ring_sides]
 
     def ring_ties(self, terminal):
         """Absolute Metal1 joining each column of a terminal to its ring:

@@ -277,8 +277,9 @@ def route(devices, ports, rules, template, plan, dims, limit=MAX_TRIALS):
                                      "differs from its ring's supply")
                 for rect in device.ring_ties(terminal):
                     routing.wires.append(Wire(net, "tie", rect))
-                routing.terminals.append((device.name, terminal, net,
-                                          "ring"))
+                for x, y in device.column_points(terminal):
+                    routing.terminals.append((device.name, terminal, net,
+                                              (x, y), "ring"))
                 continue
             nets.setdefault(net, []).append((device, terminal))
     fixed += routing.wires
@@ -381,5 +382,5 @@ def route(devices, ports, rules, template, plan, dims, limit=MAX_TRIALS):
             routing.pins[net] = option.pin
         for point in option.points:
             routing.terminals.append((point.device, point.terminal, net,
-                                      (point.x, point.y)))
+                                      (point.x, point.y), point.side))
     return routing
