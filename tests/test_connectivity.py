@@ -66,6 +66,28 @@ def test_tie_left_out_opens_the_supply(build_cell, tmp_path):
     assert not verdict.matches
 
 
+def test_wire_across_device_metal_is_a_short(build_cell, tmp_path):
+    """A Metal1 strap along the foot of XMN0's columns, below every pad,
+    touches only the columns that the device draws."""
+    def bridge(data):
+        points = {(t[0], t[1]): t[3] for t in data["terminals"]}
+        inner = next(d["boxes"] for d in data["devices"]
+                     if d["device"] == "XMN0")
+
+        def under(point):
+            return next(b for b in inner if b[0] <= point[0] <= b[2] and
+                        b[1] <= point[1] <= b[3])
+        source, drain = under(points["XMN0", "S"]), \
+            under(points["XMN0", "D"])
+        foot = max(source[1], drain[1])
+        data["wires"].append({"net": "VSS", "kind": "trunk",
+                              "layer": "Metal1",
+                              "box": [source[0], foot, drain[2],
+                                      foot + 0.16]})
+    verdict = edited(build_cell, tmp_path, "INV_X1", bridge)
+    assert "net VSS: joined to XMN0.D, XMP0.D, port Y" in verdict.problems
+
+
 def test_source_and_drain_may_trade_places(build_cell, tmp_path):
     def flip(data):
         for item in data["terminals"]:

@@ -6,7 +6,8 @@
 A graph is built from a cell's route record: every wire is a node, wires
 that touch on one layer or meet through Via1 are joined, each terminal
 point joins the wires under it, each pin joins the Metal2 under it, and
-rails and ring metal join the Metal1 they touch. Its pieces must group the
+rails, ring metal and the Metal1 drawn inside each ring join the Metal1
+they touch, so a wire that crosses a device's column is seen. Its pieces must group the
 device terminals and ports exactly as the schematic's nets do.
 """
 
@@ -77,6 +78,8 @@ def read_record(path):
         rings = [(ring["device"],
                   [_box(b, f"{path} ring") for b in ring["boxes"]])
                  for ring in data["rings"]]
+        wires += [(None, "Metal1", _box(b, f"{path} device"))
+                  for unit in data["devices"] for b in unit["boxes"]]
     except (ValueError, KeyError, TypeError) as error:
         raise CheckError(f"route record {path} is unreadable: {error!r}")
     return data.get("cell"), wires, terminals, pins, rails, rings

@@ -196,6 +196,10 @@ def write_route_record(cell, path):
             "rails": {net: [r.x0, r.y0, r.x1, r.y1]
                       for net, (r,) in sorted(cell.pins.items())
                       if r.layer == "Metal1"},
+            "devices": [{"device": unit.name,
+                         "boxes": [[r.x0, r.y0, r.x1, r.y1]
+                                   for r in unit.inner_metal()]}
+                        for unit in cell.devices],
             "rings": [{"device": unit.name, "net": unit.nets["B"],
                        "boxes": [[r.x0, r.y0, r.x1, r.y1]
                                  for r in unit.ring_metal()]}

@@ -426,6 +426,13 @@ class Device:
         return [(cx, self.to_abs_y(snap((c0 + c1) / 2)))
                 for name, cx, c0, c1 in self.columns if name == terminal]
 
+    def inner_metal(self):
+        """Absolute Metal1 of the device inside its ring: source and drain
+        columns, gate pads and the bar that joins them."""
+        sides = {id(rect) for rect in self.ring_sides}
+        return [self.to_abs(rect) for rect in self.local.rects
+                if rect.layer == "Metal1" and id(rect) not in sides]
+
     def ring_metal(self):
         """Absolute Metal1 of the four ring sides."""
         return [self.to_abs(rect) for rect in self.ring_sides]

@@ -21,12 +21,18 @@ make test
 ```
 
 `make library` creates the Python environment in `.venv`, draws every cell
-and writes all views into `build/`. `make test` runs the pytest suite, then
-`signoff run signoff/atvorn.toml`, then the project's own guard-ring check
-on every cell and on the abutment array that signoff leaves behind
-(`make rings rings-abutment`). `make views` copies the views in `build/`
-over the committed ones in `lef/`, `verilog/`, `cdl/` and `doc/cells.md`,
-and signoff's rebuilt check fails when they differ.
+and writes all views into `build/`. `make test` also draws the release 0.2
+routing cases into `build/cases` (`make cases`), runs the pytest suite and
+`signoff run signoff/atvorn.toml`, and then the project's own checks on
+what signoff leaves behind. These are the guard-ring check on every cell
+and on signoff's abutment array (`make rings rings-abutment`), and the
+router connectivity check (`make connectivity`). The connectivity check
+compares the router's wire record of each cell with its schematic and must
+give the same verdict as signoff's lvs, on the library cells and on the
+routing cases, whose LVS is run by `signoff run signoff/cases.toml --only
+lvs`. `make views` copies the views in `build/` over the committed ones in
+`lef/`, `verilog/`, `cdl/` and `doc/cells.md`, and signoff's rebuilt check
+fails when they differ.
 
 ## 2. Sign-off
 
