@@ -8,7 +8,8 @@ PY       := $(VENV)/bin/python
 JOBS     ?= 4
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: library views test pytest signoff rings rings-abutment row-height clean
+.PHONY: library views test pytest signoff rings rings-abutment spacing \
+        spacing-abutment row-height clean
 
 # ---- Python environment ----
 $(VENV)/.installed: pyproject.toml
@@ -31,7 +32,8 @@ views: library
 test: library
 	@TIMEFORMAT='==== pytest: %0R s ===='; time $(PY) -m pytest -q -p no:cacheprovider tests
 	@TIMEFORMAT='==== signoff: %0R s ===='; time signoff run signoff/atvorn.toml
-	@TIMEFORMAT='==== own checks: %0R s ===='; time $(MAKE) --no-print-directory rings rings-abutment
+	@TIMEFORMAT='==== own checks: %0R s ===='; time $(MAKE) --no-print-directory rings rings-abutment \
+	    spacing spacing-abutment
 
 # ---- own guard-ring check ----
 rings: library
@@ -39,6 +41,22 @@ rings: library
 
 rings-abutment:
 	$(PY) -m atvorn.checks.rings build/signoff/atvorn/abutment/placed.gds
+
+# ---- own drain spacing check ----
+# Signoff leaves Magic's netlists only after a run of its own, and the
+# copies in which it plants faults hold none. Without them the cells are
+# extracted here by signoff extract.
+NETLISTS  := build/signoff/atvorn/netlists
+EXTRACTED  = $(if $(wildcard $(NETLISTS)),$(NETLISTS),build/extracted)
+
+spacing: library
+	test -d $(NETLISTS) || signoff extract signoff/atvorn.toml \
+	    --out build/spacing --to build/extracted
+	$(PY) -m atvorn.checks.spacing --extracted $(EXTRACTED) build/gds/*.gds
+
+spacing-abutment:
+	$(PY) -m atvorn.checks.spacing --extracted $(NETLISTS) \
+	    --library build/gds build/signoff/atvorn/abutment/placed.gds
 
 # ---- track count and finger limits, rewrites doc/template.md ----
 row-height: $(VENV)/.installed
