@@ -10,7 +10,7 @@ CASES    := DFFR_X1 MUX2_X1 INV_X4 BUF_X2 AOI21_X1 TIEHI TIELO
 export PDK_ROOT ?= /opt/pdk
 
 .PHONY: library views cases test pytest signoff rings rings-abutment connectivity \
-        row-height clean
+        spacing spacing-abutment row-height clean
 
 # ---- Python environment ----
 $(VENV)/.installed: pyproject.toml
@@ -37,7 +37,8 @@ cases: $(VENV)/.installed
 test: library cases
 	@TIMEFORMAT='==== pytest: %0R s ===='; time $(PY) -m pytest -q -p no:cacheprovider tests
 	@TIMEFORMAT='==== signoff: %0R s ===='; time signoff run signoff/atvorn.toml
-	@TIMEFORMAT='==== own checks: %0R s ===='; time $(MAKE) --no-print-directory rings rings-abutment connectivity
+	@TIMEFORMAT='==== own checks: %0R s ===='; time $(MAKE) --no-print-directory rings rings-abutment \
+	    spacing spacing-abutment connectivity
 
 # ---- own guard-ring check ----
 rings: library
@@ -45,6 +46,22 @@ rings: library
 
 rings-abutment:
 	$(PY) -m atvorn.checks.rings build/signoff/atvorn/abutment/placed.gds
+
+# ---- own drain spacing check ----
+# Signoff leaves Magic's netlists only after a run of its own, and the
+# copies in which it plants faults hold none. Without them the cells are
+# extracted here by signoff extract.
+NETLISTS  := build/signoff/atvorn/netlists
+EXTRACTED  = $(if $(wildcard $(NETLISTS)),$(NETLISTS),build/extracted)
+
+spacing: library
+	test -d $(NETLISTS) || signoff extract signoff/atvorn.toml \
+	    --out build/spacing --to build/extracted
+	$(PY) -m atvorn.checks.spacing --extracted $(EXTRACTED) build/gds/*.gds
+
+spacing-abutment:
+	$(PY) -m atvorn.checks.spacing --extracted $(NETLISTS) \
+	    --library build/gds build/signoff/atvorn/abutment/placed.gds
 
 # ---- router connectivity, which must agree with signoff's lvs ----
 connectivity:
