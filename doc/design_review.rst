@@ -59,15 +59,19 @@ named in signoff/pending.
        different rings. Rings keep their own sides, never merge and stay
        0.105 um inside the side edges, so any diffusion lies at least
        0.615 um from an edge and the rule holds across abutment in any flip.
-     - Partly covered. Signoff's abutment check of every pair and flip
-       passed, but it applies the kit rules, which do not contain the
-       1.20 um rule. The project's guard ring check (atvorn.checks.rings,
-       tests/test_rings.py) runs in `make test` on every cell and on
-       signoff's abutment array, and the fault ring_gap shows that it
-       catches a ring opened by 5 nm. The drain spacing check is not built
-       yet. It will run on the cells and the abutment array with the drain
-       fault in release 0.1, and both checks will run on the routed block in
-       release 0.2.
+     - Covered on cells and the abutment array. Signoff's abutment check of
+       every pair and flip passed, but it applies the kit rules, which do
+       not contain the 1.20 um rule. The project's guard ring check
+       (atvorn.checks.rings, tests/test_rings.py) and drain spacing check
+       (atvorn.checks.spacing, tests/test_spacing.py) run in `make test` on
+       every cell and on signoff's abutment array. The tests
+       test_drains_at_the_limit (1.19 um fails, 1.21 um passes) and
+       test_array_drains_across_abutment hold the rule in a cell and
+       across an edge. The fault ring_gap shows that a ring opened by 5 nm
+       is caught, and the fault drain_spacing that two drains of NAND2_X1
+       moved to 1.19 um are caught. In the run named in the drain spacing
+       datasheet (2026-12-19) the least distance across abutment was
+       1.270 um. Both checks will run on the routed block in release 0.2.
    * - R2
      - A plain DC operating point of DFFR_X1 at CLK=0, D=0, RN=1 settled at
        the metastable point (q 1.595 V, qb 1.581 V) and drew 116 uA, about
@@ -134,8 +138,12 @@ named in signoff/pending.
      - Nets are taken from a KLayout connectivity extraction of the GDS and
        named by the rail and pin labels. The net count must match the
        extracted netlist, and an unlabelled diffusion is a failure.
-     - Not built yet. The drain spacing check will carry a case with a
-       missing label, which must fail (release 0.1).
+     - Covered for cells. Nets come from a KLayout extraction of the GDS
+       (atvorn.checks.spacing), and the count must equal Magic's netlist
+       (test_net_count_against_the_netlist). A missing rail label fails
+       (test_missing_rail_label), and so does a diffusion that reaches no
+       contact (test_diffusion_on_no_net). An unlabelled net is no longer a
+       failure, because a stack's middle node has no label (G3).
    * - R7
      - The lowest working supply followed the settling window (about 0.7 V
        with 10 ns, 0.45 V with 1 us), while the levels held down to about
@@ -258,3 +266,65 @@ differently. Each finding taken up so far is listed below.
      - Covered by the same run and tests as R4. At N = 18 the floorplan
        holds four trunk tracks, and the routed density of DFFR_X1 equals
        them.
+
+
+5 Cases of the Review of the Changes
+====================================
+
+The changes above were reviewed once more with the requirements and the
+whole plan. The five cases are listed below in the same form.
+
+.. list-table:: Review of the changes
+   :header-rows: 1
+   :widths: 5 27 12 30 26
+
+   * - No.
+     - Case
+     - Severity
+     - Fix or reason
+     - Covering test or run
+   * - G1
+     - The supply study's hand comparison was to catch a swapped edge on
+       delay. The two delays of INV_X1 differ by 2 %, so swapped they still
+       agree with the hand values within a factor of 1.5.
+     - Medium
+     - A swap is caught on energy per edge, where the rising output draws
+       about C V^2 from the supply and the falling output far less. The
+       delay comparison checks magnitude only.
+     - Not built yet. The supply study's hand comparison test (release
+       0.1).
+   * - G2
+     - NOR2_X1 sized to the inverter's effective resistance leaks 221 pW to
+       230 pW at ss, over the first ss limit of 200 pW, and its schematic
+       FO4 delay left no room for extraction.
+     - Medium
+     - The limits were set from schematic runs of the sized cells with
+       about 20 % room (300 ps and 5 pW at tt, 450 ps and 300 pW at ss).
+     - Not built yet. The FO4 bench under signoff (release 0.1).
+   * - G3
+     - On the routed block a net crosses between cells on Metal3, so an
+       extraction of Activ to Metal2 splits every net, and internal stack
+       nodes have no label, so failing every unlabelled diffusion would fail
+       every NAND2.
+     - Medium
+     - Supply nets are found by the rail labels and every other connected
+       piece is a signal net. On the block the extraction will cover every
+       routed layer, with names from the DEF.
+     - Covered for cells. test_stack_node_is_a_signal_net and
+       test_generated_cells_pass (tests/test_spacing.py) check NAND2 stack
+       nodes without labels like any other net. The block part comes with
+       the routed block (release 0.2).
+   * - G4
+     - OpenROAD's tapcell -distance D staggers rows and leaves 2D between
+       taps in a row.
+     - Medium
+     - The flow gives half the policy's spacing, and a test reads the DEF
+       for every tap-to-tap and row-end gap.
+     - Not built yet. The block test on the DEF (release 0.2).
+   * - G5
+     - Replacing the listed ring contact case with a test of a new rule would
+       swap a failing case for a passing one.
+     - Low
+     - Withdrawn with F1. The rule is kept and met, and the same case
+       passes.
+     - Not built yet. Comes with F1 in the repair issue.
