@@ -70,21 +70,27 @@ def _length(text, where):
     return round(float(match.group(1)) * SCALE[match.group(2)], 4)
 
 
+def logical_lines(text):
+    """SPICE lines with continuations joined and $ comments cut."""
+    lines, current = [], ""
+    for raw in text.splitlines():
+        line = raw.split("$")[0].rstrip()
+        if line.startswith("+"):
+            current += " " + line[1:]
+            continue
+        if current:
+            lines.append(current)
+        current = line
+    if current:
+        lines.append(current)
+    return lines
+
+
 def read_spice(path):
     path = Path(path)
     if not path.is_file():
         raise NetlistError(f"schematic not found: {path}")
-    lines, current = [], ""
-    for raw in path.read_text().splitlines():
-        text = raw.split("$")[0].rstrip()
-        if text.startswith("+"):
-            current += " " + text[1:]
-            continue
-        if current:
-            lines.append(current)
-        current = text
-    if current:
-        lines.append(current)
+    lines = logical_lines(path.read_text())
 
     cell = None
     for number, text in enumerate(lines, 1):

@@ -271,8 +271,10 @@ differently. Each finding taken up so far is listed below.
 5 Cases of the Review of the Changes
 ====================================
 
-The changes above were reviewed once more with the requirements and the
-whole plan. The five cases are listed below in the same form.
+The changes above were given to one more reviewer with the requirements
+and the whole plan, who worked cases with small ngspice runs on the kit's
+hv models, one OpenROAD run and one configuration check. The five cases are
+listed below in the same form.
 
 .. list-table:: Review of the changes
    :header-rows: 1

@@ -9,9 +9,7 @@ extracted netlist.
 """
 
 import argparse
-import datetime
 import math
-import subprocess
 import sys
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -19,12 +17,12 @@ from pathlib import Path
 import klayout.db as db
 import numpy
 
-from atvorn import ROOT
+from atvorn import runs
 from atvorn.checks.rings import (CheckError, Failure, flat_region,
                                  inner_point, plural, read)
 from atvorn.layout import template as templates
 from atvorn.layout.geometry import LAYERS
-from atvorn.netlist import SUPPLIES
+from atvorn.netlist import SUPPLIES, logical_lines
 
 NETLISTS = "build/signoff/atvorn/netlists"
 LIBRARY  = "build/gds"
@@ -122,19 +120,8 @@ def netlist_nets(path, cell):
     path = Path(path)
     if not path.is_file():
         raise CheckError(f"netlist {path} not found")
-    lines, current = [], ""
-    for raw in path.read_text().splitlines():
-        if raw.startswith("+"):
-            current += " " + raw[1:]
-            continue
-        if current:
-            lines.append(current)
-        current = raw
-    if current:
-        lines.append(current)
-
     name, nets, ended = None, set(), False
-    for text in lines:
+    for text in logical_lines(path.read_text()):
         words = text.split()
         if not words or words[0].startswith("*"):
             continue
@@ -564,20 +551,8 @@ def check(path, extracted=NETLISTS, library=LIBRARY, spacing=None):
 
 # ---- report ----------------------------------------------------------------
 def describe_run(argv):
-    try:
-        commit = subprocess.run(["git", "-C", str(ROOT), "rev-parse",
-                                 "--short", "HEAD"], capture_output=True,
-                                text=True, check=True).stdout.strip()
-        dirty = subprocess.run(["git", "-C", str(ROOT), "status",
-                                "--porcelain", "--", "atvorn", "cells",
-                                "spec"], capture_output=True, text=True,
-                               check=True).stdout.strip()
-    except (OSError, subprocess.CalledProcessError):
-        commit, dirty = "unknown", ""
-    state = " with uncommitted changes" if dirty else ""
     command = " ".join(["python -m atvorn.checks.spacing", *argv])
-    return (f"`{command}` on {datetime.date.today().isoformat()}, sources "
-            f"at commit {commit}{state}")
+    return runs.describe(command, ["atvorn", "cells", "spec"])
 
 
 def row(result, verdict):

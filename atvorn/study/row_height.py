@@ -9,15 +9,13 @@ total cell area is chosen.
 """
 
 import argparse
-import datetime
 import json
 import multiprocessing
-import subprocess
 import sys
 from dataclasses import dataclass, field, replace
 from pathlib import Path
 
-from atvorn import ROOT
+from atvorn import ROOT, runs
 from atvorn.layout import cell as cells
 from atvorn.layout import density, floorplan, place
 from atvorn.layout import template as templates
@@ -158,21 +156,8 @@ def run(jobs=1):
 
 # ---- report ----------------------------------------------------------------
 def describe_run():
-    """Command, date and source commit of this run."""
-    try:
-        commit = subprocess.run(["git", "-C", str(ROOT), "rev-parse",
-                                 "--short", "HEAD"], capture_output=True,
-                                text=True, check=True).stdout.strip()
-        dirty = subprocess.run(["git", "-C", str(ROOT), "status",
-                                "--porcelain", "--", "atvorn", "cells",
-                                "spec", "tests/cases/cells"],
-                               capture_output=True, text=True,
-                               check=True).stdout.strip()
-    except (OSError, subprocess.CalledProcessError):
-        commit, dirty = "unknown", ""
-    state = " with uncommitted changes" if dirty else ""
-    return (f"`make row-height` on {datetime.date.today().isoformat()}, "
-            f"sources at commit {commit}{state}")
+    return runs.describe("make row-height", ["atvorn", "cells", "spec",
+                                             "tests/cases/cells"])
 
 
 def _limits(trial):
