@@ -12,7 +12,7 @@ from atvorn import ROOT
 
 CELLS = ROOT / "cells"
 SUPPLIES = ("VDD", "VSS")
-SCALE = {"": 1.0, "u": 1.0, "n": 1e-3, "m": 1e3}
+SCALE = {"u": 1.0, "n": 1e-3, "m": 1e3}
 
 
 class NetlistError(ValueError):
@@ -67,6 +67,10 @@ def _length(text, where):
     match = re.fullmatch(r"([0-9.]+(?:e-?[0-9]+)?)([unm]?)", text.lower())
     if not match:
         raise NetlistError(f"{where}: cannot read length {text!r}")
+    if not match.group(2):
+        raise NetlistError(f"{where}: length {text!r} has no unit, and "
+                           "ngspice would read it as metres; write it in "
+                           "um (for example 0.6u)")
     return round(float(match.group(1)) * SCALE[match.group(2)], 4)
 
 

@@ -245,7 +245,7 @@ fix is now part of the design description of the parts not yet built.
 =============================
 
 The first build of INV_X1, TAP and FILL measured what the plan had stated
-differently. Each finding taken up so far is listed below.
+differently. Both findings are listed below.
 
 .. list-table:: First build
    :header-rows: 1
@@ -256,6 +256,20 @@ differently. Each finding taken up so far is listed below.
      - Severity
      - Fix or reason
      - Covering test or run
+   * - F1
+     - Ring contacts were placed at 0.34 um from each corner inward, which
+       left one wider gap in each side (0.49 um in INV_X1 at 16 tracks and
+       0.615 um at 18 tracks), and the rule of at most 0.34 um was listed
+       as unmet.
+     - Low, because only the contact pitch of the rings was affected.
+     - Each side's contacts sit at exactly the kit's least pitch (Cnt.a +
+       Cnt.b) and are centred on the side, so the remainder lies at its two
+       ends. The top and bottom rows run between the left and right sides,
+       so no corner contact belongs to two sides. The area is unchanged.
+     - Covered. test_ring_contact_pitch_max (tests/test_device.py) passes
+       unchanged, without its former xfail marker. The largest gap between
+       ring contacts is 0.34 um in every cell and routing case, and
+       signoff's drc, lvs and abutment passed on the cells.
    * - F2
      - The plan's three trunks at N = 16 left out the gate contact's Metal1
        pad, which needs 0.525 um to its ring. The channel held two trunks.
@@ -329,4 +343,4 @@ listed below in the same form.
      - Low
      - Withdrawn with F1. The rule is kept and met, and the same case
        passes.
-     - Not built yet. Comes with F1 in the repair issue.
+     - Covered as F1.

@@ -229,7 +229,7 @@ def test_floorplan_trunks(plan, template):
     ("ring_margin", 0.105, 0.10,  "below half of Act.b"),
     ("ring_width",  0.30,  0.295, "cannot hold a contact"),
     ("rail_width",  0.255, 0.245, "rails do not reach"),
-    ("height",      6.56,  6.555, "too short"),
+    ("height",      7.56,  7.555, "NW.e1: bands.nwell_bottom"),
 ])
 def test_floorplan_limit(rules, template, field, good, bad, message):
     floorplan.build(rules, replace(template, **{field: good}))
@@ -267,14 +267,17 @@ def test_single_contact_is_centred():
     assert row_for(0.1) == [round(START + 0.05, 4)]
 
 
-@pytest.mark.parametrize("span", [0.345, 0.675, 0.685, 1.82])
-def test_contact_row_one_wider_gap(span):
+@pytest.mark.parametrize("span, first", [
+    (0.34, 0.0), (0.345, 0.0), (0.35, 0.005), (0.675, 0.165),
+    (0.685, 0.0025), (1.82, 0.06)])
+def test_contact_row_is_centred(span, first):
     edges = row_for(span)
     gaps = [round(b - a, 4) for a, b in zip(edges, edges[1:])]
-    assert edges[0] == START
-    assert edges[-1] == round(START + span, 4)
-    assert gaps.count(PITCH) == len(gaps) - 1
-    assert PITCH < max(gaps) < 2 * PITCH
+    assert gaps == [PITCH] * (len(edges) - 1)
+    near = round(edges[0] - START, 4)
+    far = round(START + span - edges[-1], 4)
+    assert near == pytest.approx(first, abs=0.0025 + EPS)
+    assert 0 <= far - near <= 0.005 + EPS
 
 
 def test_contact_row_sweep():
@@ -283,11 +286,12 @@ def test_contact_row_sweep():
         edges = row_for(span)
         gaps = [round(b - a, 4) for a, b in zip(edges, edges[1:])]
         assert len(edges) == math.floor(span / PITCH + EPS) + 1, span
-        if len(edges) > 1:
-            assert edges[0] == START, span
-            assert edges[-1] == round(START + span, 4), span
-        assert all(PITCH - EPS <= gap < 2 * PITCH for gap in gaps), span
-        assert sum(gap > PITCH + EPS for gap in gaps) <= 1, span
+        assert all(abs(gap - PITCH) < EPS for gap in gaps), span
+        near = round(edges[0] - START, 4)
+        far = round(START + span - edges[-1], 4)
+        assert near >= -EPS and 0 <= far - near <= 0.005 + EPS, span
+        assert all(abs(e / 0.005 - round(e / 0.005)) < 1e-6
+                   for e in edges), span
 
 
 # ---- ring geometry ---------------------------------------------------------
@@ -353,10 +357,6 @@ def test_ring_contact_pitch(logic, template, dims):
             assert max(gaps) < 2 * pitch, where
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss (signoff/pending "
-                   "plan:rule:ring_contact_pitch): the one wider gap that "
-                   "contact_row leaves in a ring side (0.49 um in INV_X1) "
-                   "exceeds hardening.ring_contact_pitch_max of 0.34 um")
 def test_ring_contact_pitch_max(inverter, template):
     for unit in inverter.devices:
         for side, gaps in side_gaps(inverter, unit,

@@ -51,6 +51,7 @@ def test_continuations_and_scales(cases):
     ("missing_length",  r"XMN0: missing l"),
     ("unreadable_line", r"cannot read line 'C0 Y VSS 1f'"),
     ("bad_length",      r"XMN0: cannot read length '0.6um'"),
+    ("no_unit",         r"XMP0: length '1.4' has no unit"),
     ("short_device",    r"XMN0: expected d g s b model"),
     ("no_ends",         r"no complete \.subckt"),
     ("device_outside",  r"device outside \.subckt"),

@@ -8,6 +8,7 @@ import pytest
 
 from atvorn import ROOT
 from atvorn.layout import cell as cells
+from atvorn.layout import floorplan
 from atvorn.layout.device import DeviceError, least_fingers
 from atvorn.netlist import CELLS, load_cell
 from atvorn.study import row_height
@@ -49,8 +50,9 @@ def test_refit_splits_each_device():
 
 
 def test_widths_do_not_depend_on_tracks(rules, template, cases):
-    taller = replace(template, height=round(template.height + 2 *
-                                            template.track_pitch, 4))
+    taller = floorplan.fitted(rules, replace(
+        template, height=round(template.height + 2 * template.track_pitch,
+                               4)))
     for name in ("MUX2_X1", "AOI21_X1"):
         info, netlist = load_cell(name, cases / "cells")
         assert cells.build(info, netlist, rules, template).sites == \

@@ -11,7 +11,8 @@ below it. Fingers share one Activ island in the kit's S G D G S order.
 import math
 from dataclasses import dataclass
 
-from atvorn.layout.geometry import GRID, Rect, Shapes, snap, snap_up
+from atvorn.layout.geometry import (GRID, Rect, Shapes, snap, snap_down,
+                                    snap_up)
 
 
 class DeviceError(ValueError):
@@ -139,22 +140,18 @@ class DeviceRules:
 
 # ---- contact rows ----------------------------------------------------------
 def contact_row(start, stop, size, pitch):
-    """Contact lower edges from start to stop at a fixed pitch.
+    """Contact lower edges at exactly the pitch, centred from start to stop.
 
-    Contacts sit at exactly the pitch from each end inward. Where the
-    length is no multiple of the pitch, the one gap in the middle is wider.
+    The remainder of a length that is no multiple of the pitch lies at the
+    two ends. Where it is an odd number of grid steps, the far end takes
+    the extra step.
     """
     span = stop - start - size
     if span < -1e-9:
         return []
     count = int(math.floor(span / pitch + 1e-9)) + 1
-    if count == 1:
-        return [snap(start + span / 2)]
-    left = (count + 1) // 2
-    right = count - left
-    edges = [snap(start + i * pitch) for i in range(left)]
-    edges += [snap(stop - size - i * pitch) for i in reversed(range(right))]
-    return edges
+    first = start + snap_down((span - (count - 1) * pitch) / 2)
+    return [snap(first + i * pitch) for i in range(count)]
 
 
 # ---- fingers ---------------------------------------------------------------
@@ -299,12 +296,15 @@ class Device:
                 supply)
             for x0, y0, x1, y1 in ((rx0, ry0, rx1, hy0), (rx0, hy1, rx1, ry1),
                                    (rx0, ry0, hx0, ry1), (hx1, ry0, rx1, ry1))]
-        pitch = t.ring_contact_pitch_max
-        if pitch < d.cont + d.cont_space - 1e-9:
-            raise DeviceError(f"ring contact pitch {pitch} um is below the "
-                              f"kit's {d.cont + d.cont_space} um")
+        pitch = d.cont + d.cont_space
+        if pitch > t.ring_contact_pitch_max + 1e-9:
+            raise DeviceError(f"the kit's least contact pitch {pitch} um is "
+                              "above hardening.ring_contact_pitch_max "
+                              f"{t.ring_contact_pitch_max} um")
+        # Corners hold no contact. A corner contact would belong to two
+        # sides, and the side it does not align with would get a wider gap.
         edge = d.act_encl_cont
-        for x in contact_row(rx0 + edge, rx1 - edge, d.cont, pitch):
+        for x in contact_row(rx0 + rw, rx1 - rw, d.cont, pitch):
             add("Cont", x, ry0 + edge, x + d.cont, ry0 + edge + d.cont)
             add("Cont", x, ry1 - edge - d.cont, x + d.cont, ry1 - edge)
         side_start = ry0 + edge + d.cont + d.cont_space

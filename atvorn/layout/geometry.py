@@ -32,6 +32,11 @@ def snap(value):
     return round(round(value / GRID) * GRID, 4)
 
 
+def snap_down(value):
+    """Round down onto the manufacturing grid."""
+    return round(math.floor(round(value / GRID, 6)) * GRID, 4)
+
+
 def snap_up(value):
     """Round up onto the manufacturing grid."""
     return round(math.ceil(round(value / GRID, 6)) * GRID, 4)

@@ -9,6 +9,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from atvorn import ROOT
+from atvorn.layout.geometry import GRID
 
 DEFAULT = ROOT / "spec" / "template.toml"
 
@@ -19,7 +20,10 @@ SCHEMA = {
     "rails": {"layer": str, "width": float, "keepout": float},
     "pins": {"layer": str, "offset": float, "pitch": float,
              "min_length": float},
-    "bands": {"thickgateox_overhang": float},
+    "bands": {"nwell_bottom": float, "nwell_top": float,
+              "nwell_overhang": float, "psd_top": float,
+              "thickgateox_overhang": float},
+    "taps": {"cell": str, "row_ends": bool, "max_spacing": float},
     "devices": {"nmos": str, "pmos": str, "nmos_finger_max": float,
                 "pmos_finger_max": float},
     "hardening": {"ring_edge_margin": float, "drain_spacing": float,
@@ -52,7 +56,14 @@ class Template:
     pin_offset: float
     pin_pitch: float
     pin_min_length: float
+    nwell_bottom: float
+    nwell_top: float
+    nwell_overhang: float
+    psd_top: float
     tgo_overhang: float
+    tap_cell: str
+    tap_row_ends: bool
+    tap_spacing: float
     nmos: str
     pmos: str
     nmos_finger_max: float
@@ -112,6 +123,7 @@ def load(path=DEFAULT):
 
     site, rails, pins = data["site"], data["rails"], data["pins"]
     bands, devices, hard = data["bands"], data["devices"], data["hardening"]
+    taps = data["taps"]
 
     # ---- grid ----
     if not _on_grid(site["height"], site["track_pitch"]):
@@ -125,6 +137,10 @@ def load(path=DEFAULT):
         raise TemplateError(f"{path}: pins.offset {pins['offset']} um is off "
                             "the Metal2 track grid (half a pitch from the "
                             "edge)")
+    for key, value in bands.items():
+        if not _on_grid(value, GRID):
+            raise TemplateError(f"{path}: bands.{key} {value} um is off the "
+                                f"{GRID} um grid")
     if hard["ring_policy"] not in RING_POLICIES:
         raise TemplateError(f"{path}: unknown hardening.ring_policy "
                             f"{hard['ring_policy']!r}")
@@ -136,7 +152,11 @@ def load(path=DEFAULT):
         rail_keepout=rails["keepout"],
         pin_layer=pins["layer"], pin_offset=pins["offset"],
         pin_pitch=pins["pitch"], pin_min_length=pins["min_length"],
+        nwell_bottom=bands["nwell_bottom"], nwell_top=bands["nwell_top"],
+        nwell_overhang=bands["nwell_overhang"], psd_top=bands["psd_top"],
         tgo_overhang=bands["thickgateox_overhang"],
+        tap_cell=taps["cell"], tap_row_ends=taps["row_ends"],
+        tap_spacing=taps["max_spacing"],
         nmos=devices["nmos"], pmos=devices["pmos"],
         nmos_finger_max=devices["nmos_finger_max"],
         pmos_finger_max=devices["pmos_finger_max"],

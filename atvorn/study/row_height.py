@@ -79,15 +79,17 @@ def sources():
     return loaded
 
 
-def variant(base, tracks, nmos_limit, pmos_limit):
-    return replace(base, height=round(tracks * base.track_pitch, 4),
-                   nmos_finger_max=nmos_limit, pmos_finger_max=pmos_limit)
+def variant(rules, base, tracks, nmos_limit, pmos_limit):
+    """A candidate template, with band edges fitted to its rows."""
+    return floorplan.fitted(rules, replace(
+        base, height=round(tracks * base.track_pitch, 4),
+        nmos_finger_max=nmos_limit, pmos_finger_max=pmos_limit))
 
 
 def try_template(rules, base, loaded, tracks, nmos_limit, pmos_limit):
     trial = Trial(nmos_limit, pmos_limit, tracks)
-    template = variant(base, tracks, nmos_limit, pmos_limit)
     try:
+        template = variant(rules, base, tracks, nmos_limit, pmos_limit)
         plan = floorplan.build(rules, template)
     except floorplan.FloorplanError as error:
         trial.failure = f"rows do not fit: {error}"

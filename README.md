@@ -87,6 +87,10 @@ for nmos and 1.40 um for pmos. `make row-height` chose them as the pair of
 least total area in which every release 0.1 and 0.2 cell routes, with
 DFFR_X1 and MUX2_X1 as routing cases, and rewrites doc/template.md. It takes
 about 2 min on 8 workers (`JOBS=8`) and is not part of `make library`.
+`spec/template.toml` also holds the NWell, pSD and ThickGateOx band edges
+and the tap policy (a TAP at both ends of every row and at most 20 um
+between TAP cells). The build checks each band edge against the kit rule
+that it serves and stops when one breaks it.
 
 ## 5. Repository
 
