@@ -1,0 +1,7 @@
+* ----------------------------------------------------------------------------
+* double_equals.sp : width parameter with a second equals sign
+* ----------------------------------------------------------------------------
+.subckt INV_X1 A Y VDD VSS
+XMN0 Y A VSS VSS sg13_hv_nmos w=0.6u=1 l=0.45u ng=1 m=1
+XMP0 Y A VDD VDD sg13_hv_pmos w=1.4u l=0.4u ng=1 m=1
+.ends INV_X1
