@@ -64,14 +64,25 @@ class CellInfo:
 
 
 def _length(text, where):
-    match = re.fullmatch(r"([0-9.]+(?:e-?[0-9]+)?)([unm]?)", text.lower())
+    match = re.fullmatch(r"((?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:e[-+]?[0-9]+)?)"
+                         r"([unm]?)", text.lower())
     if not match:
         raise NetlistError(f"{where}: cannot read length {text!r}")
+    if float(match.group(1)) <= 0:
+        raise NetlistError(f"{where}: length {text!r} is not positive")
     if not match.group(2):
         raise NetlistError(f"{where}: length {text!r} has no unit, and "
                            "ngspice would read it as metres; write it in "
                            "um (for example 0.6u)")
     return round(float(match.group(1)) * SCALE[match.group(2)], 4)
+
+
+def _count(params, key, where):
+    text = params.get(key, "1")
+    if not re.fullmatch(r"[1-9][0-9]*", text):
+        raise NetlistError(f"{where}: {key}={text} is not a whole number of "
+                           "at least 1")
+    return int(text)
 
 
 def logical_lines(text):
@@ -81,6 +92,10 @@ def logical_lines(text):
         line = raw.split("$")[0].rstrip()
         if line.startswith("+"):
             current += " " + line[1:]
+            continue
+
+        # a comment line does not end the line that a continuation extends
+        if line.lstrip().startswith("*"):
             continue
         if current:
             lines.append(current)
@@ -129,7 +144,7 @@ def read_spice(path):
             cell.devices.append(Transistor(
                 words[0], model, *nodes[:4],
                 w=_length(params["w"], where), l=_length(params["l"], where),
-                ng=int(params.get("ng", "1")), m=int(params.get("m", "1"))))
+                ng=_count(params, "ng", where), m=_count(params, "m", where)))
         elif head.startswith("."):
             continue
         else:

@@ -1,6 +1,8 @@
 # ----------------------------------------------------------------------------
 # test_netlist.py : cell schematics and cell.toml reader
 # ----------------------------------------------------------------------------
+import re
+
 import pytest
 
 from atvorn.netlist import (CELLS, NetlistError, load_cell, read_info,
@@ -108,3 +110,47 @@ def test_garbled_info(cases):
     path = cases / "netlist" / "GARBLED_X1" / "cell.toml"
     with pytest.raises(NetlistError, match="GARBLED_X1"):
         read_info(path)
+
+
+# ---- lengths and counts ----------------------------------------------------
+def one_device(tmp_path, params):
+    path = tmp_path / "INV_X1.sp"
+    path.write_text(".subckt INV_X1 A Y VDD VSS\n"
+                    f"XMN0 Y A VSS VSS sg13_hv_nmos {params}\n"
+                    ".ends INV_X1\n")
+    return read_spice(path)
+
+
+@pytest.mark.parametrize("width, value", [("0.6u", 0.6), (".6u", 0.6),
+                                          ("600n", 0.6), ("6e-1u", 0.6),
+                                          ("6e+2n", 0.6), ("0.0006m", 0.6)])
+def test_length_forms(tmp_path, width, value):
+    netlist = one_device(tmp_path, f"w={width} l=0.45u")
+    assert netlist.devices[0].w == value
+
+
+@pytest.mark.parametrize("width, message", [
+    ("0.6.1u", "cannot read length '0.6.1u'"),
+    (".u", "cannot read length '.u'"),
+    ("0u", "length '0u' is not positive"),
+    ("0.6", "length '0.6' has no unit"),
+])
+def test_length_refused(tmp_path, width, message):
+    with pytest.raises(NetlistError, match=f"XMN0: {re.escape(message)}"):
+        one_device(tmp_path, f"w={width} l=0.45u")
+
+
+@pytest.mark.parametrize("params, message", [
+    ("ng=2.0", "ng=2.0 is not a whole number"),
+    ("ng=0", "ng=0 is not a whole number"),
+    ("m=x", "m=x is not a whole number"),
+])
+def test_count_refused(tmp_path, params, message):
+    with pytest.raises(NetlistError, match=f"XMN0: {re.escape(message)}"):
+        one_device(tmp_path, f"w=0.6u l=0.45u {params}")
+
+
+def test_comment_inside_continued_line(cases):
+    netlist = read_spice(cases / "netlist" / "commented.sp")
+    assert (netlist.devices[0].w, netlist.devices[0].l) == (0.6, 0.45)
+
