@@ -403,3 +403,15 @@ def test_drain_spacing_between_signal_nets(logic, template):
             if signals(a) and signals(b) and signals(a) != signals(b):
                 assert gap_between(activ(a), activ(b)) >= \
                     template.drain_spacing - EPS, (a.name, b.name)
+
+
+@pytest.mark.parametrize("limit, fits", [(0.34, True), (0.335, False)])
+def test_ring_contact_pitch_limit_of_the_spec(plan, dims, template, limit,
+                                              fits):
+    spec = replace(template, ring_contact_pitch_max=limit)
+    if fits:
+        device(plan, dims, spec, "nmos", 0.6, 0.45)
+        return
+    with pytest.raises(DeviceError, match="least contact pitch 0.34 um is "
+                       "above hardening.ring_contact_pitch_max 0.335 um"):
+        device(plan, dims, spec, "nmos", 0.6, 0.45)

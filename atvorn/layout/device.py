@@ -296,7 +296,7 @@ class Device:
                 supply)
             for x0, y0, x1, y1 in ((rx0, ry0, rx1, hy0), (rx0, hy1, rx1, ry1),
                                    (rx0, ry0, hx0, ry1), (hx1, ry0, rx1, ry1))]
-        pitch = d.cont + d.cont_space
+        pitch = snap(d.cont + d.cont_space)
         if pitch > t.ring_contact_pitch_max + 1e-9:
             raise DeviceError(f"the kit's least contact pitch {pitch} um is "
                               "above hardening.ring_contact_pitch_max "
