@@ -13,16 +13,7 @@ from atvorn.checks import rings
 from atvorn.layout import cell as cells
 from atvorn.layout.geometry import LAYERS
 from cases.rings import RING, SLOT, SPACE, Sketch, array, cut
-
-
-def failed(report, reason):
-    assert not report.passed, report.failures
-    assert any(reason in f.reason for f in report.failures), report.failures
-
-
-def only(report, reason):
-    assert not report.passed
-    assert {f.reason for f in report.failures} == {reason}, report.failures
+from reports import failed, only
 
 
 @pytest.fixture

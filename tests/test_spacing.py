@@ -17,18 +17,9 @@ from atvorn.checks.rings import GDS_HEADER
 from cases.rings import boundary
 from cases.spacing import (MAGIC_FILL, MAGIC_INV, SIDE, Drawing, edge_cell,
                            facing, flatten, place, row, stack)
+from reports import failed, only
 
 LIBRARY = ("INV_X1", "NAND2_X1", "NOR2_X1", "TAP", "FILL")
-
-
-def failed(report, reason):
-    assert not report.passed, report.failures
-    assert any(reason in f.reason for f in report.failures), report.failures
-
-
-def only(report, reason):
-    assert not report.passed
-    assert {f.reason for f in report.failures} == {reason}, report.failures
 
 
 def run(drawing, tmp_path, **netlist):
