@@ -19,8 +19,18 @@ LAYERS = {
     "Metal2.text":  (10, 25),
     "pSD":          (14, 0),
     "Via1":         (19, 0),
+    "Via2":         (29, 0),
+    "Metal3":       (30, 0),
     "NWell":        (31, 0),
     "ThickGateOx":  (44, 0),
+    "Via3":         (49, 0),
+    "Metal4":       (50, 0),
+    "Via4":         (66, 0),
+    "Metal5":       (67, 0),
+    "TopVia1":      (125, 0),
+    "TopMetal1":    (126, 0),
+    "TopVia2":      (133, 0),
+    "TopMetal2":    (134, 0),
     "prBoundary":   (189, 4),
 }
 
