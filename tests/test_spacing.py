@@ -7,6 +7,7 @@ import subprocess
 import sys
 
 import gdstk
+import klayout.db as db
 import pytest
 
 from atvorn import ROOT
@@ -162,6 +163,54 @@ def test_same_net_and_supply_are_exempt(tmp_path, left, right, passes):
         return
     only(report, "drains of Y and Z 1.050 um apart, below the 1.20 um "
          "drain spacing")
+
+
+# ---- pair search -----------------------------------------------------------
+def every_pair(pieces, limit):
+    """measure() by a table of every pair."""
+    least, worst = None, {}
+    for first in range(len(pieces)):
+        for second in range(first + 1, len(pieces)):
+            a, b = pieces[first], pieces[second]
+            if a[1] == b[1] or a[3] == b[3]:
+                continue
+            found = (spacing.polygon_distance(a[0], b[0]), first, second)
+            least = found if least is None else min(least, found)
+            if found[0] < limit - 1e-6:
+                key = frozenset(((a[1], a[3]), (b[1], b[3])))
+                worst[key] = min(worst.get(key, found), found)
+    return least, sorted(worst.values())
+
+
+def random_pieces(seed, count):
+    """Rectangles and L shapes on four nets in six rings, in database
+    units, some of them overlapping."""
+    generator = random.Random(seed)
+    pieces = []
+    for _ in range(count):
+        x = generator.randrange(0, 60000, 5)
+        y = generator.randrange(0, 20000, 5)
+        w = generator.randrange(150, 3000, 5)
+        h = generator.randrange(150, 3000, 5)
+        if generator.random() < 0.3:
+            points = [(x, y), (x + w, y), (x + w, y + h // 2),
+                      (x + w // 2, y + h // 2), (x + w // 2, y + h),
+                      (x, y + h)]
+            polygon = db.Polygon([db.Point(*p) for p in points])
+        else:
+            polygon = db.Polygon(db.Box(x, y, x + w, y + h))
+        pieces.append((polygon, generator.randrange(4), "",
+                       generator.randrange(6)))
+    return pieces
+
+
+# Seeds 1, 2 and 7 leave no pair or the least pair beyond the first reach,
+# so that the reach is doubled.
+@pytest.mark.parametrize("seed, count", [(1, 2), (2, 3), (7, 6), (8, 8),
+                                         (3, 12), (4, 40), (5, 80)])
+def test_pair_search_agrees_with_every_pair(seed, count):
+    pieces = random_pieces(seed, count)
+    assert spacing.measure(pieces, 1200.0) == every_pair(pieces, 1200.0)
 
 
 # ---- stack node without a label --------------------------------------------

@@ -15,7 +15,6 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 import klayout.db as db
-import numpy
 
 from atvorn import runs
 from atvorn.checks.rings import (CheckError, Failure, flat_region,
@@ -177,16 +176,37 @@ def polygon_distance(first, second):
     return least
 
 
-def box_gaps(boxes):
-    """Distance between every two boxes, never more than their polygons'."""
-    sides = numpy.array([(b.left, b.bottom, b.right, b.top) for b in boxes],
-                        dtype=float)
-    x0, y0, x1, y1 = sides.T
-    dx = numpy.maximum(0, numpy.maximum(x0[:, None] - x1[None, :],
-                                        x0[None, :] - x1[:, None]))
-    dy = numpy.maximum(0, numpy.maximum(y0[:, None] - y1[None, :],
-                                        y0[None, :] - y1[:, None]))
-    return numpy.hypot(dx, dy)
+def box_gap(first, second):
+    dx = max(0, first.left - second.right, second.left - first.right)
+    dy = max(0, first.bottom - second.top, second.bottom - first.top)
+    return math.hypot(dx, dy)
+
+
+class Grid:
+    """Boxes in square buckets, so that near boxes are found without a
+    table of every pair."""
+
+    def __init__(self, boxes, size):
+        self.size = max(1, int(math.ceil(size)))
+        self.buckets = {}
+        for index, box in enumerate(boxes):
+            for key in self.keys(box, 0):
+                self.buckets.setdefault(key, []).append(index)
+
+    def keys(self, box, reach):
+        size = self.size
+        for i in range(int((box.left - reach) // size),
+                       int((box.right + reach) // size) + 1):
+            for j in range(int((box.bottom - reach) // size),
+                           int((box.top + reach) // size) + 1):
+                yield i, j
+
+    def near(self, box, reach=0):
+        """Indices of every box within reach of box, and some beyond."""
+        found = set()
+        for key in self.keys(box, reach):
+            found.update(self.buckets.get(key, ()))
+        return sorted(found)
 
 
 # ---- nets ------------------------------------------------------------------
@@ -315,14 +335,15 @@ def check_cell(layout, top, labels, spacing, result, fail):
 
     # rings of the signal diffusions
     pieces = []
+    nearby = Grid([hole.bbox() for hole in holes], 4 * spacing / dbu)
     for polygon, net in found:
         box = polygon.bbox()
         name = nets.name(net, corners[net])
         area = db.Region(polygon)
-        around = [index for index, hole in enumerate(holes)
-                  if hole.bbox().contains(box.p1) and
-                  hole.bbox().contains(box.p2) and
-                  not area.inside(db.Region(hole)).is_empty()]
+        around = [index for index in nearby.near(box)
+                  if holes[index].bbox().contains(box.p1) and
+                  holes[index].bbox().contains(box.p2) and
+                  not area.inside(db.Region(holes[index])).is_empty()]
         if not around:
             fail(f"diffusion of signal net {name} lies in no ring", box)
             continue
@@ -347,25 +368,42 @@ def measure(pieces, limit):
     closest pair of each two nets and rings below the limit."""
     if len(pieces) < 2:
         return None, []
+    boxes = [piece[0].bbox() for piece in pieces]
+    extent = db.Box()
+    for box in boxes:
+        extent += box
 
-    # Pairs are taken in the order of their box distance, which is never
-    # more than the polygon distance, until no closer or violating pair
-    # can follow.
-    gaps = box_gaps([piece[0].bbox() for piece in pieces])
-    order = numpy.argsort(gaps, axis=None, kind="stable")
+    # Pairs are searched within a reach that doubles until the least pair
+    # found is closer than the reach. A pair left out is at least the reach
+    # apart, because a polygon is never closer than its box. Two apart
+    # rectangles are exactly their box gap apart.
+    distances, reach = {}, max(limit, 1.0)
     least, worst = None, {}
-    for first, second in zip(*numpy.unravel_index(order, gaps.shape)):
-        gap = gaps[first, second]
-        if least is not None and gap > least[0] and gap >= limit:
+    while True:
+        grid = Grid(boxes, reach)
+        for first, box in enumerate(boxes):
+            for second in grid.near(box, reach):
+                a, b = pieces[first], pieces[second]
+                if second <= first or (first, second) in distances or \
+                        a[1] == b[1] or a[3] == b[3]:
+                    continue
+                gap = box_gap(box, boxes[second])
+                if gap >= reach:
+                    continue
+                if gap > 0 and a[0].is_box() and b[0].is_box():
+                    found = (gap, first, second)
+                else:
+                    found = (polygon_distance(a[0], b[0]), first, second)
+                distances[(first, second)] = found[0]
+                least = found if least is None else min(least, found)
+                if found[0] < limit - 1e-6:
+                    key = frozenset(((a[1], a[3]), (b[1], b[3])))
+                    worst[key] = min(worst.get(key, found), found)
+        if least is not None and least[0] < reach:
             break
-        a, b = pieces[first], pieces[second]
-        if first >= second or a[1] == b[1] or a[3] == b[3]:
-            continue
-        found = (polygon_distance(a[0], b[0]), int(first), int(second))
-        least = found if least is None else min(least, found)
-        if found[0] < limit - 1e-6:
-            key = frozenset(((a[1], a[3]), (b[1], b[3])))
-            worst[key] = min(worst.get(key, found), found)
+        if reach > extent.width() + extent.height():
+            break
+        reach *= 2
     return least, sorted(worst.values())
 
 
