@@ -5,11 +5,13 @@
 
 The least distance is hardening.drain_spacing of spec/template.toml. Nets
 come from the GDS alone, and their count must equal that of the cell's
-extracted netlist.
+extracted netlist. A routed block is extracted up to TopMetal2 and its
+signal nets are named from the DEF.
 """
 
 import argparse
 import math
+import re
 import sys
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -33,6 +35,16 @@ CONNECTIONS = [("Activ", "Cont"), ("GatPoly", "Cont"), ("Cont", "Metal1"),
                ("Metal1", "Via1"), ("Via1", "Metal2")]
 LABELS      = {"Metal1.text": "Metal1", "Metal1.pin": "Metal1",
                "Metal2.text": "Metal2", "Metal2.pin": "Metal2"}
+
+# ---- routed block ----
+ROUTING = ["Via2", "Metal3", "Via3", "Metal4", "Via4", "Metal5", "TopVia1",
+           "TopMetal1", "TopVia2", "TopMetal2"]
+BLOCK_CONDUCTORS  = CONDUCTORS + ROUTING
+BLOCK_CONNECTIONS = CONNECTIONS + [
+    ("Metal2", "Via2"), ("Via2", "Metal3"), ("Metal3", "Via3"),
+    ("Via3", "Metal4"), ("Metal4", "Via4"), ("Via4", "Metal5"),
+    ("Metal5", "TopVia1"), ("TopVia1", "TopMetal1"),
+    ("TopMetal1", "TopVia2"), ("TopVia2", "TopMetal2")]
 
 # ---- instances of an abutment array ----
 MATCHED = ["Activ", "GatPoly", "Cont", "Metal1", "Via1", "Metal2", "pSD",
@@ -65,6 +77,8 @@ class Result:
     instances: dict = None
     labels_unused: int = 0
     measured: bool = False
+    block: bool = False
+    placed: dict = None
 
     @property
     def array(self):
@@ -72,7 +86,8 @@ class Result:
 
     @property
     def nets(self):
-        return self.signal + (self.rails if self.array else self.supply)
+        joined = self.array or self.block
+        return self.signal + (self.rails if joined else self.supply)
 
 
 @dataclass
@@ -89,7 +104,11 @@ class Report:
         verdict = "pass" if self.passed else "FAIL"
         parts = [f"{self.path}: {verdict}"]
         for result in self.results:
-            if result.array:
+            if result.block:
+                count = sum((result.placed or {}).values())
+                text = (f"block {result.name} with "
+                        f"{plural(count, 'placed instance')}")
+            elif result.array:
                 count = sum(result.instances.values())
                 text = (f"array {result.name} with "
                         f"{plural(count, 'identified instance')}")
@@ -116,10 +135,15 @@ class Report:
 # ---- extracted netlist -----------------------------------------------------
 def netlist_nets(path, cell):
     """Ports and device terminals of one Magic netlist."""
+    return read_netlist(path, cell)[1]
+
+
+def read_netlist(path, cell):
+    """Ports, and ports with device terminals, of one Magic netlist."""
     path = Path(path)
     if not path.is_file():
         raise CheckError(f"netlist {path} not found")
-    name, nets, ended = None, set(), False
+    name, ports, nets, ended = None, set(), set(), False
     for text in logical_lines(path.read_text()):
         words = text.split()
         if not words or words[0].startswith("*"):
@@ -131,6 +155,7 @@ def netlist_nets(path, cell):
             if head != ".subckt" or len(words) < 2:
                 raise CheckError(f"{path}: line outside .subckt: {text!r}")
             name = words[1]
+            ports.update(words[2:])
             nets.update(words[2:])
         elif head == ".ends":
             ended = True
@@ -147,7 +172,7 @@ def netlist_nets(path, cell):
         raise CheckError(f"{path}: no complete .subckt")
     if name != cell:
         raise CheckError(f"{path} describes {name}, not {cell}")
-    return nets
+    return ports, nets
 
 
 # ---- distances -------------------------------------------------------------
@@ -231,13 +256,14 @@ def texts(layout, top):
 class Nets:
     """Connected components of the conductors, named by their labels."""
 
-    def __init__(self, regions, labels, name, dbu):
+    def __init__(self, regions, labels, name, dbu, conductors=CONDUCTORS,
+                 connections=CONNECTIONS):
         self.regions, self.dbu = regions, dbu
         self.extractor = db.LayoutToNetlist(name, dbu)
-        for layer in CONDUCTORS:
+        for layer in conductors:
             self.extractor.register(regions[layer], layer)
             self.extractor.connect(regions[layer])
-        for lower, upper in CONNECTIONS:
+        for lower, upper in connections:
             self.extractor.connect(regions[lower], regions[upper])
         self.extractor.extract_netlist()
         circuits = list(self.extractor.netlist().each_circuit())
@@ -288,7 +314,8 @@ class Nets:
 
 
 # ---- one top cell ----------------------------------------------------------
-def check_cell(layout, top, labels, spacing, result, fail):
+def check_cell(layout, top, labels, spacing, result, fail, extract=None):
+    """extract(conductors) gives the nets, by default from labels."""
     dbu = layout.dbu
     regions = {name: flat_region(layout, top, name) for name in LAYERS}
     poly = regions["GatPoly"]
@@ -307,7 +334,10 @@ def check_cell(layout, top, labels, spacing, result, fail):
     # source and drain stay two nets.
     conductors = dict(regions)
     conductors["Activ"] = regions["Activ"] - poly
-    nets = Nets(conductors, labels, result.name, dbu)
+    if extract is None:
+        nets = Nets(conductors, labels, result.name, dbu)
+    else:
+        nets = extract(conductors)
     for problem in nets.problems:
         fail(problem)
     result.supply = len(nets.supply)
@@ -543,6 +573,569 @@ def identify(layout, top, masters, extracted, result, fail):
     return labels
 
 
+# ---- DEF of a routed block -------------------------------------------------
+# Statements and sections that hold nothing the check needs. Any other
+# statement, section or option stops the check, so that a DEF the reader
+# does not understand can never pass.
+DEF_STATEMENTS = {"VERSION", "DIVIDERCHAR", "BUSBITCHARS", "DESIGN",
+                  "TECHNOLOGY", "HISTORY", "DIEAREA", "ROW", "TRACKS",
+                  "GCELLGRID", "COMPONENTMASKSHIFT"}
+DEF_SECTIONS   = {"VIAS", "NONDEFAULTRULES", "REGIONS", "GROUPS",
+                  "BLOCKAGES", "FILLS", "STYLES", "SCANCHAINS", "SLOTS"}
+PLACEMENTS     = {"PLACED", "FIXED", "COVER"}
+COMPONENT_KEYS = {"SOURCE", "WEIGHT", "HALO", "ROUTEHALO", "EEQMASTER",
+                  "REGION", "PROPERTY", "MASKSHIFT", "GENERATE", "FOREIGN"}
+NET_KEYS       = {"USE", "ROUTED", "FIXED", "COVER", "NOSHIELD", "SOURCE",
+                  "WEIGHT", "PROPERTY", "SHIELDNET", "NONDEFAULTRULE",
+                  "FIXEDBUMP", "FREQUENCY", "ORIGINAL", "PATTERN", "ESTCAP",
+                  "XTALK"}
+PIN_KEYS       = {"SPECIAL", "DIRECTION", "NETEXPR", "SUPPLYSENSITIVITY",
+                  "GROUNDSENSITIVITY", "USE"}
+SHAPE_KEYS     = {"MASK", "SPACING", "DESIGNRULEWIDTH"}
+
+# FW and FE are left out: no standard cell row uses them, and their mirror
+# axis would have to be taken on trust.
+ORIENTS = {"N": db.Trans.R0, "S": db.Trans.R180, "W": db.Trans.R90,
+           "E": db.Trans.R270, "FN": db.Trans.M90, "FS": db.Trans.M0}
+
+
+@dataclass
+class Component:
+    name: str
+    macro: str
+    x: int
+    y: int
+    orient: str
+
+
+@dataclass
+class Design:
+    path: str
+    name: str = None
+    units: int = None
+    components: dict = field(default_factory=dict)
+    pins: dict = field(default_factory=dict)
+    special: list = field(default_factory=list)
+    nets: dict = field(default_factory=dict)
+
+    def scale(self, value, dbu):
+        """DEF units to database units."""
+        exact = value / self.units / dbu
+        if abs(exact - round(exact)) > 1e-6:
+            raise CheckError(f"{self.path}: {value} is off the GDS grid")
+        return round(exact)
+
+    @property
+    def signal(self):
+        return [name for name in self.nets if name not in self.special]
+
+
+def def_statements(text, path):
+    """Words of each statement, with END lines as statements of their own."""
+    lines = [re.sub(r"(^|\s)#.*$", "", line) for line in text.splitlines()]
+    words = re.findall(r'"[^"]*"|\S+', "\n".join(lines))
+    statements, current = [], []
+    stream = iter(words)
+    for word in stream:
+        if word == ";":
+            statements.append(current)
+            current = []
+        elif word == "END" and not current:
+            statements.append(["END", next(stream, "")])
+        else:
+            current.append(word)
+    if current:
+        raise CheckError(f"{path}: ends inside the statement "
+                         f"{' '.join(current[:6])!r}")
+    return statements
+
+
+def integer(word, path):
+    if not re.fullmatch(r"-?\d+", word):
+        raise CheckError(f"{path}: {word!r} is not an integer")
+    return int(word)
+
+
+def groups(words, path, what):
+    """Words after each + of an entry."""
+    if words and words[0] != "+":
+        raise CheckError(f"{path}: cannot read {what} at {words[0]!r}")
+    found = []
+    for word in words:
+        if word == "+":
+            found.append([])
+        else:
+            found[-1].append(word)
+    if any(not group for group in found):
+        raise CheckError(f"{path}: empty option in {what}")
+    return found
+
+
+def point(words, path):
+    """( x y ) at the start of words."""
+    if len(words) < 4 or words[0] != "(" or words[3] != ")":
+        raise CheckError(f"{path}: cannot read point {' '.join(words[:4])!r}")
+    return integer(words[1], path), integer(words[2], path)
+
+
+def placement(group, path, what):
+    if len(group) != 6:
+        raise CheckError(f"{path}: cannot read the placement of {what}")
+    x, y = point(group[1:5], path)
+    if group[5] not in ORIENTS:
+        raise CheckError(f"{path}: orientation {group[5]} of {what} is not "
+                         "supported")
+    return x, y, group[5]
+
+
+def read_component(words, design, path):
+    if len(words) < 3:
+        raise CheckError(f"{path}: cannot read component {' '.join(words)!r}")
+    name, macro, place = words[1], words[2], None
+    what = f"component {name}"
+    for group in groups(words[3:], path, what):
+        if group[0] in PLACEMENTS:
+            place = placement(group, path, what)
+        elif group[0] == "UNPLACED":
+            place = None
+        elif group[0] not in COMPONENT_KEYS:
+            raise CheckError(f"{path}: cannot read option {group[0]} of "
+                             f"{what}")
+    if place is None:
+        raise CheckError(f"{path}: {what} is not placed")
+    if name in design.components:
+        raise CheckError(f"{path}: {what} given twice")
+    design.components[name] = Component(name, macro, *place)
+
+
+def read_pin(words, design, path):
+    if len(words) < 2:
+        raise CheckError(f"{path}: cannot read pin {' '.join(words)!r}")
+    name, net, ports = words[1], None, []
+    what = f"pin {name}"
+    for group in groups(words[2:], path, what):
+        key = group[0]
+        if key == "NET" and len(group) == 2:
+            net = group[1]
+        elif key == "PORT" and len(group) == 1:
+            ports.append({"shapes": [], "place": None})
+        elif key == "LAYER" and len(group) >= 10:
+            modifiers = group[2:-8]
+            if len(modifiers) % 2 or \
+                    set(modifiers[::2]) - SHAPE_KEYS:
+                raise CheckError(f"{path}: cannot read the shape of {what}")
+            x0, y0 = point(group[-8:-4], path)
+            x1, y1 = point(group[-4:], path)
+            if not ports:
+                ports.append({"shapes": [], "place": None})
+            ports[-1]["shapes"].append((group[1], (x0 + x1) / 2,
+                                        (y0 + y1) / 2))
+        elif key in PLACEMENTS:
+            if not ports:
+                ports.append({"shapes": [], "place": None})
+            ports[-1]["place"] = placement(group, path, what)
+        elif key in PIN_KEYS or key.startswith("ANTENNA"):
+            continue
+        else:
+            raise CheckError(f"{path}: cannot read option {key} of {what}")
+    if name in design.pins:
+        raise CheckError(f"{path}: {what} given twice")
+
+    # centres of the placed shapes
+    landings = []
+    for port in ports:
+        if port["place"] is None:
+            continue
+        x, y, orient = port["place"]
+        for layer, cx, cy in port["shapes"]:
+            centre = db.DTrans(ORIENTS[orient]) * db.DPoint(cx, cy)
+            landings.append((layer, centre.x + x, centre.y + y))
+    design.pins[name] = (net, landings)
+
+
+def read_net(words, design, path):
+    if len(words) < 2:
+        raise CheckError(f"{path}: cannot read net {' '.join(words)!r}")
+    name, connections, index = words[1], [], 2
+    while index < len(words) and words[index] == "(":
+        if index + 3 >= len(words) or words[index + 3] != ")":
+            raise CheckError(f"{path}: cannot read a connection of net "
+                             f"{name}")
+        connections.append((words[index + 1], words[index + 2]))
+        index += 4
+    for group in groups(words[index:], path, f"net {name}"):
+        if group[0] not in NET_KEYS:
+            raise CheckError(f"{path}: cannot read option {group[0]} of "
+                             f"net {name}")
+    if name in design.nets:
+        raise CheckError(f"{path}: net {name} given twice")
+    design.nets[name] = connections
+
+
+def read_special(words, design, path):
+    if len(words) < 2:
+        raise CheckError(f"{path}: cannot read special net "
+                         f"{' '.join(words)!r}")
+    design.special.append(words[1])
+
+
+READERS = {"COMPONENTS": read_component, "PINS": read_pin,
+           "SPECIALNETS": read_special, "NETS": read_net}
+
+
+def read_def(path):
+    path = Path(path)
+    if not path.is_file():
+        raise CheckError(f"DEF {path} not found")
+    design = Design(str(path))
+    section, count, entries, seen, ended = None, 0, [], set(), False
+    for words in def_statements(path.read_text(), path):
+        head = words[0] if words else ""
+        if ended:
+            raise CheckError(f"{path}: statement after END DESIGN")
+
+        # inside a section
+        if section:
+            if words == ["END", section]:
+                if section != "PROPERTYDEFINITIONS" and \
+                        len(entries) != count:
+                    raise CheckError(f"{path}: {section} holds "
+                                     f"{len(entries)} entries, not {count}")
+                if section in READERS:
+                    for entry in entries:
+                        READERS[section](entry, design, path)
+                section = None
+            elif head == "END":
+                raise CheckError(f"{path}: END {words[1]} inside {section}")
+            elif head != "-" and section != "PROPERTYDEFINITIONS":
+                raise CheckError(f"{path}: cannot read {section} entry "
+                                 f"{' '.join(words[:6])!r}")
+            else:
+                entries.append(words)
+            continue
+
+        # between sections
+        if words == ["END", "DESIGN"]:
+            ended = True
+        elif head in READERS or head in DEF_SECTIONS:
+            if len(words) != 2 or not words[1].isdigit():
+                raise CheckError(f"{path}: cannot read {' '.join(words)!r}")
+            if head in seen:
+                raise CheckError(f"{path}: second {head} section")
+            section, count, entries = head, int(words[1]), []
+            seen.add(head)
+        elif words == ["PROPERTYDEFINITIONS"]:
+            section, entries = head, []
+        elif head == "UNITS":
+            if words[1:3] != ["DISTANCE", "MICRONS"] or len(words) != 4:
+                raise CheckError(f"{path}: cannot read {' '.join(words)!r}")
+            design.units = integer(words[3], path)
+        elif head == "DESIGN" and len(words) == 2:
+            design.name = words[1]
+        elif head in DEF_STATEMENTS:
+            continue
+        else:
+            raise CheckError(f"{path}: cannot read statement "
+                             f"{' '.join(words[:6])!r}")
+    if section:
+        raise CheckError(f"{path}: no END {section}")
+    if not ended:
+        raise CheckError(f"{path}: no END DESIGN")
+    for needed in ("COMPONENTS", "SPECIALNETS", "NETS"):
+        if needed not in seen:
+            raise CheckError(f"{path}: no {needed} section")
+    if design.name is None or not design.units or design.units < 0:
+        raise CheckError(f"{path}: no DESIGN name or UNITS DISTANCE MICRONS")
+    return design
+
+
+# ---- routed block ----------------------------------------------------------
+# The block's GDS holds the cells as subcells, placed by the DEF, and the
+# routing in its top cell. Every DEF component must match one cell instance
+# of the top cell in name and transformation. Instances of cells without a
+# prBoundary and named by no component are the router's vias.
+@dataclass
+class Macro:
+    name: str
+    box: db.Box
+    ports: dict
+    rails: list
+    internal: int = 0
+    sound: bool = True
+
+
+@dataclass
+class Instance:
+    name: str
+    macro: Macro
+    trans: db.Trans
+
+    @property
+    def box(self):
+        return self.macro.box.transformed(self.trans)
+
+
+def def_trans(component, box, design, dbu):
+    """Placement of a cell whose prBoundary is box, as a DEF places it:
+    the lower-left corner of the turned outline lands on the DEF point."""
+    turned = db.Trans(ORIENTS[component.orient])
+    corner = box.transformed(turned).p1
+    x = design.scale(component.x, dbu)
+    y = design.scale(component.y, dbu)
+    return db.Trans(db.Vector(x - corner.x, y - corner.y)) * turned
+
+
+def same_as_library(layout, cell, folder, fail):
+    path = Path(folder) / f"{cell.name}.gds"
+    if not path.is_file():
+        fail(f"cell {cell.name} has no GDS in {folder}")
+        return False
+    other = read(path)
+    if other.dbu != layout.dbu:
+        raise CheckError(f"{path}: database unit {other.dbu} differs from "
+                         f"the block's {layout.dbu}")
+    found = other.cell(cell.name)
+    if found is None:
+        fail(f"{path} holds no cell {cell.name}")
+        return False
+    for name in MATCHED:
+        if not (flat_region(layout, cell, name) ^
+                flat_region(other, found, name)).is_empty():
+            fail(f"cell {cell.name} differs from {path} on {name}")
+            return False
+    return True
+
+
+def load_macro(layout, cell, extracted, library, fail):
+    """A cell of the block, or None if it cannot be placed. A cell that
+    differs from its library GDS or netlist is still placed, so that the
+    rest of the block is checked, but is not sound."""
+    boxes = boundaries(layout, cell)
+    if len(boxes) != 1:
+        fail(f"cell {cell.name} holds {len(boxes)} prBoundary shapes, not 1")
+        return None
+    pins, rails = {}, []
+    for text, conductor, where in texts(layout, cell):
+        if text in SUPPLIES:
+            rails.append((text, conductor, where))
+        else:
+            pins.setdefault(text, []).append((conductor, where))
+    macro = Macro(cell.name, boxes[0], pins, rails)
+    macro.sound = same_as_library(layout, cell, library, fail)
+    ports, nets = read_netlist(Path(extracted) / f"{cell.name}.spice",
+                               cell.name)
+    macro.internal = len(nets - ports)
+    if set(pins) != ports - set(SUPPLIES):
+        fail(f"cell {cell.name} has pin labels "
+             f"{', '.join(sorted(pins)) or 'none'} but netlist ports "
+             f"{', '.join(sorted(ports - set(SUPPLIES))) or 'none'}")
+        macro.sound = False
+    return macro
+
+
+def place_instances(layout, top, design, extracted, library, result, fail):
+    dbu = layout.dbu
+    wanted = {component.macro for component in design.components.values()}
+
+    # cell instances of the top cell
+    placed, outlined = {}, {}
+    for instance in top.each_inst():
+        cell = layout.cell(instance.cell_index)
+        if cell.cell_index() not in outlined:
+            outlined[cell.cell_index()] = bool(boundaries(layout, cell))
+        if cell.name not in wanted and not outlined[cell.cell_index()]:
+            continue
+        if instance.cell_inst.is_complex():
+            fail(f"instance of {cell.name} is scaled or turned off the "
+                 "right angles", instance.bbox())
+            continue
+        for trans in instance.cell_inst.each_trans():
+            placed.setdefault((cell.name, str(trans)), []).append(trans)
+
+    # cells the DEF names
+    macros = {}
+    for name in sorted(wanted):
+        cell = layout.cell(name)
+        if cell is None:
+            fail(f"cell {name} of the DEF is not in the GDS")
+            continue
+        macros[name] = load_macro(layout, cell, extracted, library, fail)
+
+    # components onto instances
+    instances = {}
+    for component in design.components.values():
+        macro = macros.get(component.macro)
+        if macro is None:
+            continue
+        trans = def_trans(component, macro.box, design, dbu)
+        found = placed.get((macro.name, str(trans)))
+        if not found:
+            x = design.scale(component.x, dbu) * dbu
+            y = design.scale(component.y, dbu) * dbu
+            fail(f"DEF instance {component.name} ({macro.name} at "
+                 f"({x:.3f}, {y:.3f}) um {component.orient}) is not in the "
+                 "GDS")
+            continue
+        found.pop()
+        instances[component.name] = Instance(component.name, macro, trans)
+    for (name, _), left in sorted(placed.items()):
+        for trans in left:
+            box = layout.cell(name).bbox().transformed(trans)
+            fail(f"GDS instance of {name} is not in the DEF", box)
+    result.placed = {}
+    for instance in instances.values():
+        name = instance.macro.name
+        result.placed[name] = result.placed.get(name, 0) + 1
+    complete = len(instances) == len(design.components) and \
+        all(macro and macro.sound for macro in macros.values()) and \
+        not any(left for left in placed.values())
+    return instances, complete
+
+
+class BlockNets(Nets):
+    """Nets of a routed block. The rails are found by the cells' rail
+    labels, the signal nets by the DEF's connections, and every other
+    piece is a net inside one instance."""
+
+    def __init__(self, regions, name, dbu, design, instances):
+        labels = [(text, conductor, instance.trans * where)
+                  for instance in instances.values()
+                  for text, conductor, where in instance.macro.rails]
+        super().__init__(regions, labels, name, dbu, BLOCK_CONDUCTORS,
+                         BLOCK_CONNECTIONS)
+        self.nearby = Grid([instance.box for instance in instances.values()],
+                           10.0 / dbu)
+        self.instances = list(instances.values())
+        for supply in sorted(set(SUPPLIES) - set(design.special)):
+            self.problems.append(f"supply {supply} is not a special net of "
+                                 "the DEF")
+        for special in sorted(set(design.special) - set(SUPPLIES)):
+            self.problems.append(f"special net {special} is no supply")
+
+        # DEF connections onto pieces
+        held, landed, connected = {}, {}, set()
+        for net in design.signal:
+            if not design.nets[net]:
+                self.problems.append(f"net {net} has no connection")
+            for owner, pin in design.nets[net]:
+                connected.add((owner, pin))
+                for conductor, where, what in self.landings(
+                        design, instances, net, owner, pin):
+                    piece = self.probe(conductor, where)
+                    if piece is None:
+                        self.problems.append(f"{what} of net {net} lies on "
+                                             f"no {conductor}")
+                        continue
+                    held.setdefault(net, set()).add(piece)
+                    landed.setdefault(piece, set()).add(net)
+        for net, pieces in sorted(held.items()):
+            if len(pieces) > 1:
+                self.problems.append(f"net {net} is open, on "
+                                     f"{len(pieces)} pieces")
+        for piece, found in landed.items():
+            listed = " and ".join(sorted(found))
+            if piece in self.supply:
+                self.problems.append(f"net {listed} joins supply "
+                                     f"{self.names[piece]}")
+                continue
+            if len(found) > 1:
+                self.problems.append(f"nets {listed} on one piece")
+            self.names[piece] = sorted(found)[0]
+
+        # ports that no DEF net lists
+        for instance in self.instances:
+            for pin, points in sorted(instance.macro.ports.items()):
+                if (instance.name, pin) in connected:
+                    continue
+                what = f"port {instance.name}/{pin}"
+                joined = set()
+                for conductor, where in points:
+                    piece = self.probe(conductor, instance.trans * where)
+                    joined |= landed.get(piece, set())
+                if joined:
+                    self.problems.append(f"{what}, on no DEF net, joins "
+                                         f"{' and '.join(sorted(joined))}")
+                else:
+                    self.problems.append(f"{what} is on no DEF net")
+
+    def landings(self, design, instances, net, owner, pin):
+        """(conductor, point, description) where a connection lands."""
+        dbu = self.dbu
+        if owner == "PIN":
+            if pin not in design.pins:
+                self.problems.append(f"net {net} names pin {pin}, which the "
+                                     "DEF does not list")
+                return []
+            owner_net, shapes = design.pins[pin]
+            if owner_net not in (None, net):
+                self.problems.append(f"pin {pin} is on net {owner_net} in "
+                                     f"PINS but on net {net} in NETS")
+            if not shapes:
+                self.problems.append(f"pin {pin} of net {net} is not placed")
+            found = []
+            for layer, x, y in shapes:
+                if layer not in BLOCK_CONDUCTORS:
+                    self.problems.append(f"pin {pin} of net {net} is on "
+                                         f"{layer}, which is not extracted")
+                    continue
+                found.append((layer, db.Point(
+                    round(x / design.units / dbu),
+                    round(y / design.units / dbu)), f"pin {pin}"))
+            return found
+        if owner not in design.components:
+            self.problems.append(f"net {net} names instance {owner}, which "
+                                 "the DEF does not list")
+            return []
+        if owner not in instances:
+            return []
+        instance = instances[owner]
+        if pin not in instance.macro.ports and pin not in SUPPLIES:
+            self.problems.append(f"net {net} names pin {pin} of {owner}, "
+                                 f"which {instance.macro.name} lacks")
+            return []
+        points = instance.macro.ports.get(pin) or \
+            [(conductor, where) for text, conductor, where in
+             instance.macro.rails if text == pin]
+        return [(conductor, instance.trans * where, f"pin {owner}/{pin}")
+                for conductor, where in points]
+
+    def name(self, net, corner):
+        if net in self.names:
+            return self.names[net]
+        x, y = corner
+        where = f"unlabelled ({x * self.dbu:.2f}, {y * self.dbu:.2f})"
+        point = db.Point(x, y)
+        for index in self.nearby.near(db.Box(point, point)):
+            if self.instances[index].box.contains(point):
+                return f"{self.instances[index].name}/{where}"
+        return where
+
+
+def check_block(layout, design, extracted, library, spacing, report):
+    top = layout.cell(design.name)
+    if top is None or not top.is_top():
+        names = ", ".join(cell.name for cell in layout.top_cells())
+        raise CheckError(f"no top cell {design.name} in the GDS (top cells "
+                         f"{names})")
+    result = Result(top.name, block=True)
+    report.results.append(result)
+    fail = failer(report, result, layout.dbu)
+    instances, complete = place_instances(layout, top, design, extracted,
+                                          library, result, fail)
+    if complete:
+        result.expected = len(design.signal) + len(SUPPLIES) + sum(
+            instance.macro.internal for instance in instances.values())
+
+    def extract(conductors):
+        return BlockNets(conductors, result.name, layout.dbu, design,
+                         instances)
+
+    check_cell(layout, top, [], spacing, result, fail, extract)
+    if result.expected is not None and result.nets != result.expected:
+        fail(f"{plural(result.nets, 'net')} extracted with the rails joined "
+             f"but {result.expected} in the DEF and the cells' netlists")
+
+
 # ---- entry points ----------------------------------------------------------
 def failer(report, result, dbu):
     def fail(reason, box=None):
@@ -556,11 +1149,18 @@ def failer(report, result, dbu):
     return fail
 
 
-def check(path, extracted=NETLISTS, library=LIBRARY, spacing=None):
+def check(path, extracted=NETLISTS, library=LIBRARY, spacing=None,
+          block=None):
+    """block is the DEF of a routed block held in path."""
     report = Report(str(path))
     try:
         if spacing is None:
             spacing = templates.load().drain_spacing
+        if block is not None:
+            design = read_def(block)
+            layout = read(path)
+            check_block(layout, design, extracted, library, spacing, report)
+            return report
         layout = read(path)
         for top in layout.top_cells():
             result = Result(top.name)
@@ -647,9 +1247,13 @@ def write_report(reports, spacing, library, path, argv):
         *header,
     ]
     lines += [row(result, verdict(result, report))
-              for result, report in results if not result.array]
+              for result, report in results
+              if not (result.array or result.block)]
     arrays = [(result, report) for result, report in results
               if result.array]
+    blocks = [(result, report) for result, report in results
+              if result.block]
+    number = 3
     if arrays:
         lines += [
             "", "## 3. Abutment Array", "",
@@ -671,10 +1275,39 @@ def write_report(reports, spacing, library, path, argv):
         for result, _ in arrays:
             for key, count in sorted(result.instances.items()):
                 lines.append(f"| {result.name} | {key} | {count} |")
+        number += 1
+    if blocks:
+        lines += [
+            "", f"## {number}. Routed Block", "",
+            "A routed block holds the cells as subcells and its routing in "
+            "the top cell. Its nets are extracted on the layers of a cell "
+            "and on Via2 to TopMetal2, so that a net that crosses on Metal3 "
+            "stays one net. Every DEF component must match one instance of "
+            "its cell in name, position and orientation, and each cell must "
+            f"equal its GDS in {library}. The rails are named by the cells' "
+            "rail labels and must be the DEF's special nets VDD and VSS. A "
+            "signal net is named by the DEF net whose pins land on it, at "
+            "the cell's pin labels or at the centre of a block pin. Every "
+            "other piece is a net inside one instance and is named by the "
+            "instance and its corner. A block fails on an open, on a short, "
+            "on a port on no DEF net, or when the net count differs from "
+            "the DEF's signal nets plus the internal nets of each "
+            "instance's netlist and the two rails. The block results are "
+            "listed below.", "",
+            *header,
+        ]
+        lines += [row(result, verdict(result, report))
+                  for result, report in blocks]
+        lines += ["", "The block holds the cells below.", "",
+                  "| Block | Cell | Instances |", "|---|---|---|"]
+        for result, _ in blocks:
+            for name, count in sorted((result.placed or {}).items()):
+                lines.append(f"| {result.name} | {name} | {count} |")
+        number += 1
     failures = [(report, failure) for report in reports
                 for failure in report.failures]
     if failures:
-        lines += ["", f"## {4 if arrays else 3}. Failures", "",
+        lines += ["", f"## {number}. Failures", "",
                   "The run found the failures below.", "",
                   "| File | Failure |", "|---|---|"]
         for report, failure in failures:
@@ -690,9 +1323,13 @@ def main(argv=None):
                         help="folder of Magic's CELL.spice netlists")
     parser.add_argument("--library", default=LIBRARY,
                         help="folder of the cell GDS that an array holds")
+    parser.add_argument("--block", metavar="DEF",
+                        help="DEF of the routed block that the one GDS holds")
     parser.add_argument("--report", help="datasheet to write")
     parser.add_argument("gds", nargs="+")
     options = parser.parse_args(argv)
+    if options.block and len(options.gds) != 1:
+        parser.error("--block takes exactly one GDS")
 
     try:
         spacing = templates.load().drain_spacing
@@ -701,7 +1338,8 @@ def main(argv=None):
         return 1
     reports = []
     for path in options.gds:
-        report = check(path, options.extracted, options.library, spacing)
+        report = check(path, options.extracted, options.library, spacing,
+                       options.block)
         reports.append(report)
         print(report.summary())
         for failure in report.failures:
