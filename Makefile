@@ -10,7 +10,7 @@ CASES    := DFFR_X1 MUX2_X1 INV_X4 BUF_X2 AOI21_X1 TIEHI TIELO
 export PDK_ROOT ?= /opt/pdk
 
 .PHONY: library views cases test pytest signoff rings rings-abutment connectivity \
-        spacing spacing-abutment row-height clean
+        spacing spacing-abutment spacing-block row-height clean
 
 # ---- Python environment ----
 $(VENV)/.installed: pyproject.toml
@@ -62,6 +62,15 @@ spacing: library
 spacing-abutment:
 	$(PY) -m atvorn.checks.spacing --extracted $(NETLISTS) \
 	    --library build/gds build/signoff/atvorn/abutment/placed.gds
+
+# The routed block's GDS and DEF are left in build/block by its flow.
+BLOCK := build/block/block
+
+spacing-block: library
+	test -d $(NETLISTS) || signoff extract signoff/atvorn.toml \
+	    --out build/spacing --to build/extracted
+	$(PY) -m atvorn.checks.spacing --extracted $(EXTRACTED) \
+	    --library build/gds --block $(BLOCK).def $(BLOCK).gds
 
 # ---- router connectivity, which must agree with signoff's lvs ----
 connectivity:
