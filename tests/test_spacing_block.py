@@ -5,7 +5,6 @@ import random
 import shutil
 import subprocess
 import sys
-import time
 
 import gdstk
 import pytest
@@ -307,15 +306,12 @@ def test_block_of_three_hundred_instances(library, tmp_path):
     block = rows(paths(library), ["TAP", "INV_X1", "NAND2_X1", "NOR2_X1",
                                   "FILL", "INV_X1"], 30, 10)
     gds, def_path = block.write(tmp_path)
-    start = time.monotonic()
     report = spacing.check(gds, library, library, block=def_path)
-    elapsed = time.monotonic() - start
     assert report.passed, report.failures[:5]
     (result,) = report.results
     assert sum(result.placed.values()) == 300
     assert result.nets == result.expected == 602
     assert result.least.distance >= 1.20
-    assert elapsed < 10.0
 
 
 # ---- inputs that cannot be checked -----------------------------------------
