@@ -6,11 +6,18 @@ PYTHON   ?= python3
 VENV     := .venv
 PY       := $(VENV)/bin/python
 JOBS     ?= 4
+THREADS  ?= 4
 CASES    := DFFR_X1 MUX2_X1 INV_X4 BUF_X2 AOI21_X1 TIEHI TIELO
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: library views cases test pytest signoff rings rings-abutment connectivity \
-        spacing spacing-abutment row-height clean
+KIT      := $(PDK_ROOT)/ihp-sg13g2
+TECH_LEF := $(KIT)/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef
+LAYERMAP := $(KIT)/libs.tech/klayout/tech/sg13g2.map
+BLOCK    := build/block
+
+.PHONY: library cells block views cases test pytest signoff rings rings-abutment \
+        rings-block connectivity spacing spacing-abutment row-height clean
+.DELETE_ON_ERROR:
 
 # ---- Python environment ----
 $(VENV)/.installed: pyproject.toml
@@ -18,9 +25,41 @@ $(VENV)/.installed: pyproject.toml
 	$(VENV)/bin/pip install -q --disable-pip-version-check -e '.[test]'
 	touch $@
 
-# ---- every cell and view into build/ ----
-library: $(VENV)/.installed
+# ---- every cell and view into build/, then the block ----
+CELL_SOURCES := pyproject.toml spec/template.toml signoff/atvorn.toml \
+                $(wildcard atvorn/*.py atvorn/layout/*.py atvorn/views/*.py cells/*/*)
+
+library: cells block
+
+cells: build/.cells
+
+build/.cells: $(VENV)/.installed $(CELL_SOURCES)
 	$(PY) -m atvorn.cli build
+	touch $@
+
+# ---- block, from RTL to the routed GDS ----
+# OpenROAD writes its whole log to flow.log and only the tail is shown when
+# it fails, to keep the router's progress lines out of the CI output.
+block: $(BLOCK)/atvorn_block.gds
+
+$(BLOCK)/gates.v: block/atvorn_block.v block/cells_map.v block/synth.ys build/.cells
+	mkdir -p $(BLOCK)
+	TMPDIR=/tmp yosys -q -l $(BLOCK)/synth.log block/synth.ys
+
+$(BLOCK)/atvorn_block.odb: $(BLOCK)/gates.v block/flow.tcl build/.cells \
+                           $(wildcard build/lef/*.lef)
+	$(PY) -m atvorn.cli template > $(BLOCK)/template.tcl
+	THREADS=$(THREADS) openroad -no_init -exit -log $(BLOCK)/flow.log \
+	    block/flow.tcl > /dev/null || { tail -n 20 $(BLOCK)/flow.log; exit 1; }
+	grep -E "^placed|Number of violations|utilization" $(BLOCK)/flow.log
+	$(PY) -m atvorn.checks.block --lef build/lef/*.lef --netlist $(BLOCK)/gates.v \
+	    $(BLOCK)/atvorn_block.def
+
+$(BLOCK)/atvorn_block.gds: $(BLOCK)/atvorn_block.odb block/merge_gds.py \
+                           $(wildcard build/gds/*.gds)
+	$(PY) block/merge_gds.py --def $(BLOCK)/atvorn_block.def \
+	    --lef $(TECH_LEF) build/lef/*.lef --map $(LAYERMAP) \
+	    --gds build/gds/*.gds --out $@
 
 # ---- refresh the committed views from build/ ----
 views: library
@@ -38,14 +77,17 @@ test: library cases
 	@TIMEFORMAT='==== pytest: %0R s ===='; time $(PY) -m pytest -q -p no:cacheprovider tests
 	@TIMEFORMAT='==== signoff: %0R s ===='; time signoff run signoff/atvorn.toml
 	@TIMEFORMAT='==== own checks: %0R s ===='; time $(MAKE) --no-print-directory rings rings-abutment \
-	    spacing spacing-abutment connectivity
+	    rings-block spacing spacing-abutment connectivity
 
 # ---- own guard-ring check ----
-rings: library
+rings: cells
 	$(PY) -m atvorn.checks.rings build/gds/*.gds
 
 rings-abutment:
 	$(PY) -m atvorn.checks.rings build/signoff/atvorn/abutment/placed.gds
+
+rings-block: block
+	$(PY) -m atvorn.checks.rings $(BLOCK)/atvorn_block.gds
 
 # ---- own drain spacing check ----
 # Signoff leaves Magic's netlists only after a run of its own, and the
@@ -54,7 +96,7 @@ rings-abutment:
 NETLISTS  := build/signoff/atvorn/netlists
 EXTRACTED  = $(if $(wildcard $(NETLISTS)),$(NETLISTS),build/extracted)
 
-spacing: library
+spacing: cells
 	test -d $(NETLISTS) || signoff extract signoff/atvorn.toml \
 	    --out build/spacing --to build/extracted
 	$(PY) -m atvorn.checks.spacing --extracted $(EXTRACTED) build/gds/*.gds
