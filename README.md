@@ -21,14 +21,19 @@ make test
 ```
 
 `make library` creates the Python environment in `.venv`, draws every cell
-and writes all views into `build/`. `make test` also draws the release 0.2
-routing cases into `build/cases` (`make cases`), runs the pytest suite and
-`signoff run signoff/atvorn.toml`, and then the project's own checks on
-what signoff leaves behind. These are the guard-ring check on every cell
-and on signoff's abutment array (`make rings rings-abutment`), and the
-router connectivity check (`make connectivity`). The connectivity check
-compares the router's wire record of each cell with its schematic and must
-give the same verdict as signoff's lvs, on the library cells and on the
+and writes all views into `build/`, and then builds the block (`make
+block`). The block is a small datapath in `block/` that Yosys maps onto
+INV_X1, NAND2_X1 and NOR2_X1 and that a plain OpenROAD flow places, taps,
+fills and routes, with its database, DEF and KLayout-merged GDS in
+`build/block` (doc/block.md). OpenROAD's thread count is the make variable
+`THREADS` (default 4). `make test` also draws the release 0.2 routing cases
+into `build/cases` (`make cases`), runs the pytest suite and `signoff run
+signoff/atvorn.toml`, and then the project's own checks on what signoff
+leaves behind. These are the guard-ring check on every cell, on signoff's
+abutment array and on the block (`make rings rings-abutment rings-block`),
+and the router connectivity check (`make connectivity`). The connectivity
+check compares the router's wire record of each cell with its schematic and
+must give the same verdict as signoff's lvs, on the library cells and on the
 routing cases, whose LVS is run by `signoff run signoff/cases.toml --only
 lvs`. `make views` copies the views in `build/` over the committed ones in
 `lef/`, `verilog/`, `cdl/` and `doc/cells.md`, and signoff's rebuilt check
@@ -97,9 +102,10 @@ that it serves and stops when one breaks it.
 | Folder | Contents |
 |---|---|
 | atvorn/ | the generator package and the own geometry checks |
+| block/ | the block's RTL, Yosys script and cell map, OpenROAD flow and GDS merge |
 | spec/ | row template and hardening rules |
 | cells/CELL/ | hand-written schematic and cell description |
 | lef/, verilog/, cdl/ | committed views, each naming its generator |
 | signoff/ | sign-off configuration, locked limits, pending list |
-| doc/ | cell sizes, row template study, design review, plan notes and CI stage times |
+| doc/ | cell sizes, row template study, block, design review, plan notes and CI stage times |
 | tests/ | pytest suite, own cases (tests/cases) and planted faults (tests/faults) |
