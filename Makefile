@@ -42,7 +42,8 @@ build/.cells: $(VENV)/.installed $(CELL_SOURCES)
 # it fails, to keep the router's progress lines out of the CI output.
 block: $(BLOCK)/atvorn_block.gds
 
-$(BLOCK)/gates.v: block/atvorn_block.v block/cells_map.v block/synth.ys build/.cells
+$(BLOCK)/gates.v: block/atvorn_block.v block/cells_map.v block/synth.ys build/.cells \
+                  $(wildcard verilog/*.v)
 	mkdir -p $(BLOCK)
 	TMPDIR=/tmp yosys -q -l $(BLOCK)/synth.log block/synth.ys
 

@@ -85,6 +85,9 @@ foreach row [$block getRows] {
     set x0    [$box xMin]
     set span  [expr {[$box xMax] - $tap_width - $x0}]
     set steps [expr {int(ceil(double($span) / $step_max))}]
+    if {$steps < 1} {
+        error "[$row getName] is too short for a $tap_cell at each end"
+    }
     for {set index 0} {$index <= $steps} {incr index} {
         set offset [expr {($index * $span / $steps / $site_width) * $site_width}]
         set inst [odb::dbInst_create $block $tap_master "TAP_$taps"]
