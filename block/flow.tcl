@@ -6,6 +6,8 @@ set out         build/block
 set tech_lef    $::env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef
 set fill_cell   FILL
 set utilisation 0.50
+
+# die margins in sites and rows
 set margin_x    20
 set margin_y    1
 

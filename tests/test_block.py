@@ -303,7 +303,20 @@ def test_garbled_netlist_is_refused(text):
 
 
 def test_library_kinds_are_the_cell_descriptions():
-    assert block.library_kinds() == KINDS
+    kinds = block.library_kinds()
+    assert {name: kinds.get(name) for name in KINDS} == KINDS
+
+
+@pytest.mark.parametrize("text", [
+    '[routed]\nodb = "build/block/atvorn_block.odb"\n',
+    '[library]\ncells = ["INV_X1", "NOCELL_X1"]\n',
+    '[library\ncells = ["INV_X1"]\n',
+])
+def test_library_without_cell_descriptions_is_refused(tmp_path, text):
+    config = tmp_path / "atvorn.toml"
+    config.write_text(text)
+    with pytest.raises(CheckError):
+        block.library_kinds(config)
 
 
 # ---- the built block -------------------------------------------------------
