@@ -34,11 +34,11 @@ yet.
 The findings are listed below. The last column gives the test or run that
 covers each finding in the repository today, or the part that will cover it
 and its release when that part is not built yet. In the sign-off run of
-`make test` on 2026-12-19 on INV_X1, NAND2_X1, NOR2_X1, TAP and FILL, the
-drc, lvs, pex, lef, original, abutment, logic, rebuilt, faults and lock items
-passed. The liberty and arcs items fail because there is no characteriser
-yet, the routed item fails because there is no block yet, and all three are
-named in signoff/pending.
+`make test` on 2026-12-19 on INV_X1, NAND2_X1, NOR2_X1, TAP and FILL and the
+routed block atvorn_block, the drc, lvs, pex, lef, original, abutment,
+logic, routed, rebuilt, faults and lock items passed. The liberty and arcs
+items fail because there is no characteriser yet, and both are named in
+signoff/pending.
 
 .. list-table:: First review
    :header-rows: 1
@@ -71,7 +71,12 @@ named in signoff/pending.
        is caught, and the fault drain_spacing that two drains of NAND2_X1
        moved to 1.19 um are caught. In the run named in the drain spacing
        datasheet (2026-12-19) the least distance across abutment was
-       1.270 um. Both checks will run on the routed block in release 0.2.
+       1.270 um. Both checks also run in `make test` on the routed block
+       atvorn_block (2,344 instances, 678 transistors), whose GDS passed the
+       ring check with 678 rings and the drain check with a least distance
+       of 1.270 um in the run of 2026-12-19. tests/test_spacing_block.py
+       holds the drain rule across two placed instances
+       (test_drains_across_two_instances) and the block's net naming.
    * - R2
      - A plain DC operating point of DFFR_X1 at CLK=0, D=0, RN=1 settled at
        the metastable point (q 1.595 V, qb 1.581 V) and drew 116 uA, about
@@ -326,17 +331,27 @@ listed below in the same form.
      - Supply nets are found by the rail labels and every other connected
        piece is a signal net. On the block the extraction will cover every
        routed layer, with names from the DEF.
-     - Covered for cells. test_stack_node_is_a_signal_net and
+     - Covered. test_stack_node_is_a_signal_net and
        test_generated_cells_pass (tests/test_spacing.py) check NAND2 stack
-       nodes without labels like any other net. The block part comes with
-       the routed block (release 0.2).
+       nodes without labels like any other net. On the block, the check
+       extracts every routed layer up to TopMetal2 and names nets from the
+       DEF. test_net_across_a_routed_layer_is_one_net sees a net joined on
+       Metal3 (and on Metal4 to TopMetal2) as one net, and
+       test_extraction_to_metal2_splits_the_net shows the split that the
+       finding describes. The block's 358 nets matched the DEF and the
+       cells' netlists in the run of 2026-12-19.
    * - G4
      - OpenROAD's tapcell -distance D staggers rows and leaves 2D between
        taps in a row.
      - Medium
      - The flow gives half the policy's spacing, and a test reads the DEF
        for every tap-to-tap and row-end gap.
-     - Not built yet. The block test on the DEF (release 0.2).
+     - Covered. The block flow places TAP with its own loop at both row
+       ends and evenly between, and atvorn.checks.block reads the DEF for
+       every tap-to-tap and row-end gap in `make block`.
+       test_gap_at_the_limit_passes and test_gap_just_past_the_limit_fails
+       (tests/test_block.py) hold the 20 um limit. In the run of 2026-12-19
+       the widest gap between neighbouring taps was 17.28 um.
    * - G5
      - Replacing the listed ring contact case with a test of a new rule would
        swap a failing case for a passing one.
