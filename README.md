@@ -31,7 +31,9 @@ into `build/cases` (`make cases`), runs the pytest suite and `signoff run
 signoff/atvorn.toml`, and then the project's own checks on what signoff
 leaves behind. These are the guard-ring check on every cell, on signoff's
 abutment array and on the block (`make rings rings-abutment rings-block`),
-and the router connectivity check (`make connectivity`). The connectivity
+the drain spacing check on the same three (`make spacing spacing-abutment
+spacing-block`), and the router connectivity check (`make connectivity`).
+The connectivity
 check compares the router's wire record of each cell with its schematic and
 must give the same verdict as signoff's lvs, on the library cells and on the
 routing cases, whose LVS is run by `signoff run signoff/cases.toml --only
