@@ -2,11 +2,12 @@
 # merge_gds.py : routed DEF and cell layouts into one GDS
 # ----------------------------------------------------------------------------
 import argparse
-import re
 import sys
 from pathlib import Path
 
 import klayout.db as db
+
+from atvorn.checks import block
 
 
 class MergeError(RuntimeError):
@@ -14,25 +15,13 @@ class MergeError(RuntimeError):
 
 
 def components(def_path):
-    text = Path(def_path).read_text()
-    design = re.search(r"^\s*DESIGN\s+(\S+)\s*;", text, re.M)
-    section = re.search(r"^\s*COMPONENTS\s+(\d+)\s*;(.*?)^\s*END COMPONENTS",
-                        text, re.M | re.S)
-    if not design or not section:
-        raise MergeError(f"{def_path}: no DESIGN or COMPONENTS section")
-    masters = {}
-    for entry in section[2].split(";"):
-        words = entry.split()
-        if not words:
-            continue
-        if words[0] != "-" or len(words) < 3:
-            raise MergeError(f"{def_path}: component entry not understood: "
-                             f"{' '.join(words)[:80]}")
-        masters[words[1]] = words[2]
-    if len(masters) != int(section[1]):
-        raise MergeError(f"{def_path}: COMPONENTS says {section[1]}, "
-                         f"{len(masters)} read")
-    return design[1], masters
+    """Top cell name and the master of each component."""
+    try:
+        placement = block.read_def(Path(def_path).read_text())
+    except (OSError, block.CheckError) as error:
+        raise MergeError(f"{def_path}: {error}")
+    return placement.design, {c.name: c.master
+                              for c in placement.components}
 
 
 def merge(def_path, lefs, layer_map, cell_gds, out):
