@@ -87,30 +87,72 @@ def flat_region(layout, top, name):
 
 
 # ---- classification --------------------------------------------------------
-def gate_kind(gate, nwell, psd):
-    area = db.Region(gate)
-    if (area & nwell).is_empty() and (area & psd).is_empty():
-        return "nmos"
-    if (area - nwell).is_empty() and (area - psd).is_empty():
-        return "pmos"
-    return None
+# Each kind is found by one region operation over every gate or ring, not
+# one per shape, because a block holds hundreds of each.
+def _boxes(region):
+    return {polygon.bbox() for polygon in region.each()}
 
 
-def tap_kind(ring, nwell, psd):
-    area = db.Region(ring)
-    if (area & nwell).is_empty() and (area - psd).is_empty():
-        return "ptap1"
-    if (area - nwell).is_empty() and (area & psd).is_empty():
-        return "ntap1"
-    return None
+def _loose(polygons):
+    region = db.Region(polygons)
+    region.merged_semantics = False
+    return region
+
+
+def gate_kinds(gates, nwell, psd):
+    """nmos for a gate clear of NWell and pSD, pmos for one inside both."""
+    region = _loose(gates)
+    nmos = _boxes(region.not_overlapping(nwell).not_overlapping(psd))
+    pmos = _boxes(region.inside(nwell).inside(psd))
+    return ["nmos" if g.bbox() in nmos else "pmos" if g.bbox() in pmos
+            else None for g in gates]
+
+
+def tap_kinds(rings, nwell, psd):
+    """ptap1 for a ring inside pSD and clear of NWell, ntap1 the reverse."""
+    region = _loose(rings)
+    ptap = _boxes(region.not_overlapping(nwell).inside(psd))
+    ntap = _boxes(region.inside(nwell).not_overlapping(psd))
+    return ["ptap1" if r.bbox() in ptap else "ntap1" if r.bbox() in ntap
+            else None for r in rings]
+
+
+def _interior(polygon):
+    part = polygon.decompose_convex()[0]
+    points = list(part.each_point())
+    return db.Point(sum(p.x for p in points) // len(points),
+                    sum(p.y for p in points) // len(points))
 
 
 def inner_point(polygon, dbu):
-    part = polygon.decompose_convex()[0]
-    points = list(part.each_point())
-    x = sum(p.x for p in points) / len(points)
-    y = sum(p.y for p in points) / len(points)
-    return db.DPoint(x * dbu, y * dbu)
+    point = _interior(polygon)
+    return db.DPoint(point.x * dbu, point.y * dbu)
+
+
+def islands_and_rings(activ, poly):
+    """Activ islands with their gates, and Activ polygons with holes."""
+    gates = list((activ & poly).each_merged())
+    step = 10000
+    buckets = {}
+    for gate in gates:
+        centre = gate.bbox().center()
+        buckets.setdefault((centre.x // step, centre.y // step),
+                           []).append(gate)
+    islands, rings = [], []
+    for polygon in activ.each_merged():
+        box = polygon.bbox()
+        held = []
+        for i in range(box.left // step, box.right // step + 1):
+            for j in range(box.bottom // step, box.top // step + 1):
+                held += [g for g in buckets.get((i, j), [])
+                         if box.contains(g.bbox().center()) and
+                         polygon.inside(_interior(g))]
+        if held:
+            islands.append((polygon, sorted(held, key=lambda g: (
+                g.bbox().left, g.bbox().bottom))))
+        elif polygon.holes():
+            rings.append(polygon)
+    return islands, rings
 
 
 def gate_nets(regions, gates, name, dbu):
@@ -151,44 +193,39 @@ def check_cell(layout, top, report):
                                            round(centre.y * dbu, 4)))
 
     # islands and taps
-    islands, rings = [], []
-    for polygon in regions["Activ"].each_merged():
-        gates = list((db.Region(polygon) & poly).each_merged())
-        if gates:
-            islands.append((polygon, gates))
-        elif polygon.holes():
-            rings.append(polygon)
+    islands, rings = islands_and_rings(regions["Activ"], poly)
     report.transistors += len(islands)
     report.rings += len(rings)
 
     # closed rings
     holes = []
-    for ring in rings:
+    for ring, kind in zip(rings, tap_kinds(rings, nwell, psd)):
         if ring.holes() > 1:
             fail(f"rings touch: one tap polygon holds {ring.holes()} holes",
                  ring.bbox())
-        kind = tap_kind(ring, nwell, psd)
         for index in range(ring.holes()):
             hole = db.Polygon(list(ring.each_point_hole(index)))
             holes.append({"hole": hole, "kind": kind, "held": 0,
                           "own": False})
 
     # transistors
-    nets = gate_nets(regions, [g for _, gates in islands for g in gates],
-                     top.name, dbu)
+    every_gate = [g for _, gates in islands for g in gates]
+    nets = gate_nets(regions, every_gate, top.name, dbu)
+    kinds = gate_kinds(every_gate, nwell, psd)
+    bare = _boxes(_loose(every_gate).not_inside(oxide))
     start = 0
     for polygon, gates in islands:
         box = polygon.bbox()
         own = nets[start:start + len(gates)]
+        found = set(kinds[start:start + len(gates)])
         start += len(gates)
 
-        kinds = {gate_kind(gate, nwell, psd) for gate in gates}
-        kind = kinds.pop() if len(kinds) == 1 else None
+        kind = found.pop() if len(found) == 1 else None
         if kind is None:
             fail("transistor of unknown type (neither hv nmos nor hv pmos)",
                  box)
         for gate in gates:
-            if not (db.Region(gate) - oxide).is_empty():
+            if gate.bbox() in bare:
                 fail("gate outside ThickGateOx", gate.bbox())
         if len(set(own)) > 1:
             fail(f"{len(gates)} gates on {len(set(own))} nets share one "
