@@ -364,3 +364,20 @@ def test_command_line(generated, tmp_path):
     result = run_rings()
     assert result.returncode == 2
     assert "usage" in result.stderr
+
+
+# ---- islands wider than the gate search buckets ----------------------------
+def test_wide_island_keeps_every_gate(tmp_path):
+    """Thirty fingers span about 30 um, across several 10 um buckets."""
+    sketch = Sketch()
+    sketch.ringed(1.0, 1.0, nets=("A",) * 30)
+    report = rings.check(sketch.write(tmp_path / "wide.gds"))
+    assert report.passed, report.failures
+    assert (report.transistors, report.rings) == (1, 1)
+
+
+def test_wide_island_with_two_gate_nets(tmp_path):
+    sketch = Sketch()
+    sketch.ringed(1.0, 1.0, nets=("A",) * 29 + ("B",))
+    failed(rings.check(sketch.write(tmp_path / "wide.gds")),
+           "30 gates on 2 nets share one Activ island")
