@@ -1,0 +1,409 @@
+# ----------------------------------------------------------------------------
+# fo4.py : FO4 delay, energy and leakage of logic cells
+# ----------------------------------------------------------------------------
+import argparse
+import itertools
+import math
+import os
+import re
+import subprocess
+import sys
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from atvorn.netlist import CELLS, NetlistError, read_info
+from atvorn.views.verilog import VerilogError, expression
+
+# ---- bench timing ----------------------------------------------------------
+# Each edge gets 10 ns to settle, far beyond the slowest FO4 delay at ss, so
+# a cell that has not settled by then fails its settle measure.
+FIRST_EDGE  = 1e-9
+SECOND_EDGE = 11e-9
+STOP        = 21e-9
+RAMP        = 100e-12
+STEP        = 1e-12
+MAX_STEP    = 10e-12
+SETTLE_BAND = 0.001           # share of the supply from the final rail
+FANOUT      = 4
+TIMEOUT     = 600             # seconds for one ngspice run
+
+OSDI = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
+LINE = re.compile(r"^\s*([a-z][a-z0-9_]*)\s*=\s*(\S+)\s*$", re.IGNORECASE)
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+@dataclass(frozen=True)
+class Arc:
+    chain: int
+    pin: str
+    side: tuple                   # (pin, value) of every other input
+    sense: int                    # +1 when the output follows the pin
+    edge: int                     # 0 first edge, 1 second
+    rising: bool                  # direction of the cell's input
+
+    @property
+    def key(self):
+        return f"{self.chain}_{self.edge}"
+
+    @property
+    def output_rising(self):
+        return self.rising == (self.sense > 0)
+
+    def state(self, inputs, before):
+        values = dict(self.side)
+        values[self.pin] = int(self.rising != before)
+        return tuple(values[name] for name in inputs)
+
+    def label(self):
+        side = " ".join(f"{name}={value}" for name, value in self.side)
+        edge = "rise" if self.rising else "fall"
+        return f"{self.pin} {edge}" + (f" ({side})" if side else "")
+
+
+@dataclass
+class CellResult:
+    cell: str
+    delays: dict = field(default_factory=dict)      # Arc -> s
+    energies: dict = field(default_factory=dict)    # Arc -> J
+    leakage: dict = field(default_factory=dict)     # state -> W
+
+    def worst_delay(self):
+        return greatest(self.delays)
+
+    def worst_energy(self):
+        return greatest(self.energies)
+
+    def leakiest(self):
+        return greatest(self.leakage)
+
+    def mean_leakage(self):
+        if not self.leakage:
+            raise BenchError(f"{self.cell}: no leakage state measured")
+        return sum(self.leakage.values()) / len(self.leakage)
+
+
+def greatest(values):
+    """Key and value of the largest entry, refusing an empty or NaN set."""
+    if not values:
+        raise BenchError("nothing measured to pick from")
+    for key, value in values.items():
+        if not isinstance(value, float) or not math.isfinite(value):
+            raise BenchError(f"{key}: measured value {value!r} is not a "
+                             "finite number")
+    key = max(values, key=values.get)
+    return key, values[key]
+
+
+# ---- cell function ---------------------------------------------------------
+def evaluate(info, values):
+    _, body = expression(info.function, info)
+    if "?" in body:
+        raise BenchError(f"{info.name}: the bench cannot evaluate {body!r}")
+    result = eval(body, {"__builtins__": {}}, dict(values))
+    return result & 1
+
+
+def arcs(info):
+    """Every input edge that moves the output, both ways, in chain order."""
+    if info.kind != "logic" or len(info.outputs) != 1:
+        raise BenchError(f"{info.name}: the FO4 bench needs a logic cell "
+                         "with one output")
+    found = []
+    for pin in info.inputs:
+        others = [name for name in info.inputs if name != pin]
+        for levels in itertools.product((0, 1), repeat=len(others)):
+            side = tuple(zip(others, levels))
+            low = evaluate(info, {**dict(side), pin: 0})
+            high = evaluate(info, {**dict(side), pin: 1})
+            if low == high:
+                continue
+            sense = 1 if high > low else -1
+            chain = len(found) // 2
+            first = driver_output(sense, source_high=True)
+            found.append(Arc(chain, pin, side, sense, 0, first == 1))
+            found.append(Arc(chain, pin, side, sense, 1, first == 0))
+    if not found:
+        raise BenchError(f"{info.name}: no input moves the output")
+    return found
+
+
+def driver_output(sense, source_high):
+    """Level at the driver's output, a copy of the cell, for a source level."""
+    return int(source_high) if sense > 0 else int(not source_high)
+
+
+def states(info):
+    return list(itertools.product((0, 1), repeat=len(info.inputs)))
+
+
+# ---- netlist ---------------------------------------------------------------
+def subckt_ports(text, cell):
+    for line in text.splitlines():
+        words = line.split()
+        if len(words) >= 2 and words[0].lower() == ".subckt" \
+                and words[1] == cell:
+            return words[2:]
+    raise BenchError(f"no .subckt {cell} in the netlist")
+
+
+def instance(name, ports, nodes, cell):
+    missing = [port for port in ports if port not in nodes]
+    if missing:
+        raise BenchError(f"{cell}: no node for ports {missing}")
+    return f"x{name} {' '.join(nodes[port] for port in ports)} {cell}"
+
+
+# ---- deck ------------------------------------------------------------------
+def deck(info, ports, header, netlist):
+    """The ngspice deck of one cell, and the names it prints."""
+    if set(ports) != set(info.pins):
+        raise BenchError(f"{info.name}: netlist ports {ports} differ from "
+                         f"the pins {list(info.pins)}")
+    output = info.outputs[0]
+    cell = info.name
+    edges = arcs(info)
+    lines = [f"* FO4 bench of {cell}",
+             f".include {header}",
+             f".include {netlist}",
+             "",
+             "vsupply vdd 0 {vdd}"]
+
+    # ---- FO4 chains
+    for chain in sorted({arc.chain for arc in edges}):
+        arc = next(a for a in edges if a.chain == chain)
+        rail = {name: ("vdd" if value else "0") for name, value in arc.side}
+        lines += ["", f"* chain {chain}: {arc.pin} switching, "
+                  + (" ".join(f"{n}={v}" for n, v in arc.side) or "no side input"),
+                  f"vdut_{chain} vdut_{chain} 0 {{vdd}}",
+                  source(f"vin_{chain}", f"in_{chain}")]
+
+        def stage(name, pin_node, out_node, supply="vdd"):
+            nodes = {**rail, arc.pin: pin_node, output: out_node,
+                     "VDD": supply, "VSS": "0"}
+            return instance(name, ports, nodes, cell)
+
+        lines.append(stage(f"drive_{chain}", f"in_{chain}", f"a_{chain}"))
+        lines.append(stage(f"dut_{chain}", f"a_{chain}", f"y_{chain}",
+                           f"vdut_{chain}"))
+        for load in range(FANOUT):
+            lines.append(stage(f"load_{chain}_{load}", f"y_{chain}",
+                               f"l_{chain}_{load}"))
+            for tail in range(FANOUT):
+                lines.append(stage(f"tail_{chain}_{load}_{tail}",
+                                   f"l_{chain}_{load}",
+                                   f"t_{chain}_{load}_{tail}"))
+
+    # ---- leakage states
+    lines += ["", "* leakage states, one copy and supply each"]
+    for index, state in enumerate(states(info)):
+        nodes = {name: ("vdd" if value else "0")
+                 for name, value in zip(info.inputs, state)}
+        nodes.update({output: f"q_{index}", "VDD": f"vleak_{index}",
+                      "VSS": "0"})
+        lines.append(f"vleak_{index} vleak_{index} 0 {{vdd}}")
+        lines.append(instance(f"leak_{index}", ports, nodes, cell))
+
+    # ---- analyses and measures
+    # Measures print their own lines, so each result is copied to a plain
+    # name and printed again, and only those names are read.
+    names = ["supply"]
+    control = ["", ".control", "set num_threads = 1", "op",
+               "let supply = v(vdd)"]
+    for index, _ in enumerate(states(info)):
+        control.append(f"let current_{index} = i(vleak_{index})")
+        names.append(f"current_{index}")
+    control.append("print " + " ".join(names))
+    control += [f"tran {STEP:g} {STOP:g} 0 {MAX_STEP:g}",
+                "let half = 0.5 * v(vdd)[0]",
+                f"let near_high = {1 - SETTLE_BAND:g} * v(vdd)[0]",
+                f"let near_low = {SETTLE_BAND:g} * v(vdd)[0]"]
+    for arc in edges:
+        start = (FIRST_EDGE, SECOND_EDGE)[arc.edge]
+        end = start + (SECOND_EDGE - FIRST_EDGE)
+        trig = "rise" if arc.rising else "fall"
+        targ = "rise" if arc.output_rising else "fall"
+        band = "near_high" if arc.output_rising else "near_low"
+        key = arc.key
+        control += [
+            f"meas tran m_delay_{key} trig v(a_{arc.chain}) val=$&half "
+            f"td={start:g} {trig}=1 targ v(y_{arc.chain}) val=$&half "
+            f"td={start:g} {targ}=1",
+            f"meas tran m_settle_{key} when v(y_{arc.chain})=$&{band} "
+            f"from={start:g} to={end:g} cross=last",
+            f"meas tran m_charge_{key} integ i(vdut_{arc.chain}) "
+            f"from={start:g} to=$&m_settle_{key}"]
+        for measure in ("delay", "settle", "charge"):
+            control.append(f"let {measure}_{key} = m_{measure}_{key}")
+        control.append(f"print delay_{key} settle_{key} charge_{key}")
+        names += [f"delay_{key}", f"settle_{key}", f"charge_{key}"]
+    control += ["quit", ".endc", ".end", ""]
+    return "\n".join(lines + control), names
+
+
+def source(name, node):
+    points = [(0, 0), (FIRST_EDGE, 0), (FIRST_EDGE + RAMP, 1),
+              (SECOND_EDGE, 1), (SECOND_EDGE + RAMP, 0)]
+    text = " ".join(f"{time:g} {{vdd*{level}}}" for time, level in points)
+    return f"{name} {node} 0 pwl({text})"
+
+
+# ---- reading ngspice output ------------------------------------------------
+def read_values(text, names):
+    """The named values that ngspice printed, each exactly once."""
+    wanted = {name.lower() for name in names}
+    found = {}
+    for line in text.splitlines():
+        match = LINE.match(line)
+        if not match or match.group(1).lower() not in wanted:
+            continue
+        name = match.group(1).lower()
+        if name in found:
+            raise BenchError(f"{name} printed twice")
+        try:
+            value = float(match.group(2))
+        except ValueError:
+            raise BenchError(f"{name}: cannot read {match.group(2)!r}")
+        if not math.isfinite(value):
+            raise BenchError(f"{name}: value {match.group(2)} is not finite")
+        found[name] = value
+    missing = [name for name in names if name.lower() not in found]
+    if missing:
+        raise BenchError(f"no value for {', '.join(missing)}")
+    return found
+
+
+def result(info, values):
+    """Delays, energies and leakage of one cell from its printed values."""
+    outcome = CellResult(info.name)
+    supply = values["supply"]
+    for index, state in enumerate(states(info)):
+        outcome.leakage[state] = -supply * values[f"current_{index}"]
+    for arc in arcs(info):
+        start = (FIRST_EDGE, SECOND_EDGE)[arc.edge]
+        settle = values[f"settle_{arc.key}"]
+        if settle <= start:
+            raise BenchError(f"{info.name} {arc.label()}: output settled "
+                             "before the edge")
+
+        # leakage of the states on both sides of the edge, over the window
+        before = outcome.leakage[arc.state(info.inputs, before=True)]
+        after = outcome.leakage[arc.state(info.inputs, before=False)]
+        standing = 0.5 * (before + after) * (settle - start)
+        outcome.delays[arc] = values[f"delay_{arc.key}"]
+        outcome.energies[arc] = (-supply * values[f"charge_{arc.key}"]
+                                 - standing)
+    return outcome
+
+
+# ---- running ---------------------------------------------------------------
+def spiceinit(kit):
+    lines = []
+    for name in OSDI:
+        path = Path(kit) / "libs.tech" / "ngspice" / "osdi" / name
+        if not path.is_file():
+            raise BenchError(f"kit model file not found: {path}")
+        lines.append(f"osdi '{path}'")
+    return "\n".join(lines) + "\n"
+
+
+def simulate(info, header, netlist, folder, kit, ngspice="ngspice"):
+    text = Path(netlist).read_text()
+    ports = subckt_ports(text, info.name)
+    folder = Path(folder) / info.name
+    folder.mkdir(parents=True, exist_ok=True)
+    body, names = deck(info, ports, Path(header).resolve(),
+                       Path(netlist).resolve())
+    (folder / "fo4.sp").write_text(body)
+    (folder / ".spiceinit").write_text(spiceinit(kit))
+
+    # ngspice reads .spiceinit from its working folder, so it runs there
+    environment = dict(os.environ, OMP_NUM_THREADS="1")
+    try:
+        run = subprocess.run([ngspice, "-b", "fo4.sp"], cwd=folder,
+                             capture_output=True, text=True,
+                             timeout=TIMEOUT, env=environment)
+    except FileNotFoundError:
+        raise BenchError(f"{ngspice} not found")
+    except subprocess.TimeoutExpired:
+        raise BenchError(f"{info.name}: ngspice ran past {TIMEOUT} s")
+    log = run.stdout + run.stderr
+    (folder / "fo4.log").write_text(log)
+    if run.returncode != 0:
+        raise BenchError(f"{info.name}: ngspice exited with "
+                         f"{run.returncode}, see {folder / 'fo4.log'}")
+    errors = [line for line in log.splitlines()
+              if re.match(r"\s*error", line, re.IGNORECASE)]
+    if errors:
+        raise BenchError(f"{info.name}: ngspice reported {errors[0].strip()}")
+    return result(info, read_values(run.stdout, names))
+
+
+# ---- figures ---------------------------------------------------------------
+def figures(outcome):
+    _, delay = outcome.worst_delay()
+    _, energy = outcome.worst_energy()
+    _, leakage = outcome.leakiest()
+    return [(f"{outcome.cell}_delay_ps", delay * 1e12),
+            (f"{outcome.cell}_energy_fJ", energy * 1e15),
+            (f"{outcome.cell}_leakage_pW", leakage * 1e12),
+            (f"{outcome.cell}_leakage_mean_pW",
+             outcome.mean_leakage() * 1e12)]
+
+
+def details(outcome, inputs):
+    rows = ["cell,figure,condition,value,unit"]
+    for arc, delay in outcome.delays.items():
+        rows.append(f"{outcome.cell},delay,{arc.label()},"
+                    f"{delay * 1e12:.2f},ps")
+    for arc, energy in outcome.energies.items():
+        rows.append(f"{outcome.cell},energy,{arc.label()},"
+                    f"{energy * 1e15:.4f},fJ")
+    for state, power in outcome.leakage.items():
+        label = " ".join(f"{n}={v}" for n, v in zip(inputs, state))
+        rows.append(f"{outcome.cell},leakage,{label},{power * 1e12:.4f},pW")
+    return rows
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m atvorn.bench.fo4")
+    parser.add_argument("cells", nargs="+")
+    parser.add_argument("--header", default=os.environ.get("SIGNOFF_HEADER"))
+    parser.add_argument("--netlist",
+                        default=os.environ.get("SIGNOFF_NETLIST"))
+    parser.add_argument("--out", default=os.environ.get("SIGNOFF_DIR"))
+    parser.add_argument("--cells-dir", default=str(CELLS))
+    parser.add_argument("--ngspice", default="ngspice")
+    args = parser.parse_args(argv)
+
+    kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
+    try:
+        for name, value in (("--header", args.header),
+                            ("--netlist", args.netlist), ("--out", args.out)):
+            if not value:
+                raise BenchError(f"{name} not given and its SIGNOFF_ "
+                                 "variable is not set")
+        for path in (args.header, args.netlist):
+            if not Path(path).is_file():
+                raise BenchError(f"file not found: {path}")
+        printed, rows = [], []
+        for cell in args.cells:
+            info = read_info(Path(args.cells_dir) / cell / "cell.toml")
+            outcome = simulate(info, args.header, args.netlist, args.out,
+                               kit, args.ngspice)
+            printed += figures(outcome)
+            rows += details(outcome, info.inputs)[0 if not rows else 1:]
+    except (BenchError, NetlistError, VerilogError, OSError) as error:
+        print(f"fo4: {error}", file=sys.stderr)
+        return 1
+
+    Path(args.out, "fo4.csv").write_text("\n".join(rows) + "\n")
+    for name, value in printed:
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
