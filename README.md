@@ -50,6 +50,12 @@ that failed is listed in `signoff/pending`, which also lists every cell,
 study and fault of the plan that is not built yet. The configuration is
 `signoff/atvorn.toml`, and `signoff/atvorn.limits.toml` is locked.
 
+The spec check runs the project's FO4 testbench (`python -m
+atvorn.bench.fo4`) on the extracted INV_X1, NAND2_X1 and NOR2_X1 at both
+corners and holds the worst FO4 delay and the leakiest input state to the
+specification's limits. doc/specification.md gives the limits and the
+figures of the last run.
+
 ## 3. Tools and packages
 
 The tools below are used as installed on the machine.
@@ -103,11 +109,11 @@ that it serves and stops when one breaks it.
 
 | Folder | Contents |
 |---|---|
-| atvorn/ | the generator package and the own geometry checks |
+| atvorn/ | the generator package, the own geometry checks and the FO4 testbench |
 | block/ | the block's RTL, Yosys script and cell map, OpenROAD flow and GDS merge |
 | spec/ | row template and hardening rules |
 | cells/CELL/ | hand-written schematic and cell description |
 | lef/, verilog/, cdl/ | committed views, each naming its generator |
 | signoff/ | sign-off configuration, locked limits, pending list |
-| doc/ | cell sizes, row template study, block, design review, plan notes and CI stage times |
+| doc/ | cell sizes, specification, row template study, block, design review, plan notes and CI stage times |
 | tests/ | pytest suite, own cases (tests/cases) and planted faults (tests/faults) |
