@@ -17,7 +17,7 @@ BLOCK    := build/block
 
 .PHONY: library cells block views cases test pytest signoff rings rings-abutment \
         rings-block connectivity spacing spacing-abutment spacing-block row-height \
-        clean
+        supply study clean
 .DELETE_ON_ERROR:
 
 # ---- Python environment ----
@@ -122,6 +122,24 @@ connectivity:
 # ---- track count and finger limits, rewrites doc/template.md ----
 row-height: $(VENV)/.installed
 	$(PY) -m atvorn.study.row_height --jobs $(JOBS)
+
+# ---- supply study ----
+# The study needs Magic's netlists. Where no signoff run has left them,
+# the cells are extracted into a folder of the study's own.
+STUDY_NETLISTS := build/study/extracted
+
+supply: cells
+	@test -f $(NETLISTS)/INV_X1.spice || signoff extract signoff/atvorn.toml \
+	    INV_X1 NAND2_X1 NOR2_X1 --out build/study/signoff --to $(STUDY_NETLISTS)
+	@dir=$$(test -f $(NETLISTS)/INV_X1.spice && echo $(NETLISTS) || echo $(STUDY_NETLISTS)); \
+	    TIMEFORMAT='==== supply study: %0R s ===='; \
+	    time $(PY) -m atvorn.study.supply --ci --jobs $(JOBS) --netlists $$dir
+
+study: cells
+	@test -f $(NETLISTS)/INV_X1.spice || signoff extract signoff/atvorn.toml \
+	    INV_X1 NAND2_X1 NOR2_X1 --out build/study/signoff --to $(STUDY_NETLISTS)
+	@dir=$$(test -f $(NETLISTS)/INV_X1.spice && echo $(NETLISTS) || echo $(STUDY_NETLISTS)); \
+	    $(PY) -m atvorn.study.supply --jobs $(JOBS) --netlists $$dir
 
 pytest: $(VENV)/.installed
 	$(PY) -m pytest -q -p no:cacheprovider tests

@@ -1,0 +1,325 @@
+# ----------------------------------------------------------------------------
+# test_supply.py : supply study pickers, judgement and hand check
+# ----------------------------------------------------------------------------
+import subprocess
+
+import pytest
+
+from atvorn import ROOT
+from atvorn.study import supply
+from atvorn.study.supply import StudyError
+
+STEP = supply.STEP
+
+
+# ---- agreement of bisection and sweep ---------------------------------------
+def sweep(lowest, low=0.10, high=0.20):
+    return [(vdd, vdd >= lowest - 1e-9) for vdd in supply.grid(low, high)]
+
+
+def test_agreement_same_value():
+    assert supply.agreement(0.150, sweep(0.150))[0]
+
+
+@pytest.mark.parametrize("offset", [STEP, -STEP])
+def test_agreement_one_step_apart(offset):
+    assert supply.agreement(round(0.150 + offset, 4), sweep(0.150))[0]
+
+
+@pytest.mark.parametrize("offset", [2 * STEP, -2 * STEP])
+def test_agreement_two_steps_apart(offset):
+    assert not supply.agreement(round(0.150 + offset, 4), sweep(0.150))[0]
+
+
+def test_agreement_failing_point_above():
+    points = [(vdd, working if vdd != 0.180 else False)
+              for vdd, working in sweep(0.150)]
+    agrees, reason = supply.agreement(0.150, points)
+    assert not agrees and "0.180" in reason
+
+
+def test_agreement_top_fails():
+    points = [(vdd, False) for vdd, _ in sweep(0.150)]
+    assert not supply.agreement(0.150, points)[0]
+
+
+@pytest.mark.parametrize("points", [
+    [],
+    [(0.15, None), (0.16, True)],
+    [(0.15, "yes"), (0.16, True)],
+    [("0.15", True)],
+    [(float("nan"), True)],
+])
+def test_agreement_missing_or_garbled(points):
+    with pytest.raises(StudyError):
+        supply.agreement(0.150, points)
+
+
+def test_agreement_missing_bisection():
+    with pytest.raises(StudyError):
+        supply.agreement(None, sweep(0.150))
+
+
+# ---- corner, cell and worst pickers ------------------------------------------
+@pytest.mark.parametrize("values, expected", [
+    ({"tt": 0.130, "ss": 0.150}, ("ss", 0.150)),
+    ({"tt": 0.150, "ss": 0.130}, ("tt", 0.150)),
+    ({"INV_X1": 0.13, "NAND2_X1": 0.14, "NOR2_X1": 0.16}, ("NOR2_X1", 0.16)),
+    ({"INV_X1": 0.16, "NAND2_X1": 0.14, "NOR2_X1": 0.13}, ("INV_X1", 0.16)),
+])
+def test_highest(values, expected):
+    assert supply.highest(values) == expected
+
+
+@pytest.mark.parametrize("values", [{}, {"tt": None, "ss": 0.15},
+                                    {"tt": "0.13", "ss": 0.15}])
+def test_highest_missing_or_garbled(values):
+    with pytest.raises(StudyError):
+        supply.highest(values)
+
+
+@pytest.mark.parametrize("name", ["delay", "energy"])
+def test_worst_both_orders(name):
+    low, high = {name: 1.0e-10}, {name: 2.0e-10}
+    assert supply.worst([low, high], name) == 2.0e-10
+    assert supply.worst([high, low], name) == 2.0e-10
+
+
+@pytest.mark.parametrize("items", [[], [{"delay": 1e-10}, {"delay": None}],
+                                   [{"delay": 1e-10}, {}],
+                                   [{"delay": "1e-10"}],
+                                   [{"delay": float("inf")}]])
+def test_worst_missing_or_garbled(items):
+    with pytest.raises(StudyError):
+        supply.worst(items, "delay")
+
+
+def test_least_both_orders():
+    cheap = supply.Point("INV_X1", "tt", 0.5, True, delay=2e-9, energy=1e-15)
+    dear = supply.Point("INV_X1", "tt", 1.0, True, delay=1e-9, energy=4e-15)
+    for points in ([cheap, dear], [dear, cheap]):
+        assert supply.least(points, lambda p: supply.measure(p, "energy")) \
+            is cheap
+        assert supply.least(points, lambda p: p.energy * p.delay) is cheap
+
+
+def test_least_garbled():
+    broken = supply.Point("INV_X1", "tt", 0.5, True, delay=2e-9, energy=None)
+    with pytest.raises(StudyError):
+        supply.least([broken], lambda p: supply.measure(p, "energy"))
+
+
+# ---- bisection -----------------------------------------------------------------
+@pytest.mark.parametrize("threshold", [0.130, 0.135, 0.600, 3.300])
+def test_bisect_finds_threshold(threshold):
+    assert supply.bisect(lambda vdd: vdd >= threshold - 1e-9) == threshold
+
+
+def test_bisect_not_working_at_top():
+    with pytest.raises(StudyError):
+        supply.bisect(lambda vdd: False)
+
+
+def test_sweep_supplies():
+    supplies = supply.sweep_supplies(0.15)
+    assert supplies[0] == 0.15 and supplies[-1] == 3.3
+    assert all(b / a <= 1.1 + 1e-3 for a, b in zip(supplies, supplies[1:]))
+
+
+# ---- judgement of an edge --------------------------------------------------
+def trace(vdd=1.0, final=1.0, settle=0.2e-9, window=2e-9, drift=None):
+    """Rising cell output, falling driver and first load rank."""
+    times = [index * window / 100 for index in range(101)]
+
+    def ramp(high, at):
+        values = []
+        for time in times:
+            share = min(max((time - at) / settle, 0.0), 1.0)
+            values.append(share * high if high else vdd - share * vdd)
+        return values
+
+    columns = {"time": times, "v(a)": ramp(0.0, 0.0),
+               "v(y)": ramp(final, 0.05e-9), "v(l1)": ramp(0.0, 0.1e-9),
+               "v(m11)": ramp(vdd, 0.15e-9),
+               "i(vcell)": [-1e-6 if time < 0.4e-9 else -1e-12
+                            for time in times]}
+    if drift is not None:
+        columns["v(y)"][-1] = drift
+    return columns
+
+
+def test_judge_working():
+    edge, _ = supply.judge(trace(), 1.0, "A", "rise", 2e-9)
+    assert edge.working and edge.delay == pytest.approx(0.05e-9, rel=0.05)
+
+
+def test_judge_just_outside_band():
+    edge, longer = supply.judge(trace(final=0.899), 1.0, "A", "rise", 2e-9)
+    assert not edge.working and longer
+
+
+def test_judge_just_inside_band():
+    edge, _ = supply.judge(trace(final=0.901), 1.0, "A", "rise", 2e-9)
+    assert edge.working
+
+
+def test_judge_drifts_off():
+    edge, longer = supply.judge(trace(drift=0.85), 1.0, "A", "rise", 2e-9)
+    assert not edge.working and longer
+
+
+def test_judge_wrong_start_is_final():
+    columns = trace()
+    columns["v(l1)"][0] = 0.5
+    edge, longer = supply.judge(columns, 1.0, "A", "rise", 2e-9)
+    assert not edge.working and not longer
+
+
+def test_judge_short_window():
+    edge, longer = supply.judge(trace(window=0.4e-9, settle=0.02e-9), 1.0,
+                                "A", "rise", 0.4e-9)
+    assert not edge.working and longer
+
+
+@pytest.mark.parametrize("column", ["v(y)", "i(vcell)", "time"])
+def test_judge_missing_column(column):
+    columns = trace()
+    del columns[column]
+    with pytest.raises(StudyError):
+        supply.judge(columns, 1.0, "A", "rise", 2e-9)
+
+
+def test_judge_truncated_run():
+    columns = {name: values[:50] for name, values in trace().items()}
+    with pytest.raises(StudyError):
+        supply.judge(columns, 1.0, "A", "rise", 2e-9)
+
+
+def test_leakage_taken_off():
+    rise, _ = supply.judge(trace(), 1.0, "A", "rise", 2e-9)
+    fall = supply.Edge("A", "fall", True, delay=1e-10, settle=3e-10,
+                       drawn=1e-17, power_before=2e-12)
+    supply.attach_leakage(rise, fall)
+    assert rise.energy < rise.drawn
+
+
+def test_leakage_missing_measure():
+    rise = supply.Edge("A", "rise", True, delay=1e-10, settle=3e-10,
+                       drawn=1e-13, power_before=None)
+    fall = supply.Edge("A", "fall", True, delay=1e-10, settle=3e-10,
+                       drawn=1e-17, power_before=2e-12)
+    with pytest.raises(StudyError):
+        supply.attach_leakage(rise, fall)
+
+
+# ---- run results and netlists ----------------------------------------------
+def test_read_table(tmp_path):
+    path = tmp_path / "bench.dat"
+    path.write_text(" time v(y)\n 0 1\n 1e-9 2\n 2e-9 3\n")
+    assert supply.read_table(path)["v(y)"] == [1.0, 2.0, 3.0]
+
+
+@pytest.mark.parametrize("text", [" time v(y)\n 0 1\n 1e-9\n 2e-9 3\n",
+                                  " time v(y)\n 0 1\n 1e-9 x\n 2e-9 3\n",
+                                  " time v(y)\n 0 1\n 1e-9 nan\n 2e-9 3\n",
+                                  ""])
+def test_read_table_garbled(tmp_path, text):
+    path = tmp_path / "bench.dat"
+    path.write_text(text)
+    with pytest.raises(StudyError):
+        supply.read_table(path)
+
+
+def test_read_table_missing(tmp_path):
+    with pytest.raises(StudyError):
+        supply.read_table(tmp_path / "bench.dat")
+
+
+INVERTER = """* INV_X1, extracted by Magic
+.subckt INV_X1 A Y VDD VSS
+X0 Y A VSS VSS sg13_hv_nmos ad=0.2p pd=2u as=0.2p ps=2u w=1u l=0.5u
+X1 Y A VDD VDD sg13_hv_pmos ad=0.4p pd=3u as=0.4p ps=3u w=2u l=0.5u
+Cw0 A VSS 1e-15
+Cw1 VDD Y 2e-15
+.ends INV_X1
+"""
+
+
+def test_load_capacitance(tmp_path):
+    path = tmp_path / "INV_X1.spice"
+    path.write_text(INVERTER)
+    netlist = supply.read_netlist(path)
+    gates = (1e-6 * 0.5e-6 * supply.EPS_OX / supply.OXIDE["nmos"]
+        + 2e-6 * 0.5e-6 * supply.EPS_OX / supply.OXIDE["pmos"])
+    drains = (0.2e-12 * supply.AREA_CJ["nmos"] + 2e-6 * supply.SIDE_CJ["nmos"]
+              + 0.4e-12 * supply.AREA_CJ["pmos"]
+              + 3e-6 * supply.SIDE_CJ["pmos"])
+    expected = 2e-15 + drains + 4 * (gates + 1e-15)
+    assert supply.load_capacitance(netlist, "A") == pytest.approx(expected)
+
+
+def test_netlist_unparsed_line(tmp_path):
+    path = tmp_path / "INV_X1.spice"
+    path.write_text(INVERTER.replace("Cw1 VDD Y 2e-15", "R0 VDD Y 10"))
+    with pytest.raises(StudyError):
+        supply.read_netlist(path)
+
+
+def test_netlist_missing(tmp_path):
+    with pytest.raises(StudyError):
+        supply.read_netlist(tmp_path / "INV_X1.spice")
+
+
+# ---- hand comparison ---------------------------------------------------------
+HAND = {"delay_fall": 130e-12, "delay_rise": 125e-12, "cv2": 260e-15}
+MEASURED = {"delay_fall": 133e-12, "delay_rise": 129e-12,
+            "energy_rise": 227e-15, "energy_fall": -8e-15}
+
+
+def test_hand_passes():
+    assert supply.hand_check(MEASURED, HAND) == []
+
+
+def test_hand_doubled_energy():
+    measured = dict(MEASURED, energy_rise=2 * MEASURED["energy_rise"])
+    assert supply.hand_check(measured, HAND)
+
+
+def test_hand_swapped_edges():
+    measured = dict(MEASURED, energy_rise=MEASURED["energy_fall"],
+                    energy_fall=MEASURED["energy_rise"])
+    assert supply.hand_check(measured, HAND)
+
+
+@pytest.mark.parametrize("name, factor", [("delay_fall", 1.51),
+                                          ("delay_rise", 1 / 1.51)])
+def test_hand_delay_just_past(name, factor):
+    measured = dict(MEASURED, **{name: HAND[name] * factor})
+    assert supply.hand_check(measured, HAND)
+
+
+def test_hand_falling_energy_at_limit():
+    measured = dict(MEASURED, energy_fall=0.25 * HAND["cv2"])
+    assert supply.hand_check(measured, HAND)
+
+
+@pytest.mark.parametrize("name", ["delay_fall", "energy_rise"])
+def test_hand_missing(name):
+    measured = dict(MEASURED)
+    del measured[name]
+    with pytest.raises(StudyError):
+        supply.hand_check(measured, HAND)
+
+
+# ---- one real ngspice run -------------------------------------------------
+def test_inverter_at_nominal(tmp_path):
+    subprocess.run(["signoff", "extract", str(ROOT / "signoff" /
+                                              "atvorn.toml"), "INV_X1",
+                    "--out", str(tmp_path / "signoff"), "--to",
+                    str(tmp_path / "netlists")], check=True, cwd=ROOT,
+                   capture_output=True)
+    study = supply.Study(supply.Runner(tmp_path / "runs", 1),
+                         tmp_path / "netlists", ["INV_X1"])
+    point = study.point("INV_X1", "tt", 3.3)
+    assert point.working
+    assert 50e-12 < point.delay < 300e-12
