@@ -160,8 +160,16 @@ signoff/pending.
        the measured delay and is doubled up to a fixed count. Both corners
        are searched and the higher minimum is reported. The dense sweep spans
        50 mV on each side in CI and 0.05 V to 0.60 V in the study run.
-     - Not built yet. The supply study, with its bisection run against the
-       dense sweep at both corners (release 0.1).
+     - Covered in CI. atvorn.study.supply judges working on levels with a
+       doubling window (up to 28 doublings from 2 ns), searches both corners
+       and reports the higher minimum. In the supply stage of .ci/run on a
+       clean clone of 32d0317 (2026-12-19), the bisected lowest supply
+       equalled the 5 mV sweep 50 mV on each side for the three cells at
+       both corners: INV_X1 0.115 V (tt) and 0.175 V (ss), NAND2_X1 0.140 V
+       and 0.205 V, NOR2_X1 0.135 V and 0.210 V. tests/test_supply.py holds
+       the agreement rule (one step apart passes, two fail). The full study
+       window of 0.05 V to 0.60 V is run by `make study` and reported in
+       the supply study datasheet.
    * - R8
      - Fitted at Vds = VDD, the thesis model gave 0.071 pA for a NAND2 stack
        (A=0, B=0) at tt against 0.025 pA measured, 2.8 times too high,
@@ -312,8 +320,14 @@ listed below in the same form.
      - A swap is caught on energy per edge, where the rising output draws
        about C V^2 from the supply and the falling output far less. The
        delay comparison checks magnitude only.
-     - Not built yet. The supply study's hand comparison test (release
-       0.1).
+     - Covered. The hand comparison of INV_X1 at tt and 3.3 V runs in the
+       supply stage of CI. In the run at 32d0317 it measured 133 ps (tphl)
+       and 129 ps (tplh) against hand values of 133 ps and 124 ps, and
+       226.9 fJ on the rising output against a C V^2 of 263.2 fJ, with
+       -7.7 fJ on the falling output. tests/test_supply.py shows that a
+       doubled energy and swapped edge energies both fail. Note that the
+       falling edge's energy is negative, so its bound of a quarter of
+       C V^2 is met with room, and the swap is caught on the rising edge.
    * - G2
      - NOR2_X1 sized to the inverter's effective resistance leaks 221 pW to
        230 pW at ss, over the first ss limit of 200 pW, and its schematic
@@ -321,7 +335,12 @@ listed below in the same form.
      - Medium
      - The limits were set from schematic runs of the sized cells with
        about 20 % room (300 ps and 5 pW at tt, 450 ps and 300 pW at ss).
-     - Not built yet. The FO4 bench under signoff (release 0.1).
+     - Covered. The FO4 bench (atvorn.bench.fo4) runs under signoff at
+       both corners with a spec row per figure and corner. In the signoff
+       run at 37905f5 (2026-12-19) the slowest and leakiest X1 cell was
+       NOR2_X1 at ss, with 325.2 ps against 450 ps and 230.2 pW against
+       300 pW. Every limit was met, and the figures are in the
+       specification datasheet.
    * - G3
      - On the routed block a net crosses between cells on Metal3, so an
        extraction of Activ to Metal2 splits every net, and internal stack
