@@ -102,7 +102,7 @@ signoff/pending.
        from stored results, and CI sweeps only 50 mV on each side of the
        lowest supply.
      - .ci/run prints the time of each stage. A run pinned to two cores
-       (taskset -c 0,1) on 2026-12-19 at commit 5730213 took 105 s in all,
+       (taskset -c 0,1) on 2026-12-19 at commit 6f0cbed took 352 s in all,
        and its stage times are in the CI stage times report. Stages that do
        not exist yet are timed as they are added.
    * - R4
