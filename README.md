@@ -33,13 +33,20 @@ leaves behind. These are the guard-ring check on every cell, on signoff's
 abutment array and on the block (`make rings rings-abutment rings-block`),
 the drain spacing check on the same three (`make spacing spacing-abutment
 spacing-block`), and the router connectivity check (`make connectivity`).
-The connectivity
-check compares the router's wire record of each cell with its schematic and
-must give the same verdict as signoff's lvs, on the library cells and on the
-routing cases, whose LVS is run by `signoff run signoff/cases.toml --only
-lvs`. `make views` copies the views in `build/` over the committed ones in
-`lef/`, `verilog/`, `cdl/` and `doc/cells.md`, and signoff's rebuilt check
-fails when they differ.
+The connectivity check compares the router's wire record of each cell with
+its schematic and must give the same verdict as signoff's lvs, on the
+library cells and on the routing cases, whose LVS is run by `signoff run
+signoff/cases.toml --only lvs`. `make views` copies the views in `build/`
+over the committed ones in `lef/`, `verilog/`, `cdl/` and `doc/cells.md`,
+and signoff's rebuilt check fails when they differ.
+
+CI also runs `make supply`, which finds the lowest working supply of
+INV_X1, NAND2_X1 and NOR2_X1 at both corners by bisection, checks it with a
+5 mV sweep 50 mV on each side, and compares INV_X1 with a hand calculation.
+`make study` runs the whole supply study (a sweep from 0.05 V to 0.60 V and
+the delay and energy sweep to 3.3 V) and rewrites doc/supply.md and
+doc/supply.svg. It took about 17 min on three workers and is not part of
+CI.
 
 ## 2. Sign-off
 
