@@ -5,9 +5,9 @@
 of `bash .ci/run` with an empty HOME on 2026-12-19: one on a clean clone of
 commit 5c51630 with all 8 cores of the machine, and one on a clean clone of
 commit 6f0cbed pinned to two of them with `taskset -c 0,1`. The two commits
-differ only in documents. Both build five cells (INV_X1, NAND2_X1, NOR2_X1, TAP and FILL) in the
-18-track row, the block of doc/block.md and the seven release 0.2 routing
-cases.
+differ only in documents and in one row of signoff/pending. Both build five
+cells (INV_X1, NAND2_X1, NOR2_X1, TAP and FILL) in the 18-track row, the
+block of doc/block.md and the seven release 0.2 routing cases.
 
 | Stage | 8 cores (s) | 2 cores (s) | Budget on 2 cores |
 |---|---|---|---|
@@ -22,7 +22,8 @@ cases.
 | whole run (sum of the stages) | 299 | 352 | 60 min |
 
 The supply stage is over its budget on two cores, and signoff/pending lists
-that. It runs at most three ngspice workers, so 8 cores shorten it little. Characterisation is not built yet, so its stage does not appear.
-Within signoff on two cores, the spec check (the FO4 bench at both corners)
+that. It runs at most three ngspice workers, so 8 cores shorten it little.
+Characterisation is not built yet, so its stage does not appear. Within
+signoff on two cores, the spec check (the FO4 bench at both corners)
 took 45 s. `make row-height` and `make study` are studies and are not part
 of CI.
