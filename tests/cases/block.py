@@ -1,12 +1,11 @@
 # ----------------------------------------------------------------------------
 # block.py : routed blocks of cell instances with their DEF
 # ----------------------------------------------------------------------------
-import math
 
 import gdstk
 
 from atvorn.layout.geometry import LAYERS
-from cases.rings import LAND, VIA, boundary
+from cases.rings import LAND, VIA, boundary, turned
 from cases.spacing import edge_cell
 
 UNITS = 1000      # DEF units per um
@@ -53,19 +52,7 @@ class Block:
         cell = self.cells[macro]
         if cell not in self.library.cells:
             self.library.add(cell)
-        (x0, y0), (x1, y1) = boundary(cell)
-        if orient == "FS":
-            reference = gdstk.Reference(cell, (x - x0, y + y1),
-                                        x_reflection=True)
-        elif orient == "FN":
-            reference = gdstk.Reference(cell, (x + x1, y - y0),
-                                        rotation=math.pi, x_reflection=True)
-        elif orient == "S":
-            reference = gdstk.Reference(cell, (x + x1, y + y1),
-                                        rotation=math.pi)
-        else:
-            reference = gdstk.Reference(cell, (x - x0, y - y0))
-        self.top.add(reference)
+        self.top.add(turned(cell, x, y, orient))
         self.components[name] = (macro, x, y, orient)
 
     def size(self, macro):

@@ -146,6 +146,20 @@ def boundary(cell):
     return outline.bounding_box()
 
 
+def turned(cell, x, y, orient):
+    """Reference whose turned outline has its lower-left corner at (x, y),
+    for the DEF orientations N, FS, FN and S."""
+    (x0, y0), (x1, y1) = boundary(cell)
+    if orient == "FS":
+        return gdstk.Reference(cell, (x - x0, y + y1), x_reflection=True)
+    if orient == "FN":
+        return gdstk.Reference(cell, (x + x1, y - y0), rotation=math.pi,
+                               x_reflection=True)
+    if orient == "S":
+        return gdstk.Reference(cell, (x + x1, y + y1), rotation=math.pi)
+    return gdstk.Reference(cell, (x - x0, y - y0))
+
+
 def array(paths, places, out, name="ARRAY"):
     """Hierarchical GDS of cell instances.
 

@@ -1,13 +1,12 @@
 # ----------------------------------------------------------------------------
 # spacing.py : synthetic drains and netlists for the drain spacing check
 # ----------------------------------------------------------------------------
-import math
 
 import gdstk
 
 from atvorn.layout.geometry import LAYERS
 from cases.rings import (CONT, DIFF, ENDCAP, LAND, LENGTH, PAD, RING, VIA,
-                         WIDTH, Sketch, boundary)
+                         WIDTH, Sketch, turned)
 
 GAP    = 0.20      # um, device Activ to its ring
 SIDE   = GAP + RING  # um, device Activ to the outer edge of its ring
@@ -233,6 +232,9 @@ def flatten(path, out, extra=()):
     return out
 
 
+ORIENT = {"": "N", "MX": "FS", "MY": "FN", "R180": "S"}
+
+
 def place(paths, places, out, name="ARRAY"):
     """Hierarchical GDS of cell instances, as cases.rings.array, with the
     flips "", "MX", "MY" and "R180"."""
@@ -244,19 +246,6 @@ def place(paths, places, out, name="ARRAY"):
             found[cell.name] = cell
     top = library.new_cell(name)
     for cell_name, x, y, flip in places:
-        cell = found[cell_name]
-        (x0, y0), (x1, y1) = boundary(cell)
-        if flip == "MX":
-            reference = gdstk.Reference(cell, (x - x0, y + y1),
-                                        x_reflection=True)
-        elif flip == "MY":
-            reference = gdstk.Reference(cell, (x + x1, y - y0),
-                                        rotation=math.pi, x_reflection=True)
-        elif flip == "R180":
-            reference = gdstk.Reference(cell, (x + x1, y + y1),
-                                        rotation=math.pi)
-        else:
-            reference = gdstk.Reference(cell, (x - x0, y - y0))
-        top.add(reference)
+        top.add(turned(found[cell_name], x, y, ORIENT[flip]))
     library.write_gds(str(out))
     return out
