@@ -1,0 +1,145 @@
+# ----------------------------------------------------------------------------
+# index.py : slew and load index of the characterisation template
+# ----------------------------------------------------------------------------
+import math
+
+from atvorn.char import decks
+from atvorn.char.data import Index
+from atvorn.char.run import RunError
+
+UNIT_CELL   = "INV_X1"
+FO4         = 4
+MAX_FANOUT  = 16
+DIGITS      = 4                # significant digits of every index value
+
+
+def rounded(value):
+    return float(f"{value:.{DIGITS - 1}e}")
+
+
+def fill(anchors, points):
+    """The anchors, then geometric means placed into the widest ratio
+    between neighbours until the axis holds the given number of points."""
+    axis = sorted({rounded(value) for value in anchors})
+    if any(value <= 0 for value in axis):
+        raise RunError(f"index anchors must be positive, got {axis}")
+    if len(axis) > points:
+        raise RunError(f"{len(axis)} anchors do not fit in {points} points")
+    while len(axis) < points:
+        gaps = [(axis[k + 1] / axis[k], k) for k in range(len(axis) - 1)]
+        _, widest = max(gaps, key=lambda gap: (gap[0], -gap[1]))
+        middle = rounded(math.sqrt(axis[widest] * axis[widest + 1]))
+        if middle in axis:
+            raise RunError(f"index cannot be split further at {middle}")
+        axis.insert(widest + 1, middle)
+    return axis
+
+
+def reference_cell(drivers, drive):
+    """The inverter of a drive strength, else its first driver."""
+    same = [info for info in drivers if info.drive == drive]
+    inverters = [info for info in same if info.name.startswith("INV_")]
+    return (inverters or same)[0]
+
+
+def derive(pool, corner, netlists, infos, points):
+    """Index of one corner from the unit-load and drive benches."""
+    drivers = [info for info in infos
+               if info.kind == "logic" and len(info.outputs) == 1]
+    unit = [info for info in drivers if info.name == UNIT_CELL]
+    if not unit:
+        raise RunError(f"{UNIT_CELL} is needed for the unit load")
+
+    # ---- unit load
+    text, _ = decks.stage(unit[0], netlists[UNIT_CELL])
+    task = decks.bench_task("unit_load", f"{corner.name}_unit_load", corner,
+                            {"stage.sp": text}, {}, ["rising", "falling"])
+    values = pool.map([task])[0]
+    unit_load = unit_capacitance(values)
+    runs = 1
+
+    # ---- drive benches at one unit, FO4 and the largest fanout
+    fanouts = {info.name: sorted({1, FO4 * info.drive,
+                                  MAX_FANOUT * info.drive})
+               for info in drivers}
+    tasks, keys = [], []
+    for info in drivers:
+        text, _ = decks.stage(info, netlists[info.name])
+        for fanout in fanouts[info.name]:
+            tasks.append(decks.bench_task(
+                "drive", f"{corner.name}_drive_{info.name}_{fanout}",
+                corner, {"stage.sp": text}, {"load": fanout * unit_load},
+                ["rise", "fall"]))
+            keys.append((info.name, fanout))
+    slews = dict(zip(keys, pool.map(tasks)))
+    runs += len(tasks)
+    index = choose(values, slews, drivers, points)
+    index.runs = runs
+    return index
+
+
+def choose(unit, slews, drivers, points):
+    """Index from the unit-load capacitances and the drive benches' output
+    slews, keyed by (cell, fanout in unit loads)."""
+    unit_load = unit_capacitance(unit)
+    for key, edges in slews.items():
+        for edge in ("rise", "fall"):
+            if edges.get(edge, 0) <= 0:
+                raise RunError(f"drive bench {key}: {edge} slew "
+                               f"{edges.get(edge)!r} is not positive")
+    try:
+        at_one = {info.name: min(slews[info.name, 1].values())
+                  for info in drivers}
+        at_most = {info.name: max(slews[info.name, MAX_FANOUT * info.drive]
+                                  .values()) for info in drivers}
+    except KeyError as error:
+        raise RunError(f"drive bench {error} was not run") from None
+
+    # ---- anchors
+    strongest = min(at_one, key=lambda name: (at_one[name], name))
+    weakest = max(at_most, key=lambda name: (at_most[name], name))
+    largest = max(MAX_FANOUT * info.drive for info in drivers)
+    fo4, anchors = {}, []
+    slew_anchors = [at_one[strongest], at_most[weakest]]
+    load_anchors = [unit_load, largest * unit_load]
+    for drive in sorted({info.drive for info in drivers}):
+        cell = reference_cell(drivers, drive).name
+        if (cell, FO4 * drive) not in slews:
+            raise RunError(f"drive bench ({cell!r}, {FO4 * drive}) was "
+                           "not run")
+        edges = slews[cell, FO4 * drive]
+        point = {"slew": rounded(0.5 * (edges["rise"] + edges["fall"])),
+                 "load": rounded(FO4 * drive * unit_load)}
+        fo4[str(drive)] = point
+        slew_anchors.append(point["slew"])
+        load_anchors.append(point["load"])
+        anchors.append(f"FO4 of drive {drive}: {cell} at {FO4 * drive} "
+                       f"unit loads, output slew rise "
+                       f"{edges['rise'] * 1e12:.2f} ps, fall "
+                       f"{edges['fall'] * 1e12:.2f} ps")
+    anchors.insert(0, f"unit load: {UNIT_CELL} input, rising "
+                   f"{unit['rising'] * 1e15:.4f} fF, falling "
+                   f"{unit['falling'] * 1e15:.4f} fF")
+    anchors.insert(1, f"least slew: {strongest} at one unit load, "
+                   f"{at_one[strongest] * 1e12:.2f} ps")
+    anchors.insert(2, f"greatest slew: {weakest} at "
+                   f"{MAX_FANOUT * reference_drive(drivers, weakest)} unit "
+                   f"loads, {at_most[weakest] * 1e12:.2f} ps")
+    for (name, fanout), edges in slews.items():
+        anchors.append(f"drive bench: {name} at {fanout} unit loads, rise "
+                       f"{edges['rise'] * 1e12:.2f} ps, fall "
+                       f"{edges['fall'] * 1e12:.2f} ps")
+    return Index(fill(slew_anchors, points), fill(load_anchors, points),
+                 unit_load, fo4, anchors)
+
+
+def unit_capacitance(unit):
+    for edge in ("rising", "falling"):
+        if unit.get(edge, 0) <= 0:
+            raise RunError(f"unit load: {edge} capacitance "
+                           f"{unit.get(edge)!r} is not positive")
+    return rounded(0.5 * (unit["rising"] + unit["falling"]))
+
+
+def reference_drive(drivers, name):
+    return next(info.drive for info in drivers if info.name == name)
