@@ -17,7 +17,7 @@ BLOCK    := build/block
 
 .PHONY: library cells block views cases test pytest signoff rings rings-abutment \
         rings-block connectivity spacing spacing-abutment spacing-block row-height \
-        supply study clean
+        supply study characterise liberty clean
 .DELETE_ON_ERROR:
 
 # ---- Python environment ----
@@ -28,9 +28,10 @@ $(VENV)/.installed: pyproject.toml
 
 # ---- every cell and view into build/, then the block ----
 CELL_SOURCES := pyproject.toml spec/template.toml signoff/atvorn.toml \
-                $(wildcard atvorn/*.py atvorn/layout/*.py atvorn/views/*.py cells/*/*)
+                $(wildcard atvorn/*.py atvorn/layout/*.py atvorn/views/*.py cells/*/*) \
+                $(wildcard lib/*.lib)
 
-library: cells block
+library: cells block liberty
 
 cells: build/.cells
 
@@ -63,8 +64,47 @@ $(BLOCK)/atvorn_block.gds: $(BLOCK)/atvorn_block.odb block/merge_gds.py \
 	    --lef $(TECH_LEF) build/lef/*.lef --map $(LAYERMAP) \
 	    --gds build/gds/*.gds --out $@
 
+# ---- characterisation and Liberty ----
+# The cells are extracted afresh by signoff extract, so that the runs see
+# the very netlists that signoff's arcs check simulates. Liberty is written
+# again from the stored results whenever only the writer changes.
+CHAR      := build/char
+CHAR_JOBS ?= $(shell nproc)
+LIBS      := build/lib/atvorn_tt_3p30V_25C.lib build/lib/atvorn_ss_2p97V_125C.lib
+
+characterise: $(CHAR)/.done
+
+CHAR_SOURCES := $(addprefix atvorn/char/,characterise.py decks.py index.py run.py data.py)
+
+# The checksum file changes only when a cell's GDS does, so that new
+# Verilog or LEF views alone do not start a characterisation.
+build/gds.sha: build/.cells
+	sha1sum build/gds/*.gds > $@.new
+	cmp -s $@.new $@ && rm $@.new || mv $@.new $@
+
+$(CHAR)/.done: build/gds.sha signoff/atvorn.limits.toml $(CHAR_SOURCES) \
+               $(wildcard benches/*.sp)
+	mkdir -p $(CHAR)
+	rm -rf $(CHAR)/extracted
+	signoff extract signoff/atvorn.toml --out $(CHAR)/signoff --to $(CHAR)/extracted \
+	    > $(CHAR)/extract.txt 2>&1 || { cat $(CHAR)/extract.txt; exit 1; }
+	$(PY) -m atvorn.char.characterise --jobs $(CHAR_JOBS) --netlists $(CHAR)/extracted
+	touch $@
+
+liberty: $(LIBS)
+
+LIBERTY_SOURCES := $(addprefix atvorn/char/,liberty.py pick.py data.py)
+
+build/lib/atvorn_tt_3p30V_25C.lib: $(CHAR)/.done $(LIBERTY_SOURCES) build/.cells
+	$(PY) -m atvorn.char.liberty --corner tt --store $(CHAR) --lef build/lef --out $@
+
+build/lib/atvorn_ss_2p97V_125C.lib: $(CHAR)/.done $(LIBERTY_SOURCES) build/.cells
+	$(PY) -m atvorn.char.liberty --corner ss --store $(CHAR) --lef build/lef --out $@
+
 # ---- refresh the committed views from build/ ----
 views: library
+	mkdir -p lib
+	cp build/lib/*.lib lib/
 	cp build/lef/*.lef lef/
 	cp build/verilog/*.v verilog/
 	cp build/cdl/atvorn.cdl cdl/

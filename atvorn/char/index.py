@@ -18,21 +18,30 @@ def rounded(value):
 
 
 def fill(anchors, points):
-    """The anchors, then geometric means placed into the widest ratio
-    between neighbours until the axis holds the given number of points."""
+    """The anchors, with the other points shared out among the gaps
+    between them by log length, each gap divided geometrically."""
     axis = sorted({rounded(value) for value in anchors})
     if any(value <= 0 for value in axis):
         raise RunError(f"index anchors must be positive, got {axis}")
     if len(axis) > points:
         raise RunError(f"{len(axis)} anchors do not fit in {points} points")
-    while len(axis) < points:
-        gaps = [(axis[k + 1] / axis[k], k) for k in range(len(axis) - 1)]
-        _, widest = max(gaps, key=lambda gap: (gap[0], -gap[1]))
-        middle = rounded(math.sqrt(axis[widest] * axis[widest + 1]))
-        if middle in axis:
-            raise RunError(f"index cannot be split further at {middle}")
-        axis.insert(widest + 1, middle)
-    return axis
+    if len(axis) < 2:
+        raise RunError(f"index needs two different anchors, got {axis}")
+    lengths = [math.log(b / a) for a, b in zip(axis, axis[1:])]
+    counts = [0] * len(lengths)
+
+    # ratios are compared at three digits, so that rounding of the anchors
+    # does not decide between gaps of the same length
+    for _ in range(points - len(axis)):
+        widest = max(range(len(lengths)), key=lambda k: (
+            round(lengths[k] / (counts[k] + 1), 3), -k))
+        counts[widest] += 1
+    filled = [axis[0]]
+    for low, high, count in zip(axis, axis[1:], counts):
+        for step in range(1, count + 1):
+            filled.append(rounded(low * (high / low) ** (step / (count + 1))))
+        filled.append(high)
+    return filled
 
 
 def reference_cell(drivers, drive):

@@ -3,6 +3,7 @@
 # ----------------------------------------------------------------------------
 """Assembles rails, bands, rings and routes into one cell."""
 
+import datetime
 import json
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -158,6 +159,9 @@ def build(info, netlist, rules, template):
 
 
 # ---- GDS -------------------------------------------------------------------
+GDS_DATE = datetime.datetime(2026, 1, 1)
+
+
 def write_gds(cell, path):
     library = gdstk.Library(unit=1e-6, precision=1e-9)
     top = library.new_cell(cell.name)
@@ -179,7 +183,9 @@ def write_gds(cell, path):
                             texttype=texttype))
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
-    library.write_gds(str(path))
+
+    # fixed header date, so an unchanged cell is rewritten byte for byte
+    library.write_gds(str(path), timestamp=GDS_DATE)
 
 
 def write_route_record(cell, path):

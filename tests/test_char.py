@@ -1,0 +1,280 @@
+# ----------------------------------------------------------------------------
+# test_char.py : characteriser runs, index and tables
+# ----------------------------------------------------------------------------
+import json
+import math
+
+import pytest
+
+from atvorn import ROOT
+from atvorn.char import characterise, decks, index
+from atvorn.char.data import (Arc, Corner, DataError, Index, Leakage,
+                              cell_from_dict)
+from atvorn.char.run import Pool, RunError, Task, read_values
+from atvorn.netlist import CELLS, CellInfo, read_info
+
+FAKE = ROOT / "tests" / "cases" / "char" / "fake_ngspice.py"
+TT = Corner("tt", "tt", 3.3, 25.0)
+
+
+def info(name):
+    return read_info(CELLS / name / "cell.toml")
+
+
+# ---- printed values --------------------------------------------------------
+def test_values_read_once_each():
+    text = "delay = 1.5e-10\nother = 3\nsettle = 2e-9\n"
+    assert read_values(text, ["delay", "settle"], "d.sp") == \
+        {"delay": 1.5e-10, "settle": 2e-9}
+
+
+@pytest.mark.parametrize("text, says", [
+    ("delay = 1.5e-10\n", "no value printed for settle"),
+    ("delay = 1.5e-10\nsettle = 2,0e-9\n", "is not a number"),
+    ("delay = 1.5e-10\nsettle = nan\n", "is not finite"),
+    ("delay = 1e-10\ndelay = 2e-10\nsettle = 1\n", "printed twice"),
+    ("meas tran m_settle when v(out)=3 rise=last failed!\ndelay = 1\n"
+     "settle = 1\n", "failed!"),
+    ("Error: measure  m_delay  :\ndelay = 1\nsettle = 1\n", "Error"),
+])
+def test_values_refuse_bad_output(text, says):
+    with pytest.raises(RunError, match=says) as caught:
+        read_values(text, ["delay", "settle"], "arc_00.sp")
+    assert "arc_00.sp" in str(caught.value)
+
+
+# ---- worker pool -----------------------------------------------------------
+def fake_task(name, *lines, exit_code=0):
+    body = [f"* fake: {line}" for line in lines]
+    if exit_code:
+        body.append(f"* fake-exit: {exit_code}")
+    return Task(name, "\n".join(["* fake deck", *body, ".end"]), ["delay"])
+
+
+def test_pool_runs_in_order(tmp_path):
+    pool = Pool(tmp_path, 2, ngspice=str(FAKE))
+    found = pool.map([fake_task(f"t{k}", f"delay = {k}e-12")
+                      for k in range(5)])
+    assert [values["delay"] for values in found] == \
+        [k * 1e-12 for k in range(5)]
+    assert pool.count == 5
+    assert sorted(p.name for p in tmp_path.iterdir()) == \
+        ["worker0", "worker1"]
+
+
+@pytest.mark.parametrize("task, says", [
+    (fake_task("crash", "delay = 1e-12", exit_code=1), "exited with 1"),
+    (fake_task("silent"), "no value printed for delay"),
+    (fake_task("garbled", "delay = 1.2.3e-12"), "is not a number"),
+])
+def test_pool_failure_names_the_deck(tmp_path, task, says):
+    pool = Pool(tmp_path, 2, ngspice=str(FAKE))
+    with pytest.raises(RunError, match=says) as caught:
+        pool.map([fake_task("good", "delay = 1e-12"), task])
+    assert f"{task.name}.sp" in str(caught.value)
+
+
+def test_pool_without_ngspice_fails(tmp_path):
+    with pytest.raises(RunError, match="not found"):
+        Pool(tmp_path, 1, ngspice="ngspice-nowhere")
+
+
+# ---- arcs and decks --------------------------------------------------------
+def test_nand2_arcs_and_senses():
+    found = decks.arcs(info("NAND2_X1"))
+    assert {(arc.pin, arc.side, arc.input, arc.output_edge)
+            for arc in found} == {
+        ("A", (("B", 1),), "rise", "fall"), ("A", (("B", 1),), "fall", "rise"),
+        ("B", (("A", 1),), "rise", "fall"), ("B", (("A", 1),), "fall", "rise")}
+
+
+def test_nor2_side_inputs_low():
+    found = decks.arcs(info("NOR2_X1"))
+    assert {arc.side for arc in found} == {(("B", 0),), (("A", 0),)}
+
+
+def test_ramp_slew_is_ten_to_ninety():
+    line = decks.ramp("VIN", "in", True, 80e-12, start=0.0)
+    times = [float(word) for word in
+             line.split("PWL(")[1].rstrip(")").split()[0::2]]
+    assert times[-1] - times[-2] == pytest.approx(100e-12)
+
+
+def test_arc_deck_holds_one_thread_and_corner(tmp_path):
+    netlist = tmp_path / "NAND2_X1.spice"
+    netlist.write_text(".subckt NAND2_X1 A B Y VDD VSS\n.ends\n")
+    arc = decks.arcs(info("NAND2_X1"))[0]
+    task = decks.arc_task(info("NAND2_X1"), TT, netlist, arc, 1e-10,
+                          1e-14, "00")
+    assert "set num_threads = 1" in task.deck
+    assert ".lib cornerMOShv.lib mos_tt" in task.deck
+    assert "XDUT in vside out vdd 0 NAND2_X1" in task.deck
+
+
+def test_unknown_process_fails():
+    with pytest.raises(RunError, match="nokit"):
+        decks.corner_lines(Corner("odd", "nokit", 3.3, 25))
+
+
+# ---- index -----------------------------------------------------------------
+def test_fill_keeps_anchors_and_count():
+    axis = index.fill([1e-12, 4e-12, 64e-12], 7)
+    assert len(axis) == 7
+    assert {1e-12, 4e-12, 64e-12} <= set(axis)
+    assert axis == sorted(axis)
+
+
+def test_fill_refuses_too_many_anchors():
+    with pytest.raises(RunError, match="do not fit"):
+        index.fill([1.0, 2.0, 3.0, 4.0], 3)
+
+
+def test_fill_refuses_non_positive_anchor():
+    with pytest.raises(RunError, match="positive"):
+        index.fill([0.0, 2.0], 3)
+
+
+def driver(name, drive=1):
+    return CellInfo(name, "logic", "Y = !A", ("A", "Y", "VDD", "VSS"),
+                    ("A",), ("Y",), drive, 5)
+
+
+UNIT = {"rising": 5e-15, "falling": 5e-15}
+
+
+def slews(fast, slow):
+    """Drive benches of two cells; fast leads at one load, slow at 16."""
+    return {("INV_X1", 1): {"rise": fast, "fall": fast + 1e-12},
+            ("INV_X1", 4): {"rise": 200e-12, "fall": 210e-12},
+            ("INV_X1", 16): {"rise": slow, "fall": slow - 1e-12},
+            ("NOR2_X1", 1): {"rise": fast + 20e-12, "fall": fast + 30e-12},
+            ("NOR2_X1", 4): {"rise": 250e-12, "fall": 260e-12},
+            ("NOR2_X1", 16): {"rise": slow + 50e-12, "fall": slow}}
+
+
+@pytest.mark.parametrize("order", [("INV_X1", "NOR2_X1"),
+                                   ("NOR2_X1", "INV_X1")])
+def test_index_ends_from_strongest_and_weakest(order):
+    drivers = [driver(name) for name in order]
+    found = index.choose(UNIT, slews(100e-12, 800e-12), drivers, 5)
+    assert found.slew[0] == pytest.approx(100e-12)
+    assert found.slew[-1] == pytest.approx(850e-12)
+    assert found.load == [5e-15, *found.load[1:-1], 80e-15]
+    assert found.fo4["1"] == {"slew": 205e-12, "load": 20e-15}
+    assert 205e-12 in found.slew and 20e-15 in found.load
+
+
+def test_index_weakest_follows_the_slower_cell():
+    benches = slews(100e-12, 800e-12)
+    benches["INV_X1", 16] = {"rise": 900e-12, "fall": 880e-12}
+    found = index.choose(UNIT, benches, [driver("INV_X1"),
+                                         driver("NOR2_X1")], 5)
+    assert found.slew[-1] == pytest.approx(900e-12)
+
+
+def test_index_missing_bench_fails():
+    benches = slews(100e-12, 800e-12)
+    del benches["NOR2_X1", 16]
+    with pytest.raises(RunError, match="was not run"):
+        index.choose(UNIT, benches, [driver("INV_X1"), driver("NOR2_X1")], 5)
+
+
+def test_index_bad_unit_load_fails():
+    with pytest.raises(RunError, match="not positive"):
+        index.choose({"rising": 5e-15}, slews(1e-10, 8e-10),
+                     [driver("INV_X1")], 5)
+
+
+# ---- energy and capacitance ------------------------------------------------
+def test_energy_rising_output_less_load_charge():
+    values = {"supply": -100e-15 / 3.3, "window": 1e-8}
+    rising = characterise.energy(values, TT, 10e-15, True, 1e-9)
+    falling = characterise.energy(values, TT, 10e-15, False, 1e-9)
+    assert falling == pytest.approx(100e-15 - 1e-17)
+    assert rising == pytest.approx(falling - 10e-15 * 3.3 ** 2)
+
+
+def arc(pin, edge, side, charge):
+    table = [[charge] * 2 for _ in range(2)]
+    return Arc(pin, "Y", side, edge, "fall" if edge == "rise" else "rise",
+               table, table, table, table)
+
+
+GRID = Index([1e-10, 2e-10], [5e-15, 2e-14], 5e-15,
+             {"1": {"slew": 2e-10, "load": 2e-14}})
+
+
+@pytest.mark.parametrize("first, second", [(6.6e-15, 3.3e-15),
+                                           (3.3e-15, 6.6e-15)])
+def test_capacitance_greatest_side_state(first, second):
+    arcs = [arc("A", "rise", {"B": 1}, first * 3.3),
+            arc("A", "rise", {"B": 0}, second * 3.3),
+            arc("A", "fall", {"B": 1}, -first * 3.3)]
+    single = CellInfo("X", "logic", "", (), ("A",), ("Y",), 1, 1)
+    found = characterise.capacitance(single, TT, GRID, arcs)
+    assert found["A"]["rise"] == pytest.approx(6.6e-15)
+    assert found["A"]["fall"] == pytest.approx(first)
+
+
+def test_capacitance_without_fo4_point_fails():
+    single = CellInfo("X", "logic", "", (), ("A",), ("Y",), 2, 1)
+    with pytest.raises(RunError, match="no FO4 point for drive 2"):
+        characterise.capacitance(single, TT, GRID, [])
+
+
+def test_output_settling_before_its_delay_fails():
+    nand = info("NAND2_X1")
+    spec = decks.arcs(nand)[0]
+    leak = [Leakage(state, 1e-12) for state in decks.states(nand)]
+    values = {"delay": 2e-10, "transition": 1e-10, "settle": 1e-10,
+              "supply": -1e-14, "input": -1e-14, "window": 1e-8}
+    with pytest.raises(RunError, match="settled before"):
+        characterise.cell_data(nand, TT, "n.spice", GRID, leak,
+                               [((spec, 0, 0, 5e-15), values)])
+
+
+# ---- stored data -----------------------------------------------------------
+def stored():
+    table = [[1e-10, 2e-10], [1.5e-10, 2.5e-10]]
+    return {"cell": "INV_X1", "netlist": "INV_X1.spice",
+            "corner": {"name": "tt", "process": "tt", "vdd": 3.3,
+                       "temp": 25},
+            "index": {"slew": [1e-10, 2e-10], "load": [5e-15, 2e-14],
+                      "unit_load": 5e-15,
+                      "fo4": {"1": {"slew": 2e-10, "load": 2e-14}}},
+            "arcs": [{"pin": "A", "output": "Y", "side": {}, "input": "rise",
+                      "output_edge": "fall", "delay": table,
+                      "transition": table, "energy": table,
+                      "charge": table}],
+            "capacitance": {"A": {"rise": 5e-15, "fall": 5e-15}},
+            "leakage": [{"state": {"A": 0}, "power": 2e-13}]}
+
+
+def test_stored_data_reads():
+    data = cell_from_dict(stored())
+    assert data.arcs[0].delay[1][1] == 2.5e-10
+
+
+@pytest.mark.parametrize("change, says", [
+    (lambda raw: raw["arcs"][0]["delay"][0].__setitem__(1, "fast"),
+     "not a finite number"),
+    (lambda raw: raw["arcs"][0]["delay"][0].__setitem__(1, math.nan),
+     "not a finite number"),
+    (lambda raw: raw["arcs"][0]["delay"].pop(), "needs 2 rows"),
+    (lambda raw: raw.pop("leakage"), "missing 'leakage'"),
+    (lambda raw: raw["index"]["slew"].reverse(), "positive and rising"),
+    (lambda raw: raw["arcs"][0].__setitem__("input", "up"),
+     "not rise or fall"),
+])
+def test_stored_data_refuses_garbled(change, says):
+    raw = json.loads(json.dumps(stored()))
+    change(raw)
+    with pytest.raises(DataError, match=says):
+        cell_from_dict(raw, "INV_X1.json")
+
+
+def test_fill_shares_equal_gaps_equally():
+    axis = index.fill([5.142e-15, 20.57e-15, 82.27e-15], 7)
+    assert axis.index(20.57e-15) == 3
+    ratios = [b / a for a, b in zip(axis, axis[1:])]
+    assert max(ratios) / min(ratios) < 1.01
