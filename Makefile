@@ -17,7 +17,7 @@ BLOCK    := build/block
 
 .PHONY: library cells block views cases test pytest signoff rings rings-abutment \
         rings-block connectivity spacing spacing-abutment spacing-block row-height \
-        supply study characterise liberty clean
+        supply study characterise liberty index-report clean
 .DELETE_ON_ERROR:
 
 # ---- Python environment ----
@@ -100,6 +100,9 @@ build/lib/atvorn_tt_3p30V_25C.lib: $(CHAR)/.done $(LIBERTY_SOURCES) build/.cells
 
 build/lib/atvorn_ss_2p97V_125C.lib: $(CHAR)/.done $(LIBERTY_SOURCES) build/.cells
 	$(PY) -m atvorn.char.liberty --corner ss --store $(CHAR) --lef build/lef --out $@
+
+index-report: $(CHAR)/.done
+	$(PY) -m atvorn.char.index --store $(CHAR) --out doc/index.md
 
 # ---- refresh the committed views from build/ ----
 views: library
