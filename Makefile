@@ -28,7 +28,7 @@ $(VENV)/.installed: pyproject.toml
 
 # ---- every cell and view into build/, then the block ----
 CELL_SOURCES := pyproject.toml spec/template.toml signoff/atvorn.toml \
-                $(wildcard atvorn/*.py atvorn/layout/*.py atvorn/views/*.py cells/*/*)
+                $(wildcard atvorn/*.py atvorn/layout/*.py atvorn/views/*.py cells/*/* lib/*.lib)
 
 library: cells block
 

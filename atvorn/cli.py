@@ -15,7 +15,8 @@ from atvorn.layout.rules import Rules
 from atvorn.netlist import CELLS, load_cell
 from atvorn.views import catalogue, cdl, lef, verilog
 
-CONFIG = ROOT / "signoff" / "atvorn.toml"
+CONFIG  = ROOT / "signoff" / "atvorn.toml"
+LIBERTY = ROOT / "lib" / "atvorn_tt_3p30V_25C.lib"
 
 
 def library_cells(config=CONFIG):
@@ -23,9 +24,11 @@ def library_cells(config=CONFIG):
     return list(data["library"]["cells"])
 
 
-def build(out, names, kit, source=CELLS, layout_only=False):
+def build(out, names, kit, source=CELLS, layout_only=False,
+          liberty=LIBERTY):
     """Every view of the named cells, or with layout_only just the GDS, LEF
-    and route record, as routing cases need."""
+    and route record, as routing cases need. The Verilog models take their
+    delays from the Liberty file when it exists."""
     out = Path(out)
     rules = Rules(kit=kit)
     template = templates.load()
@@ -44,7 +47,7 @@ def build(out, names, kit, source=CELLS, layout_only=False):
             lef.cell_lef(cell, info, template))
         if not layout_only:
             (out / "verilog" / f"{name}.v").write_text(
-                verilog.cell_verilog(info))
+                verilog.cell_verilog(info, liberty))
         loaded.append((info, netlist))
         built.append((info, cell))
         print(f"{name:8s} {cell.sites:3d} sites {cell.width:6.2f} x "

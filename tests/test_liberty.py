@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# test_liberty.py : Liberty writer and tool reads
+# test_liberty.py : Liberty writer, tool reads and Verilog delays
 # ----------------------------------------------------------------------------
 import copy
 import json
@@ -15,6 +15,8 @@ from atvorn import ROOT
 from atvorn.char import liberty, pick
 from atvorn.char.data import Corner, DataError, Index, Leakage, load_cell
 from atvorn.netlist import load_cell as load_schematic
+from atvorn.views import verilog
+from atvorn.views.verilog import VerilogError
 
 STORE = ROOT / "tests" / "cases" / "char"
 LEF   = ROOT / "lef"
@@ -305,3 +307,49 @@ def test_cli_stops_on_missing_index(store, tmp_path):
     assert str(store / "tt" / "index.json") in run.stderr
     assert not out.exists()
 
+
+# ---- Verilog delays --------------------------------------------------------
+def specify_lines(text):
+    return re.findall(r"^    \((\w+) => (\w+)\) = \(([\d.]+), ([\d.]+)\);$",
+                      text, re.MULTILINE)
+
+
+def test_specify_takes_the_fo4_point(written):
+    text = verilog.cell_verilog(info("NAND2_X1"), written)
+    assert f"  // delays from {NAME} at the FO4 point of drive 1 " \
+        "(slew 0.2 ns, load 0.0168 pF)" in text
+    data = load_cell("tt", "NAND2_X1", STORE)
+    expected = []
+    for pin in ("A", "B"):
+        tables = liberty.edges(data, pin, "Y")
+        expected.append((pin, "Y",
+                         f"{tables['rise']['delay'][1][1] * 1e9:.3f}",
+                         f"{tables['fall']['delay'][1][1] * 1e9:.3f}"))
+    assert specify_lines(text) == expected
+    assert text.startswith("// ----")
+
+
+def test_no_liberty_no_specify(tmp_path):
+    text = verilog.cell_verilog(info("INV_X1"), tmp_path / "none.lib")
+    assert "specify" not in text
+    assert text == verilog.cell_verilog(info("INV_X1"))
+
+
+@pytest.mark.parametrize("key, value", [("slew", 0.21e-9),
+                                        ("load", 17e-15)])
+def test_fo4_point_off_the_grid(store, tmp_path, key, value):
+    spoil(store / "tt" / "index.json",
+          lambda raw: raw["index"]["fo4"]["1"].update({key: value}))
+    path = tmp_path / "off.lib"
+    path.write_text(liberty.text(liberty.build("tt", CELLS, store, LEF)))
+    with pytest.raises(VerilogError, match=f"FO4 {key} .* is not on the "
+                       "index"):
+        verilog.cell_verilog(info("INV_X1"), path)
+
+
+def test_cell_missing_from_liberty(tmp_path):
+    path = tmp_path / "inverter.lib"
+    path.write_text(liberty.text(liberty.build("tt", ["INV_X1"], STORE,
+                                               LEF)))
+    with pytest.raises(VerilogError, match="holds no cell NOR2_X1"):
+        verilog.cell_verilog(info("NOR2_X1"), path)

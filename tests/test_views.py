@@ -11,7 +11,7 @@ import gdstk
 import pytest
 
 from atvorn import ROOT
-from atvorn.cli import library_cells
+from atvorn.cli import LIBERTY, library_cells
 from atvorn.netlist import load_cell
 from atvorn.views import cdl, lef, verilog
 from atvorn.views.verilog import VerilogError
@@ -115,7 +115,7 @@ def test_committed_views_are_current(build_cell, template, name):
     assert (ROOT / "lef" / f"{name}.lef").read_text() == \
         lef.cell_lef(cell, info, template)
     assert (ROOT / "verilog" / f"{name}.v").read_text() == \
-        verilog.cell_verilog(info)
+        verilog.cell_verilog(info, LIBERTY)
 
 
 def test_committed_library_views_are_current(template):

@@ -1,9 +1,18 @@
 # ----------------------------------------------------------------------------
 # verilog.py : functional Verilog models of the cells
 # ----------------------------------------------------------------------------
-"""Writes one functional Verilog module per cell from cell.toml."""
+"""Writes one functional Verilog module per cell from cell.toml, with the
+delays of the tt Liberty at the FO4 point when that Liberty exists."""
 
+import functools
+import math
 import re
+from pathlib import Path
+
+from liberty.parser import LibertyParserError, parse_liberty
+
+FO4  = re.compile(r"FO4 point of drive (\d+): slew (\S+) ns, load (\S+) pF")
+GRID = 1e-9                   # relative match of the FO4 point to the index
 
 HEADER = """\
 // ----------------------------------------------------------------------------
@@ -35,7 +44,132 @@ def expression(function, info):
     return output, body.replace("!", "~")
 
 
-def cell_verilog(info):
+# ---- delays from Liberty ---------------------------------------------------
+def read_liberty(path):
+    path = Path(path)
+    stat = path.stat()
+    return _parse(str(path), stat.st_mtime_ns, stat.st_size)
+
+
+@functools.lru_cache(maxsize=4)
+def _parse(path, mtime, size):
+    try:
+        return parse_liberty(Path(path).read_text())
+    except LibertyParserError as error:
+        raise VerilogError(f"{path}: {error}") from None
+
+
+def _text(value):
+    return getattr(value, "value", value)
+
+
+def _numbers(group, key, where):
+    """Rows of a Liberty array attribute as lists of floats."""
+    rows = group.get_attributes(key)
+    if len(rows) != 1 or not isinstance(rows[0], list):
+        raise VerilogError(f"{where}: needs one {key}")
+    found = []
+    for line in rows[0]:
+        try:
+            values = [float(item) for item in str(_text(line)).split(",")]
+        except ValueError:
+            raise VerilogError(f"{where}: cannot read {key} "
+                               f"{_text(line)!r}") from None
+        if not all(math.isfinite(value) for value in values):
+            raise VerilogError(f"{where}: {key} {_text(line)!r} is not "
+                               "finite")
+        found.append(values)
+    return found
+
+
+def fo4_point(library, drive, where):
+    """Slew (ns) and load (pF) of a drive's FO4 point, from the comment."""
+    text = str(_text(library.get("comment")) or "")
+    for number, slew, load in FO4.findall(text):
+        if int(number) == drive:
+            try:
+                return float(slew), float(load)
+            except ValueError:
+                raise VerilogError(f"{where}: cannot read the FO4 point of "
+                                   f"drive {drive}") from None
+    raise VerilogError(f"{where}: the comment gives no FO4 point of "
+                       f"drive {drive}")
+
+
+def _on_grid(axis, value, name, where):
+    found = [i for i, entry in enumerate(axis)
+             if abs(entry - value) <= GRID * abs(value)]
+    if len(found) != 1:
+        raise VerilogError(f"{where}: FO4 {name} {value:g} is not on the "
+                           f"index {axis}")
+    return found[0]
+
+
+def table_at(library, timing, name, point, where):
+    """Value of one timing table at the FO4 point, which must be a grid
+    point of its index."""
+    where = f"{where} {name}"
+    tables = timing.get_groups(name)
+    if len(tables) != 1:
+        raise VerilogError(f"{where}: needs one table, found {len(tables)}")
+    table = tables[0]
+    template = library.get_groups("lu_table_template",
+                                  table.args[0] if table.args else None)
+    axes = []
+    for key, value, label in (("index_1", point[0], "slew"),
+                              ("index_2", point[1], "load")):
+        source = table if key in table else \
+            (template[0] if len(template) == 1 else table)
+        (axis,) = _numbers(source, key, where)
+        axes.append(_on_grid(axis, value, label, where))
+    values = _numbers(table, "values", where)
+    row, column = axes
+    if row >= len(values) or column >= len(values[row]):
+        raise VerilogError(f"{where}: values are smaller than the index")
+    return values[row][column]
+
+
+def fo4_delays(info, path):
+    """Library name, FO4 point and (pin, output, rise, fall) of each arc,
+    in ns, from the cell's Liberty tables."""
+    library = read_liberty(path)
+    where = f"{path} {info.name}"
+    point = fo4_point(library, info.drive, path)
+    cells = library.get_groups("cell", info.name)
+    if len(cells) != 1:
+        raise VerilogError(f"{path}: holds no cell {info.name}, "
+                           "characterise it or remove the Liberty")
+    arcs = []
+    for output in info.outputs:
+        pins = cells[0].get_groups("pin", output)
+        if len(pins) != 1:
+            raise VerilogError(f"{where}: no pin {output}")
+        for timing in pins[0].get_groups("timing"):
+            pin = str(_text(timing.get("related_pin")))
+            at = f"{where} {pin} to {output}"
+            if any(arc[:2] == (pin, output) for arc in arcs):
+                raise VerilogError(f"{at}: more than one timing group")
+            arcs.append((pin, output,
+                         table_at(library, timing, "cell_rise", point, at),
+                         table_at(library, timing, "cell_fall", point, at)))
+    if not arcs:
+        raise VerilogError(f"{where}: no timing arc")
+    return library.args[0], point, arcs
+
+
+def specify(info, path):
+    name, (slew, load), arcs = fo4_delays(info, path)
+    out = ["", f"  // delays from {name} at the FO4 point of drive "
+           f"{info.drive} (slew {slew:g} ns, load {load:g} pF)",
+           "  specify"]
+    out += [f"    ({pin} => {output}) = ({rise:.3f}, {fall:.3f});"
+            for pin, output, rise, fall in arcs]
+    return out + ["  endspecify"]
+
+
+# ---- modules ---------------------------------------------------------------
+def cell_verilog(info, liberty=None):
+    """The cell's module, with a specify block when the Liberty exists."""
     out = [HEADER.format(name=f"{info.name}.v"), "`timescale 1ns/1ps", ""]
     ports = [p for p in info.pins if p not in ("VDD", "VSS")]
     out.append(f"module {info.name} ({', '.join(ports)});")
@@ -45,5 +179,7 @@ def cell_verilog(info):
     if info.kind == "logic":
         output, body = expression(info.function, info)
         out.append(f"  assign {output} = {body};")
+        if liberty is not None and Path(liberty).is_file():
+            out += specify(info, liberty)
     out += ["endmodule", ""]
     return "\n".join(out)

@@ -40,6 +40,12 @@ signoff/cases.toml --only lvs`. `make views` copies the views in `build/`
 over the committed ones in `lef/`, `verilog/`, `cdl/` and `doc/cells.md`,
 and signoff's rebuilt check fails when they differ.
 
+The Liberty files are written by `python -m atvorn.char.liberty` from the
+characteriser's stored results in `build/char`, one file per corner
+(`lib/atvorn_tt_3p30V_25C.lib` and `lib/atvorn_ss_2p97V_125C.lib`). When
+the tt file is present, each logic cell's Verilog model carries its delays
+at the FO4 point of the cell's drive in a specify block.
+
 CI also runs `make supply`, which finds the lowest working supply of
 INV_X1, NAND2_X1 and NOR2_X1 at both corners by bisection, checks it with a
 5 mV sweep 50 mV on each side, and compares INV_X1 with a hand calculation.
@@ -76,6 +82,7 @@ The tools below are used as installed on the machine.
 | OpenROAD, OpenSTA | block place and route, timing |
 | Yosys, Icarus Verilog | synthesis and Verilog simulation |
 | gdstk, networkx, numpy, klayout (PyPI) | layout generation and own checks |
+| liberty-parser (PyPI) | writing and reading the Liberty files |
 | pytest | the test suite |
 
 The Python packages are installed from PyPI into `.venv` by `make library`.
