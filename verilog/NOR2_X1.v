@@ -9,4 +9,10 @@ module NOR2_X1 (A, B, Y);
   input  B;
   output Y;
   assign Y = ~(A | B);
+
+  // delays from atvorn_tt_3p30V_25C at the FO4 point of drive 1 (slew 0.2791 ns, load 0.02057 pF)
+  specify
+    (A => Y) = (0.184, 0.237);
+    (B => Y) = (0.189, 0.209);
+  endspecify
 endmodule
