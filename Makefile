@@ -17,7 +17,7 @@ BLOCK    := build/block
 
 .PHONY: library cells block views cases test pytest signoff rings rings-abutment \
         rings-block connectivity spacing spacing-abutment spacing-block row-height \
-        supply study characterise liberty index-report clean
+        supply study characterise liberty hand-comparison index-report clean
 .DELETE_ON_ERROR:
 
 # ---- Python environment ----
@@ -101,13 +101,19 @@ build/lib/atvorn_tt_3p30V_25C.lib: $(CHAR)/.done $(LIBERTY_SOURCES) build/.cells
 build/lib/atvorn_ss_2p97V_125C.lib: $(CHAR)/.done $(LIBERTY_SOURCES) build/.cells
 	$(PY) -m atvorn.char.liberty --corner ss --store $(CHAR) --lef build/lef --out $@
 
+hand-comparison: $(CHAR)/.done
+	$(PY) -m atvorn.char.hand --store $(CHAR) --netlists $(CHAR)/extracted
+
 index-report: $(CHAR)/.done
 	$(PY) -m atvorn.char.index --store $(CHAR) --out doc/index.md
 
 # ---- refresh the committed views from build/ ----
+# The Verilog models take their delays from the committed tt Liberty, so
+# the cells are built again once the new Liberty files are in place.
 views: library
 	mkdir -p lib
 	cp build/lib/*.lib lib/
+	$(MAKE) --no-print-directory cells
 	cp build/lef/*.lef lef/
 	cp build/verilog/*.v verilog/
 	cp build/cdl/atvorn.cdl cdl/

@@ -21,8 +21,9 @@ make test
 ```
 
 `make library` creates the Python environment in `.venv`, draws every cell
-and writes all views into `build/`, and then builds the block (`make
-block`). The block is a small datapath in `block/` that Yosys maps onto
+and writes all views into `build/`, builds the block (`make block`), and
+characterises the logic cells and writes their Liberty files (`make
+characterise liberty`). The block is a small datapath in `block/` that Yosys maps onto
 INV_X1, NAND2_X1 and NOR2_X1 and that a plain OpenROAD flow places, taps,
 fills and routes, with its database, DEF and KLayout-merged GDS in
 `build/block` (doc/block.md). OpenROAD's thread count is the make variable
@@ -37,14 +38,24 @@ The connectivity check compares the router's wire record of each cell with
 its schematic and must give the same verdict as signoff's lvs, on the
 library cells and on the routing cases, whose LVS is run by `signoff run
 signoff/cases.toml --only lvs`. `make views` copies the views in `build/`
-over the committed ones in `lef/`, `verilog/`, `cdl/` and `doc/cells.md`,
+over the committed ones in `lib/`, `lef/`, `verilog/`, `cdl/` and
+`doc/cells.md`,
 and signoff's rebuilt check fails when they differ.
 
-The Liberty files are written by `python -m atvorn.char.liberty` from the
-characteriser's stored results in `build/char`, one file per corner
+`make characterise` extracts the cells with `signoff extract` and runs
+the characteriser (`python -m atvorn.char.characterise`) at both corners.
+It derives the slew and load index from the testbenches in `benches/`, then
+runs one ngspice deck per arc and grid point and one per leakage state, on
+as many workers as the machine has cores (make variable `CHAR_JOBS`), and
+stores the results in `build/char`. `make liberty` writes the Liberty files
+from those stored results without simulating again, one file per corner
 (`lib/atvorn_tt_3p30V_25C.lib` and `lib/atvorn_ss_2p97V_125C.lib`). When
 the tt file is present, each logic cell's Verilog model carries its delays
-at the FO4 point of the cell's drive in a specify block.
+at the FO4 point of the cell's drive in a specify block. `make
+hand-comparison` sets INV_X1's internal energy and pin capacitance beside
+the supply study and the extracted netlist, and `make index-report`
+rewrites doc/index.md. doc/characterisation.md describes the method and
+gives the figures.
 
 CI also runs `make supply`, which finds the lowest working supply of
 INV_X1, NAND2_X1 and NOR2_X1 at both corners by bisection, checks it with a
@@ -123,11 +134,12 @@ that it serves and stops when one breaks it.
 
 | Folder | Contents |
 |---|---|
-| atvorn/ | the generator package, the own geometry checks and the FO4 testbench |
+| atvorn/ | the generator package, the own geometry checks, the FO4 testbench, the studies and the characteriser |
 | block/ | the block's RTL, Yosys script and cell map, OpenROAD flow and GDS merge |
 | spec/ | row template and hardening rules |
 | cells/CELL/ | hand-written schematic and cell description |
-| lef/, verilog/, cdl/ | committed views, each naming its generator |
+| lib/, lef/, verilog/, cdl/ | committed views, each naming its generator |
+| benches/ | testbenches that set the characterisation index |
 | signoff/ | sign-off configuration, locked limits, pending list |
 | doc/ | cell sizes, specification, row template study, block, design review, plan notes and CI stage times |
 | tests/ | pytest suite, own cases (tests/cases) and planted faults (tests/faults) |
