@@ -103,8 +103,11 @@ signoff/pending.
        lowest supply.
      - .ci/run prints the time of each stage. A run pinned to two cores
        (taskset -c 0,1) on 2026-12-19 at commit 6f0cbed took 352 s in all,
-       and its stage times are in the CI stage times report. Stages that do
-       not exist yet are timed as they are added.
+       and its stage times are in the CI stage times report. Characterisation
+       is covered by the stage timer ``characterise`` of .ci/run, which
+       prints its time, and the characteriser prints its ngspice run count
+       per corner. Stages that do not exist yet are timed as they are
+       added.
    * - R4
      - At N = 16 with single fingers (Wn 0.6 um, Wp 1.4 um), the channel
        between the ring rows holds three Metal1 trunks with Via1 pads. Any cut
