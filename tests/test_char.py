@@ -108,7 +108,7 @@ def test_arc_deck_holds_one_thread_and_corner(tmp_path):
                           1e-14, "00")
     assert "set num_threads = 1" in task.deck
     assert ".lib cornerMOShv.lib mos_tt" in task.deck
-    assert "XDUT in vside out vdd 0 NAND2_X1" in task.deck
+    assert "xDUT in vside out vdd 0 NAND2_X1" in task.deck
 
 
 def test_unknown_process_fails():

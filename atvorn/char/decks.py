@@ -7,6 +7,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from atvorn import ROOT
+from atvorn.bench import fo4
 from atvorn.bench.fo4 import evaluate
 from atvorn.char.run import RunError, Task
 
@@ -77,20 +78,17 @@ def corner_lines(corner):
 
 
 def subckt_ports(netlist, cell):
-    text = Path(netlist).read_text()
-    for line in text.splitlines():
-        words = line.split()
-        if len(words) >= 2 and words[0].lower() == ".subckt" \
-                and words[1] == cell:
-            return words[2:]
-    raise RunError(f"{netlist}: no .subckt {cell}")
+    try:
+        return fo4.subckt_ports(Path(netlist).read_text(), cell)
+    except fo4.BenchError as error:
+        raise RunError(f"{netlist}: {error}") from None
 
 
 def instance(name, cell, ports, nodes):
-    missing = [port for port in ports if port not in nodes]
-    if missing:
-        raise RunError(f"{cell}: no node for ports {missing}")
-    return f"X{name} {' '.join(nodes[port] for port in ports)} {cell}"
+    try:
+        return fo4.instance(name, ports, nodes, cell)
+    except fo4.BenchError as error:
+        raise RunError(str(error)) from None
 
 
 def ramp(name, node, rising, slew, start=START):
