@@ -14,7 +14,8 @@ from atvorn.study.supply import StudyError
 
 # Figures of the INV_X1 run at tt, 3.3 V, in J and F.
 ENERGY      = {"rise": 47.095e-15, "fall": -6.726e-15}
-ENERGY_HAND = {"rise": 2.978e-15, "fall": -7.658e-15}
+ENERGY_HAND = {"rise": 47.046e-15, "fall": -7.006e-15}
+SETTLE_CUT  = {"rise": 2.978e-15, "fall": -7.658e-15}
 PIN_CAP     = {"rise": 5.1408e-15, "fall": 5.1413e-15}
 PIN_HAND    = {"rise": 5.498e-15, "fall": 5.498e-15}
 
@@ -110,10 +111,16 @@ def test_missing_edge_is_an_error(table):
                            tables["hands"], "fF")
 
 
-def test_rising_energy_of_the_run_is_a_listed_miss():
-    """The study's energy stops when the output settles within 10 % of its
-    rail, so the full C V^2 taken off leaves too little. Kept as a miss."""
-    rows, _ = hand.compare_edges("internal energy", ENERGY, ENERGY_HAND,
+def test_energies_of_the_run_pass():
+    rows, note = hand.compare_edges("internal energy", ENERGY, ENERGY_HAND,
+                                    "fJ")
+    assert passes(rows) == [True, True] and note is None
+
+
+def test_energy_cut_at_settling_is_a_listed_miss():
+    """A study energy that stops where the output enters its 10 % band
+    leaves too little once the full C V^2 is taken off."""
+    rows, _ = hand.compare_edges("internal energy", ENERGY, SETTLE_CUT,
                                  "fJ")
     assert passes(rows) == [False, True]
     text = hand.report([], rows, [], [])
@@ -172,25 +179,6 @@ def test_input_slew_wrong_direction():
 def test_input_slew_missing_column():
     with pytest.raises(HandError):
         hand.input_slew({"time": [0.0, 1e-9]}, 3.3, True)
-
-
-def test_whole_window():
-    times = [k * 1e-10 for k in range(21)]
-    trace = {"time": times, "i(vcell)": [-1e-4 if time < 5e-10 else -1e-9
-                                         for time in times]}
-    rise = supply.Edge("A", "rise", True, delay=1e-10, power_before=1e-9)
-    fall = supply.Edge("A", "fall", True, delay=1e-10, power_before=2e-9)
-    drawn = -3.3 * supply.integral(times, trace["i(vcell)"], 2e-9)
-    middle = 1e-10 + supply.RAMP / 2
-    expected = drawn - 1e-9 * middle - 2e-9 * (2e-9 - middle)
-    assert hand.whole_window(trace, 3.3, rise, fall) == \
-        pytest.approx(expected)
-
-
-def test_whole_window_missing_current():
-    edge = supply.Edge("A", "rise", True, delay=1e-10, power_before=1e-9)
-    with pytest.raises(HandError):
-        hand.whole_window({"time": [0.0, 1e-9]}, 3.3, edge, edge)
 
 
 # ---- netlist ---------------------------------------------------------------

@@ -150,7 +150,7 @@ def trace(vdd=1.0, final=1.0, settle=0.2e-9, window=2e-9, drift=None):
 
 def test_judge_working():
     edge, _ = supply.judge(trace(), 1.0, "A", "rise", 2e-9)
-    assert edge.working and edge.delay == pytest.approx(0.05e-9, rel=0.05)
+    assert edge.working and edge.delay == pytest.approx(0.05e-9, rel=0.05, abs=0)
 
 
 def test_judge_just_outside_band():
@@ -195,19 +195,82 @@ def test_judge_truncated_run():
         supply.judge(columns, 1.0, "A", "rise", 2e-9)
 
 
+@pytest.mark.parametrize("fraction, accepted", [(0.9995, True),
+                                                 (0.998, False)])
+def test_judge_run_end(fraction, accepted):
+    columns = trace()
+    columns["time"] = [time * fraction for time in columns["time"]]
+    if not accepted:
+        with pytest.raises(StudyError):
+            supply.judge(columns, 1.0, "A", "rise", 2e-9)
+        return
+    edge, _ = supply.judge(columns, 1.0, "A", "rise", 2e-9)
+    assert edge.working and edge.end == columns["time"][-1]
+
+
+# ---- energy of an edge -----------------------------------------------------
+STATIC = 1e-12
+
+
+def charged(first, last):
+    """Rising edge whose cell draws 1 uA from sample first to last."""
+    columns = trace()
+    columns["i(vcell)"] = [-1e-6 if first <= index <= last else -STATIC
+                           for index in range(len(columns["time"]))]
+    rise, _ = supply.judge(columns, 1.0, "A", "rise", 2e-9)
+    fall = supply.Edge("A", "fall", True, delay=1e-10, end=2e-9, drawn=0.0,
+                       power_before=STATIC)
+    supply.attach_leakage(rise, fall)
+    return rise, columns
+
+
+def test_energy_counts_tail_after_settle():
+    rise, columns = charged(2, 20)
+    assert rise.settle == pytest.approx(0.24e-9, rel=1e-9, abs=0)
+    assert rise.end == columns["time"][-1]
+    assert rise.energy == pytest.approx(1e-6 * 0.38e-9, rel=1e-4, abs=0)
+    to_settle = -supply.integral(columns["time"], columns["i(vcell)"],
+                                 rise.settle)
+    assert to_settle < 0.6 * rise.energy
+
+
+@pytest.mark.parametrize("index, expected", [(13, 1e-6 * 0.02e-9),
+                                             (100, 1e-6 * 0.01e-9)])
+def test_energy_counts_pulse_just_past_settle_and_at_end(index, expected):
+    rise, _ = charged(index, index)
+    assert rise.settle < index * 0.02e-9
+    assert rise.energy == pytest.approx(expected, rel=1e-3, abs=0)
+
+
+def test_leakage_over_whole_run():
+    rise = supply.Edge("A", "rise", True, delay=1e-10, end=2e-9,
+                       drawn=5e-14, power_before=1e-9)
+    fall = supply.Edge("A", "fall", True, delay=2e-10, end=4e-9,
+                       drawn=1e-15, power_before=3e-9)
+    supply.attach_leakage(rise, fall)
+    middle = 1e-10 + supply.RAMP / 2
+    assert rise.energy == pytest.approx(
+        5e-14 - 1e-9 * middle - 3e-9 * (2e-9 - middle), rel=1e-9, abs=0)
+    middle = 2e-10 + supply.RAMP / 2
+    assert fall.energy == pytest.approx(
+        1e-15 - 3e-9 * middle - 1e-9 * (4e-9 - middle), rel=1e-9, abs=0)
+
+
 def test_leakage_taken_off():
     rise, _ = supply.judge(trace(), 1.0, "A", "rise", 2e-9)
-    fall = supply.Edge("A", "fall", True, delay=1e-10, settle=3e-10,
+    fall = supply.Edge("A", "fall", True, delay=1e-10, end=2e-9,
                        drawn=1e-17, power_before=2e-12)
     supply.attach_leakage(rise, fall)
     assert rise.energy < rise.drawn
 
 
-def test_leakage_missing_measure():
-    rise = supply.Edge("A", "rise", True, delay=1e-10, settle=3e-10,
-                       drawn=1e-13, power_before=None)
-    fall = supply.Edge("A", "fall", True, delay=1e-10, settle=3e-10,
+@pytest.mark.parametrize("missing", ["power_before", "end", "drawn"])
+def test_leakage_missing_measure(missing):
+    rise = supply.Edge("A", "rise", True, delay=1e-10, end=2e-9,
+                       drawn=1e-13, power_before=1e-12)
+    fall = supply.Edge("A", "fall", True, delay=1e-10, end=2e-9,
                        drawn=1e-17, power_before=2e-12)
+    setattr(rise, missing, None)
     with pytest.raises(StudyError):
         supply.attach_leakage(rise, fall)
 
@@ -255,7 +318,7 @@ def test_load_capacitance(tmp_path):
               + 0.4e-12 * supply.AREA_CJ["pmos"]
               + 3e-6 * supply.SIDE_CJ["pmos"])
     expected = 2e-15 + drains + 4 * (gates + 1e-15)
-    assert supply.load_capacitance(netlist, "A") == pytest.approx(expected)
+    assert supply.load_capacitance(netlist, "A") == pytest.approx(expected, rel=1e-9, abs=0)
 
 
 def test_netlist_unparsed_line(tmp_path):

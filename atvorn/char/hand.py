@@ -75,8 +75,8 @@ def compare(quantity, edge, value, hand, unit, factor=FACTOR):
 
 
 def compare_edges(quantity, values, hands, unit, factor=FACTOR):
-    """Both edges of one quantity, and a note when swapped rise and fall
-    values would still pass, so the check cannot catch a swap."""
+    """Both edges of one quantity, and a note when the rise and fall values
+    pass either way round, so the check cannot catch a swap."""
     for name, table in (("characterised", values), ("hand", hands)):
         missing = [edge for edge in EDGES if edge not in table]
         if missing:
@@ -87,7 +87,7 @@ def compare_edges(quantity, values, hands, unit, factor=FACTOR):
     swapped = [compare(quantity, edge, values[other], hands[edge], unit,
                        factor) for edge, other in zip(EDGES, EDGES[::-1])]
     note = None
-    if all(row.passed for row in swapped):
+    if all(row.passed for row in rows + swapped):
         note = (f"{quantity}: {SWAP}, because the rise and fall values "
                 f"would pass either way round")
     return rows, note
@@ -240,7 +240,7 @@ def study_edges(netlists, out):
         raise HandError(f"study: {CELL} not working at {SUPPLY:g} V, "
                         f"{point.reason}")
     edges = {edge.edge: edge for edge in point.edges if edge.pin == PIN}
-    slews, traces = {}, {}
+    slews = {}
     for edge in EDGES:
         if edge not in edges or edges[edge].energy is None:
             raise HandError(f"study: no energy of the output {edge}")
@@ -250,24 +250,7 @@ def study_edges(netlists, out):
             raise HandError(f"study: no run result of the output {edge}")
         slews[edge] = input_slew(runner.traces[deck], SUPPLY,
                                  rising=edge == "fall")
-        traces[edge] = runner.traces[deck]
-    whole = {edge: whole_window(traces[edge], SUPPLY, edges[edge],
-                                edges[other])
-             for edge, other in zip(EDGES, EDGES[::-1])}
-    return edges, slews, whole, runner.count
-
-
-def whole_window(trace, vdd, edge, other):
-    """The study's energy of an edge over its whole run rather than up to
-    the output's settling, leakage taken off as the study does."""
-    for name in ("time", "i(vcell)"):
-        if name not in trace:
-            raise HandError(f"study run result has no {name}")
-    time = trace["time"]
-    drawn = -vdd * supply.integral(time, trace["i(vcell)"], time[-1])
-    middle = edge.delay + supply.RAMP / 2
-    return (drawn - edge.power_before * middle
-            - other.power_before * (time[-1] - middle))
+    return edges, slews, runner.count
 
 
 # ---- whole comparison ------------------------------------------------------
@@ -277,7 +260,7 @@ def run(store, netlists, out):
     devices = gates(netlist, PIN)
     capacitors = wiring(netlist, PIN)
     pin_capacitance = pin_hand(netlist, PIN)
-    edges, slews, whole, count = study_edges(netlists, out)
+    edges, slews, count = study_edges(netlists, out)
 
     # ---- grid point of each edge
     header = [f"hand comparison {CELL} {CORNER} {SUPPLY:.2f} V, tolerance "
@@ -300,7 +283,6 @@ def run(store, netlists, out):
         values[edge] = arcs[edge].energy[i][j]
         hands[edge] = study_internal(edges[edge].energy, loads[edge],
                                      SUPPLY, edge)
-        whole[edge] = study_internal(whole[edge], loads[edge], SUPPLY, edge)
         header.append(
             f"{'output ' + edge:<12} {slews[edge] * 1e12:7.1f} ps "
             f"{f'slew[{i}]':>9} {index.slew[i] * 1e12:5.1f} ps "
@@ -322,7 +304,8 @@ def run(store, netlists, out):
     # ---- how the hand values were made
     details = [
         f"internal energy hand: the study's energy drawn from the cell's "
-        f"own supply less leakage (rise "
+        f"own supply over the whole run "
+        f"({edges['rise'].window * 1e9:g} ns) less leakage (rise "
         f"{edges['rise'].energy * SCALE:.2f} fJ, fall "
         f"{edges['fall'].energy * SCALE:.2f} fJ), less "
         f"{loads['rise'] * SCALE:.2f} fF x ({SUPPLY:g} V)^2 = "
@@ -330,11 +313,6 @@ def run(store, netlists, out):
         f"The study's bench loads the output with nothing but the "
         f"{FANOUT} inputs, and the cell's own output wiring and drains "
         f"are inside both netlists.",
-        f"internal energy, not compared: over the whole study run "
-        f"({edges['rise'].window * 1e9:g} ns) instead of up to the output's "
-        f"settling within {supply.BAND * 100:.0f} % of its rail, the study "
-        f"gives rise {whole['rise'] * SCALE:.2f} fJ and fall "
-        f"{whole['fall'] * SCALE:.2f} fJ after the same C V^2.",
         f"capacitance hand: W L Cox of "
         + ", ".join(f"{kind} {width * 1e6:g} x {length * 1e6:g} um "
                     f"{farads * SCALE:.3f} fF"

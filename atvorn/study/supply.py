@@ -83,7 +83,8 @@ class Edge:
     rung: int = 0
     delay: float = None
     settle: float = None
-    drawn: float = None          # supply energy from 0 to settle
+    end: float = None            # last instant of the run
+    drawn: float = None          # supply energy from 0 to end
     power_before: float = None   # static supply power before the edge
     energy: float = None         # drawn less leakage
 
@@ -356,25 +357,31 @@ def judge(trace, vdd, pin, edge, window):
         return Edge(pin, edge, False, f"window under {DELAYS} delays",
                     window), True
 
+    # The energy runs to the last simulated instant, not to the settling
+    # point, because the charging current still flows inside the 10 % band.
     settle = settling(time, trace["v(y)"], vdd if final["y"] else 0.0, band)
-    drawn = -vdd * integral(time, trace["i(vcell)"], settle)
+    end = time[-1]
+    drawn = -vdd * integral(time, trace["i(vcell)"], end)
     return Edge(pin, edge, True, "", window, delay=delay, settle=settle,
-                drawn=drawn, power_before=-vdd * trace["i(vcell)"][0]), False
+                end=end, drawn=drawn,
+                power_before=-vdd * trace["i(vcell)"][0]), False
 
 
 def attach_leakage(rise, fall):
-    """Energy of each edge less the static power of the states it joins.
+    """Energy of each edge less the static power of the states it joins,
+    the state before up to the middle of the edge and the state after from
+    there to the end of the run.
 
     The state after an edge is the state before the other edge, so its
     static power is read from that run's operating point.
     """
     for edge, other in ((rise, fall), (fall, rise)):
-        if None in (edge.drawn, edge.settle, edge.delay, edge.power_before,
+        if None in (edge.drawn, edge.end, edge.delay, edge.power_before,
                     other.power_before):
             raise StudyError(f"{edge.pin} {edge.edge}: missing measure")
         middle = edge.delay + RAMP / 2
-        leak = (edge.power_before * min(middle, edge.settle)
-                + other.power_before * max(edge.settle - middle, 0.0))
+        leak = (edge.power_before * min(middle, edge.end)
+                + other.power_before * max(edge.end - middle, 0.0))
         edge.energy = edge.drawn - leak
 
 
@@ -848,9 +855,12 @@ def document(found, rows, full_rows, sweeps, hand_result, source):
         "steps of 10 % of its value. The delay is the worst 50 % to 50 % "
         "delay of the cell under test over its inputs and both edges. The "
         "energy is the worst energy drawn from the cell's own supply over "
-        "one edge, from the start of the input ramp to the settling of the "
-        "output, less the static power of the states before and after the "
-        "edge over the same window.",
+        "one edge, from the start of the input ramp to the end of the run. "
+        "The static power of the state before the edge is taken off up to "
+        "one delay after the middle of the input ramp, and that of the "
+        "state after the edge for the rest of the run. The integral does "
+        "not stop where the output enters its 10 % band, because the "
+        "charging current still flows there.",
         "",
     ]
     best = []
