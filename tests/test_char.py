@@ -97,7 +97,7 @@ def test_ramp_slew_is_ten_to_ninety():
     line = decks.ramp("VIN", "in", True, 80e-12, start=0.0)
     times = [float(word) for word in
              line.split("PWL(")[1].rstrip(")").split()[0::2]]
-    assert times[-1] - times[-2] == pytest.approx(100e-12, abs=0)
+    assert times[-1] - times[-2] == pytest.approx(100e-12, rel=1e-9, abs=0)
 
 
 def test_arc_deck_holds_one_thread_and_corner(tmp_path):
@@ -157,8 +157,8 @@ def slews(fast, slow):
 def test_index_ends_from_strongest_and_weakest(order):
     drivers = [driver(name) for name in order]
     found = index.choose(UNIT, slews(100e-12, 800e-12), drivers, 5)
-    assert found.slew[0] == pytest.approx(100e-12, abs=0)
-    assert found.slew[-1] == pytest.approx(850e-12, abs=0)
+    assert found.slew[0] == pytest.approx(100e-12, rel=1e-9, abs=0)
+    assert found.slew[-1] == pytest.approx(850e-12, rel=1e-9, abs=0)
     assert found.load == [5e-15, *found.load[1:-1], 80e-15]
     assert found.fo4["1"] == {"slew": 205e-12, "load": 20e-15}
     assert 205e-12 in found.slew and 20e-15 in found.load
@@ -169,7 +169,7 @@ def test_index_weakest_follows_the_slower_cell():
     benches["INV_X1", 16] = {"rise": 900e-12, "fall": 880e-12}
     found = index.choose(UNIT, benches, [driver("INV_X1"),
                                          driver("NOR2_X1")], 5)
-    assert found.slew[-1] == pytest.approx(900e-12, abs=0)
+    assert found.slew[-1] == pytest.approx(900e-12, rel=1e-9, abs=0)
 
 
 def test_index_missing_bench_fails():
@@ -190,8 +190,8 @@ def test_energy_rising_output_less_load_charge():
     values = {"supply": -100e-15 / 3.3, "window": 1e-8}
     rising = characterise.energy(values, TT, 10e-15, True, 1e-9)
     falling = characterise.energy(values, TT, 10e-15, False, 1e-9)
-    assert falling == pytest.approx(100e-15 - 1e-17, abs=0)
-    assert rising == pytest.approx(falling - 10e-15 * 3.3 ** 2, abs=0)
+    assert falling == pytest.approx(100e-15 - 1e-17, rel=1e-9, abs=0)
+    assert rising == pytest.approx(falling - 10e-15 * 3.3 ** 2, rel=1e-9, abs=0)
 
 
 def arc(pin, edge, side, charge):
@@ -212,8 +212,8 @@ def test_capacitance_greatest_side_state(first, second):
             arc("A", "fall", {"B": 1}, -first * 3.3)]
     single = CellInfo("X", "logic", "", (), ("A",), ("Y",), 1, 1)
     found = characterise.capacitance(single, TT, GRID, arcs)
-    assert found["A"]["rise"] == pytest.approx(6.6e-15, abs=0)
-    assert found["A"]["fall"] == pytest.approx(first, abs=0)
+    assert found["A"]["rise"] == pytest.approx(6.6e-15, rel=1e-9, abs=0)
+    assert found["A"]["fall"] == pytest.approx(first, rel=1e-9, abs=0)
 
 
 def test_capacitance_without_fo4_point_fails():

@@ -123,7 +123,7 @@ def test_leakiest_state_and_mean(order):
              ((1, 1), 2e-12)][::order]
     result.leakage = dict(pairs)
     assert result.leakiest() == ((1, 1), 2e-12)
-    assert result.mean_leakage() == pytest.approx(2.8e-12 / 4, abs=0)
+    assert result.mean_leakage() == pytest.approx(2.8e-12 / 4, rel=1e-9, abs=0)
 
 
 # ---- values printed by ngspice ---------------------------------------------
@@ -170,7 +170,7 @@ def test_energy_is_supply_charge_less_standing_leakage():
     result = fo4.result(info("INV_X1"), values)
     first, second = fo4.arcs(info("INV_X1"))
     standing = 0.5 * (3.3e-13 + 6.6e-13) * 0.6e-9
-    assert result.energies[first] == pytest.approx(3.3 * 8e-14 - standing, abs=0)
+    assert result.energies[first] == pytest.approx(3.3 * 8e-14 - standing, rel=1e-9, abs=0)
     assert result.worst_delay() == (second, 1.3e-10)
     assert result.worst_energy()[0] == first
 

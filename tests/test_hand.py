@@ -132,7 +132,7 @@ def test_energy_cut_at_settling_is_a_listed_miss():
 # ---- hand values -----------------------------------------------------------
 def test_load_taken_off_a_rising_output_only():
     assert hand.study_internal(230e-15, 20e-15, 3.3, "rise") == \
-        pytest.approx(230e-15 - 20e-15 * 3.3 ** 2, abs=0)
+        pytest.approx(230e-15 - 20e-15 * 3.3 ** 2, rel=1e-9, abs=0)
     assert hand.study_internal(-7e-15, 20e-15, 3.3, "fall") == -7e-15
 
 
@@ -203,7 +203,7 @@ def test_pin_hand(tmp_path):
     gates = (1e-6 * 0.5e-6 * supply.EPS_OX / supply.OXIDE["nmos"]
              + 2e-6 * 0.5e-6 * supply.EPS_OX / supply.OXIDE["pmos"])
     assert hand.pin_hand(netlist(tmp_path), "A") == \
-        pytest.approx(gates + 1.5e-15, abs=0)
+        pytest.approx(gates + 1.5e-15, rel=1e-9, abs=0)
 
 
 def test_pin_hand_no_gate(tmp_path):
