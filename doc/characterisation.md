@@ -68,8 +68,8 @@ The delays are longer than the FO4 testbench's of the specification,
 because the FO4 testbench drives each cell from a copy at a fanout of one,
 whose edge is about half the FO4 slew of the index.
 
-Both corners took 1,020 ngspice runs, of which 10 per corner set the index,
-10 measure the leakage states and 490 fill the tables.
+The two corners took 1,020 ngspice runs in all. At each corner 10 runs set
+the index, 10 measure the leakage states and 490 fill the tables.
 
 ## 4. Sign-off
 
@@ -77,7 +77,48 @@ Both corners took 1,020 ngspice runs, of which 10 per corner set the index,
 reads them with OpenSTA and Yosys, and holds each specify delay of the
 Verilog models to its table. Its arcs check simulates the tables again at
 one grid point of every arc, and the leakage states, pin capacitances and
-rise plus fall energy of every pin. In a run of `signoff run
-signoff/atvorn.toml --only liberty,arcs,rebuilt` on 2026-12-20 all 78 arc
-items and all 54 liberty items passed, and [[rebuilt]] found the committed
-Liberty files equal to the rebuilt ones.
+rise plus fall energy of every pin. In the CI run of a clean clone of
+commit 5582954 on 2026-12-20, liberty passed 53 of 53 items, arcs 77 of 77
+and rebuilt 15 of 15, and the whole run ended in SIGNOFF PASS.
+
+## 5. Hand Comparison
+
+Two figures that the arcs check only judges as a sum or within a factor
+of 1.35 are compared per edge, once, for INV_X1 at tt. The internal energy
+of each output edge is set beside the supply study's energy of that edge
+at 3.3 V, drawn from the cell's own supply over the whole run less
+leakage, less the C V^2 of its four INV_X1 loads on a rising output. The
+capacitance of pin A is set beside the gate oxide capacitance (W L Cox) of
+its two devices plus the three extracted capacitors on A. Overlap is not
+added, because the model places it inside the drawn gate length. Each
+figure must agree within a factor of 1.5.
+
+The energies are taken at the slew and load of the index nearest to the
+study's testbench (134.4 ps and 20.57 fF), and the capacitance at the FO4
+point. The comparison is given in the table below.
+
+| Figure | Characterised | Hand | Ratio |
+|---|---|---|---|
+| Internal energy, output rise (fJ) | 47.10 | 47.05 | 1.001 |
+| Internal energy, output fall (fJ) | -6.73 | -7.01 | 0.960 |
+| Capacitance of A, rise (fF) | 5.141 | 5.498 | 0.935 |
+| Capacitance of A, fall (fF) | 5.141 | 5.498 | 0.935 |
+
+The rise and fall capacitances of A differ by 0.01 %, so a swap of the two
+edges cannot show there. The two energies differ in sign, so a swap of
+those fails. The figures were made by `make hand-comparison` on 2026-12-20
+at commit 5582954. The first run of the comparison, before the supply
+study integrated over the whole run, found the study's rising energy cut
+off at the 10 % settling point (a ratio of 15.8), and the study was
+corrected.
+
+## 6. Run Time
+
+CI runs the characteriser and the Liberty writer as its stage
+`characterise`, with as many workers as the machine gives it. The stage
+times below are from clean clones of commit 5582954 on 2026-12-20.
+
+| Machine | ngspice runs | Characteriser (s) | Stage (s) | Budget on 2 cores |
+|---|---|---|---|---|
+| 8 cores | 1,020 | 36 | 41 | |
+| 2 cores (taskset -c 0,1) | 1,020 | 156 | 163 | 8 min |
