@@ -106,25 +106,30 @@ def evaluate(info, values):
     return result & 1
 
 
-def arcs(info):
-    """Every input edge that moves the output, both ways, in chain order."""
-    if info.kind != "logic" or len(info.outputs) != 1:
-        raise BenchError(f"{info.name}: the FO4 bench needs a logic cell "
-                         "with one output")
-    found = []
+def sensitised(info):
+    """(pin, side, sense) of every input that moves the output with the
+    other inputs held at the side levels; sense is +1 when it follows."""
     for pin in info.inputs:
         others = [name for name in info.inputs if name != pin]
         for levels in itertools.product((0, 1), repeat=len(others)):
             side = tuple(zip(others, levels))
             low = evaluate(info, {**dict(side), pin: 0})
             high = evaluate(info, {**dict(side), pin: 1})
-            if low == high:
-                continue
-            sense = 1 if high > low else -1
-            chain = len(found) // 2
-            first = driver_output(sense, source_high=True)
-            found.append(Arc(chain, pin, side, sense, 0, first == 1))
-            found.append(Arc(chain, pin, side, sense, 1, first == 0))
+            if low != high:
+                yield pin, side, (1 if high > low else -1)
+
+
+def arcs(info):
+    """Every input edge that moves the output, both ways, in chain order."""
+    if info.kind != "logic" or len(info.outputs) != 1:
+        raise BenchError(f"{info.name}: the FO4 bench needs a logic cell "
+                         "with one output")
+    found = []
+    for pin, side, sense in sensitised(info):
+        chain = len(found) // 2
+        first = driver_output(sense, source_high=True)
+        found.append(Arc(chain, pin, side, sense, 0, first == 1))
+        found.append(Arc(chain, pin, side, sense, 1, first == 0))
     if not found:
         raise BenchError(f"{info.name}: no input moves the output")
     return found

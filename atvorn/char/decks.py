@@ -8,7 +8,6 @@ from pathlib import Path
 
 from atvorn import ROOT
 from atvorn.bench import fo4
-from atvorn.bench.fo4 import evaluate
 from atvorn.char.run import RunError, Task
 
 BENCHES = ROOT / "benches"
@@ -42,21 +41,16 @@ class ArcSpec:
 
 # ---- arcs of a cell --------------------------------------------------------
 def arcs(info):
-    """Every input edge that moves an output, in each side state."""
+    """Every input edge that moves the output, in each side state."""
+    if len(info.outputs) != 1:
+        raise RunError(f"{info.name}: the characteriser takes one output")
+    output = info.outputs[0]
     found = []
-    for output in info.outputs:
-        for pin in info.inputs:
-            others = [name for name in info.inputs if name != pin]
-            for levels in itertools.product((0, 1), repeat=len(others)):
-                side = tuple(zip(others, levels))
-                low = evaluate(info, {**dict(side), pin: 0})
-                high = evaluate(info, {**dict(side), pin: 1})
-                if low == high:
-                    continue
-                for edge in ("rise", "fall"):
-                    moves = (edge == "rise") == (high > low)
-                    found.append(ArcSpec(pin, output, side, edge,
-                                         "rise" if moves else "fall"))
+    for pin, side, sense in fo4.sensitised(info):
+        for edge in ("rise", "fall"):
+            follows = (edge == "rise") == (sense > 0)
+            found.append(ArcSpec(pin, output, side, edge,
+                                 "rise" if follows else "fall"))
     if not found:
         raise RunError(f"{info.name}: no input edge moves an output")
     return found
