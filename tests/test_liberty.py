@@ -351,5 +351,6 @@ def test_cell_missing_from_liberty(tmp_path):
     path = tmp_path / "inverter.lib"
     path.write_text(liberty.text(liberty.build("tt", ["INV_X1"], STORE,
                                                LEF)))
-    with pytest.raises(VerilogError, match="holds no cell NOR2_X1"):
-        verilog.cell_verilog(info("NOR2_X1"), path)
+    text = verilog.cell_verilog(info("NOR2_X1"), path)
+    assert "specify" not in text.replace("no specify", "")
+    assert "// no specify: NOR2_X1 is not in inverter.lib yet" in text

@@ -25,6 +25,10 @@ class VerilogError(ValueError):
     pass
 
 
+class Uncharacterised(VerilogError):
+    pass
+
+
 def expression(function, info):
     """Turn 'Y = !(A & B)' into a Verilog right-hand side."""
     match = re.fullmatch(r"\s*(\w+)\s*=\s*(.+?)\s*", function)
@@ -137,8 +141,7 @@ def fo4_delays(info, path):
     point = fo4_point(library, info.drive, path)
     cells = library.get_groups("cell", info.name)
     if len(cells) != 1:
-        raise VerilogError(f"{path}: holds no cell {info.name}, "
-                           "characterise it or remove the Liberty")
+        raise Uncharacterised(f"{path}: holds no cell {info.name}")
     arcs = []
     for output in info.outputs:
         pins = cells[0].get_groups("pin", output)
@@ -158,7 +161,14 @@ def fo4_delays(info, path):
 
 
 def specify(info, path):
-    name, (slew, load), arcs = fo4_delays(info, path)
+    # A new cell is built before its first characterisation, so it gets no
+    # delays until the Liberty is written again; signoff's liberty check
+    # fails on such a model, so it cannot pass unnoticed.
+    try:
+        name, (slew, load), arcs = fo4_delays(info, path)
+    except Uncharacterised:
+        return ["", f"  // no specify: {info.name} is not in "
+                f"{Path(path).name} yet"]
     out = ["", f"  // delays from {name} at the FO4 point of drive "
            f"{info.drive} (slew {slew:g} ns, load {load:g} pF)",
            "  specify"]
