@@ -187,9 +187,9 @@ def test_index_bad_unit_load_fails():
 
 # ---- energy and capacitance ------------------------------------------------
 def test_energy_rising_output_less_load_charge():
-    values = {"supply": -100e-15 / 3.3, "window": 1e-8}
-    rising = characterise.energy(values, TT, 10e-15, True, 1e-9)
-    falling = characterise.energy(values, TT, 10e-15, False, 1e-9)
+    values = {"supply": -100e-15 / 3.3}
+    rising = characterise.energy(values, TT, 10e-15, True, 1e-9, 1e-8)
+    falling = characterise.energy(values, TT, 10e-15, False, 1e-9, 1e-8)
     assert falling == pytest.approx(100e-15 - 1e-17, rel=1e-9, abs=0)
     assert rising == pytest.approx(falling - 10e-15 * 3.3 ** 2, rel=1e-9, abs=0)
 
@@ -227,10 +227,10 @@ def test_output_settling_before_its_delay_fails():
     spec = decks.arcs(nand)[0]
     leak = [Leakage(state, 1e-12) for state in decks.states(nand)]
     values = {"delay": 2e-10, "transition": 1e-10, "settle": 1e-10,
-              "supply": -1e-14, "input": -1e-14, "window": 1e-8}
+              "supply": -1e-14, "input": -1e-14}
     with pytest.raises(RunError, match="settled before"):
         characterise.cell_data(nand, TT, "n.spice", GRID, leak,
-                               [((spec, 0, 0, 5e-15), values)])
+                               [((spec, 0, 0, 5e-15, 1e-8), values)])
 
 
 # ---- stored data -----------------------------------------------------------

@@ -55,15 +55,15 @@ def grid_tasks(info, corner, netlist, index):
             for j, load in enumerate(index.load):
                 tasks.append(decks.arc_task(info, corner, netlist, arc,
                                             slew, load, f"{i}{j}"))
-                places.append((arc, i, j, load))
+                places.append((arc, i, j, load, decks.stop_time(slew)))
     return tasks, places
 
 
-def energy(values, corner, load, rising_out, standing):
+def energy(values, corner, load, rising_out, standing, window):
     """Internal energy: supply energy less leakage over the window, less
     the C V^2 delivered to the load on a rising output."""
     drawn = -corner.vdd * values["supply"]
-    internal = drawn - standing * values["window"]
+    internal = drawn - standing * window
     if rising_out:
         internal -= load * corner.vdd ** 2
     return internal
@@ -73,7 +73,7 @@ def cell_data(info, corner, netlist, index, leak, results):
     """Tables of every arc from the runs of the grid."""
     power = {tuple(sorted(item.state.items())): item.power for item in leak}
     tables = {}
-    for (arc, i, j, load), values in results:
+    for (arc, i, j, load, window), values in results:
         if values["settle"] <= values["delay"]:
             raise RunError(f"{info.name} {arc.label()} [{i}][{j}]: output "
                            "settled before it crossed half the supply")
@@ -88,7 +88,8 @@ def cell_data(info, corner, netlist, index, leak, results):
         entry["delay"][i][j] = values["delay"]
         entry["transition"][i][j] = values["transition"]
         entry["energy"][i][j] = energy(values, corner, load,
-                                       arc.output_edge == "rise", standing)
+                                       arc.output_edge == "rise", standing,
+                                       window)
         entry["charge"][i][j] = -values["input"]
     data = CellData(info.name, corner, index, str(netlist), leakage=leak)
     for arc, entry in tables.items():
@@ -140,9 +141,7 @@ def characterise(names, netlists, jobs, store=STORE, points=POINTS,
             leak, count = leakage(pool, info, corner, paths[info.name])
             tasks, places = grid_tasks(info, corner, paths[info.name],
                                        index)
-            results = list(zip(places, [dict(values, window=_window(task))
-                                        for task, values in
-                                        zip(tasks, pool.map(tasks))]))
+            results = list(zip(places, pool.map(tasks)))
             data = cell_data(info, corner, paths[info.name], index, leak,
                              results)
             data.runs = count + len(tasks)
@@ -152,14 +151,6 @@ def characterise(names, netlists, jobs, store=STORE, points=POINTS,
         log(f"characterise {corner.name}: {pool.count} ngspice runs in "
             f"{took:.0f} s on {jobs} workers")
     return total
-
-
-def _window(task):
-    """Stop time of an arc deck, read back from its tran line."""
-    for line in task.deck.splitlines():
-        if line.startswith("tran "):
-            return float(line.split()[2])
-    raise RunError(f"{task.name}: no tran line")
 
 
 def main(argv=None):

@@ -74,7 +74,7 @@ class CellData:
 
 
 # ---- checks ----------------------------------------------------------------
-def _number(value, where):
+def finite(value, where):
     if isinstance(value, bool) or not isinstance(value, (int, float)) \
             or not math.isfinite(value):
         raise DataError(f"{where}: {value!r} is not a finite number")
@@ -84,7 +84,7 @@ def _number(value, where):
 def _axis(values, where):
     if not isinstance(values, list) or len(values) < 2:
         raise DataError(f"{where}: needs a list of at least two values")
-    values = [_number(value, f"{where}[{i}]") for i, value in
+    values = [finite(value, f"{where}[{i}]") for i, value in
               enumerate(values)]
     if any(v <= 0 for v in values) or any(
             b <= a for a, b in zip(values, values[1:])):
@@ -100,7 +100,7 @@ def _table(rows, index, where):
     for i, row in enumerate(rows):
         if not isinstance(row, list) or len(row) != len(index.load):
             raise DataError(f"{where}[{i}]: needs {len(index.load)} values")
-        table.append([_number(value, f"{where}[{i}][{j}]")
+        table.append([finite(value, f"{where}[{i}][{j}]")
                       for j, value in enumerate(row)])
     return table
 
@@ -118,14 +118,14 @@ def _index(raw, where):
         raise DataError(f"{where}: {error}") from None
     index.slew = _axis(index.slew, f"{where}.slew")
     index.load = _axis(index.load, f"{where}.load")
-    index.unit_load = _number(index.unit_load, f"{where}.unit_load")
+    index.unit_load = finite(index.unit_load, f"{where}.unit_load")
     if not index.fo4:
         raise DataError(f"{where}.fo4: no drive strength")
     for drive, point in index.fo4.items():
         for key in ("slew", "load"):
             if key not in point:
                 raise DataError(f"{where}.fo4.{drive}: no {key}")
-            _number(point[key], f"{where}.fo4.{drive}.{key}")
+            finite(point[key], f"{where}.fo4.{drive}.{key}")
     return index
 
 
@@ -135,8 +135,8 @@ def cell_from_dict(raw, where="cell data"):
         index = _index(raw["index"], f"{where}.index")
         data = CellData(raw["cell"], corner, index, raw["netlist"],
                         runs=int(raw.get("runs", 0)))
-        _number(corner.vdd, f"{where}.corner.vdd")
-        _number(corner.temp, f"{where}.corner.temp")
+        finite(corner.vdd, f"{where}.corner.vdd")
+        finite(corner.temp, f"{where}.corner.temp")
         for n, item in enumerate(raw["arcs"]):
             at = f"{where}.arcs[{n}]"
             arc = Arc(**item)
@@ -151,13 +151,13 @@ def cell_from_dict(raw, where="cell data"):
             data.arcs.append(arc)
         for pin, edges in raw["capacitance"].items():
             data.capacitance[pin] = {
-                edge: _number(edges[edge], f"{where}.capacitance.{pin}."
+                edge: finite(edges[edge], f"{where}.capacitance.{pin}."
                               f"{edge}") for edge in EDGES}
         for n, item in enumerate(raw["leakage"]):
             state = {pin: _level(level, f"{where}.leakage[{n}].{pin}")
                      for pin, level in item["state"].items()}
             data.leakage.append(Leakage(
-                state, _number(item["power"], f"{where}.leakage[{n}]")))
+                state, finite(item["power"], f"{where}.leakage[{n}]")))
     except KeyError as error:
         raise DataError(f"{where}: missing {error}") from None
     except TypeError as error:

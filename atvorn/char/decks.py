@@ -102,6 +102,11 @@ def control(lines, names):
 
 
 # ---- arc deck --------------------------------------------------------------
+def stop_time(slew):
+    """End of an arc run, as the deck prints it."""
+    return float(f"{START + slew / (SLEW_HIGH - SLEW_LOW) + WINDOW:.6e}")
+
+
 def arc_task(info, corner, netlist, arc, slew, load, tag):
     """One arc at one point of the grid: delay, transition, charges."""
     ports = subckt_ports(netlist, info.name)
@@ -110,8 +115,7 @@ def arc_task(info, corner, netlist, arc, slew, load, tag):
                   "VSS": "0"})
     for output in info.outputs:
         nodes.setdefault(output, f"open_{output}")
-    full = slew / (SLEW_HIGH - SLEW_LOW)
-    stop = START + full + WINDOW
+    stop = stop_time(slew)
     rising_in = arc.input == "rise"
     rising_out = arc.output_edge == "rise"
     settle = (1 - SETTLED) if rising_out else SETTLED

@@ -1,16 +1,7 @@
 # ----------------------------------------------------------------------------
 # pick.py : worst side state, leakage state and pin limits
 # ----------------------------------------------------------------------------
-import math
-
-from atvorn.char.data import DataError
-
-
-def _finite(value, where):
-    if isinstance(value, bool) or not isinstance(value, (int, float)) \
-            or not math.isfinite(value):
-        raise DataError(f"{where}: {value!r} is not a finite number")
-    return value
+from atvorn.char.data import DataError, finite
 
 
 # ---- timing arcs -----------------------------------------------------------
@@ -44,10 +35,10 @@ def slowest(arcs):
             tables[name].append([])
         for j in range(columns):
             where = f"{first.pin} {first.input} [{i}][{j}]"
-            best = max(arcs, key=lambda arc: _finite(arc.delay[i][j], where))
+            best = max(arcs, key=lambda arc: finite(arc.delay[i][j], where))
             for name in ("delay", "transition", "energy"):
                 tables[name][i].append(
-                    _finite(getattr(best, name)[i][j], where))
+                    finite(getattr(best, name)[i][j], where))
             tables["side"][i].append(best.side)
     return tables
 
@@ -67,7 +58,7 @@ def worst_leakage(states):
     if not states:
         raise DataError("no leakage state to pick from")
     for state in states:
-        _finite(state.power, f"leakage {state.state}")
+        finite(state.power, f"leakage {state.state}")
     return max(states, key=lambda state: state.power)
 
 
@@ -76,18 +67,18 @@ def max_transition(index):
     """The greatest slew of the index."""
     if not index.slew:
         raise DataError("empty slew index")
-    return max(_finite(value, "slew index") for value in index.slew)
+    return max(finite(value, "slew index") for value in index.slew)
 
 
 def max_capacitance(index):
     """The greatest load of the index."""
     if not index.load:
         raise DataError("empty load index")
-    return max(_finite(value, "load index") for value in index.load)
+    return max(finite(value, "load index") for value in index.load)
 
 
 def pin_capacitance(values):
     """The greatest of several capacitances of one pin and edge."""
     if not values:
         raise DataError("no capacitance to pick from")
-    return max(_finite(value, "capacitance") for value in values)
+    return max(finite(value, "capacitance") for value in values)
