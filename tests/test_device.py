@@ -3,13 +3,14 @@
 # ----------------------------------------------------------------------------
 import json
 import math
+import shutil
 from dataclasses import replace
 
 import pytest
 
 from atvorn.layout import floorplan
-from atvorn.layout.device import (Device, DeviceError, contact_row,
-                                  finger_pitch, ring_extent)
+from atvorn.layout.device import (Device, DeviceError, DeviceRules,
+                                  contact_row, finger_pitch, ring_extent)
 from atvorn.layout.floorplan import FloorplanError
 from atvorn.layout.rules import TABLE, Rules
 
@@ -181,6 +182,66 @@ def test_unknown_kind(plan, dims, template):
     with pytest.raises(DeviceError, match="unknown device kind"):
         Device("XM0", "jfet", 0.6, 0.45, NETS, 1.2, plan.nmos, dims,
                template)
+
+
+# ---- made-up rule tables ---------------------------------------------------
+def made_up_kit(root, cases, template, name):
+    path = root / "nokit" / TABLE
+    path.parent.mkdir(parents=True)
+    shutil.copy(cases / "rules" / name, path)
+    rules = Rules(kit="nokit", pdk_root=root)
+    return floorplan.build(rules, template), DeviceRules.from_rules(rules)
+
+
+def gate_parts(unit):
+    """Gate poly, contact, Metal1 pad and Via1 of a single-finger device."""
+    (poly,) = unit.shapes().on("GatPoly")
+    (pad,) = [r for r in unit.inner_metal() if r.net == unit.nets["G"]]
+    (point,) = unit.access("G")
+    (via,) = point.rects
+    (contact,) = [c for c in unit.shapes().on("Cont")
+                  if inside(c, (via.x0, via.y0, via.x1, via.y1))]
+    return poly, contact, pad, via
+
+
+# The kit's M1.d sets the gate pad at 0.43 um. The made-up table lowers M1.d
+# until the Via1 endcaps set it instead.
+@pytest.mark.parametrize("kind", ["nmos", "pmos"])
+@pytest.mark.parametrize("table, height", [
+    (None,                          0.43),
+    ("made_up_gate_pad_binds.json", 0.29),
+])
+def test_gate_pad_height(tmp_path, cases, plan, dims, template, kind, table,
+                         height):
+    if table is not None:
+        plan, dims = made_up_kit(tmp_path, cases, template, table)
+    unit = device(plan, dims, template, kind, 0.6, 0.45)
+    _, _, pad, via = gate_parts(unit)
+
+    assert pad.height == pytest.approx(height)
+    assert via.y0 - pad.y0 >= dims.m1_endcap_via - EPS
+    assert pad.y1 - via.y1 >= dims.m1_endcap_via - EPS
+    assert via.x0 - pad.x0 >= dims.m1_encl_via - EPS
+    assert pad.x1 - via.x1 >= dims.m1_encl_via - EPS
+    assert pad.width * pad.height >= dims.m1_area - EPS
+
+
+# The made-up table lowers Gat.a3 and Gat.a4 below Cnt.a + 2 Cnt.d, so the
+# gate contact sets the least L. The sum is 0.30000000000000004 in floating
+# point, and L = 0.30 must still pass.
+@pytest.mark.parametrize("kind", ["nmos", "pmos"])
+def test_gate_contact_sets_least_length(tmp_path, cases, template, kind):
+    plan, dims = made_up_kit(tmp_path, cases, template,
+                             "made_up_gate_contact_binds.json")
+    unit = device(plan, dims, template, kind, 0.6, 0.30)
+    poly, contact, _, _ = gate_parts(unit)
+    assert poly.width == pytest.approx(0.30)
+    assert contact.x0 - poly.x0 == pytest.approx(dims.poly_encl_cont)
+    assert poly.x1 - contact.x1 == pytest.approx(dims.poly_encl_cont)
+
+    with pytest.raises(DeviceError, match="L 0.295 um cannot hold a gate "
+                       "contact"):
+        device(plan, dims, template, kind, 0.6, 0.295)
 
 
 # ---- ring gaps take the largest rule ---------------------------------------
