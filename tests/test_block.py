@@ -2,6 +2,8 @@
 # test_block.py : gate netlist, rows, taps and GDS of the block
 # ----------------------------------------------------------------------------
 import re
+import subprocess
+import sys
 
 import klayout.db as db
 import pytest
@@ -243,6 +245,44 @@ def test_lef_sizes_are_read(tmp_path):
     lef.write_text("SITE S\n  SIZE 0.48 BY 7.56 ;\nEND S\n"
                    "MACRO M\n  SIZE 6.72 BY 7.56 ;\nEND M\n")
     assert block.read_sizes([lef]) == {"S": (0.48, 7.56), "M": (6.72, 7.56)}
+
+
+# ---- command line ----------------------------------------------------------
+def run_block(*arguments):
+    return subprocess.run([sys.executable, "-m", "atvorn.checks.block",
+                           *map(str, arguments)], cwd=ROOT,
+                          capture_output=True, text=True, timeout=60)
+
+
+def sketch_lef(path):
+    lines = [f"SITE FINE\n  SIZE {SIZES['FINE'][0]} BY {SIZES['FINE'][1]} ;"
+             "\nEND FINE"]
+    lines += [f"MACRO {name}\n  SIZE {width} BY {height} ;\nEND {name}"
+              for name, (width, height) in SIZES.items()]
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+# make block relies on the exit status
+@pytest.mark.parametrize("gap, status", [(20000, 0), (20005, 1)])
+def test_command_line_status(tmp_path, capsys, gap, status):
+    lef = sketch_lef(tmp_path / "sketch.lef")
+    def_path = tmp_path / "sketch.def"
+    def_path.write_text(sketch([tapped(gap)]))
+    assert block.main([str(def_path), "--lef", str(lef)]) == status
+    capsys.readouterr()
+
+    result = run_block(def_path, "--lef", lef)
+    assert result.returncode == status, result.stdout + result.stderr
+    verdict = "pass" if status == 0 else "FAIL"
+    assert result.stdout.startswith(f"{def_path}: {verdict}, 1 row")
+
+
+def test_command_line_on_a_missing_def(tmp_path):
+    lef = sketch_lef(tmp_path / "sketch.lef")
+    result = run_block(tmp_path / "none.def", "--lef", lef)
+    assert result.returncode == 1
+    assert "check did not run" in result.stdout
 
 
 # ---- library cells in the block --------------------------------------------

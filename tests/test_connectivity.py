@@ -59,6 +59,41 @@ def test_wire_left_out_splits_the_net(build_cell, tmp_path):
     assert "net Y: split into 2 pieces" in verdict.problems
 
 
+# Without the Via1 on XMP0's drain pad, that pad no longer reaches the Y
+# branch. Every other net stays whole and must not be listed.
+def test_dropped_via_splits_one_net(build_cell, tmp_path):
+    def drop(data):
+        vias = [w for w in data["wires"]
+                if w["net"] == "Y" and w["layer"] == "Via1"]
+        data["wires"].remove(max(vias, key=lambda w: w["box"][1]))
+    verdict = edited(build_cell, tmp_path, "INV_X1", drop)
+    assert verdict.problems == ["net Y: split into 2 pieces"]
+
+
+# The drain point of XMP0 is put on the top edge of its pad, which is then
+# the only box under it, or one grid step above, where no box is.
+@pytest.mark.parametrize("above, matches", [(0.0, True), (0.005, False)])
+def test_terminal_on_the_top_edge_of_its_pad(build_cell, tmp_path, above,
+                                             matches):
+    def move(data):
+        (item,) = [t for t in data["terminals"] if t[:2] == ["XMP0", "D"]]
+        x, y = item[3]
+        boxes = [w["box"] for w in data["wires"] if w["layer"] != "Metal2"]
+        boxes += [box for device in data["devices"]
+                  for box in device["boxes"]]
+        (pad,) = [w["box"] for w in data["wires"] if w["kind"] == "pad" and
+                  w["box"][0] <= x <= w["box"][2] and
+                  w["box"][1] <= y <= w["box"][3]]
+        item[3] = [x, pad[3] + above]
+        under = [box for box in boxes if box[0] <= x <= box[2] and
+                 box[1] <= item[3][1] <= box[3]]
+        assert under == ([pad] if matches else [])
+    verdict = edited(build_cell, tmp_path, "INV_X1", move)
+    assert verdict.matches is matches
+    if not matches:
+        assert verdict.problems == ["net Y: split into 2 pieces"]
+
+
 def test_tie_left_out_opens_the_supply(build_cell, tmp_path):
     def drop(data):
         data["wires"] = [w for w in data["wires"] if w["kind"] != "tie"]
@@ -135,6 +170,23 @@ def test_garbled_record(tmp_path, text):
     (tmp_path / "INV_X1.json").write_text(text)
     with pytest.raises(CheckError):
         connectivity.check_cell("INV_X1", tmp_path)
+
+
+# A JSON true is an int to Python and would read as 1.0.
+@pytest.mark.parametrize("box, reason", [
+    ([True, 0, 1, 1], "is not four numbers"),
+    ([0, 0, 1, "1"], "is not four numbers"),
+    ([0, 0, 1], "is not four numbers"),
+    ([0, 0, 1, 1, 1], "is not four numbers"),
+    (None, "is not four numbers"),
+    ([1, 2, 0, 3], "is not in order"),
+    ([0, 3, 1, 2], "is not in order")],
+    ids=["true", "text", "three", "five", "null", "x order", "y order"])
+def test_garbled_box(build_cell, tmp_path, box, reason):
+    def garble(data):
+        data["wires"][0]["box"] = box
+    with pytest.raises(CheckError, match=reason):
+        edited(build_cell, tmp_path, "INV_X1", garble)
 
 
 def test_record_of_another_cell(build_cell, tmp_path):

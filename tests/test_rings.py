@@ -12,7 +12,8 @@ from atvorn import ROOT
 from atvorn.checks import rings
 from atvorn.layout import cell as cells
 from atvorn.layout.geometry import LAYERS
-from cases.rings import RING, SLOT, SPACE, Sketch, array, cut
+from cases.rings import (DIFF, LAND, LENGTH, PAD, PITCH, RING, SLOT, SPACE,
+                         VIA, WIDTH, Sketch, array, cut)
 from reports import failed, only
 
 
@@ -135,6 +136,29 @@ def test_fingers_on_one_island(tmp_path, nets, join, joined):
     only(report, f"{len(nets)} gates on 2 nets share one Activ island")
 
 
+# A's Metal2 bar lands on A's pad through Via1 and runs over B's pad with
+# no via, so that only an extraction joining Metal1 straight to Metal2
+# would merge the two gates.
+@pytest.mark.parametrize("via", [False, True])
+def test_metal2_over_another_net_without_via(tmp_path, via):
+    sketch = Sketch()
+    sketch.ring_around([sketch.transistor(0, 0, nets=("A", "B"))])
+    first = DIFF + LENGTH / 2
+    second = first + PITCH
+    middle = WIDTH + PAD / 2
+    sketch.square("Via1", first, middle, VIA)
+    if via:
+        sketch.square("Via1", second, middle, VIA)
+    sketch.box("Metal2", first - LAND / 2, middle - LAND / 2,
+               second + LAND / 2, middle + LAND / 2)
+    report = rings.check(sketch.write(tmp_path / "crossing.gds"))
+    assert (report.transistors, report.rings) == (1, 1)
+    if via:
+        assert report.passed, report.failures
+        return
+    only(report, "2 gates on 2 nets share one Activ island")
+
+
 @pytest.mark.parametrize("overlap", [0.0, RING / 2, RING])
 def test_touching_rings(tmp_path, overlap):
     sketch = Sketch()
@@ -185,6 +209,28 @@ def test_gate_in_no_ring(tmp_path):
     report = rings.check(sketch.write(tmp_path / "bare.gds"))
     only(report, "gate in no closed ring")
     assert (report.transistors, report.rings) == (2, 1)
+
+
+# An L-shaped ptap1 ring: the notch lies inside the bounding box of the
+# hole but outside the hole itself.
+L_RING = [(0.0, 0.0, 10.0, RING), (10.0 - RING, RING, 10.0, 4.0),
+          (4.0, 4.0 - RING, 10.0 - RING, 4.0), (4.0, 4.0, 4.0 + RING, 10.0),
+          (0.0, 10.0 - RING, 4.0, 10.0), (0.0, RING, RING, 10.0 - RING)]
+
+
+@pytest.mark.parametrize("where", ["arm", "notch"])
+def test_concave_ring(tmp_path, where):
+    sketch = Sketch()
+    for side in L_RING:
+        sketch.box("Activ", *side)
+        sketch.box("pSD", *side)
+    sketch.transistor(*{"arm": (6.0, 1.2), "notch": (6.0, 6.0)}[where])
+    report = rings.check(sketch.write(tmp_path / "concave.gds"))
+    assert (report.transistors, report.rings) == (1, 1)
+    if where == "arm":
+        assert report.passed, report.failures
+        return
+    only(report, "gate in no closed ring")
 
 
 def test_island_touching_its_ring(tmp_path):

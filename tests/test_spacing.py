@@ -84,6 +84,11 @@ def test_drains_at_the_limit_corner_to_corner(tmp_path, dy, distance):
          "drain spacing")
 
 
+# 1.10 um by 0.455 um gives 1.190388 um, which is kept to four decimals.
+def test_corner_to_corner_distance_is_rounded(tmp_path):
+    assert least(run(facing(1.10, dy=0.455), tmp_path)).distance == 1.1904
+
+
 def test_limit_taken_from_the_caller(tmp_path):
     drawing = facing(1.25)
     drawing.netlist(tmp_path)

@@ -12,8 +12,10 @@ import pytest
 from atvorn import ROOT
 from atvorn.checks import spacing
 from atvorn.layout import cell as cells
+from atvorn.layout.geometry import LAYERS
 from atvorn.netlist import load_cell
 from cases.block import edge_pairs, inverters, rows
+from cases.rings import LAND, VIA
 from cases.spacing import flatten
 from reports import failed, only
 
@@ -189,6 +191,32 @@ def test_gds_instance_missing_from_the_def(library, tmp_path):
     del block.components["u3"]
     only(run(block, library, tmp_path),
          "GDS instance of INV_X1 is not in the DEF")
+
+
+# FILL abuts u2, so that its rails join the block's and only the missing
+# DEF component can fail.
+def test_gds_cell_that_the_def_never_names(library, tmp_path):
+    block = inverters(paths(library))
+    block.place("u3", "FILL", 4.8, 0.0)
+    del block.components["u3"]
+    only(run(block, library, tmp_path),
+         "GDS instance of FILL is not in the DEF")
+
+
+# A router via is a cell without a prBoundary that no component names.
+# This one repeats the Metal2 to Metal3 stack at the end of n1.
+def test_via_instance_is_not_a_component(library, tmp_path):
+    block = inverters(paths(library))
+    x, _ = block.pin_point("u1", "Y")
+    via = block.library.new_cell("via2_stack")
+    for layer, size in (("Metal2", LAND), ("Via2", VIA), ("Metal3", LAND)):
+        number, datatype = LAYERS[layer]
+        via.add(gdstk.rectangle((-size / 2, -size / 2), (size / 2, size / 2),
+                                layer=number, datatype=datatype))
+    block.top.add(gdstk.Reference(via, (x, 4.5)))
+    report = run(block, library, tmp_path)
+    assert report.passed, report.failures
+    assert report.results[0].placed == {"INV_X1": 2}
 
 
 def test_def_cell_missing_from_the_gds(library, tmp_path):
