@@ -13,7 +13,8 @@ from liberty.parser import parse_liberty
 
 from atvorn import ROOT
 from atvorn.char import liberty, pick
-from atvorn.char.data import Corner, DataError, Index, Leakage, load_cell
+from atvorn.char.data import (Corner, DataError, Index, Leakage, load_cell,
+                               load_index)
 from atvorn.netlist import load_cell as load_schematic
 from atvorn.views import verilog
 from atvorn.views.verilog import VerilogError
@@ -110,6 +111,15 @@ def test_comment_states_index_and_fo4(library):
     assert "INV_X1 driving four INV_X1" in comment
 
 
+def test_thresholds_and_derate(library):
+    for edge in ("rise", "fall"):
+        assert library[f"input_threshold_pct_{edge}"] == 50
+        assert library[f"output_threshold_pct_{edge}"] == 50
+        assert library[f"slew_lower_threshold_pct_{edge}"] == 10
+        assert library[f"slew_upper_threshold_pct_{edge}"] == 90
+    assert library["slew_derate_from_library"] == 1
+
+
 def test_units_and_limits(library):
     assert library["time_unit"].value == "1ns"
     assert library["capacitive_load_unit"] == [1, "pf"]
@@ -155,6 +165,70 @@ def test_physical_cells(library):
     tap = cell_group(library, "TAP")
     assert tap["dont_touch"] == "true" and "is_filler_cell" not in tap
     assert tap["cell_leakage_power"] == 0 and not tap.get_groups("pin")
+
+
+# ---- supply pins -----------------------------------------------------------
+def test_voltage_map(library):
+    assert library.get_attributes("voltage_map") == [["VDD", 3.3],
+                                                     ["VSS", 0]]
+
+
+def test_voltage_map_follows_corner():
+    index = load_index("tt", STORE)[1]
+    corner = Corner("ss", "ss", 2.97, 125)
+    head = liberty.head(liberty.library_name(corner), index, corner)
+    assert head.get_attributes("voltage_map") == [["VDD", 2.97],
+                                                  ["VSS", 0]]
+
+
+@pytest.mark.parametrize("cell", CELLS)
+def test_every_cell_has_supply_pins(library, cell):
+    pins = cell_group(library, cell).get_groups("pg_pin")
+    assert [(pin.args[0], pin["pg_type"], pin["voltage_name"])
+            for pin in pins] == [("VDD", "primary_power", "VDD"),
+                                 ("VSS", "primary_ground", "VSS")]
+
+
+def test_every_signal_pin_names_its_supplies(library):
+    pins = [pin for cell in library.get_groups("cell")
+            for pin in cell.get_groups("pin")]
+    assert len(pins) == sum(len(info(cell).inputs + info(cell).outputs)
+                            for cell in CELLS)
+    for pin in pins:
+        assert (pin["related_power_pin"], pin["related_ground_pin"]) == \
+            ("VDD", "VSS"), pin.args
+
+
+def cells_copy(tmp_path, cell, change):
+    """Schematics of CELLS, with one cell's pin list changed."""
+    shutil.copytree(ROOT / "cells", tmp_path / "cells")
+    folder = tmp_path / "cells" / cell
+    for name in ("cell.toml", f"{cell}.sp"):
+        path = folder / name
+        path.write_text(change(path.read_text()))
+    return tmp_path / "cells"
+
+
+@pytest.mark.parametrize("cell", ["INV_X1", "TAP"])
+@pytest.mark.parametrize("supply", ["VDD", "VSS"])
+def test_cell_without_supply_is_refused(tmp_path, cell, supply):
+    def drop(text):
+        text = re.sub(rf"^(\.subckt .*) {supply}\b", r"\1", text,
+                      flags=re.MULTILINE)
+        return re.sub(rf'"{supply}", |, "{supply}"', "", text)
+    cells = cells_copy(tmp_path, cell, drop)
+    assert supply not in load_schematic(cell, cells)[0].pins
+    with pytest.raises(liberty.LibertyError,
+                       match=f"{cell}: .* lack the supply {supply}$"):
+        liberty.build("tt", CELLS, STORE, LEF, cells)
+
+
+def test_supply_as_signal_is_refused(tmp_path):
+    cells = cells_copy(tmp_path, "TAP", lambda text: text.replace(
+        "inputs   = []", 'inputs   = ["VDD"]'))
+    with pytest.raises(liberty.LibertyError,
+                       match="TAP: supply VDD is listed as a signal pin"):
+        liberty.build("tt", CELLS, STORE, LEF, cells)
 
 
 # ---- tools -----------------------------------------------------------------
@@ -274,6 +348,49 @@ def test_missing_lef_names_the_file(tmp_path):
     with pytest.raises(liberty.LibertyError,
                        match=re.escape(str(tmp_path / "INV_X1.lef"))):
         liberty.build("tt", CELLS, STORE, tmp_path)
+
+
+@pytest.mark.parametrize("anchor", ['INV_X1 "fast"', "back\\slash",
+                                    "two\nlines", 5])
+def test_anchor_unfit_for_liberty_names_the_index(store, anchor):
+    path = store / "tt" / "index.json"
+    spoil(path, lambda raw: raw["index"]["anchors"].append(anchor))
+    with pytest.raises(DataError, match=f"^{re.escape(str(path))}: index "
+                       "anchor .* cannot go into a Liberty string$") as caught:
+        liberty.build("tt", CELLS, store, LEF)
+    assert caught.value.__cause__ is None
+    assert caught.value.__suppress_context__
+
+
+def lef_with_size(tmp_path, size):
+    text = (LEF / "FILL.lef").read_text()
+    assert "SIZE 0.48 BY 7.56 ;" in text
+    (tmp_path / "FILL.lef").write_text(
+        text.replace("SIZE 0.48 BY 7.56 ;", f"SIZE {size} ;"))
+    return tmp_path
+
+
+@pytest.mark.parametrize("size, area", [("0.48 BY 7.56", 0.48 * 7.56),
+                                        ("1 BY 1", 1.0),
+                                        ("0.48 BY 0.5", 0.24)])
+def test_small_cell_size_is_read(tmp_path, size, area):
+    assert liberty.cell_area("FILL", lef_with_size(tmp_path, size)) == \
+        pytest.approx(area, rel=1e-12)
+
+
+@pytest.mark.parametrize("size", ["0 BY 7.56", "0.48 BY 0", "-0.48 BY 7.56",
+                                  "0.48 BY -7.56", "nan BY 7.56",
+                                  "0.48 BY inf", "1e200 BY 1e200"])
+def test_bad_cell_size_is_refused(tmp_path, size):
+    path = re.escape(str(tmp_path / "FILL.lef"))
+    with pytest.raises(liberty.LibertyError,
+                       match=f"^{path}: SIZE \\S+ BY \\S+ is not a size$"):
+        liberty.cell_area("FILL", lef_with_size(tmp_path, size))
+
+
+def test_unreadable_cell_size_is_refused(tmp_path):
+    with pytest.raises(liberty.LibertyError, match="cannot read SIZE"):
+        liberty.cell_area("FILL", lef_with_size(tmp_path, "wide BY 7.56"))
 
 
 def test_drive_without_fo4_point(store):

@@ -14,12 +14,14 @@ from atvorn import ROOT
 from atvorn.char import pick
 from atvorn.char.data import STORE, DataError, folder, load_cell, load_index
 from atvorn.cli import library_cells
-from atvorn.netlist import CELLS
+from atvorn.netlist import CELLS, SUPPLIES
 from atvorn.netlist import load_cell as load_schematic
 from atvorn.views.verilog import expression
 
 LEF = ROOT / "build" / "lef"
 PHYSICAL = ("tap", "fill")
+POWER, GROUND = SUPPLIES
+PG_TYPES = {POWER: "primary_power", GROUND: "primary_ground"}
 
 # ---- units -----------------------------------------------------------------
 NS = 1e9                      # s to ns
@@ -146,6 +148,8 @@ def head(name, index, corner):
         ("current_unit",                  EscapedString("1uA")),
         ("leakage_power_unit",            EscapedString("1pW")),
         ("pulling_resistance_unit",       EscapedString("1kohm")),
+        ("voltage_map",                   [POWER, figure(corner.vdd)]),
+        ("voltage_map",                   [GROUND, 0]),
         ("input_threshold_pct_rise",      50),
         ("input_threshold_pct_fall",      50),
         ("output_threshold_pct_rise",     50),
@@ -207,6 +211,32 @@ def lookup(kind, template, index, rows, scale):
     return group
 
 
+# ---- supply pins -----------------------------------------------------------
+def supply_pins(info):
+    """pg_pin groups of VDD and VSS, both of which cell.toml must list."""
+    missing = [name for name in SUPPLIES if name not in info.pins]
+    if missing:
+        raise LibertyError(f"{info.name}: cell.toml pins {list(info.pins)} "
+                           f"lack the supply {', '.join(missing)}")
+    signals = [name for name in info.inputs + info.outputs
+               if name in SUPPLIES]
+    if signals:
+        raise LibertyError(f"{info.name}: supply {', '.join(signals)} is "
+                           "listed as a signal pin in cell.toml")
+    groups = []
+    for name, kind in PG_TYPES.items():
+        pin = Group("pg_pin", [name])
+        pin["voltage_name"] = name
+        pin["pg_type"] = kind
+        groups.append(pin)
+    return groups
+
+
+def relate_supplies(pin):
+    pin["related_power_pin"] = POWER
+    pin["related_ground_pin"] = GROUND
+
+
 # ---- cells -----------------------------------------------------------------
 def edges(data, pin, output):
     """Slowest tables of pin to output, keyed by the output edge."""
@@ -243,6 +273,7 @@ def logic_cell(info, data, area, names):
 
     cell = Group("cell", [info.name])
     cell["area"] = figure(area)
+    cell.groups += supply_pins(info)
 
     # leakage
     states = {tuple(sorted(state.state.items())) for state in data.leakage}
@@ -268,6 +299,7 @@ def logic_cell(info, data, area, names):
         fall = data.capacitance[name]["fall"] * PF
         pin = Group("pin", [name])
         pin["direction"] = "input"
+        relate_supplies(pin)
         pin["capacitance"] = figure((rise + fall) / 2)
         pin["rise_capacitance"] = figure(rise)
         pin["fall_capacitance"] = figure(fall)
@@ -277,6 +309,7 @@ def logic_cell(info, data, area, names):
     # output pin
     pin = Group("pin", [output])
     pin["direction"] = "output"
+    relate_supplies(pin)
     pin["function"] = EscapedString(body)
     pin["max_capacitance"] = figure(pick.max_capacitance(index) * PF)
     pin["max_transition"] = figure(pick.max_transition(index) * NS)
@@ -321,6 +354,7 @@ def physical_cell(info, netlist, area):
     cell["dont_use"] = "true"
     if info.kind == "fill":
         cell["is_filler_cell"] = "true"
+    cell.groups += supply_pins(info)
     return cell
 
 

@@ -49,7 +49,8 @@ runs one ngspice deck per arc and grid point and one per leakage state, on
 as many workers as the machine has cores (make variable `CHAR_JOBS`), and
 stores the results in `build/char`. `make liberty` writes the Liberty files
 from those stored results without simulating again, one file per corner
-(`lib/atvorn_tt_3p30V_25C.lib` and `lib/atvorn_ss_2p97V_125C.lib`). When
+(`lib/atvorn_tt_3p30V_25C.lib` and `lib/atvorn_ss_2p97V_125C.lib`). Both
+files carry the supply pins VDD and VSS on every cell. When
 the tt file is present, each logic cell's Verilog model carries its delays
 at the FO4 point of the cell's drive in a specify block. `make
 hand-comparison` sets INV_X1's internal energy and pin capacitance beside

@@ -37,6 +37,12 @@ until the leakage state check is built. cell_leakage_power is the leakiest
 state. max_transition and max_capacitance of every pin are the largest
 slew and load of the index.
 
+Each Liberty file maps VDD to the supply of its corner and VSS to 0 V in
+a voltage_map. Every cell, TAP and FILL included, holds a pg_pin group of
+VDD (primary_power) and one of VSS (primary_ground), and every signal pin
+names them as its related_power_pin and related_ground_pin. The writer
+stops on a cell whose cell.toml does not list both supplies among its pins.
+
 ## 2. Template
 
 The slew and load index are derived at each corner by the testbenches in
