@@ -102,8 +102,11 @@ def evaluate(info, values):
     _, body = expression(info.function, info)
     if "?" in body:
         raise BenchError(f"{info.name}: the bench cannot evaluate {body!r}")
-    result = eval(body, {"__builtins__": {}}, dict(values))
-    return result & 1
+    try:
+        return eval(body, {"__builtins__": {}}, dict(values)) & 1
+    except (SyntaxError, TypeError):
+        raise BenchError(f"{info.name}: function {info.function!r} does not "
+                         "parse") from None
 
 
 def sensitised(info):
