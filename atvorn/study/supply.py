@@ -749,12 +749,19 @@ def svg(sweeps, source):
     """Delay against energy per transition, log axes."""
     width, height, margin = 560, 380, 60
     points = [point for series in sweeps.values() for point in series]
-    delays = [point.delay for point in points]
-    energies = [point.energy for point in points]
-    low_x, high_x = math.floor(math.log10(min(energies))), math.ceil(
-        math.log10(max(energies)))
-    low_y, high_y = math.floor(math.log10(min(delays))), math.ceil(
-        math.log10(max(delays)))
+    if not points:
+        raise StudyError("no swept points to plot")
+    delays = [measure(point, "delay") for point in points]
+    energies = [measure(point, "energy") for point in points]
+    if min(delays) <= 0 or min(energies) <= 0:
+        raise StudyError("a delay or energy is not positive, no log axis")
+
+    # Values that all sit on one exact power of ten would give an axis of
+    # no span, so every axis covers at least one decade.
+    low_x = math.floor(math.log10(min(energies)))
+    high_x = max(math.ceil(math.log10(max(energies))), low_x + 1)
+    low_y = math.floor(math.log10(min(delays)))
+    high_y = max(math.ceil(math.log10(max(delays))), low_y + 1)
 
     def x(value):
         share = (math.log10(value) - low_x) / (high_x - low_x)
