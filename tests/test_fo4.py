@@ -3,7 +3,9 @@
 # ----------------------------------------------------------------------------
 import math
 import os
+import re
 import stat
+from pathlib import Path
 
 import pytest
 
@@ -11,11 +13,17 @@ from atvorn.bench import fo4
 from atvorn.bench.fo4 import Arc, BenchError, CellResult
 from atvorn.netlist import CELLS, read_info
 
-KIT = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2")
+KIT   = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2")
+CASES = Path(__file__).resolve().parent / "cases" / "cells"
 
 
-def info(cell):
-    return read_info(CELLS / cell / "cell.toml")
+def info(cell, folder=CELLS):
+    return read_info(folder / cell / "cell.toml")
+
+
+def with_function(cell, function):
+    data = info(cell)
+    return type(data)(**{**data.__dict__, "function": function})
 
 
 def deck_of(cell, ports=None):
@@ -44,6 +52,45 @@ def test_inverting_driver_makes_the_first_cell_edge_fall():
     assert second.rising and not second.output_rising
     assert first.state(("A",), before=True) == (1,)
     assert first.state(("A",), before=False) == (0,)
+
+
+def test_buffer_output_follows_the_input():
+    first, second = fo4.arcs(info("BUF_X2", CASES))
+    assert first.sense == 1 and second.sense == 1
+    assert first.rising and first.output_rising
+    assert not second.rising and not second.output_rising
+
+
+def test_buffer_deck_measures_rising_output_first():
+    data = info("BUF_X2", CASES)
+    text, _ = fo4.deck(data, list(data.pins), "/x/header.spice",
+                       "/x/cells.spice")
+    lines = text.splitlines()
+    assert ("meas tran m_delay_0_0 trig v(a_0) val=$&half td=1e-09 rise=1 "
+            "targ v(y_0) val=$&half td=1e-09 rise=1") in lines
+    assert ("meas tran m_settle_0_0 when v(y_0)=$&near_high from=1e-09 "
+            "to=1.1e-08 cross=last") in lines
+    assert ("meas tran m_settle_0_1 when v(y_0)=$&near_low from=1.1e-08 "
+            "to=2.1e-08 cross=last") in lines
+
+
+def test_mux_function_is_refused():
+    with pytest.raises(BenchError, match="cannot evaluate"):
+        fo4.arcs(info("MUX2_X1", CASES))
+
+
+@pytest.mark.parametrize("function", ["Y = (A", "Y = A A", "Y = !", "Y = ()"])
+def test_garbled_function_is_refused(function):
+    with pytest.raises(BenchError, match="does not parse"):
+        fo4.arcs(with_function("INV_X1", function))
+
+
+@pytest.mark.parametrize("data", [info("TIEHI", CASES),
+                                  with_function("INV_X1", "Y = A | !A")],
+                         ids=["TIEHI", "constant"])
+def test_cell_whose_output_no_input_moves_is_refused(data):
+    with pytest.raises(BenchError, match="no input moves the output"):
+        fo4.arcs(data)
 
 
 def test_cell_with_two_outputs_is_refused():
@@ -86,6 +133,24 @@ def test_deck_holds_one_supply_per_leakage_state():
     assert sum(line.startswith("vleak_") for line in lines) == 4
     assert [n for n in names if n.startswith("current")] == [
         "current_0", "current_1", "current_2", "current_3"]
+
+
+def pwl_points(line):
+    words = re.fullmatch(r"\S+ \S+ 0 pwl\((.*)\)", line).group(1).split()
+    times = [float(word) for word in words[0::2]]
+    return times, words[1::2]
+
+
+def test_deck_input_ramps():
+    text, _ = deck_of("NAND2_X1")
+    sources = [line for line in text.splitlines() if line.startswith("vin_")]
+    assert len(sources) == 2
+    for line in sources:
+        times, levels = pwl_points(line)
+        assert times == pytest.approx([0, 1e-9, 1.1e-9, 11e-9, 11.1e-9],
+                                      rel=1e-9, abs=0)
+        assert levels == ["{vdd*0}", "{vdd*0}", "{vdd*1}", "{vdd*1}",
+                          "{vdd*0}"]
 
 
 def test_deck_refuses_ports_unlike_the_pins():
@@ -182,10 +247,22 @@ def test_worst_delay_follows_the_larger_edge():
     assert result.worst_delay() == (first, 1.4e-10)
 
 
-def test_settle_before_the_edge_fails():
-    values = fo4.read_values(inverter_output(settle_0_0=0.9e-9), INV_NAMES)
+@pytest.mark.parametrize("name, settle", [("settle_0_0", 0.9e-9),
+                                          ("settle_0_0", 1e-9),
+                                          ("settle_0_1", 11e-9)])
+def test_settle_before_or_at_the_edge_fails(name, settle):
+    values = fo4.read_values(inverter_output(**{name: settle}), INV_NAMES)
     with pytest.raises(BenchError, match="settled before the edge"):
         fo4.result(info("INV_X1"), values)
+
+
+def test_settle_just_after_the_edge_is_kept():
+    values = fo4.read_values(inverter_output(settle_0_0=1.001e-9), INV_NAMES)
+    first, _ = fo4.arcs(info("INV_X1"))
+    standing = 0.5 * (3.3e-13 + 6.6e-13) * 0.001e-9
+    result = fo4.result(info("INV_X1"), values)
+    assert result.energies[first] == pytest.approx(3.3 * 8e-14 - standing,
+                                                   rel=1e-9, abs=0)
 
 
 # ---- command ---------------------------------------------------------------
@@ -238,6 +315,17 @@ def test_missing_netlist_exits_non_zero(inputs, tmp_path, capsys):
                      str(tmp_path / "none.spice"), "--out", str(tmp_path)])
     assert code == 1
     assert "file not found" in capsys.readouterr().err
+
+
+def test_mux_exits_non_zero(inputs, tmp_path, capsys):
+    header, _ = inputs
+    ngspice = fake_ngspice(tmp_path, "exit 1")
+    code = fo4.main(["MUX2_X1", "--header", str(header), "--netlist",
+                     str(CASES / "MUX2_X1" / "MUX2_X1.sp"), "--out",
+                     str(tmp_path / "out"), "--cells-dir", str(CASES),
+                     "--ngspice", ngspice])
+    assert code == 1
+    assert "MUX2_X1: the bench cannot evaluate" in capsys.readouterr().err
 
 
 def test_missing_kit_exits_non_zero(inputs, tmp_path, capsys, monkeypatch):

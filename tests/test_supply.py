@@ -1,7 +1,12 @@
 # ----------------------------------------------------------------------------
 # test_supply.py : supply study pickers, judgement and hand check
 # ----------------------------------------------------------------------------
+import json
+import re
 import subprocess
+import xml.etree.ElementTree as ElementTree
+from pathlib import Path
+from types import SimpleNamespace
 
 import pytest
 
@@ -9,7 +14,8 @@ from atvorn import ROOT
 from atvorn.study import supply
 from atvorn.study.supply import StudyError
 
-STEP = supply.STEP
+STEP     = supply.STEP
+NETLISTS = Path(__file__).resolve().parent / "cases" / "supply"
 
 
 # ---- agreement of bisection and sweep ---------------------------------------
@@ -120,6 +126,12 @@ def test_bisect_not_working_at_top():
         supply.bisect(lambda vdd: False)
 
 
+@pytest.mark.parametrize("threshold", [3.305, 5.0])
+def test_bisect_working_only_above_top(threshold):
+    with pytest.raises(StudyError, match="not working at 3.300 V"):
+        supply.bisect(lambda vdd: vdd >= threshold - 1e-9)
+
+
 def test_sweep_supplies():
     supplies = supply.sweep_supplies(0.15)
     assert supplies[0] == 0.15 and supplies[-1] == 3.3
@@ -206,6 +218,54 @@ def test_judge_run_end(fraction, accepted):
         return
     edge, _ = supply.judge(columns, 1.0, "A", "rise", 2e-9)
     assert edge.working and edge.end == columns["time"][-1]
+
+
+# ---- window ladder ---------------------------------------------------------
+class Ladder:
+    """Stand-in runner whose edges settle from a window of settle_from on."""
+
+    def __init__(self, settle_from=None):
+        self.settle_from = settle_from
+        self.windows = []
+        self.count = 0
+
+    def run(self, deck, output="bench.dat"):
+        window = float(re.search(r"^tran \S+ (\S+)", deck, re.M).group(1))
+        self.windows.append(window)
+        self.count += 1
+        if self.settle_from and window >= self.settle_from * (1 - 1e-6):
+            return trace(window=window)
+        return trace(window=window, drift=0.85)
+
+
+def test_ladder_doubles_once_to_settle():
+    runner = Ladder(settle_from=4e-9)
+    study = supply.Study(runner, NETLISTS, ["INV_X1"])
+    edge = study.edge("INV_X1", "tt", 1.0, "A", "rise", 0)
+    assert edge.working and edge.rung == 1
+    assert edge.window == 4e-9
+    assert runner.windows == [2e-9, 4e-9]
+
+
+def test_ladder_stops_after_28_doublings():
+    runner = Ladder()
+    study = supply.Study(runner, NETLISTS, ["INV_X1"])
+    edge = study.edge("INV_X1", "tt", 1.0, "A", "rise", 0)
+    assert not edge.working and edge.rung == 28
+    assert "limit of 28 doublings" in edge.reason
+    assert runner.count == 29
+    assert edge.window == pytest.approx(0.536870912, rel=1e-12, abs=0)
+
+
+# ---- energy integral -------------------------------------------------------
+@pytest.mark.parametrize("time, values, end, expected", [
+    ([0, 1, 2], [1, 1, 1], 2,   2.0),
+    ([0, 1, 2], [1, 1, 1], 3,   2.0),
+    ([0, 1, 2], [0, 2, 4], 1.5, 2.25),
+    ([0, 1, 2], [4, 2, 0], 0.5, 1.75),
+])
+def test_integral(time, values, end, expected):
+    assert supply.integral(time, values, end) == expected
 
 
 # ---- energy of an edge -----------------------------------------------------
@@ -372,6 +432,170 @@ def test_hand_missing(name):
     del measured[name]
     with pytest.raises(StudyError):
         supply.hand_check(measured, HAND)
+
+
+# ---- on-resistance ---------------------------------------------------------
+class OnRun:
+    """Stand-in runner that returns fixed i(VOUT) columns."""
+
+    def __init__(self, columns):
+        self.columns = columns
+        self.decks = []
+
+    def run(self, deck, output="bench.dat"):
+        self.decks.append((deck, output))
+        return self.columns
+
+
+@pytest.fixture
+def hand_inverter():
+    return supply.read_netlist(NETLISTS / "INV_X1.spice")
+
+
+@pytest.mark.parametrize("pull, currents, sweep, expected", [
+    ("down", [-1e-3, -2e-3],  "dc VOUT 3.3000 1.6500 -1.6500", 2062.5),
+    ("up",   [2e-3, 1.5e-3],  "dc VOUT 0.0000 1.6500 1.6500",  1375.0),
+])
+def test_on_resistance_from_two_points(hand_inverter, pull, currents, sweep,
+                                       expected):
+    runner = OnRun({"i(vout)": currents})
+    resistance = supply.on_resistance(runner, hand_inverter, "tt", 3.3, pull)
+    assert resistance == pytest.approx(expected, rel=1e-12, abs=0)
+    deck, output = runner.decks[0]
+    assert output == "on.dat"
+    assert sweep in deck.splitlines()
+
+
+@pytest.mark.parametrize("columns", [
+    {"i(vout)": []},
+    {"i(vout)": [-1e-3]},
+    {"i(vout)": [-1e-3, -2e-3, -3e-3]},
+    {"v(out)": [0.0, 1.65]},
+    {"i(vout)": [-1e-3, 0.0]},
+])
+def test_on_resistance_missing_or_garbled(hand_inverter, columns):
+    with pytest.raises(StudyError):
+        supply.on_resistance(OnRun(columns), hand_inverter, "tt", 3.3, "down")
+
+
+# ---- exit code of the CI run -----------------------------------------------
+class Threshold:
+    """Stand-in study whose points work from 0.150 V up, except at holes."""
+
+    def __init__(self, holes=()):
+        self.holes = holes
+
+    def point(self, cell, corner, vdd):
+        vdd = round(vdd, 4)
+        working = vdd >= 0.150 - 1e-9 and vdd not in self.holes
+        return supply.Point(cell, corner, vdd, working)
+
+    def lowest(self, cell, corner):
+        return supply.bisect(lambda vdd: self.point(cell, corner, vdd).working)
+
+
+# A hole at 0.180 V lies inside the 50 mV check sweep but is never probed by
+# the bisection, so only the sweep sees it.
+@pytest.mark.parametrize("holes, hand_fails, code", [
+    ((),       False, 0),
+    ((0.180,), False, 1),
+    ((),       True,  1),
+    ((0.180,), True,  1),
+])
+def test_ci_exit_code(tmp_path, monkeypatch, holes, hand_fails, code):
+    measured = dict(MEASURED)
+    if hand_fails:
+        measured["energy_rise"] *= 2
+    hand = dict(HAND, capacitance=100e-15, resistance_down=2000.0,
+                resistance_up=2500.0)
+    monkeypatch.setattr(supply, "Runner",
+                        lambda root, jobs: SimpleNamespace(count=0))
+    monkeypatch.setattr(supply, "Study",
+                        lambda runner, netlists: Threshold(holes))
+    monkeypatch.setattr(supply, "hand_comparison", lambda study: (
+        measured, hand, supply.hand_check(measured, hand)))
+
+    out = tmp_path / "out"
+    assert supply.main(["--netlists", str(tmp_path), "--ci", "--jobs", "1",
+                        "--out", str(out)]) == code
+    report = json.loads((out / "ci.json").read_text())
+    agreeing = [row[3] for row in report["agreement"]]
+    assert agreeing == [not holes] * 6
+    assert bool(report["hand"]["failures"]) == hand_fails
+
+
+# ---- delay against energy plot ---------------------------------------------
+SVG = "{http://www.w3.org/2000/svg}"
+
+
+def sweeps():
+    def series(cell, corner, rows):
+        return [supply.Point(cell, corner, vdd, True, delay=delay,
+                             energy=energy) for vdd, delay, energy in rows]
+    return {("INV_X1", "tt"): series("INV_X1", "tt", [
+                (0.5, 4e-10, 2e-15), (1.0, 1e-10, 1e-14),
+                (3.3, 3e-11, 5e-14)]),
+            ("NAND2_X1", "ss"): series("NAND2_X1", "ss", [
+                (0.6, 2e-10, 3e-15), (3.3, 5e-11, 2e-14)])}
+
+
+def test_plot_frame_and_ticks():
+    text = supply.svg(sweeps(), "make study")
+    lines = text.splitlines()
+    assert lines[1] == "<!-- generated by atvorn/study/supply.py, make study -->"
+    assert text.endswith("</svg>\n")
+    root = ElementTree.fromstring(text)
+    assert (root.get("width"), root.get("height")) == ("560", "380")
+    frame = root.findall(f"{SVG}rect")[1]
+    assert [frame.get(key) for key in ("x", "y", "width", "height")] == [
+        "60", "60", "440", "260"]
+    ticks = {label.text: (label.get("x"), label.get("y"))
+             for label in root.findall(f"{SVG}text")}
+    assert ticks["1e-15"] == ("60.0", "335")
+    assert ticks["1e-14"] == ("280.0", "335")
+    assert ticks["1e-13"] == ("500.0", "335")
+    assert ticks["1e-11"] == ("55", "324.0")
+    assert ticks["1e-10"] == ("55", "194.0")
+    assert ticks["1e-9"] == ("55", "64.0")
+
+
+def test_plot_points_and_legend():
+    root = ElementTree.fromstring(supply.svg(sweeps(), "make study"))
+    lines = [(line.get("points"), line.get("stroke"))
+             for line in root.findall(f"{SVG}polyline")]
+    assert lines == [("126.2,111.7 280.0,190.0 433.8,258.0", "#1f77b4"),
+                     ("165.0,150.9 346.2,229.1", "#ff7f0e")]
+    legend = {label.text: (label.get("x"), label.get("y"), label.get("fill"))
+              for label in root.findall(f"{SVG}text")}
+    assert legend["INV_X1 tt"] == ("390", "75", "#1f77b4")
+    assert legend["NAND2_X1 ss"] == ("390", "89", "#ff7f0e")
+
+
+def test_plot_of_one_decade():
+    points = [supply.Point("INV_X1", "tt", 3.3, True, delay=1e-10,
+                           energy=1e-14)] * 2
+    root = ElementTree.fromstring(supply.svg({("INV_X1", "tt"): points},
+                                             "make study"))
+    assert root.find(f"{SVG}polyline").get("points") == "60.0,320.0 60.0,320.0"
+
+
+@pytest.mark.parametrize("name, value", [("energy", None),
+                                         ("delay",  "1e-10"),
+                                         ("energy", 0.0),
+                                         ("delay",  -1e-10),
+                                         ("energy", float("nan"))])
+def test_plot_missing_or_garbled(name, value):
+    data = sweeps()
+    setattr(data[("INV_X1", "tt")][1], name, value)
+    with pytest.raises(StudyError):
+        supply.svg(data, "make study")
+
+
+def test_plot_of_nothing():
+    with pytest.raises(StudyError):
+        supply.svg({}, "make study")
+    with pytest.raises(StudyError):
+        supply.svg({("INV_X1", "tt"): []}, "make study")
 
 
 # ---- one real ngspice run -------------------------------------------------
