@@ -1,20 +1,25 @@
 # ----------------------------------------------------------------------------
 # test_char.py : characteriser runs, index and tables
 # ----------------------------------------------------------------------------
+import copy
 import json
 import math
+import re
+import subprocess
+import sys
 
 import pytest
 
 from atvorn import ROOT
-from atvorn.char import characterise, decks, index
+from atvorn.char import characterise, decks, index, pick
 from atvorn.char.data import (Arc, Corner, DataError, Index, Leakage,
-                              cell_from_dict)
+                              cell_from_dict, load_cell)
 from atvorn.char.run import Pool, RunError, Task, read_values
 from atvorn.netlist import CELLS, CellInfo, read_info
 
-FAKE = ROOT / "tests" / "cases" / "char" / "fake_ngspice.py"
-TT = Corner("tt", "tt", 3.3, 25.0)
+CASES = ROOT / "tests" / "cases" / "char"
+FAKE  = CASES / "fake_ngspice.py"
+TT    = Corner("tt", "tt", 3.3, 25.0)
 
 
 def info(name):
@@ -24,6 +29,12 @@ def info(name):
 # ---- printed values --------------------------------------------------------
 def test_values_read_once_each():
     text = "delay = 1.5e-10\nother = 3\nsettle = 2e-9\n"
+    assert read_values(text, ["delay", "settle"], "d.sp") == \
+        {"delay": 1.5e-10, "settle": 2e-9}
+
+
+def test_values_skip_lines_without_one():
+    text = "\nCircuit: * fake deck\n\ndelay = 1.5e-10\nsettle = 2e-9\n"
     assert read_values(text, ["delay", "settle"], "d.sp") == \
         {"delay": 1.5e-10, "settle": 2e-9}
 
@@ -72,6 +83,20 @@ def test_pool_failure_names_the_deck(tmp_path, task, says):
     with pytest.raises(RunError, match=says) as caught:
         pool.map([fake_task("good", "delay = 1e-12"), task])
     assert f"{task.name}.sp" in str(caught.value)
+
+
+def test_pool_of_one_worker(tmp_path):
+    pool = Pool(tmp_path, 1, ngspice=str(FAKE))
+    found = pool.map([fake_task("a", "delay = 1e-12"),
+                      fake_task("b", "delay = 2e-12")])
+    assert [values["delay"] for values in found] == [1e-12, 2e-12]
+    assert [p.name for p in tmp_path.iterdir()] == ["worker0"]
+
+
+@pytest.mark.parametrize("jobs", [0, -1])
+def test_pool_refuses_fewer_than_one_worker(tmp_path, jobs):
+    with pytest.raises(RunError, match=f"worker count {jobs} is below one"):
+        Pool(tmp_path, jobs, ngspice=str(FAKE))
 
 
 def test_pool_without_ngspice_fails(tmp_path):
@@ -134,6 +159,15 @@ def test_fill_refuses_non_positive_anchor():
         index.fill([0.0, 2.0], 3)
 
 
+def test_fill_between_two_anchors():
+    assert index.fill([8e-12, 1e-12], 4) == [1e-12, 2e-12, 4e-12, 8e-12]
+
+
+def test_fill_refuses_one_anchor():
+    with pytest.raises(RunError, match="two different anchors"):
+        index.fill([1e-12, 1e-12], 3)
+
+
 def driver(name, drive=1):
     return CellInfo(name, "logic", "Y = !A", ("A", "Y", "VDD", "VSS"),
                     ("A",), ("Y",), drive, 5)
@@ -183,6 +217,143 @@ def test_index_bad_unit_load_fails():
     with pytest.raises(RunError, match="not positive"):
         index.choose({"rising": 5e-15}, slews(1e-10, 8e-10),
                      [driver("INV_X1")], 5)
+
+
+# A bad slew is placed where the index would not use it, so that only the
+# bench check can stop it.
+@pytest.mark.parametrize("key, edges, shown", [
+    (("INV_X1", 16),  {"rise": 800e-12, "fall": 0.0},     "0.0"),
+    (("NOR2_X1", 16), {"rise": 850e-12, "fall": -1e-12},  "-1e-12"),
+    (("NOR2_X1", 16), {"rise": 850e-12},                  "None"),
+], ids=["zero", "negative", "missing"])
+def test_index_bad_drive_slew_fails(key, edges, shown):
+    benches = slews(100e-12, 800e-12)
+    benches[key] = edges
+    says = f"drive bench {key}: fall slew {shown} is not positive"
+    with pytest.raises(RunError, match=re.escape(says)):
+        index.choose(UNIT, benches, [driver("INV_X1"), driver("NOR2_X1")], 5)
+
+
+def test_index_load_reaches_largest_fanout_of_drive_two():
+    benches = {("INV_X1", 1):  {"rise": 100e-12, "fall": 110e-12},
+               ("INV_X1", 4):  {"rise": 200e-12, "fall": 210e-12},
+               ("INV_X1", 16): {"rise": 800e-12, "fall": 790e-12},
+               ("INV_X2", 1):  {"rise": 90e-12,  "fall": 95e-12},
+               ("INV_X2", 8):  {"rise": 220e-12, "fall": 230e-12},
+               ("INV_X2", 32): {"rise": 780e-12, "fall": 770e-12}}
+    found = index.choose(UNIT, benches, [driver("INV_X1"),
+                                         driver("INV_X2", 2)], 7)
+    assert found.load[0] == 5e-15
+    assert found.load[-1] == 160e-15
+    assert found.fo4["2"] == {"slew": 225e-12, "load": 40e-15}
+    assert 40e-15 in found.load
+
+
+# ---- index benches ---------------------------------------------------------
+class BenchPool:
+    """Answers the unit-load and drive benches from tables."""
+
+    def __init__(self, unit, benches):
+        self.unit = unit
+        self.benches = benches
+        self.tasks = []
+
+    def map(self, tasks):
+        found = []
+        for task in tasks:
+            self.tasks.append(task)
+            if task.name == "tt_unit_load":
+                found.append(self.unit)
+                continue
+            cell, fanout = task.name.removeprefix("tt_drive_").rsplit("_", 1)
+            found.append(self.benches[cell, int(fanout)])
+        return found
+
+
+def test_derive_runs_unit_load_and_every_drive_bench(tmp_path):
+    infos = [info(name) for name in ("INV_X1", "NAND2_X1", "NOR2_X1", "TAP",
+                                     "FILL")]
+    netlists = {}
+    for item in infos[:3]:
+        netlists[item.name] = tmp_path / f"{item.name}.spice"
+        netlists[item.name].write_text(
+            f".subckt {item.name} {' '.join(item.pins)}\n.ends\n")
+    benches = slews(100e-12, 800e-12)
+    benches.update({("NAND2_X1", 1):  {"rise": 130e-12, "fall": 140e-12},
+                    ("NAND2_X1", 4):  {"rise": 240e-12, "fall": 230e-12},
+                    ("NAND2_X1", 16): {"rise": 820e-12, "fall": 810e-12}})
+    pool = BenchPool(UNIT, benches)
+
+    found = index.derive(pool, TT, netlists, infos, 7)
+    assert found.runs == len(pool.tasks) == 10
+    expected = index.choose(UNIT, benches, infos[:3], 7)
+    assert (found.slew, found.load, found.fo4) == \
+        (expected.slew, expected.load, expected.fo4)
+
+    (fo4,) = [task for task in pool.tasks if task.name == "tt_drive_INV_X1_4"]
+    assert ".param load=2.000000e-14" in fo4.files["point.sp"]
+
+
+# ---- index report ----------------------------------------------------------
+def report_index(scale, runs):
+    return Index([1e-10 * scale, 2e-10 * scale], [5e-15, 2e-14], 5e-15,
+                 {"1": {"slew": 2e-10 * scale, "load": 2e-14}},
+                 [f"least slew: INV_X1 at one unit load, {100 * scale:.2f} "
+                  "ps"], runs)
+
+
+def test_document_gives_each_corner():
+    slow = Corner("ss", "ss", 2.97, 125.0)
+    text = index.document([(TT, report_index(1, 10)),
+                           (slow, report_index(1.5, 12))], "a test run")
+    lines = text.splitlines()
+    assert lines[0].startswith("<!-- generated by atvorn.char.index")
+    assert "The figures below come from a test run." in lines
+    assert lines.index("## 1 Corner tt (3.30 V, 25 C)") < \
+        lines.index("## 2 Corner ss (2.97 V, 125 C)")
+    assert "The index at ss holds the points below. The unit load is " \
+        "5.000 fF. The FO4 point of drive 1 is 300.0 ps and 20.000 fF." \
+        in lines
+    tables = [line for line in lines if line.startswith("| ")]
+    assert tables == ["| Point | Slew (ps) | Load (fF) |",
+                      "| 1 | 100.0 | 5.000 |", "| 2 | 200.0 | 20.000 |",
+                      "| Point | Slew (ps) | Load (fF) |",
+                      "| 1 | 150.0 | 5.000 |", "| 2 | 300.0 | 20.000 |"]
+    assert [line for line in lines if line.startswith("- ")] == [
+        "- least slew: INV_X1 at one unit load, 100.00 ps",
+        "- least slew: INV_X1 at one unit load, 150.00 ps"]
+    assert "ends and FO4 points were taken (12 ngspice runs)." in text
+
+
+def run_report(store, out):
+    return subprocess.run(
+        [sys.executable, "-m", "atvorn.char.index", "--store", str(store),
+         "--out", str(out)], cwd=ROOT, capture_output=True, text=True,
+        timeout=60)
+
+
+def test_report_command_writes_every_corner(tmp_path):
+    for name, vdd, temp in (("tt", 3.3, 25), ("ss", 2.97, 125)):
+        raw = json.loads((CASES / "tt" / "index.json").read_text())
+        raw["corner"].update(name=name, process=name, vdd=vdd, temp=temp)
+        (tmp_path / name).mkdir()
+        (tmp_path / name / "index.json").write_text(json.dumps(raw))
+    out = tmp_path / "index.md"
+    run = run_report(tmp_path, out)
+    assert run.returncode == 0, run.stderr
+    text = out.read_text()
+    assert "## 1 Corner tt (3.30 V, 25 C)" in text
+    assert "## 2 Corner ss (2.97 V, 125 C)" in text
+
+
+def test_report_command_fails_on_empty_store(tmp_path):
+    (tmp_path / "char").mkdir()
+    out = tmp_path / "index.md"
+    run = run_report(tmp_path / "char", out)
+    assert run.returncode == 1
+    assert f"index: {tmp_path / 'char' / 'tt' / 'index.json'}: no stored " \
+        "results" in run.stderr
+    assert not out.exists()
 
 
 # ---- energy and capacitance ------------------------------------------------
@@ -265,6 +436,13 @@ def test_stored_data_reads():
     (lambda raw: raw["index"]["slew"].reverse(), "positive and rising"),
     (lambda raw: raw["arcs"][0].__setitem__("input", "up"),
      "not rise or fall"),
+    (lambda raw: raw["index"].__setitem__("load", [5e-15]),
+     "load: needs a list of at least two values"),
+    (lambda raw: raw["index"]["slew"].__setitem__(0, 0.0),
+     "slew: values must be positive and rising"),
+    (lambda raw: raw["arcs"][0]["charge"][1].pop(),
+     r"charge\[1\]: needs 2 values"),
+    (lambda raw: raw.__setitem__("arcs", []), "no arc"),
 ])
 def test_stored_data_refuses_garbled(change, says):
     raw = json.loads(json.dumps(stored()))
@@ -273,8 +451,49 @@ def test_stored_data_refuses_garbled(change, says):
         cell_from_dict(raw, "INV_X1.json")
 
 
+def test_garbled_json_names_the_error(tmp_path):
+    path = tmp_path / "tt" / "INV_X1.json"
+    path.parent.mkdir()
+    path.write_text('{"cell": "INV_X1",')
+    says = f"{path}: Expecting property name enclosed in double quotes: " \
+        "line 1 column 19 (char 18)"
+    with pytest.raises(DataError) as caught:
+        load_cell("tt", "INV_X1", tmp_path)
+    assert str(caught.value) == says
+
+
 def test_fill_shares_equal_gaps_equally():
     axis = index.fill([5.142e-15, 20.57e-15, 82.27e-15], 7)
     assert axis.index(20.57e-15) == 3
     ratios = [b / a for a, b in zip(axis, axis[1:])]
     assert max(ratios) / min(ratios) < 1.01
+
+
+# ---- side state and pin picks ----------------------------------------------
+@pytest.mark.parametrize("picker, says", [
+    (pick.slowest,         "no side state to pick from"),
+    (pick.sense,           "no arc to take a sense from"),
+    (pick.worst_leakage,   "no leakage state to pick from"),
+    (pick.pin_capacitance, "no capacitance to pick from"),
+], ids=["slowest", "sense", "leakage", "capacitance"])
+def test_pick_from_nothing_fails(picker, says):
+    with pytest.raises(DataError, match=says):
+        picker([])
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_slowest_refuses_mixed_output_edges(reverse):
+    falling = arc("A", "rise", {"B": 1}, 1e-14)
+    rising = copy.deepcopy(falling)
+    rising.side, rising.output_edge = {"B": 0}, "rise"
+    with pytest.raises(DataError, match="does not belong with"):
+        pick.slowest([falling, rising][::-1 if reverse else 1])
+
+
+@pytest.mark.parametrize("limit, slew, load, says", [
+    (pick.max_transition,  [],      [5e-15], "empty slew index"),
+    (pick.max_capacitance, [1e-10], [],      "empty load index"),
+], ids=["slew", "load"])
+def test_pin_limit_of_empty_axis_fails(limit, slew, load, says):
+    with pytest.raises(DataError, match=says):
+        limit(Index(slew, load, 5e-15, GRID.fo4))

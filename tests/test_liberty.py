@@ -285,6 +285,20 @@ def test_drive_without_fo4_point(store):
         liberty.build("tt", CELLS, store, LEF)
 
 
+# The writer groups arcs without their output edge, so a pin that moves the
+# output both ways in different side states reaches the side-state pick.
+def test_pin_moving_output_both_ways_fails():
+    data = load_cell("tt", "NAND2_X1", STORE)
+    (falling,) = [arc for arc in data.arcs
+                  if (arc.pin, arc.input) == ("A", "rise")]
+    rising = copy.deepcopy(falling)
+    rising.side, rising.output_edge = {"B": 0}, "rise"
+    data.arcs.append(rising)
+    with pytest.raises(DataError, match="A rise to Y rise does not belong "
+                       "with A rise to Y fall"):
+        liberty.edges(data, "A", "Y")
+
+
 def run_cli(store, out):
     return subprocess.run(
         [sys.executable, "-m", "atvorn.char.liberty", "--corner", "tt",
