@@ -346,6 +346,17 @@ def test_report_command_writes_every_corner(tmp_path):
     assert "## 2 Corner ss (2.97 V, 125 C)" in text
 
 
+def test_report_command_fails_on_garbled_index(tmp_path):
+    path = tmp_path / "tt" / "index.json"
+    path.parent.mkdir()
+    raw = json.loads((CASES / "tt" / "index.json").read_text())
+    raw["index"]["fo4"] = [1]
+    path.write_text(json.dumps(raw))
+    run = run_report(tmp_path, tmp_path / "index.md")
+    assert run.returncode == 1
+    assert f"index: {path}.fo4: [1] is not a JSON object" in run.stderr
+
+
 def test_report_command_fails_on_empty_store(tmp_path):
     (tmp_path / "char").mkdir()
     out = tmp_path / "index.md"
@@ -443,6 +454,15 @@ def test_stored_data_reads():
     (lambda raw: raw["arcs"][0]["charge"][1].pop(),
      r"charge\[1\]: needs 2 values"),
     (lambda raw: raw.__setitem__("arcs", []), "no arc"),
+    (lambda raw: raw["arcs"][0].__setitem__("side", []),
+     r"arcs\[0\].side: \[\] is not a JSON object"),
+    (lambda raw: raw.__setitem__("capacitance", []),
+     r"capacitance: \[\] is not a JSON object"),
+    (lambda raw: raw["leakage"][0].__setitem__("state", []),
+     r"leakage\[0\].state: \[\] is not a JSON object"),
+    (lambda raw: raw["index"].__setitem__("fo4", [1]),
+     r"fo4: \[1\] is not a JSON object"),
+    (lambda raw: raw.__setitem__("runs", "x"), "runs: 'x' is not a run count"),
 ])
 def test_stored_data_refuses_garbled(change, says):
     raw = json.loads(json.dumps(stored()))

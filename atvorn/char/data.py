@@ -81,6 +81,18 @@ def finite(value, where):
     return float(value)
 
 
+def _mapping(value, where):
+    if not isinstance(value, dict):
+        raise DataError(f"{where}: {value!r} is not a JSON object")
+    return value
+
+
+def _count(value, where):
+    if isinstance(value, bool) or not isinstance(value, int) or value < 0:
+        raise DataError(f"{where}: {value!r} is not a run count")
+    return value
+
+
 def _axis(values, where):
     if not isinstance(values, list) or len(values) < 2:
         raise DataError(f"{where}: needs a list of at least two values")
@@ -119,7 +131,7 @@ def _index(raw, where):
     index.slew = _axis(index.slew, f"{where}.slew")
     index.load = _axis(index.load, f"{where}.load")
     index.unit_load = finite(index.unit_load, f"{where}.unit_load")
-    if not index.fo4:
+    if not _mapping(index.fo4, f"{where}.fo4"):
         raise DataError(f"{where}.fo4: no drive strength")
     for drive, point in index.fo4.items():
         for key in ("slew", "load"):
@@ -134,7 +146,7 @@ def cell_from_dict(raw, where="cell data"):
         corner = Corner(**raw["corner"])
         index = _index(raw["index"], f"{where}.index")
         data = CellData(raw["cell"], corner, index, raw["netlist"],
-                        runs=int(raw.get("runs", 0)))
+                        runs=_count(raw.get("runs", 0), f"{where}.runs"))
         finite(corner.vdd, f"{where}.corner.vdd")
         finite(corner.temp, f"{where}.corner.temp")
         for n, item in enumerate(raw["arcs"]):
@@ -144,20 +156,24 @@ def cell_from_dict(raw, where="cell data"):
                 raise DataError(f"{at}: edges {arc.input}, "
                                 f"{arc.output_edge} are not rise or fall")
             arc.side = {pin: _level(level, f"{at}.side.{pin}")
-                        for pin, level in arc.side.items()}
+                        for pin, level in
+                        _mapping(arc.side, f"{at}.side").items()}
             for name in TABLES + ("charge",):
                 setattr(arc, name, _table(getattr(arc, name), index,
                                           f"{at}.{name}"))
             data.arcs.append(arc)
-        for pin, edges in raw["capacitance"].items():
+        capacitance = _mapping(raw["capacitance"], f"{where}.capacitance")
+        for pin, edges in capacitance.items():
+            _mapping(edges, f"{where}.capacitance.{pin}")
             data.capacitance[pin] = {
                 edge: finite(edges[edge], f"{where}.capacitance.{pin}."
                               f"{edge}") for edge in EDGES}
         for n, item in enumerate(raw["leakage"]):
-            state = {pin: _level(level, f"{where}.leakage[{n}].{pin}")
-                     for pin, level in item["state"].items()}
+            at = f"{where}.leakage[{n}]"
+            state = {pin: _level(level, f"{at}.{pin}") for pin, level in
+                     _mapping(item["state"], f"{at}.state").items()}
             data.leakage.append(Leakage(
-                state, finite(item["power"], f"{where}.leakage[{n}]")))
+                state, finite(item["power"], at)))
     except KeyError as error:
         raise DataError(f"{where}: missing {error}") from None
     except TypeError as error:
