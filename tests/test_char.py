@@ -118,6 +118,12 @@ def test_nor2_side_inputs_low():
     assert {arc.side for arc in found} == {(("B", 0),), (("A", 0),)}
 
 
+def test_function_the_bench_cannot_evaluate_is_a_run_error():
+    mux = read_info(ROOT / "tests" / "cases" / "cells" / "MUX2_X1" / "cell.toml")
+    with pytest.raises(RunError, match="MUX2_X1"):
+        decks.arcs(mux)
+
+
 def test_ramp_slew_is_ten_to_ninety():
     line = decks.ramp("VIN", "in", True, 80e-12, start=0.0)
     times = [float(word) for word in

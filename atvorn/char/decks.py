@@ -45,8 +45,12 @@ def arcs(info):
     if len(info.outputs) != 1:
         raise RunError(f"{info.name}: the characteriser takes one output")
     output = info.outputs[0]
+    try:
+        sensed = list(fo4.sensitised(info))
+    except fo4.BenchError as error:
+        raise RunError(str(error)) from None
     found = []
-    for pin, side, sense in fo4.sensitised(info):
+    for pin, side, sense in sensed:
         for edge in ("rise", "fall"):
             follows = (edge == "rise") == (sense > 0)
             found.append(ArcSpec(pin, output, side, edge,
