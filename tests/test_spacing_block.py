@@ -185,22 +185,15 @@ def test_def_instance_missing_from_the_gds(library, tmp_path):
          "(4.800, 0.000) um N) is not in the GDS")
 
 
-def test_gds_instance_missing_from_the_def(library, tmp_path):
+# The extra cell abuts u2, so that its rails join the block's and only the
+# missing DEF component can fail. FILL is a cell that the DEF never names.
+@pytest.mark.parametrize("cell", ["INV_X1", "FILL"])
+def test_gds_instance_missing_from_the_def(library, tmp_path, cell):
     block = inverters(paths(library))
-    block.place("u3", "INV_X1", 4.8, 0.0)
+    block.place("u3", cell, 4.8, 0.0)
     del block.components["u3"]
     only(run(block, library, tmp_path),
-         "GDS instance of INV_X1 is not in the DEF")
-
-
-# FILL abuts u2, so that its rails join the block's and only the missing
-# DEF component can fail.
-def test_gds_cell_that_the_def_never_names(library, tmp_path):
-    block = inverters(paths(library))
-    block.place("u3", "FILL", 4.8, 0.0)
-    del block.components["u3"]
-    only(run(block, library, tmp_path),
-         "GDS instance of FILL is not in the DEF")
+         f"GDS instance of {cell} is not in the DEF")
 
 
 # A router via is a cell without a prBoundary that no component names.
