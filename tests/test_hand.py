@@ -2,6 +2,7 @@
 # test_hand.py : hand comparison of characterised energy and capacitance
 # ----------------------------------------------------------------------------
 import json
+import re
 
 import pytest
 
@@ -12,12 +13,18 @@ from atvorn.char.hand import HandError
 from atvorn.study import supply
 from atvorn.study.supply import StudyError
 
-# Figures of the INV_X1 run at tt, 3.3 V, in J and F.
-ENERGY      = {"rise": 47.095e-15, "fall": -6.726e-15}
-ENERGY_HAND = {"rise": 47.046e-15, "fall": -7.006e-15}
-SETTLE_CUT  = {"rise": 2.978e-15, "fall": -7.658e-15}
+# Figures of the INV_X1 run at tt, 3.3 V, in J, F and C.
+ENERGY      = {"rise": 50.555e-15, "fall": -3.057e-15}
+ENERGY_HAND = {"rise": 51.204e-15, "fall": -2.379e-15}
+STUDY_DRAWN = {"rise": 275.14e-15, "fall": -2.38e-15}
 PIN_CAP     = {"rise": 5.1408e-15, "fall": 5.1413e-15}
-PIN_HAND    = {"rise": 5.498e-15, "fall": 5.498e-15}
+PIN_HAND    = {"rise": 5.1411e-15, "fall": 5.1411e-15}
+GATE_CHARGE = (4.3712e-15, 5.5500e-15)
+
+# First run, at slew[0] and load[3], with the study's energy cut where the
+# output entered its 10 % band
+FIRST_RUN   = {"rise": 47.095e-15, "fall": -6.726e-15}
+SETTLE_CUT  = {"rise": 2.978e-15, "fall": -7.658e-15}
 
 
 def passes(rows):
@@ -44,6 +51,13 @@ def test_tolerance_edges(ratio, passed):
     row = hand.compare("internal energy", "fall", ratio * -7e-15, -7e-15,
                        "fJ")
     assert row.passed is passed
+
+
+@pytest.mark.parametrize("value, hand_value", [(1.5, 1.0), (1.0, 1.5)])
+def test_ratio_of_exactly_the_factor_passes(value, hand_value):
+    row = hand.compare("internal energy", "rise", value * 1e-15,
+                       hand_value * 1e-15, "fJ")
+    assert row.passed, row.reason
 
 
 @pytest.mark.parametrize("value, hand_value, reason", [
@@ -87,6 +101,15 @@ def test_swap_shows_beyond_the_tolerance():
     assert passes(rows) == [False, False]
 
 
+def test_swap_shows_on_one_crossing_pair():
+    """Rise against the fall hand value misses, fall against the rise hand
+    value passes, so a swap still shows."""
+    values = {"rise": 0.7e-15, "fall": 1.0e-15}
+    hands = {"rise": 1.0e-15, "fall": 1.45e-15}
+    rows, note = hand.compare_edges("capacitance of A", values, hands, "fF")
+    assert all(passes(rows)) and note is None
+
+
 def test_swap_cannot_show_on_equal_capacitances():
     rows, note = hand.compare_edges("capacitance of A", swapped(PIN_CAP),
                                     PIN_HAND, "fF")
@@ -120,7 +143,7 @@ def test_energies_of_the_run_pass():
 def test_energy_cut_at_settling_is_a_listed_miss():
     """A study energy that stops where the output enters its 10 % band
     leaves too little once the full C V^2 is taken off."""
-    rows, _ = hand.compare_edges("internal energy", ENERGY, SETTLE_CUT,
+    rows, _ = hand.compare_edges("internal energy", FIRST_RUN, SETTLE_CUT,
                                  "fJ")
     assert passes(rows) == [False, True]
     text = hand.report([], rows, [], [])
@@ -140,19 +163,6 @@ def test_load_taken_off_a_rising_output_only():
 def test_unknown_edge_is_an_error(edge):
     with pytest.raises(HandError):
         hand.study_internal(230e-15, 20e-15, 3.3, edge)
-
-
-@pytest.mark.parametrize("value, expected", [(60e-12, 0), (134e-12, 0),
-                                             (165e-12, 1), (1e-9, 2)])
-def test_nearest_by_ratio(value, expected):
-    assert hand.nearest([134.4e-12, 193.7e-12, 279.1e-12], value,
-                        "slew") == expected
-
-
-@pytest.mark.parametrize("value", [0.0, -1e-12, None, float("nan")])
-def test_nearest_garbled(value):
-    with pytest.raises(HandError):
-        hand.nearest([1e-12, 2e-12], value, "slew")
 
 
 def ramp_trace(rising, vdd=3.3, slew=80e-12):
@@ -181,44 +191,91 @@ def test_input_slew_missing_column():
         hand.input_slew({"time": [0.0, 1e-9]}, 3.3, True)
 
 
+# ---- bench point against the grid point ------------------------------------
+@pytest.mark.parametrize("ratio", [1.0099, 0.9901, 1.0])
+def test_bench_point_within_match(ratio):
+    assert hand.same_point(ratio * 279.1e-12, 279.1e-12, "slew") == \
+        ratio * 279.1e-12
+
+
+@pytest.mark.parametrize("ratio", [1.0101, 0.9899])
+def test_bench_point_just_outside_match(ratio):
+    with pytest.raises(HandError, match="not within 1%"):
+        hand.same_point(ratio * 20.57e-15, 20.57e-15, "load")
+
+
+@pytest.mark.parametrize("bench, grid", [(None, 1e-12), (float("nan"), 1e-12),
+                                         (0.0, 1e-12), (-1e-12, -1e-12),
+                                         (1e-12, "1p")])
+def test_bench_point_garbled(bench, grid):
+    with pytest.raises(HandError):
+        hand.same_point(bench, grid, "slew")
+
+
 # ---- netlist ---------------------------------------------------------------
 INVERTER = """* INV_X1, extracted by Magic
 .subckt INV_X1 A Y VDD VSS
-X0 Y A VSS VSS sg13_hv_nmos ad=0.2p pd=2u as=0.2p ps=2u w=1u l=0.5u
-X1 Y A VDD VDD sg13_hv_pmos ad=0.4p pd=3u as=0.4p ps=3u w=2u l=0.5u
+X0 Y A VSS VSS sg13_hv_nmos ad=0.2p pd=2u as=0.2p ps=2u w=0.6u l=0.45u
+X1 Y A VDD VDD sg13_hv_pmos ad=0.4p pd=3u as=0.4p ps=3u w=1.4u l=0.4u
 Cw0 A VSS 1e-15
 Cw1 A Y 0.5e-15
 Cw2 VDD Y 2e-15
 .ends INV_X1
 """
 
+SCHEMATIC = """.subckt INV_X1 A Y VDD VSS
+XMN0 Y A VSS VSS sg13_hv_nmos w=0.6u l=0.45u ng=1 m=1
+XMP0 Y A VDD VDD sg13_hv_pmos w=1.4u l=0.4u ng=1 m=1
+.ends INV_X1
+"""
 
-def netlist(tmp_path, text=INVERTER):
-    path = tmp_path / "INV_X1.spice"
+
+def netlist(tmp_path, text=INVERTER, name="INV_X1.spice"):
+    path = tmp_path / name
     path.write_text(text)
     return supply.read_netlist(path)
 
 
+@pytest.mark.parametrize("order", ["Cw1 A Y 0.5e-15", "Cw1 Y A 0.5e-15"])
+def test_output_capacitor_doubled(tmp_path, order):
+    text = INVERTER.replace("Cw1 A Y 0.5e-15", order)
+    assert sorted(hand.coupled(netlist(tmp_path, text), "A")) == \
+        [("VSS", 1e-15, 1), ("Y", 0.5e-15, 2)]
+
+
 def test_pin_hand(tmp_path):
-    gates = (1e-6 * 0.5e-6 * supply.EPS_OX / supply.OXIDE["nmos"]
-             + 2e-6 * 0.5e-6 * supply.EPS_OX / supply.OXIDE["pmos"])
-    assert hand.pin_hand(netlist(tmp_path), "A") == \
-        pytest.approx(gates + 1.5e-15, rel=1e-9, abs=0)
+    charges = [("nmos", 0.6e-6, 0.45e-6, GATE_CHARGE[0]),
+               ("pmos", 1.4e-6, 0.4e-6, GATE_CHARGE[1])]
+    capacitors = hand.coupled(netlist(tmp_path), "A")
+    assert hand.pin_hand(charges, capacitors, 3.3) == pytest.approx(
+        sum(GATE_CHARGE) / 3.3 + 1e-15 + 2 * 0.5e-15, rel=1e-9, abs=0)
 
 
-def test_pin_hand_no_gate(tmp_path):
+def test_same_devices(tmp_path):
+    hand.same_devices(netlist(tmp_path, SCHEMATIC, "INV_X1.sp"),
+                      netlist(tmp_path), "A")
+
+
+@pytest.mark.parametrize("old, new", [("w=1.4u", "w=2.8u"),
+                                      ("sg13_hv_pmos", "sg13_hv_nmos")])
+def test_other_devices_are_an_error(tmp_path, old, new):
+    with pytest.raises(HandError, match="devices on A"):
+        hand.same_devices(netlist(tmp_path, SCHEMATIC, "INV_X1.sp"),
+                          netlist(tmp_path, INVERTER.replace(old, new)), "A")
+
+
+def test_no_gate_on_pin(tmp_path):
     with pytest.raises(HandError):
-        hand.pin_hand(netlist(tmp_path), "B")
+        hand.gated(netlist(tmp_path), "B")
 
 
-def test_pin_hand_no_width(tmp_path):
-    text = INVERTER.replace(" w=1u", "")
+def test_no_width(tmp_path):
     with pytest.raises(HandError):
-        hand.pin_hand(netlist(tmp_path, text), "A")
+        hand.gated(netlist(tmp_path, INVERTER.replace(" w=0.6u", "")), "A")
 
 
 @pytest.mark.parametrize("old, new", [("Cw0 A VSS 1e-15", "R0 A VSS 10"),
-                                      ("w=1u", "w=wide")])
+                                      ("w=0.6u", "w=wide")])
 def test_netlist_garbled(tmp_path, old, new):
     with pytest.raises(StudyError):
         netlist(tmp_path, INVERTER.replace(old, new))
@@ -227,6 +284,88 @@ def test_netlist_garbled(tmp_path, old, new):
 def test_netlist_missing(tmp_path):
     with pytest.raises(StudyError, match="no extracted netlist"):
         supply.read_netlist(tmp_path / "INV_X1.spice")
+
+
+# ---- gate charge run -------------------------------------------------------
+def test_gate_deck():
+    deck = hand.gate_deck(supply.read_netlist(hand.SCHEMATIC), "A",
+                          279.1e-12)
+    assert ".lib cornerMOShv.lib mos_tt" in deck
+    assert "set num_threads = 1" in deck
+    assert "XM0 y g0 0 0 sg13_hv_nmos w=6e-07 l=4.5e-07 ng=1 m=1 " \
+        "pre_layout=0" in deck
+    assert "XM1 y g1 vdd vdd sg13_hv_pmos w=1.4e-06 l=4e-07 ng=1 m=1 " \
+        "pre_layout=0" in deck
+    assert "wrdata gate.dat v(y) i(VG0) i(VG1)" in deck
+
+
+def test_gate_deck_overrides_pre_layout(tmp_path):
+    text = SCHEMATIC.replace("m=1\nXMP0", "m=1 pre_layout=1\nXMP0")
+    deck = hand.gate_deck(netlist(tmp_path, text, "INV_X1.sp"), "A",
+                          279.1e-12)
+    assert "pre_layout=1" not in deck and deck.count("pre_layout=0") == 2
+
+
+def test_gate_deck_not_an_inverter(tmp_path):
+    text = SCHEMATIC.replace("XMN0 Y A VSS", "XMN0 Y A N1")
+    with pytest.raises(HandError, match="not from Y to a rail"):
+        hand.gate_deck(netlist(tmp_path, text, "INV_X1.sp"), "A", 279.1e-12)
+
+
+def wave(times, start, length, rising, vdd=3.3):
+    shares = [min(max((time - start) / length, 0.0), 1.0) for time in times]
+    return [vdd * (share if rising else 1 - share) for share in shares]
+
+
+def pulse(times, charge, first=20, last=99):
+    """Source current of a flat pulse over samples first to last that
+    delivers the charge into the circuit."""
+    level = charge / ((times[1] - times[0]) * (last - first + 1))
+    return [-level if first <= k <= last else 0.0 for k in range(len(times))]
+
+
+def gate_trace(stop=2.4e-9, charges=GATE_CHARGE, final=0.0):
+    times = [k * stop / 400 for k in range(401)]
+    output = wave(times, 0.2e-9, 0.1e-9, False)
+    output[-1] = final
+    return {"time": times, "v(y)": output,
+            **{f"i(vg{number})": pulse(times, charge)
+               for number, charge in enumerate(charges)}}
+
+
+def test_gate_charges():
+    charges = hand.gate_charges(gate_trace(), supply.read_netlist(
+        hand.SCHEMATIC), "A")
+    assert [charge[:3] for charge in charges] == [
+        ("nmos", pytest.approx(0.6e-6), pytest.approx(0.45e-6)),
+        ("pmos", pytest.approx(1.4e-6), pytest.approx(0.4e-6))]
+    assert [charge[3] for charge in charges] == [
+        pytest.approx(value, rel=1e-9, abs=0) for value in GATE_CHARGE]
+
+
+@pytest.mark.parametrize("final, accepted", [(0.032, True), (0.034, False)])
+def test_gate_charge_output_settled(final, accepted):
+    schematic = supply.read_netlist(hand.SCHEMATIC)
+    if accepted:
+        hand.gate_charges(gate_trace(final=final), schematic, "A")
+        return
+    with pytest.raises(HandError, match="does not swing"):
+        hand.gate_charges(gate_trace(final=final), schematic, "A")
+
+
+@pytest.mark.parametrize("charges", [(0.0, 5e-15), (4e-15, -1e-16)])
+def test_gate_charge_not_positive(charges):
+    with pytest.raises(HandError, match="takes"):
+        hand.gate_charges(gate_trace(charges=charges),
+                          supply.read_netlist(hand.SCHEMATIC), "A")
+
+
+@pytest.mark.parametrize("column", ["v(y)", "i(vg1)", "time"])
+def test_gate_charge_missing_column(column):
+    trace = gate_trace()
+    del trace[column]
+    with pytest.raises(HandError, match="has no"):
+        hand.gate_charges(trace, supply.read_netlist(hand.SCHEMATIC), "A")
 
 
 # ---- stored results --------------------------------------------------------
@@ -292,6 +431,134 @@ def test_stored_results_other_supply(tmp_path):
 def test_stored_results_missing_arc(tmp_path):
     with pytest.raises(HandError, match="no A arc to an output fall"):
         hand.characterised(store(tmp_path, arcs=("rise",)))
+
+
+# ---- grid point ------------------------------------------------------------
+def test_grid_point_is_the_fo4_point(tmp_path):
+    index, _, _ = hand.characterised(store(tmp_path))
+    assert hand.grid_point(index) == (1, 1)
+
+
+def test_no_fo4_point(tmp_path):
+    index, _, _ = hand.characterised(store(tmp_path))
+    with pytest.raises(HandError, match="no FO4 point of drive 2"):
+        hand.grid_point(index, "2")
+
+
+@pytest.mark.parametrize("name, value", [("slew", 280e-12),
+                                         ("load", 20.5e-15),
+                                         ("load", None)])
+def test_fo4_point_off_the_axes(tmp_path, name, value):
+    index, _, _ = hand.characterised(store(tmp_path))
+    index.fo4["1"][name] = value
+    with pytest.raises(HandError):
+        hand.grid_point(index)
+
+
+# ---- study runs ------------------------------------------------------------
+class Study:
+    """Stands in for the supply study: one point, as given."""
+
+    def __init__(self, point):
+        self.given = point
+
+    def point(self, cell, corner, vdd):
+        return self.given
+
+
+def test_study_point_not_working():
+    study = Study(supply.Point("INV_X1", "tt", 3.3, False,
+                               "A rise: y not settled and held"))
+    with pytest.raises(HandError, match="not working"):
+        hand.study_edges(study, None)
+
+
+def bench_trace(deck, vdd=3.3):
+    """Ideal edges of the fanout-of-four bench, timed from the deck's own
+    ramp and window, drawing STUDY_DRAWN from the cell's supply."""
+    title = deck.splitlines()[0]
+    edge = "rise" if " A rise" in title else "fall"
+    window = float(re.search(r"^tran \S+ (\S+)", deck, re.M).group(1))
+    ramp = float(re.search(r"^VIN a 0 PWL\(0 \S+ (\S+) ", deck,
+                           re.M).group(1))
+    times = [k * window / 400 for k in range(401)]
+    up = edge == "rise"
+    return {"time": times,
+            "v(a)": wave(times, 0.0, ramp, not up),
+            "v(y)": wave(times, ramp / 2, 0.1e-9, up),
+            "v(l1)": wave(times, ramp / 2 + 0.1e-9, 0.1e-9, not up),
+            "v(m11)": wave(times, ramp / 2 + 0.2e-9, 0.1e-9, up),
+            "i(vcell)": pulse(times, STUDY_DRAWN[edge] / vdd)}
+
+
+class Runner:
+    """Stands in for ngspice, with the Recorder's traces and count."""
+
+    def __init__(self):
+        self.traces, self.count = {}, 0
+
+    def run(self, deck, output="bench.dat"):
+        if output == "gate.dat":
+            stop = float(re.search(r"^tran \S+ (\S+)", deck, re.M).group(1))
+            columns = gate_trace(stop)
+        else:
+            columns = bench_trace(deck)
+        self.count += 1
+        self.traces[deck] = columns
+        return columns
+
+
+def figures(lines):
+    """Characterised and hand value of each report row, in fJ or fF."""
+    found = {}
+    for line in lines:
+        match = re.match(r"(.+?) \((fJ|fF)\)\s+(rise|fall)\s+(\S+)\s+(\S+)",
+                         line)
+        if match:
+            found[match.group(1), match.group(3)] = (float(match.group(4)),
+                                                     float(match.group(5)))
+    return found
+
+
+def run_with_fakes(tmp_path):
+    store(tmp_path / "store")
+    (tmp_path / "netlists").mkdir()
+    (tmp_path / "netlists" / "INV_X1.spice").write_text(INVERTER)
+    runner = Runner()
+    lines = hand.run(tmp_path / "store", tmp_path / "netlists",
+                     tmp_path / "runs", runner)
+    return lines, runner
+
+
+def test_run_takes_load_energy_off_the_rise(tmp_path):
+    lines, _ = run_with_fakes(tmp_path)
+    rows = figures(lines)
+    load = hand.FANOUT * PIN_CAP["rise"]
+    assert rows["internal energy", "rise"] == (
+        pytest.approx(ENERGY["rise"] * 1e15, abs=1e-3),
+        pytest.approx((STUDY_DRAWN["rise"] - load * 3.3 ** 2) * 1e15,
+                      abs=1e-3))
+    assert rows["internal energy", "fall"][1] == pytest.approx(
+        STUDY_DRAWN["fall"] * 1e15, abs=1e-3)
+
+
+def test_run_capacitance_hand(tmp_path):
+    lines, runner = run_with_fakes(tmp_path)
+    expected = sum(GATE_CHARGE) / 3.3 + 1e-15 + 2 * 0.5e-15
+    assert figures(lines)["capacitance of A", "fall"][1] == pytest.approx(
+        expected * 1e15, abs=1e-3)
+    assert "misses: 0" in lines and runner.count == 3
+
+
+def test_run_bench_at_the_grid_slew(tmp_path):
+    lines, runner = run_with_fakes(tmp_path)
+    decks = [deck for deck in runner.traces if "fanout-of-four" in deck]
+    assert len(decks) == 2
+    assert all("ramp 3.488750e-10 s on a" in deck and "XDRIVE" not in deck
+               for deck in decks)
+    assert any(line.startswith("output rise") and "279.1 ps" in line
+               and "slew[1]" in line and "load[1]" in line
+               for line in lines)
 
 
 # ---- command line, up to the first ngspice run -----------------------------

@@ -256,6 +256,17 @@ def test_leakage_over_whole_run():
         1e-15 - 3e-9 * middle - 1e-9 * (4e-9 - middle), rel=1e-9, abs=0)
 
 
+def test_leakage_split_at_middle_of_given_ramp():
+    rise = supply.Edge("A", "rise", True, delay=1e-10, end=2e-9,
+                       drawn=5e-14, power_before=1e-9)
+    fall = supply.Edge("A", "fall", True, delay=2e-10, end=4e-9,
+                       drawn=1e-15, power_before=3e-9)
+    supply.attach_leakage(rise, fall, 4e-10)
+    middle = 1e-10 + 2e-10
+    assert rise.energy == pytest.approx(
+        5e-14 - 1e-9 * middle - 3e-9 * (2e-9 - middle), rel=1e-9, abs=0)
+
+
 def test_leakage_taken_off():
     rise, _ = supply.judge(trace(), 1.0, "A", "rise", 2e-9)
     fall = supply.Edge("A", "fall", True, delay=1e-10, end=2e-9,
@@ -319,6 +330,34 @@ def test_load_capacitance(tmp_path):
               + 3e-6 * supply.SIDE_CJ["pmos"])
     expected = 2e-15 + drains + 4 * (gates + 1e-15)
     assert supply.load_capacitance(netlist, "A") == pytest.approx(expected, rel=1e-9, abs=0)
+
+
+# ---- testbench -------------------------------------------------------------
+def bench_netlist(tmp_path):
+    path = tmp_path / "INV_X1.spice"
+    path.write_text(INVERTER)
+    return supply.read_netlist(path)
+
+
+@pytest.mark.parametrize("edge, wave", [("rise", "PWL(0 0 5.000e-11 {vdd})"),
+                                        ("fall", "PWL(0 {vdd} 5.000e-11 0)")])
+def test_bench_driven_by_a_copy(tmp_path, edge, wave):
+    deck = supply.bench(bench_netlist(tmp_path), "tt", 3.3, "A", edge, 2e-9)
+    assert f"VIN in 0 {wave}" in deck
+    assert "XDRIVE in a vdd 0 INV_X1" in deck
+    assert "wrdata bench.dat v(in) v(a) v(y)" in deck
+
+
+@pytest.mark.parametrize("edge, wave", [
+    ("rise", "PWL(0 {vdd} 3.488750e-10 0)"),
+    ("fall", "PWL(0 0 3.488750e-10 {vdd})")])
+def test_bench_driven_by_a_ramp(tmp_path, edge, wave):
+    deck = supply.bench(bench_netlist(tmp_path), "tt", 3.3, "A", edge, 2e-9,
+                        ramp=3.48875e-10)
+    assert f"VIN a 0 {wave}" in deck
+    assert "XDRIVE" not in deck and " in " not in deck
+    assert "XCELL a y vcell 0 INV_X1" in deck
+    assert "wrdata bench.dat v(a) v(y)" in deck
 
 
 def test_netlist_unparsed_line(tmp_path):

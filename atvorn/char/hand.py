@@ -9,22 +9,32 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-from atvorn import ROOT
+from atvorn import ROOT, runs
+from atvorn.char import decks
 from atvorn.char.data import STORE, DataError, load_cell, load_index
-from atvorn.char.decks import SLEW_HIGH, SLEW_LOW
+from atvorn.char.decks import SETTLED, SLEW_HIGH, SLEW_LOW
 from atvorn.study import supply
 from atvorn.study.supply import StudyError
 
-CELL    = supply.HAND_CELL
-CORNER  = supply.HAND_CORNER
-SUPPLY  = supply.HAND_SUPPLY
-PIN     = "A"
-FANOUT  = supply.FANOUT
-FACTOR  = 1.5
-EDGES   = ("rise", "fall")
-RUNS    = ROOT / "build" / "char" / "hand"
-SWAP    = "a swap of rise and fall cannot show here"
-SCALE   = 1e15                 # J to fJ, F to fF
+CELL      = supply.HAND_CELL
+CORNER    = supply.HAND_CORNER
+SUPPLY    = supply.HAND_SUPPLY
+PIN       = "A"
+OUTPUT    = supply.OUTPUT
+FANOUT    = supply.FANOUT
+DRIVE     = "1"                # FO4 point of this drive is the grid point
+FACTOR    = 1.5
+MATCH     = 0.01               # bench slew and load against the grid point
+MILLER    = 2
+EDGES     = ("rise", "fall")
+RAILS     = {"VDD": "vdd", "VSS": "0"}
+BULKS     = {"nmos": "0", "pmos": "vdd"}
+SCHEMATIC = ROOT / "cells" / CELL / f"{CELL}.sp"
+SOURCES   = ["atvorn/char/hand.py", "atvorn/study/supply.py", f"cells/{CELL}"]
+GATE_TAIL = 2e-9               # gate charge run, after the ramp
+RUNS      = ROOT / "build" / "char" / "hand"
+SWAP      = "a swap of rise and fall cannot show here"
+SCALE     = 1e15               # J to fJ, F to fF, C to fC
 
 
 class HandError(ValueError):
@@ -113,6 +123,36 @@ def report(header, rows, notes, details):
     return lines
 
 
+# ---- grid point ------------------------------------------------------------
+def grid_point(index, drive=DRIVE):
+    """Positions of the FO4 point of a drive in the slew and load axes."""
+    point = index.fo4.get(drive)
+    if point is None:
+        raise HandError(f"{CORNER}/index.json: no FO4 point of drive "
+                        f"{drive}")
+    found = []
+    for name, axis in (("slew", index.slew), ("load", index.load)):
+        value = finite(point.get(name), f"FO4 {name}")
+        if value not in axis:
+            raise HandError(f"{CORNER}/index.json: FO4 {name} {value:g} is "
+                            f"not a point of the {name} axis")
+        found.append(axis.index(value))
+    return tuple(found)
+
+
+def same_point(bench, grid, where, match=MATCH):
+    """The bench value must lie within match of the grid value."""
+    bench = finite(bench, f"{where} of the bench")
+    grid = finite(grid, f"{where} of the grid point")
+    if bench <= 0 or grid <= 0:
+        raise HandError(f"{where}: bench {bench:g} and grid {grid:g} must "
+                        f"be positive")
+    if abs(bench / grid - 1) > match:
+        raise HandError(f"{where}: bench {bench:g} is not within "
+                        f"{match:.0%} of the grid point {grid:g}")
+    return bench
+
+
 # ---- hand values -----------------------------------------------------------
 def study_internal(energy, load, vdd, edge):
     """The study's energy of an edge less C V^2 of its load on a rising
@@ -123,17 +163,6 @@ def study_internal(energy, load, vdd, edge):
     if edge not in EDGES:
         raise HandError(f"edge {edge!r} is not rise or fall")
     return energy - load * vdd ** 2 if edge == "rise" else energy
-
-
-def nearest(axis, value, where):
-    """Position in an index axis nearest to a value, by ratio."""
-    value = finite(value, where)
-    if value <= 0:
-        raise HandError(f"{where}: {value!r} is not positive")
-    if not axis:
-        raise HandError(f"{where}: empty index axis")
-    return min(range(len(axis)),
-               key=lambda k: abs(math.log(finite(axis[k], where) / value)))
 
 
 def input_slew(trace, vdd, rising):
@@ -150,36 +179,122 @@ def input_slew(trace, vdd, rising):
     return stop - start
 
 
-def gates(netlist, pin):
-    """Kind, W, L and W L Cox of every device gated by the pin."""
-    found = []
-    for kind, _, gate, _, values in netlist.devices:
-        if gate != pin:
-            continue
+def gated(netlist, pin):
+    """Devices gated by the pin, as (kind, drain, source, values)."""
+    found = [(kind, drain, source, values)
+             for kind, drain, gate, source, values in netlist.devices
+             if gate == pin]
+    if not found:
+        raise HandError(f"{netlist.path}: no device gate on {pin}")
+    for kind, _, _, values in found:
         if "w" not in values or "l" not in values:
             raise HandError(f"{netlist.path}: a {kind} on {pin} has no w "
                             "or l")
-        width, length = values["w"], values["l"]
-        found.append((kind, width, length,
-                      width * length * supply.EPS_OX / supply.OXIDE[kind]))
-    if not found:
-        raise HandError(f"{netlist.path}: no device gate on {pin}")
     return found
 
 
-def wiring(netlist, pin):
-    return [farads for first, second, farads in netlist.capacitors
-            if pin in (first, second)]
+def sizes(netlist, pin):
+    """Kind, W and L in nm of every device gated by the pin."""
+    return sorted((kind, round(values["w"] * 1e9), round(values["l"] * 1e9))
+                  for kind, _, _, values in gated(netlist, pin))
 
 
-def pin_hand(netlist, pin):
-    """Gate oxide of the pin's devices plus the extracted capacitors on it.
+def same_devices(schematic, extracted, pin):
+    """The schematic's devices on the pin must be the extracted ones."""
+    drawn, found = sizes(schematic, pin), sizes(extracted, pin)
+    if drawn != found:
+        raise HandError(f"devices on {pin}: schematic {drawn}, extracted "
+                        f"{found} (kind, W and L in nm)")
 
-    Overlap is not added. The card takes the channel as the drawn L less
-    twice LAP, so the overlaps lie inside the drawn W L and are counted
-    once by W L Cox already."""
-    return (sum(device[3] for device in gates(netlist, pin))
-            + sum(wiring(netlist, pin)))
+
+def gate_deck(schematic, pin, slew, vdd=SUPPLY, corner=CORNER):
+    """The pin's devices alone, each gate ramped 0 to VDD by its own
+    source, sources and bulks at their rails.
+
+    The drains are joined at y as in the inverter rather than held at a
+    rail, so that the gate-drain overlap takes its Miller charge in the
+    model just as the extracted A-to-Y capacitor takes it by its factor."""
+    library, temp = supply.CORNERS[corner]
+    stop = decks.START + slew / (SLEW_HIGH - SLEW_LOW) + GATE_TAIL
+    lines = [f"* {schematic.name} gate charge of {pin}, {corner}",
+             f".lib cornerMOShv.lib {library}",
+             f".temp {temp}",
+             f".param vdd={vdd:.4f}",
+             "",
+             "VDD vdd 0 {vdd}"]
+    probes = []
+    for number, (kind, drain, source, values) in enumerate(
+            gated(schematic, pin)):
+        if drain != OUTPUT or source not in RAILS:
+            raise HandError(f"{schematic.path}: a {kind} on {pin} runs "
+                            f"from {drain} to {source}, not from "
+                            f"{OUTPUT} to a rail")
+        parameters = " ".join(f"{key}={value:g}"
+                              for key, value in values.items()
+                              if key != "pre_layout")
+        # pre_layout=0 as in the extracted netlist. The default of 1 adds
+        # the model's own fringe and overlap estimate, which would count
+        # twice beside the extracted capacitors.
+        lines += [decks.ramp(f"VG{number}", f"g{number}", True, slew),
+                  f"XM{number} y g{number} {RAILS[source]} {BULKS[kind]} "
+                  f"sg13_hv_{kind} {parameters} pre_layout=0"]
+        probes.append(f"i(VG{number})")
+    lines += ["",
+              ".control",
+              "set num_threads = 1",
+              f"tran {decks.STEP:g} {stop:.6e} 0 {decks.MAX_STEP:g}",
+              "set wr_singlescale",
+              "set wr_vecnames",
+              f"wrdata gate.dat v(y) {' '.join(probes)}",
+              "quit",
+              ".endc",
+              ".end",
+              ""]
+    return "\n".join(lines)
+
+
+def gate_charges(trace, schematic, pin, vdd=SUPPLY):
+    """Charge into each gate over its run, as (kind, w, l, coulombs)."""
+    devices = gated(schematic, pin)
+    names = ["time", "v(y)"] + [f"i(vg{number})"
+                                for number in range(len(devices))]
+    missing = [name for name in names if name not in trace]
+    if missing:
+        raise HandError(f"gate charge run has no {', '.join(missing)}")
+    time, output = trace["time"], trace["v(y)"]
+    if len(time) < 3 or abs(output[0] - vdd) > SETTLED * vdd \
+            or abs(output[-1]) > SETTLED * vdd:
+        raise HandError("gate charge run: y does not swing from VDD to 0 "
+                        "and settle")
+    charges = []
+    for number, (kind, _, _, values) in enumerate(devices):
+        charge = -supply.integral(time, trace[f"i(vg{number})"], time[-1])
+        if not charge > 0:
+            raise HandError(f"gate charge run: {kind} on {pin} takes "
+                            f"{charge:g} C")
+        charges.append((kind, values["w"], values["l"], charge))
+    return charges
+
+
+def coupled(netlist, pin):
+    """Extracted capacitors on the pin as (other node, farads, factor).
+    The one to the output takes twice its charge, as the two ends swing
+    opposite ways."""
+    found = []
+    for first, second, farads in netlist.capacitors:
+        if pin not in (first, second) or first == second:
+            continue
+        other = second if first == pin else first
+        found.append((other, farads, MILLER if other == OUTPUT else 1))
+    return found
+
+
+def pin_hand(charges, capacitors, vdd=SUPPLY):
+    """Gate charge over the swing plus the extracted capacitors on the
+    pin, each by its factor."""
+    vdd = finite(vdd, "supply")
+    return (sum(charge for *_, charge in charges) / vdd
+            + sum(farads * factor for _, farads, factor in capacitors))
 
 
 # ---- stored results --------------------------------------------------------
@@ -216,7 +331,7 @@ def characterised(store, cell=CELL, corner=CORNER):
     return index, data, arcs
 
 
-# ---- study run -------------------------------------------------------------
+# ---- study runs ------------------------------------------------------------
 class Recorder(supply.Runner):
     """The study's runner, keeping every run result by its deck."""
 
@@ -230,11 +345,9 @@ class Recorder(supply.Runner):
         return columns
 
 
-def study_edges(netlists, out):
+def study_edges(study, runner):
     """The study's edges of the cell at the corner and supply, and the
     input slew of the run each edge was taken from."""
-    runner = Recorder(Path(out) / "runs", 1)
-    study = supply.Study(runner, netlists, (CELL,))
     point = study.point(CELL, CORNER, SUPPLY)
     if not point.working:
         raise HandError(f"study: {CELL} not working at {SUPPLY:g} V, "
@@ -244,33 +357,44 @@ def study_edges(netlists, out):
     for edge in EDGES:
         if edge not in edges or edges[edge].energy is None:
             raise HandError(f"study: no energy of the output {edge}")
-        deck = supply.bench(study.netlists[CELL], CORNER,
-                            round(SUPPLY, 4), PIN, edge, edges[edge].window)
+        deck = supply.bench(study.netlists[CELL], CORNER, round(SUPPLY, 4),
+                            PIN, edge, edges[edge].window, study.ramp)
         if deck not in runner.traces:
             raise HandError(f"study: no run result of the output {edge}")
         slews[edge] = input_slew(runner.traces[deck], SUPPLY,
                                  rising=edge == "fall")
-    return edges, slews, runner.count
+    return edges, slews
 
 
 # ---- whole comparison ------------------------------------------------------
-def run(store, netlists, out):
+def run(store, netlists, out, runner=None, schematic=SCHEMATIC):
     index, data, arcs = characterised(store)
     netlist = supply.read_netlist(Path(netlists) / f"{CELL}.spice")
-    devices = gates(netlist, PIN)
-    capacitors = wiring(netlist, PIN)
-    pin_capacitance = pin_hand(netlist, PIN)
-    edges, slews, count = study_edges(netlists, out)
+    drawn = supply.read_netlist(schematic)
+    same_devices(drawn, netlist, PIN)
+    capacitors = coupled(netlist, PIN)
+    i, j = grid_point(index)
+    slew, load = index.slew[i], index.load[j]
 
-    # ---- grid point of each edge
+    if runner is None:
+        runner = Recorder(Path(out) / "runs", 1)
+    study = supply.Study(runner, netlists, (CELL,),
+                         ramp=slew / (SLEW_HIGH - SLEW_LOW))
+    edges, slews = study_edges(study, runner)
+    charges = gate_charges(runner.run(gate_deck(drawn, PIN, slew),
+                                      "gate.dat"), drawn, PIN)
+    pin_capacitance = pin_hand(charges, capacitors)
+
+    # ---- energy at the grid point
     header = [f"hand comparison {CELL} {CORNER} {SUPPLY:.2f} V, tolerance "
               f"a factor of {FACTOR:g}",
-              f"The study's input a is driven by an {CELL} copy at fanout "
-              f"one and its output by {FANOUT} {CELL} inputs and nothing "
-              f"else. Each edge is taken at the index slew and load "
-              f"nearest to these, by ratio.",
-              f"{'edge':<12} {'study slew':>10} {'index slew':>18} "
-              f"{'study load':>27} {'index load':>17}"]
+              runs.describe("make hand-comparison", SOURCES),
+              f"Both figures are taken at the FO4 point of drive {DRIVE}. "
+              f"The study's bench drives input a straight from a ramp of "
+              f"its slew and loads the output with {FANOUT} {CELL} inputs "
+              f"and nothing else.",
+              f"{'edge':<12} {'bench slew':>10} {'index slew':>18} "
+              f"{'bench load':>27} {'index load':>17}"]
     values, hands, loads = {}, {}, {}
     for edge in EDGES:
         # The loads' inputs move with the cell's output, so an output rise
@@ -278,25 +402,22 @@ def run(store, netlists, out):
         single = finite(data.capacitance[PIN][edge],
                         f"capacitance {PIN} {edge}")
         loads[edge] = FANOUT * single
-        i = nearest(index.slew, slews[edge], f"input slew {edge}")
-        j = nearest(index.load, loads[edge], f"load {edge}")
+        same_point(slews[edge], slew, f"input slew {edge}")
+        same_point(loads[edge], load, f"load {edge}")
         values[edge] = arcs[edge].energy[i][j]
         hands[edge] = study_internal(edges[edge].energy, loads[edge],
                                      SUPPLY, edge)
         header.append(
             f"{'output ' + edge:<12} {slews[edge] * 1e12:7.1f} ps "
-            f"{f'slew[{i}]':>9} {index.slew[i] * 1e12:5.1f} ps "
+            f"{f'slew[{i}]':>9} {slew * 1e12:5.1f} ps "
             f"{f'{FANOUT} x {single * SCALE:.3f} fF':>16} = "
             f"{loads[edge] * SCALE:5.2f} fF {f'load[{j}]':>8} "
-            f"{index.load[j] * SCALE:5.2f} fF")
+            f"{load * SCALE:5.2f} fF")
 
     energy_rows, energy_note = compare_edges("internal energy", values,
                                              hands, "fJ")
 
     # ---- pin capacitance
-    fo4 = index.fo4.get("1")
-    if fo4 is None:
-        raise HandError(f"{CORNER}/index.json: no FO4 point of drive 1")
     capacitance_rows, capacitance_note = compare_edges(
         f"capacitance of {PIN}", data.capacitance[PIN],
         {edge: pin_capacitance for edge in EDGES}, "fF")
@@ -310,20 +431,21 @@ def run(store, netlists, out):
         f"{edges['fall'].energy * SCALE:.2f} fJ), less "
         f"{loads['rise'] * SCALE:.2f} fF x ({SUPPLY:g} V)^2 = "
         f"{loads['rise'] * SUPPLY ** 2 * SCALE:.2f} fJ on the rise only. "
-        f"The study's bench loads the output with nothing but the "
-        f"{FANOUT} inputs, and the cell's own output wiring and drains "
-        f"are inside both netlists.",
-        f"capacitance hand: W L Cox of "
+        f"The cell's own output wiring and drains are inside both "
+        f"netlists.",
+        f"capacitance hand: the gate charge from the kit's model over 0 "
+        f"to {SUPPLY:g} V with the drains joined at {OUTPUT} ("
         + ", ".join(f"{kind} {width * 1e6:g} x {length * 1e6:g} um "
-                    f"{farads * SCALE:.3f} fF"
-                    for kind, width, length, farads in devices)
-        + f", plus {len(capacitors)} extracted capacitors on {PIN} "
-        f"{sum(capacitors) * SCALE:.3f} fF, total "
-        f"{pin_capacitance * SCALE:.3f} fF. Overlap is not added, as the "
-        f"drawn L already holds it. The characterised capacitance is "
-        f"taken at the FO4 point, slew {fo4['slew'] * 1e12:.1f} ps and "
-        f"load {fo4['load'] * SCALE:.2f} fF.",
-        f"{count} ngspice runs of the supply study's bench"]
+                    f"{charge * SCALE:.3f} fC"
+                    for kind, width, length, charge in charges)
+        + f") is {sum(charge for *_, charge in charges) / SUPPLY * SCALE:.3f}"
+        f" fF over the swing. The extracted capacitors on {PIN} add "
+        + ", ".join(f"to {other} {farads * SCALE:.3f} fF"
+                    + (f" x {factor}" if factor != 1 else "")
+                    for other, farads, factor in capacitors)
+        + f", for a total of {pin_capacitance * SCALE:.3f} fF.",
+        f"{runner.count} ngspice runs, {runner.count - 1} of the study's "
+        f"bench and 1 of the gate charge"]
     return report(header, energy_rows + capacitance_rows,
                   [energy_note, capacitance_note], details)
 

@@ -175,12 +175,25 @@ def instance(name, netlist, pin, quiet, wires):
     return f"X{name} {' '.join(nets)} {netlist.name}"
 
 
-def bench(netlist, corner, vdd, pin, edge, window):
+def bench(netlist, corner, vdd, pin, edge, window, ramp=None):
+    """Fanout-of-four bench. With a ramp length the cell's input is driven
+    straight by an ideal ramp of that length and the driver copy is left
+    out."""
     library, temp = CORNERS[corner]
     quiet = CELLS[netlist.name]["quiet"]
     start, end = (0, "{vdd}") if edge == "rise" else ("{vdd}", 0)
+    title = f"* {netlist.name} fanout-of-four, {corner}, {pin} {edge}"
+    if ramp is None:
+        source = [f"VIN in 0 PWL(0 {start} {RAMP:.3e} {end})", "",
+                  instance("DRIVE", netlist, pin, quiet,
+                           {"in": "in", "out": "a", "vdd": "vdd"})]
+        probes = "v(in) v(a)"
+    else:
+        title += f", ramp {ramp:.6e} s on a"
+        source = [f"VIN a 0 PWL(0 {end} {ramp:.6e} {start})", ""]
+        probes = "v(a)"
     lines = [
-        f"* {netlist.name} fanout-of-four, {corner}, {pin} {edge}",
+        title,
         f".lib cornerMOShv.lib {library}",
         f".include {netlist.path.resolve()}",
         f".temp {temp}",
@@ -188,10 +201,7 @@ def bench(netlist, corner, vdd, pin, edge, window):
         "",
         "VDD vdd 0 {vdd}",
         "VCELL vcell 0 {vdd}",
-        f"VIN in 0 PWL(0 {start} {RAMP:.3e} {end})",
-        "",
-        instance("DRIVE", netlist, pin, quiet,
-                 {"in": "in", "out": "a", "vdd": "vdd"}),
+        *source,
         instance("CELL", netlist, pin, quiet,
                  {"in": "a", "out": "y", "vdd": "vcell"}),
     ]
@@ -209,7 +219,7 @@ def bench(netlist, corner, vdd, pin, edge, window):
         f"tran {window / 1000:.4e} {window:.4e} 0 {window / 200:.4e}",
         "set wr_singlescale",
         "set wr_vecnames",
-        "wrdata bench.dat v(in) v(a) v(y) v(l1) v(m11) i(VCELL)",
+        f"wrdata bench.dat {probes} v(y) v(l1) v(m11) i(VCELL)",
         "quit",
         ".endc",
         ".end",
@@ -367,7 +377,7 @@ def judge(trace, vdd, pin, edge, window):
                 power_before=-vdd * trace["i(vcell)"][0]), False
 
 
-def attach_leakage(rise, fall):
+def attach_leakage(rise, fall, ramp=RAMP):
     """Energy of each edge less the static power of the states it joins,
     the state before up to the middle of the edge and the state after from
     there to the end of the run.
@@ -379,7 +389,7 @@ def attach_leakage(rise, fall):
         if None in (edge.drawn, edge.end, edge.delay, edge.power_before,
                     other.power_before):
             raise StudyError(f"{edge.pin} {edge.edge}: missing measure")
-        middle = edge.delay + RAMP / 2
+        middle = edge.delay + ramp / 2
         leak = (edge.power_before * min(middle, edge.end)
                 + other.power_before * max(edge.end - middle, 0.0))
         edge.energy = edge.drawn - leak
@@ -387,10 +397,11 @@ def attach_leakage(rise, fall):
 
 # ---- one supply point ------------------------------------------------------
 class Study:
-    def __init__(self, runner, netlists, cells=tuple(CELLS)):
+    def __init__(self, runner, netlists, cells=tuple(CELLS), ramp=None):
         self.runner = runner
         self.netlists = {name: read_netlist(Path(netlists) / f"{name}.spice")
                          for name in cells}
+        self.ramp = ramp
         self.rungs = {}
 
     def hint(self, cell, corner, vdd):
@@ -412,7 +423,7 @@ class Study:
         while True:
             window = FIRST_WINDOW * 2 ** rung
             trace = self.runner.run(bench(netlist, corner, vdd, pin, edge,
-                                          window))
+                                          window, self.ramp))
             result, longer = judge(trace, vdd, pin, edge, window)
             result.rung = rung
             if result.working or not longer:
@@ -437,7 +448,7 @@ class Study:
                                  edges=edges)
                 rung = max(rung, result.rung)
                 pair.append(result)
-            attach_leakage(*pair)
+            attach_leakage(*pair, RAMP if self.ramp is None else self.ramp)
         self.rungs.setdefault((cell, corner), {})[vdd] = min(
             result.rung for result in edges)
         return Point(cell, corner, vdd, True, "", worst(edges, "delay"),
