@@ -52,8 +52,9 @@ from those stored results without simulating again, one file per corner
 (`lib/atvorn_tt_3p30V_25C.lib` and `lib/atvorn_ss_2p97V_125C.lib`). When
 the tt file is present, each logic cell's Verilog model carries its delays
 at the FO4 point of the cell's drive in a specify block. `make
-hand-comparison` sets INV_X1's internal energy and pin capacitance beside
-the supply study and the extracted netlist, and `make index-report`
+hand-comparison` sets INV_X1's internal energy and pin capacitance at the
+FO4 point beside the supply study's bench and a gate charge run of its
+devices, and `make index-report`
 rewrites doc/index.md. doc/characterisation.md describes the method and
 gives the figures.
 

@@ -84,33 +84,73 @@ and rebuilt 15 of 15, and the whole run ended in SIGNOFF PASS.
 ## 5. Hand Comparison
 
 Two figures that the arcs check only judges as a sum or within a factor
-of 1.35 are compared per edge, once, for INV_X1 at tt. The internal energy
-of each output edge is set beside the supply study's energy of that edge
-at 3.3 V, drawn from the cell's own supply over the whole run less
-leakage, less the C V^2 of its four INV_X1 loads on a rising output. The
-capacitance of pin A is set beside the gate oxide capacitance (W L Cox) of
-its two devices plus the three extracted capacitors on A. Overlap is not
-added, because the model places it inside the drawn gate length. Each
-figure must agree within a factor of 1.5.
+of 1.35 are compared per edge, once, for INV_X1 at tt. Both are taken at
+the FO4 point of drive 1 (279.1 ps and 20.57 fF), which is a grid point of
+the index, and each must agree within a factor of 1.5.
 
-The energies are taken at the slew and load of the index nearest to the
-study's testbench (134.4 ps and 20.57 fF), and the capacitance at the FO4
-point. The comparison is given in the table below.
+The internal energy of each output edge is set beside the supply study's
+energy of that edge at 3.3 V, drawn from the cell's own supply over the
+whole run less leakage, less the C V^2 of its four INV_X1 loads on a
+rising output. For this comparison the study's bench drives input A
+straight from a ramp of the FO4 slew instead of from a copy of the cell.
+The four loads come to 4 x 5.141 fF (20.56 fF) with the characterised
+capacitance of A. The comparison stops with an error when the input slew
+measured in the bench or this load lies more than 1 % from the grid point.
+
+The capacitance of pin A is set beside the charge that the kit's model
+gives the two gates of INV_X1 over the 0 to 3.3 V swing, plus the
+extracted capacitors on A. The gate charge comes from one ngspice run of
+the nmos and pmos of the schematic alone, at the sizes of
+cells/INV_X1/INV_X1.sp, with their sources and bulks at the rails and each
+gate ramped at the FO4 slew. The drains are joined as in the inverter
+rather than held at a rail, so that the gate-drain overlap takes its
+Miller charge just as the extracted A-to-Y capacitor does. That capacitor
+is counted twice, because its two ends swing in opposite directions. The
+devices are run with pre_layout=0, as in the extracted netlist. The
+model's default of 1 adds its own estimate of fringe and overlap
+capacitance, which would be counted twice beside the extracted
+capacitors. The schematic's devices on A must match the extracted ones in
+kind, W and L.
+
+The parts of the capacitance hand value are given in the table below.
+
+| Part | Capacitance (fF) |
+|---|---|
+| Gate charge of nmos 0.60 x 0.45 um (4.371 fC) and pmos 1.40 x 0.40 um (5.550 fC) over 3.3 V | 3.006 |
+| Extracted, A to VDD | 0.332 |
+| Extracted, A to VSS | 0.450 |
+| Extracted, A to Y (0.677 fF, counted twice) | 1.353 |
+| Total | 5.141 |
+
+The comparison is given in the table below.
 
 | Figure | Characterised | Hand | Ratio |
 |---|---|---|---|
-| Internal energy, output rise (fJ) | 47.10 | 47.05 | 1.001 |
-| Internal energy, output fall (fJ) | -6.73 | -7.01 | 0.960 |
-| Capacitance of A, rise (fF) | 5.141 | 5.498 | 0.935 |
-| Capacitance of A, fall (fF) | 5.141 | 5.498 | 0.935 |
+| Internal energy, output rise (fJ) | 50.56 | 51.20 | 0.987 |
+| Internal energy, output fall (fJ) | -3.06 | -2.38 | 1.285 |
+| Capacitance of A, rise (fF) | 5.141 | 5.141 | 1.000 |
+| Capacitance of A, fall (fF) | 5.141 | 5.141 | 1.000 |
+
+The capacitances agree to 0.01 %. The gate charge of a charge-conserving
+model depends only on the terminal voltages at the two ends of the swing,
+and the hand value holds the same elements as the extracted cell that the
+characteriser drives. This comparison therefore checks the characteriser's
+charge measurement and the elements counted on the pin, not the model.
+The falling output draws little from its own supply, so its energy is the
+figure most sensitive to the difference between four real inputs and the
+characteriser's ideal capacitor.
 
 The rise and fall capacitances of A differ by 0.01 %, so a swap of the two
 edges cannot show there. The two energies differ in sign, so a swap of
-those fails. The figures were made by `make hand-comparison` on 2026-12-20
-at commit 5582954. The first run of the comparison, before the supply
-study integrated over the whole run, found the study's rising energy cut
-off at the 10 % settling point (a ratio of 15.8), and the study was
-corrected.
+those fails.
+
+The figures were made by `make hand-comparison` on 2026-12-20 at commit
+eec65a0, in three ngspice runs. The characterised values come from `make
+characterise CHAR_JOBS=2` of the same day with the characteriser sources
+of commit 8a32514, which eec65a0 leaves unchanged. The first run of the
+comparison, before the supply study integrated over the whole run, found
+the study's rising energy cut off at the 10 % settling point (a ratio of
+15.8), and the study was corrected.
 
 ## 6. Run Time
 
