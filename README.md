@@ -53,8 +53,9 @@ from those stored results without simulating again, one file per corner
 files carry the supply pins VDD and VSS on every cell. When
 the tt file is present, each logic cell's Verilog model carries its delays
 at the FO4 point of the cell's drive in a specify block. `make
-hand-comparison` sets INV_X1's internal energy and pin capacitance beside
-the supply study and the extracted netlist, and `make index-report`
+hand-comparison` sets INV_X1's internal energy and pin capacitance at the
+FO4 point beside the supply study's bench and a gate charge run of its
+devices, and `make index-report`
 rewrites doc/index.md. doc/characterisation.md describes the method and
 gives the figures.
 
