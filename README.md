@@ -132,7 +132,106 @@ and the tap policy (a TAP at both ends of every row and at most 20 um
 between TAP cells). The build checks each band edge against the kit rule
 that it serves and stops when one breaks it.
 
-## 5. Repository
+## 5. Using the Library in a Flow
+
+A flow reads the views below. `make library` writes all of them into
+`build/`, and the committed copies in the repository are equal to them
+(signoff's rebuilt check compares the two). The cell GDS files are not
+committed, so a user runs `make library` once before placing the cells.
+
+| View | File | Read by |
+|---|---|---|
+| Liberty, tt (3.30 V, 25 C) | lib/atvorn_tt_3p30V_25C.lib | Yosys `abc -liberty`, OpenSTA, OpenROAD |
+| Liberty, ss (2.97 V, 125 C) | lib/atvorn_ss_2p97V_125C.lib | OpenSTA, OpenROAD |
+| Site LEF | lef/atvorn_site.lef | OpenROAD, before the cell LEFs |
+| Cell LEF | lef/CELL.lef | OpenROAD |
+| Technology LEF | the kit's libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef | OpenROAD |
+| Verilog models | verilog/CELL.v | Yosys (as `read_verilog -lib`), Icarus Verilog |
+| CDL | cdl/atvorn.cdl | LVS of a block |
+| Cell GDS | build/gds/CELL.gds | the GDS merge of a block |
+
+Both Liberty files carry a voltage_map of VDD and VSS, pg_pin groups for
+VDD and VSS in every cell, and related_power_pin and related_ground_pin on
+every signal pin. Delays are measured at 50 percent of the supply and slews
+from 10 to 90 percent.
+
+The cells stand on the site AtvornSite (CLASS CORE, SYMMETRY Y), 0.48 um by
+7.56 um. The rails are VDD and VSS on Metal1, 0.44 um wide and centred on
+the top and bottom edges, so a flow lays Metal1 followpins of that width.
+Signal pins are vertical Metal2 shapes on the tracks below, and no Metal2
+or Via1 lies within 0.60 um of the top or bottom edge. The tracks that a
+flow must set are printed as Tcl variables by `python -m atvorn.cli
+template`, which block/flow.tcl sources.
+
+| Layer | Direction | Offset (um) | Pitch (um) |
+|---|---|---|---|
+| Metal1 | horizontal | 0 | 0.42 |
+| Metal2 | vertical | 0.24 | 0.48 |
+| Metal3 and above | the kit's | the kit's | the kit's |
+
+The kit's own Metal2 tracks start at 0 and put every pin of the library off
+track, so they must be replaced. Every guard ring ties its own transistor,
+and TAP ties the NWell and pSD bands where a row holds only FILL. The tap
+policy of spec/template.toml places a TAP at both ends of every row and no
+more than 20 um between neighbouring TAP cells, which keeps every point of
+the bands within 10 um of a tie. OpenROAD's `tapcell -distance D`
+staggers its rows and leaves 2D between the taps of one row, so it must be
+given half the spacing (`-distance 10`). A run of block/flow.tcl on
+2026-12-20 with `tapcell -distance 10 -tapcell_master TAP -endcap_master
+TAP` in place of its tap loop left at most 18.24 um between neighbouring TAP
+cells. block/flow.tcl places the taps with its own loop instead. Every gap in a row and every row end must be filled
+with FILL, because a bare gap between two cells breaks the kit's pSD.a,
+pSD.b and TGO.f rules. OpenROAD's `filler_placement FILL` does that.
+
+block/merge_gds.py writes the GDS of a routed block from its DEF, with the
+cells' own GDS put in.
+
+```
+python block/merge_gds.py --def BLOCK.def \
+    --lef $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef lef/*.lef \
+    --map $PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.map \
+    --gds build/gds/*.gds --out BLOCK.gds
+```
+
+The block in `block/` is the worked example of the whole path: synthesis
+in block/synth.ys, place and route in block/flow.tcl, and the merge above,
+as `make block` runs them (doc/block.md). The parts of the path that do not
+work yet are listed below.
+
+| Step | State |
+|---|---|
+| Yosys `abc -liberty` | fails, because the library holds no buffer. Yosys 0.69 on this machine stops with "ABC failed with status B". It works once BUF_X2 is drawn. Until then, map with `abc -g NAND,NOR` and a techmap file, as block/synth.ys does |
+| Yosys `hilomap` | no tie cells until TIEHI and TIELO are drawn. A constant must not reach a cell input |
+| `dfflibmap` | no flip-flop until DFFR_X1 is drawn, so the library serves combinational logic only |
+| OpenROAD `repair_design` | no buffer and no inverter stronger than INV_X1 until BUF_X2 and INV_X4 are drawn |
+
+The make variables below share a machine between several runs.
+
+| Variable | Default | Used by |
+|---|---|---|
+| CHAR_JOBS | the number of cores | characteriser workers, each running one single-thread ngspice |
+| THREADS | 4 | OpenROAD threads of `make block` |
+| JOBS | 4 | workers of the supply study and of `make row-height` |
+
+The run times below were measured on clean clones of commit 2f53fe5 with an
+empty HOME on 2026-12-20, once with all 8 cores of the machine and once
+pinned to two of them with `taskset -c 0,1`. `make library` includes the
+Python environment (about 40 s of pip) and the characterisation of both
+corners (1,020 ngspice runs), and `make test` includes the signoff run.
+
+| Command | 8 cores (s) | 2 cores (s) |
+|---|---|---|
+| `make library` | 103 | 254 |
+| `make test` | 153 | 188 |
+
+`make test` prints SIGNOFF PARTIAL for signoff/cases.toml. The routing cases
+of release 0.2 are drawn by `make cases` and run through signoff's lvs
+alone (`--only lvs`), so that the router connectivity check has an LVS
+verdict to agree with. They are not library cells yet, so the other checks
+are left out on purpose. The library itself is judged by the run of
+signoff/atvorn.toml, whose last line must be SIGNOFF PASS.
+
+## 6. Repository
 
 | Folder | Contents |
 |---|---|
