@@ -5,23 +5,17 @@
 
 import argparse
 import sys
-import tomllib
 from pathlib import Path
 
 from atvorn import ROOT
 from atvorn.layout import cell as cells
 from atvorn.layout import template as templates
 from atvorn.layout.rules import Rules
+from atvorn.library import library_cells
 from atvorn.netlist import CELLS, load_cell
 from atvorn.views import catalogue, cdl, lef, verilog
 
-CONFIG  = ROOT / "signoff" / "atvorn.toml"
 LIBERTY = ROOT / "lib" / "atvorn_tt_3p30V_25C.lib"
-
-
-def library_cells(config=CONFIG):
-    data = tomllib.loads(Path(config).read_text())
-    return list(data["library"]["cells"])
 
 
 def build(out, names, kit, source=CELLS, layout_only=False,

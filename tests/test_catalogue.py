@@ -4,7 +4,7 @@
 import pytest
 
 from atvorn import ROOT
-from atvorn.cli import library_cells
+from atvorn.library import library_cells
 from atvorn.netlist import load_cell
 from atvorn.views import catalogue
 from atvorn.views.catalogue import KIT_LEF, CatalogueError

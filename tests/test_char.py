@@ -18,7 +18,7 @@ from atvorn.char.run import Pool, RunError, Task, read_values
 from atvorn.netlist import CELLS, CellInfo, read_info
 
 CASES = ROOT / "tests" / "cases" / "char"
-FAKE  = CASES / "fake_ngspice.py"
+FAKE  = ROOT / "tests" / "cases" / "spice" / "fake_ngspice.py"
 TT    = Corner("tt", "tt", 3.3, 25.0)
 
 
@@ -118,8 +118,9 @@ def test_nor2_side_inputs_low():
     assert {arc.side for arc in found} == {(("B", 0),), (("A", 0),)}
 
 
-def test_function_the_bench_cannot_evaluate_is_a_run_error():
+def test_function_that_does_not_parse_is_a_run_error():
     mux = read_info(ROOT / "tests" / "cases" / "cells" / "MUX2_X1" / "cell.toml")
+    mux = type(mux)(**{**mux.__dict__, "function": "Y = S ? A1"})
     with pytest.raises(RunError, match="MUX2_X1"):
         decks.arcs(mux)
 

@@ -74,14 +74,16 @@ def test_buffer_deck_measures_rising_output_first():
             "to=2.1e-08 cross=last") in lines
 
 
-def test_mux_function_is_refused():
-    with pytest.raises(BenchError, match="cannot evaluate"):
-        fo4.arcs(info("MUX2_X1", CASES))
+def test_mux_select_gives_two_chains_of_opposite_sense():
+    found = [arc for arc in fo4.arcs(info("MUX2_X1", CASES))
+             if arc.pin == "S"]
+    assert sorted({(arc.side, arc.sense) for arc in found}) == [
+        ((("A0", 0), ("A1", 1)), 1), ((("A0", 1), ("A1", 0)), -1)]
 
 
 @pytest.mark.parametrize("function", ["Y = (A", "Y = A A", "Y = !", "Y = ()"])
 def test_garbled_function_is_refused(function):
-    with pytest.raises(BenchError, match="does not parse"):
+    with pytest.raises(BenchError, match="INV_X1: function"):
         fo4.arcs(with_function("INV_X1", function))
 
 
@@ -317,7 +319,8 @@ def test_missing_netlist_exits_non_zero(inputs, tmp_path, capsys):
     assert "file not found" in capsys.readouterr().err
 
 
-def test_mux_exits_non_zero(inputs, tmp_path, capsys):
+def test_mux_bench_is_built_and_its_failed_run_exits_non_zero(
+        inputs, tmp_path, capsys):
     header, _ = inputs
     ngspice = fake_ngspice(tmp_path, "exit 1")
     code = fo4.main(["MUX2_X1", "--header", str(header), "--netlist",
@@ -325,7 +328,9 @@ def test_mux_exits_non_zero(inputs, tmp_path, capsys):
                      str(tmp_path / "out"), "--cells-dir", str(CASES),
                      "--ngspice", ngspice])
     assert code == 1
-    assert "MUX2_X1: the bench cannot evaluate" in capsys.readouterr().err
+    assert "MUX2_X1: ngspice exited with 1" in capsys.readouterr().err
+    deck = (tmp_path / "out" / "MUX2_X1" / "fo4.sp").read_text()
+    assert sum(line.startswith("xdut_") for line in deck.splitlines()) == 6
 
 
 def test_missing_kit_exits_non_zero(inputs, tmp_path, capsys, monkeypatch):

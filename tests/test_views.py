@@ -11,7 +11,8 @@ import gdstk
 import pytest
 
 from atvorn import ROOT
-from atvorn.cli import LIBERTY, library_cells
+from atvorn.cli import LIBERTY
+from atvorn.library import library_cells
 from atvorn.netlist import load_cell
 from atvorn.views import cdl, lef, verilog
 from atvorn.views.verilog import VerilogError
@@ -139,10 +140,11 @@ def test_tap_verilog_has_no_logic():
     assert "module TAP ();" in text and "assign" not in text
 
 
-def test_expression_keeps_operators(inverter_info):
-    info = replace(inverter_info, inputs=("A", "B"))
-    assert verilog.expression("Y = !(A & B) | (A ^ B)", info) == \
-        ("Y", "~(A & B) | (A ^ B)")
+def test_verilog_keeps_operators(inverter_info):
+    info = replace(inverter_info, inputs=("A", "B"), pins=("A", "B", "Y",
+                   "VDD", "VSS"), function="Y = !(A & B) | (A ^ B)")
+    assert "  assign Y = ~(A & B) | (A ^ B);" in \
+        verilog.cell_verilog(info).splitlines()
 
 
 @pytest.mark.parametrize("function, message", [

@@ -11,8 +11,8 @@ import sys
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from atvorn import logic
 from atvorn.netlist import CELLS, NetlistError, read_info
-from atvorn.views.verilog import VerilogError, expression
 
 # ---- bench timing ----------------------------------------------------------
 # Each edge gets 10 ns to settle, far beyond the slowest FO4 delay at ss, so
@@ -98,28 +98,12 @@ def greatest(values):
 
 
 # ---- cell function ---------------------------------------------------------
-def evaluate(info, values):
-    _, body = expression(info.function, info)
-    if "?" in body:
-        raise BenchError(f"{info.name}: the bench cannot evaluate {body!r}")
-    try:
-        return eval(body, {"__builtins__": {}}, dict(values)) & 1
-    except (SyntaxError, TypeError):
-        raise BenchError(f"{info.name}: function {info.function!r} does not "
-                         "parse") from None
-
-
 def sensitised(info):
-    """(pin, side, sense) of every input that moves the output with the
-    other inputs held at the side levels; sense is +1 when it follows."""
-    for pin in info.inputs:
-        others = [name for name in info.inputs if name != pin]
-        for levels in itertools.product((0, 1), repeat=len(others)):
-            side = tuple(zip(others, levels))
-            low = evaluate(info, {**dict(side), pin: 0})
-            high = evaluate(info, {**dict(side), pin: 1})
-            if low != high:
-                yield pin, side, (1 if high > low else -1)
+    """(pin, side, sense) of every input that moves the output."""
+    try:
+        return list(logic.sensitised(info))
+    except logic.LogicError as error:
+        raise BenchError(str(error)) from None
 
 
 def arcs(info):
@@ -403,7 +387,7 @@ def main(argv=None):
                                kit, args.ngspice)
             printed += figures(outcome)
             rows += details(outcome, info.inputs)[0 if not rows else 1:]
-    except (BenchError, NetlistError, VerilogError, OSError) as error:
+    except (BenchError, NetlistError, OSError) as error:
         print(f"fo4: {error}", file=sys.stderr)
         return 1
 

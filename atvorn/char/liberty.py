@@ -10,13 +10,12 @@ from pathlib import Path
 
 from liberty.types import Attribute, EscapedString, Group
 
-from atvorn import ROOT
+from atvorn import ROOT, logic
 from atvorn.char import pick
 from atvorn.char.data import STORE, DataError, folder, load_cell, load_index
-from atvorn.cli import library_cells
+from atvorn.library import library_cells
 from atvorn.netlist import CELLS, SUPPLIES
 from atvorn.netlist import load_cell as load_schematic
-from atvorn.views.verilog import expression
 
 LEF = ROOT / "build" / "lef"
 PHYSICAL = ("tap", "fill")
@@ -82,11 +81,14 @@ def when(state, info):
 
 def function(info):
     """Output and Liberty function of cell.toml's 'Y = !(A & B)'."""
-    output, body = expression(info.function, info)
-    if re.search(r"[?:]", body):
+    try:
+        parsed = logic.parse(info)
+    except logic.LogicError as error:
+        raise LibertyError(str(error)) from None
+    if re.search(r"[?:]", parsed.text):
         raise LibertyError(f"{info.name}: Liberty has no ?: operator, "
                            f"write {info.function!r} with & | ^ !")
-    return output, body.replace("~", "!")
+    return parsed.output, parsed.text
 
 
 # ---- LEF -------------------------------------------------------------------

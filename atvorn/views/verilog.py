@@ -11,6 +11,8 @@ from pathlib import Path
 
 from liberty.parser import LibertyParserError, parse_liberty
 
+from atvorn import logic
+
 FO4  = re.compile(r"FO4 point of drive (\d+): slew (\S+) ns, load (\S+) pF")
 GRID = 1e-9                   # relative match of the FO4 point to the index
 
@@ -27,25 +29,6 @@ class VerilogError(ValueError):
 
 class Uncharacterised(VerilogError):
     pass
-
-
-def expression(function, info):
-    """Turn 'Y = !(A & B)' into a Verilog right-hand side."""
-    match = re.fullmatch(r"\s*(\w+)\s*=\s*(.+?)\s*", function)
-    if not match:
-        raise VerilogError(f"{info.name}: cannot read function {function!r}")
-    output, body = match.groups()
-    if output not in info.outputs:
-        raise VerilogError(f"{info.name}: function drives {output}, which "
-                           "is not an output")
-    for name in re.findall(r"[A-Za-z_]\w*", body):
-        if name not in info.inputs:
-            raise VerilogError(f"{info.name}: function reads {name}, which "
-                               "is not an input")
-    if re.search(r"[^\w\s!&|^()?:]", body):
-        raise VerilogError(f"{info.name}: function {function!r} uses an "
-                           "unknown operator")
-    return output, body.replace("!", "~")
 
 
 # ---- delays from Liberty ---------------------------------------------------
@@ -187,8 +170,11 @@ def cell_verilog(info, liberty=None):
         direction = "input " if port in info.inputs else "output"
         out.append(f"  {direction} {port};")
     if info.kind == "logic":
-        output, body = expression(info.function, info)
-        out.append(f"  assign {output} = {body};")
+        try:
+            function = logic.parse(info)
+        except logic.LogicError as error:
+            raise VerilogError(str(error)) from None
+        out.append(f"  assign {function.output} = {function.verilog()};")
         if liberty is not None and Path(liberty).is_file():
             out += specify(info, liberty)
     out += ["endmodule", ""]

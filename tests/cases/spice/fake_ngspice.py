@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # ----------------------------------------------------------------------------
-# fake_ngspice.py : stand-in simulator for the worker pool tests
+# fake_ngspice.py : stand-in simulator for the pool tests
 # ----------------------------------------------------------------------------
 # Prints what the deck's "* fake:" lines hold and exits with the code of a
 # "* fake-exit:" line, so that every way a run can go wrong is reproducible.
