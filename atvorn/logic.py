@@ -28,6 +28,9 @@ class Function:
     def verilog(self):
         return self.text.replace("!", "~")
 
+    def liberty(self):
+        return liberty(self.tree)
+
 
 # ---- parsing ---------------------------------------------------------------
 def tokens(text, cell):
@@ -144,6 +147,34 @@ def evaluate(tree, values):
     first, second = evaluate(tree[1], values), evaluate(tree[2], values)
     return {"&": first & second, "|": first | second,
             "^": first ^ second}[kind]
+
+
+# ---- Liberty text ----------------------------------------------------------
+# Liberty ranks ^ above &, unlike Verilog, so an operand that is another
+# binary operation always goes in parentheses, and ?: is written out.
+def liberty(tree):
+    return _liberty(tree)[0]
+
+
+def _liberty(tree):
+    """Text of a tree, and whether it can stand as an operand as it is."""
+    kind = tree[0]
+    if kind == "level":
+        return str(tree[1]), True
+    if kind == "pin":
+        return tree[1], True
+    if kind == "!":
+        inner, bare = _liberty(tree[1])
+        return ("!" + (inner if bare else f"({inner})")), True
+    if kind == "?":
+        condition, high, low = tree[1:]
+        return _liberty(("|", ("&", condition, high),
+                         ("&", ("!", condition), low)))
+    operands = []
+    for child in tree[1:]:
+        text, bare = _liberty(child)
+        operands.append(text if bare or child[0] == kind else f"({text})")
+    return f" {kind} ".join(operands), False
 
 
 def sensitised(info):

@@ -383,3 +383,83 @@ listed below in the same form.
      - Withdrawn with F1. The rule is kept and met, and the same case
        passes.
      - Covered as F1.
+
+
+6 Cases of the Review of the Simulation Layer
+=============================================
+
+The shared simulation layer (doc/simulation.md) was given before it was
+built to one reviewer with the requirements of the change and the plan. The
+reviewer ran small ngspice decks on ngspice-45 and the extracted INV_X1,
+NAND2_X1 and NOR2_X1, and ran no characterisation, supply stage or CI. The
+six cases are listed below in the same form.
+
+.. list-table:: Review of the simulation layer
+   :header-rows: 1
+   :widths: 5 27 12 30 26
+
+   * - No.
+     - Case
+     - Severity
+     - Fix or reason
+     - Covering test or run
+   * - D1
+     - A transient that ngspice aborts with "Timestep too small" exits
+       with status 0, prints "tran simulation(s) aborted", and its measures
+       and integrals end at the abort with finite values. No condition of
+       the design caught it, so a wrong energy could reach Liberty.
+     - High
+     - The log reader fails a run on "Timestep too small" and on
+       "simulation(s) aborted" as on an error line, and the pool deletes
+       every table a task names before the run.
+     - test_aborted_transient_fails_though_it_prints_every_value runs
+       tests/cases/spice/aborted.sp in ngspice, and
+       test_stale_table_of_an_earlier_run_is_not_read
+       (tests/test_spice.py).
+   * - D2
+     - A study item that submits its runs to the same executor that runs
+       the items waits for ever once every worker holds an item.
+     - Medium
+     - An item runs its decks one at a time through the pool, which lends
+       a free worker folder for each run and holds none while the item
+       waits, so items cannot block each other.
+     - test_items_that_run_their_own_decks_do_not_wait_on_each_other runs
+       two items of three runs each on one worker (tests/test_spice.py).
+   * - D3
+     - Liberty ranks ^ above &, unlike Verilog, so a function text copied
+       from cell.toml can mean another function in Liberty, and MUX2_X1's
+       ?: cannot be written at all.
+     - Medium
+     - The Liberty text is written from the parsed tree, with every
+       operand that is another binary operation in parentheses and ?:
+       written out. INV_X1, NAND2_X1 and NOR2_X1 come out as before.
+     - test_liberty_text and
+       test_liberty_text_means_the_same_whatever_the_precedence
+       (tests/test_logic.py), and the rebuilt check of the Liberty files
+       in CI.
+   * - D4
+     - DFFR_X1 needs a state variable in its function and leakage
+       conditions, and the low end of a setup search is a run whose
+       measure of Q fails, which the strict reader would make a run
+       failure.
+     - Medium
+     - Reason. Storage is the subject of the DFFR_X1 work, which adds the
+       state names to the parser. Its searches will judge capture from
+       values that every run prints, so the reader stays strict.
+     - Not built yet. plan:cell:DFFR_X1 and plan:char:sequential stay in
+       signoff/pending.
+   * - D5
+     - A DC pre-check as a separate ngspice run costs about 0.5 s a
+       point, about 320 runs in CI, on a stage already over its budget.
+     - Low
+     - The DC sweep runs in the deck of each transient, ahead of it, in
+       the same ngspice run.
+     - Supply study tests in tests/test_supply.py and the timed supply
+       stage of CI.
+   * - D6
+     - The import table left out char/hand.py, which uses the supply
+       study's bench and keeps traces through a subclass of its runner.
+     - Low
+     - The table names it, and the hand comparison keeps its traces by
+       wrapping the pool's run.
+     - tests/test_hand.py.

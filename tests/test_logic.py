@@ -2,6 +2,7 @@
 # test_logic.py : cell functions, parsed and evaluated
 # ----------------------------------------------------------------------------
 import itertools
+import re
 from dataclasses import replace
 
 import pytest
@@ -94,6 +95,34 @@ def test_verilog_text_keeps_the_written_form():
         ("Y", "!(A & B)", "~(A & B)")
 
 
+# ---- Liberty text ----------------------------------------------------------
+@pytest.mark.parametrize("function, text", [
+    ("Y = !A",             "!A"),
+    ("Y = !(A & B)",       "!(A & B)"),
+    ("Y = !(A | B)",       "!(A | B)"),
+    ("Y = !((A & B) | C)", "!((A & B) | C)"),
+    ("Y = C ? B : A",      "(C & B) | (!C & A)"),
+    ("Y = A & B ^ C",      "(A & B) ^ C"),
+    ("Y = A ^ B & C",      "A ^ (B & C)"),
+    ("Y = A | B | C",      "A | B | C"),
+    ("Y = 1",              "1"),
+])
+def test_liberty_text(function, text):
+    assert logic.parse(three(function)).liberty() == text
+
+
+@pytest.mark.parametrize("function", [
+    "Y = C ? B : A", "Y = A & B ^ C", "Y = A ^ B & C", "Y = !(C ? !B : A)",
+    "Y = (A | B) ? C ^ A : !B & C", "Y = !((A & B) | C)"])
+def test_liberty_text_means_the_same_whatever_the_precedence(function):
+    text = logic.parse(three(function)).liberty()
+    assert table(f"Y = {text}") == table(function)
+    assert "?" not in text
+    for first, second in (("&", "^"), ("^", "|"), ("&", "|")):
+        assert not re.search(rf"\w\s*\{first}\s*\w+\s*\{second}", text)
+        assert not re.search(rf"\w\s*\{second}\s*\w+\s*\{first}", text)
+
+
 # ---- sensitised inputs -----------------------------------------------------
 def test_nand2_side_inputs_are_high():
     assert list(logic.sensitised(info("NAND2_X1"))) == [
@@ -110,6 +139,11 @@ def test_mux_select_moves_the_output_both_ways():
     assert ("S", (("A0", 0), ("A1", 1)), 1) in found
     assert ("S", (("A0", 1), ("A1", 0)), -1) in found
     assert len(found) == 6
+
+
+def test_first_state_is_the_first_input_with_the_sides_counted_up():
+    first = next(logic.sensitised(info("AOI21_X1", CASES)))
+    assert first == ("A1", (("A2", 1), ("B", 0)), -1)
 
 
 def test_aoi21_states_of_b():

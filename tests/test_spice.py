@@ -45,6 +45,9 @@ def test_values_refuse_bad_output(text, says):
 
 @pytest.mark.parametrize("line", [
     "meas tran m_settle when v(out)=3 rise=last failed!",
+    "doAnalyses: TRAN:  Timestep too small; time = 1.73613e-09",
+    "tran simulation(s) aborted",
+    "op simulation(s) aborted",
     "Error: measure  m_delay  :",
     "error on line 12 : vin in 0 pwl(",
 ])
@@ -282,6 +285,25 @@ def test_deck_that_never_prints_fails_and_frees_its_worker(tmp_path):
     assert [result.values["delay"] for result in again] == \
         pytest.approx([0.7345e-9] * 3, rel=0.01)
     assert pool.folders.qsize() == 2
+
+
+def test_items_that_run_their_own_decks_do_not_wait_on_each_other(tmp_path):
+    pool = Pool(tmp_path, 1, ngspice=str(FAKE))
+
+    def item(k):
+        return [pool.run(fake_task(f"i{k}_{run}", f"delay = {run}"))
+                .values["delay"] for run in range(3)]
+
+    assert pool.each(item, range(2)) == [[0, 1, 2], [0, 1, 2]]
+    assert pool.count == 6
+
+
+@pytest.mark.skipif(shutil.which("ngspice") is None, reason="no ngspice")
+def test_aborted_transient_fails_though_it_prints_every_value(tmp_path):
+    deck = (CASES / "aborted.sp").read_text()
+    with pytest.raises(SimulationError, match="aborted.sp: ngspice reported "
+                       "'doAnalyses: TRAN:  Timestep too small"):
+        Pool(tmp_path, 1).run(Task("aborted", deck, ["up", "fin", "q"]))
 
 
 @pytest.mark.skipif(shutil.which("ngspice") is None, reason="no ngspice")

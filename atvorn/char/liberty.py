@@ -85,10 +85,7 @@ def function(info):
         parsed = logic.parse(info)
     except logic.LogicError as error:
         raise LibertyError(str(error)) from None
-    if re.search(r"[?:]", parsed.text):
-        raise LibertyError(f"{info.name}: Liberty has no ?: operator, "
-                           f"write {info.function!r} with & | ^ !")
-    return parsed.output, parsed.text
+    return parsed.output, parsed.liberty()
 
 
 # ---- LEF -------------------------------------------------------------------

@@ -8,11 +8,14 @@ from pathlib import Path
 from atvorn.spice import SimulationError
 
 VALUE  = re.compile(r"^\s*([a-z][a-z0-9_]*)\s*=\s*(\S+)\s*$", re.I)
-FAILED = re.compile(r"^\s*(error\b|.*\bfailed!)", re.I)
+FAILED = re.compile(r"^\s*(error\b|.*\bfailed!|.*timestep too small"
+                    r"|.*simulation\(s\) aborted)", re.I)
 
 
 def check_log(text, deck):
-    """Refuse a run whose log holds an error line or a failed measure."""
+    """Refuse a run whose log holds an error line, a failed measure or an
+    aborted analysis. ngspice exits with 0 after "Timestep too small", and
+    its measures then end at the abort, so the log is the only sign."""
     for line in text.splitlines():
         if FAILED.match(line):
             raise SimulationError(f"{deck}: ngspice reported "

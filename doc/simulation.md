@@ -33,6 +33,7 @@ imports `cli`.
 | `atvorn.bench` | `atvorn.spice`, `atvorn.logic`, `atvorn.netlist` |
 | `atvorn.study.supply` | `atvorn.spice`, `atvorn.logic`, `atvorn.netlist`, `atvorn.runs` |
 | `atvorn.char` | `atvorn.spice`, `atvorn.logic`, `atvorn.library`, `atvorn.netlist`, `atvorn.views.verilog` (Liberty reading) |
+| `atvorn.char.hand` | as `atvorn.char`, and `atvorn.study.supply` for the FO4 run and the trace helpers of the energy comparison |
 | `atvorn.views` | `atvorn.logic`, `atvorn.netlist` |
 | `atvorn.cli` | `atvorn.library`, `atvorn.layout`, `atvorn.views` |
 
@@ -72,10 +73,14 @@ the message.
 | Condition | Result |
 |---|---|
 | ngspice exits with a non-zero status | failure |
-| a log line that starts with "Error" or reports a failed measure | failure |
+| a log line that starts with "Error", reports a failed measure, "Timestep too small" or "simulation(s) aborted" | failure |
 | a requested value is missing, printed twice, not a number or not finite | failure |
 | a requested table is missing, shorter than two rows, has a row of the wrong width, an unreadable or non-finite entry | failure |
 | every requested value and table present and finite | the values and the tables' columns by vector name |
+
+ngspice exits with 0 after it aborts a transient, and the measures then end
+at the abort, so the log is the only sign of it. Every table a task names is
+deleted before the run, so a table left by an earlier run is never read.
 
 No run is limited in seconds. A transient is bounded by its own step count
 (stop time over the least step) and by ngspice's iteration limits, and a
@@ -84,7 +89,13 @@ ends without printing what it promised fails on the missing value. The pool
 gives back the results in the order of the tasks, whichever worker finishes
 first, and the first failure cancels the tasks not yet started. A study that
 runs a sequence of tasks per item (the supply search) hands the pool a
-function per item in the same way.
+function per item in the same way. The function runs its decks one at a time
+through the pool, which lends it a free worker folder for each run, so an
+item never holds a folder while it waits and items cannot block each other.
+Note that ngspice-45 has no option that bounds the total count of time
+points of a transient (`.option itl5` is ignored), so a circuit that
+oscillates with an ideal switch can run for a very long time. The cells'
+benches hold no such element.
 
 ## 4 FO4 Chain
 
@@ -111,8 +122,12 @@ bench's. The users of the builder are listed in the table below.
 |---|---|---|---|
 | signoff `[[bench]]` fo4 | FO4, one chain per sensitised state in one deck | two edges, at 1 ns and 11 ns, 100 ps ramps | delay, settling, charge of vdut, leakage copies |
 | supply study | FO4, one chain per run | one edge at 0, 50 ps ramp, window doubled | levels and crossings from `wrdata` |
-| characteriser drive benches | shaper loaded by the cell and three more copies, a capacitor of 1, 4 x drive or 16 x drive unit loads in place of the loads | two edges, at 50 ps and 10 ns, 100 ps ramps | output slew, 10 % to 90 % |
+| characteriser drive benches | the first sensitised state, shaper loaded by the cell and three more copies, a capacitor of 1, 4 x drive or 16 x drive unit loads in place of the loads | two edges, at 50 ps and 10 ns, 100 ps ramps | output slew, 10 % to 90 % |
 | INV_X1 hand comparison | no shaper, the ramp drives a | one edge at the characterised slew | energy |
+
+The first sensitised state is that of the first input in the cell's order,
+with the other inputs' levels counted up in binary, and it sets the drive
+bench's stage as before, so the index does not move.
 
 The supply study keeps its 50 ps input ramp so that its published figures
 stay as they are. The shaper sits between the ramp and the cell under test in
@@ -130,10 +145,12 @@ supplies nearest to it, extrapolated in the log of the window as before. The
 record is closed when the bisection ends. The dense sweep, the supply sweep
 and the hand comparison read it and never write it.
 
-Before its transients, a point runs one DC sweep per switching input with
-that input at 0 and at VDD. When any of the nodes a, y, l1 and t1_1 lies
-outside 10 % of its rail in either state, the point fails at once with the
-DC level as its reason, and no window is doubled for it.
+Each deck of a point runs a DC sweep of its source to 0 and to VDD ahead of
+the transient, in the same ngspice run. When any of the nodes a, y, l1 and
+t1_1 lies outside 10 % of its rail in either state, the point fails at once
+with the DC level as its reason, and no window is doubled for it. A point
+that settles today has passed both states as the operating points of its
+transients, so the check fails no working point.
 
 ## 6 Boolean Functions
 
@@ -141,7 +158,13 @@ A cell's function in cell.toml ("Y = !(A & B)") is parsed once into a tree
 over the cell's inputs with the operators ! & ^ | and ?: in that order of
 precedence, and with parentheses. The tree is evaluated for the FO4 bench and
 the characteriser's arcs, and the Verilog writer and the Liberty writer take
-their text from the checked function, so both views stay byte for byte as
-before. A name that is not an input, an unknown operator, an unbalanced
+their text from the checked function. Verilog keeps the written form with !
+turned into ~, because its precedence is the parser's. Liberty ranks ^ above
+&, so its text is written from the tree with every operand that is another
+binary operation in parentheses and ?: written out as (S & A1) | (!S & A0).
+Both views of INV_X1, NAND2_X1 and NOR2_X1 stay byte for byte as before. A name that is not an input, an unknown operator, an unbalanced
 parenthesis or an empty operand is an error that names the cell. Python's
-eval is no longer used.
+eval is no longer used. Constants 0 and 1 are read for the tie cells.
+Storage cells name a state variable in their function, and that reading
+comes with DFFR_X1. Its constraint searches judge capture from values that
+every run prints, so the strict reader stays as it is.
