@@ -74,7 +74,8 @@ LIBS      := build/lib/atvorn_tt_3p30V_25C.lib build/lib/atvorn_ss_2p97V_125C.li
 
 characterise: $(CHAR)/.done
 
-CHAR_SOURCES := $(addprefix atvorn/char/,characterise.py decks.py index.py run.py data.py)
+CHAR_SOURCES := $(addprefix atvorn/char/,characterise.py decks.py index.py data.py) \
+                $(wildcard atvorn/spice/*.py) atvorn/logic.py
 
 # The checksum file changes only when a cell's GDS does, so that new
 # Verilog or LEF views alone do not start a characterisation.
@@ -93,7 +94,8 @@ $(CHAR)/.done: build/gds.sha signoff/atvorn.limits.toml $(CHAR_SOURCES) \
 
 liberty: $(LIBS)
 
-LIBERTY_SOURCES := $(addprefix atvorn/char/,liberty.py pick.py data.py)
+LIBERTY_SOURCES := $(addprefix atvorn/char/,liberty.py pick.py data.py) \
+                   atvorn/spice/kit.py atvorn/logic.py
 
 build/lib/atvorn_tt_3p30V_25C.lib: $(CHAR)/.done $(LIBERTY_SOURCES) build/.cells
 	$(PY) -m atvorn.char.liberty --corner tt --store $(CHAR) --lef build/lef --out $@

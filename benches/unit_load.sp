@@ -2,10 +2,9 @@
 * ----------------------------------------------------------------------------
 * unit_load.sp : input capacitance of INV_X1 in a fanout-of-four chain
 * ----------------------------------------------------------------------------
-* corner.sp, point.sp and stage.sp are written beside this deck by
-* atvorn.char.index; stage.sp holds the one-input STAGE of INV_X1.
+* The corner header (corner.sp) and the one-input STAGE of INV_X1 (stage.sp)
+* are written beside this deck by atvorn.char.index.
 .include corner.sp
-.include point.sp
 .include stage.sp
 
 VDD vdd 0 {vdd}

@@ -1,10 +1,12 @@
 # ----------------------------------------------------------------------------
 # test_char.py : characteriser runs, index and tables
 # ----------------------------------------------------------------------------
+import ast
 import copy
 import json
 import math
 import re
+import shutil
 import subprocess
 import sys
 
@@ -14,11 +16,13 @@ from atvorn import ROOT
 from atvorn.char import characterise, decks, index, pick
 from atvorn.char.data import (Arc, Corner, DataError, Index, Leakage,
                               cell_from_dict, load_cell)
-from atvorn.char.run import Pool, RunError, Task, read_values
+from atvorn.char.decks import RunError
 from atvorn.netlist import CELLS, CellInfo, read_info
+from atvorn.spice import SimulationError, extracted, fo4
+from atvorn.spice.pool import Result
 
 CASES = ROOT / "tests" / "cases" / "char"
-FAKE  = ROOT / "tests" / "cases" / "spice" / "fake_ngspice.py"
+MUX2  = ROOT / "tests" / "cases" / "cells" / "MUX2_X1" / "cell.toml"
 TT    = Corner("tt", "tt", 3.3, 25.0)
 
 
@@ -26,82 +30,10 @@ def info(name):
     return read_info(CELLS / name / "cell.toml")
 
 
-# ---- printed values --------------------------------------------------------
-def test_values_read_once_each():
-    text = "delay = 1.5e-10\nother = 3\nsettle = 2e-9\n"
-    assert read_values(text, ["delay", "settle"], "d.sp") == \
-        {"delay": 1.5e-10, "settle": 2e-9}
-
-
-def test_values_skip_lines_without_one():
-    text = "\nCircuit: * fake deck\n\ndelay = 1.5e-10\nsettle = 2e-9\n"
-    assert read_values(text, ["delay", "settle"], "d.sp") == \
-        {"delay": 1.5e-10, "settle": 2e-9}
-
-
-@pytest.mark.parametrize("text, says", [
-    ("delay = 1.5e-10\n", "no value printed for settle"),
-    ("delay = 1.5e-10\nsettle = 2,0e-9\n", "is not a number"),
-    ("delay = 1.5e-10\nsettle = nan\n", "is not finite"),
-    ("delay = 1e-10\ndelay = 2e-10\nsettle = 1\n", "printed twice"),
-    ("meas tran m_settle when v(out)=3 rise=last failed!\ndelay = 1\n"
-     "settle = 1\n", "failed!"),
-    ("Error: measure  m_delay  :\ndelay = 1\nsettle = 1\n", "Error"),
-])
-def test_values_refuse_bad_output(text, says):
-    with pytest.raises(RunError, match=says) as caught:
-        read_values(text, ["delay", "settle"], "arc_00.sp")
-    assert "arc_00.sp" in str(caught.value)
-
-
-# ---- worker pool -----------------------------------------------------------
-def fake_task(name, *lines, exit_code=0):
-    body = [f"* fake: {line}" for line in lines]
-    if exit_code:
-        body.append(f"* fake-exit: {exit_code}")
-    return Task(name, "\n".join(["* fake deck", *body, ".end"]), ["delay"])
-
-
-def test_pool_runs_in_order(tmp_path):
-    pool = Pool(tmp_path, 2, ngspice=str(FAKE))
-    found = pool.map([fake_task(f"t{k}", f"delay = {k}e-12")
-                      for k in range(5)])
-    assert [values["delay"] for values in found] == \
-        [k * 1e-12 for k in range(5)]
-    assert pool.count == 5
-    assert sorted(p.name for p in tmp_path.iterdir()) == \
-        ["worker0", "worker1"]
-
-
-@pytest.mark.parametrize("task, says", [
-    (fake_task("crash", "delay = 1e-12", exit_code=1), "exited with 1"),
-    (fake_task("silent"), "no value printed for delay"),
-    (fake_task("garbled", "delay = 1.2.3e-12"), "is not a number"),
-])
-def test_pool_failure_names_the_deck(tmp_path, task, says):
-    pool = Pool(tmp_path, 2, ngspice=str(FAKE))
-    with pytest.raises(RunError, match=says) as caught:
-        pool.map([fake_task("good", "delay = 1e-12"), task])
-    assert f"{task.name}.sp" in str(caught.value)
-
-
-def test_pool_of_one_worker(tmp_path):
-    pool = Pool(tmp_path, 1, ngspice=str(FAKE))
-    found = pool.map([fake_task("a", "delay = 1e-12"),
-                      fake_task("b", "delay = 2e-12")])
-    assert [values["delay"] for values in found] == [1e-12, 2e-12]
-    assert [p.name for p in tmp_path.iterdir()] == ["worker0"]
-
-
-@pytest.mark.parametrize("jobs", [0, -1])
-def test_pool_refuses_fewer_than_one_worker(tmp_path, jobs):
-    with pytest.raises(RunError, match=f"worker count {jobs} is below one"):
-        Pool(tmp_path, jobs, ngspice=str(FAKE))
-
-
-def test_pool_without_ngspice_fails(tmp_path):
-    with pytest.raises(RunError, match="not found"):
-        Pool(tmp_path, 1, ngspice="ngspice-nowhere")
+def netlist_file(folder, cell):
+    path = folder / f"{cell.name}.spice"
+    path.write_text(f".subckt {cell.name} {' '.join(cell.pins)}\n.ends\n")
+    return path
 
 
 # ---- arcs and decks --------------------------------------------------------
@@ -119,7 +51,7 @@ def test_nor2_side_inputs_low():
 
 
 def test_function_that_does_not_parse_is_a_run_error():
-    mux = read_info(ROOT / "tests" / "cases" / "cells" / "MUX2_X1" / "cell.toml")
+    mux = read_info(MUX2)
     mux = type(mux)(**{**mux.__dict__, "function": "Y = S ? A1"})
     with pytest.raises(RunError, match="MUX2_X1"):
         decks.arcs(mux)
@@ -143,9 +75,12 @@ def test_arc_deck_holds_one_thread_and_corner(tmp_path):
     assert "xDUT in vside out vdd 0 NAND2_X1" in task.deck
 
 
-def test_unknown_process_fails():
-    with pytest.raises(RunError, match="nokit"):
-        decks.corner_lines(Corner("odd", "nokit", 3.3, 25))
+def test_unknown_process_fails(tmp_path):
+    nand = info("NAND2_X1")
+    with pytest.raises(SimulationError, match="nokit"):
+        decks.arc_task(nand, Corner("odd", "nokit", 3.3, 25),
+                       netlist_file(tmp_path, nand), decks.arcs(nand)[0],
+                       1e-10, 1e-14, "00")
 
 
 # ---- index -----------------------------------------------------------------
@@ -270,21 +205,18 @@ class BenchPool:
         for task in tasks:
             self.tasks.append(task)
             if task.name == "tt_unit_load":
-                found.append(self.unit)
+                found.append(Result(self.unit, {}))
                 continue
             cell, fanout = task.name.removeprefix("tt_drive_").rsplit("_", 1)
-            found.append(self.benches[cell, int(fanout)])
+            found.append(Result(self.benches[cell, int(fanout)], {}))
         return found
 
 
 def test_derive_runs_unit_load_and_every_drive_bench(tmp_path):
     infos = [info(name) for name in ("INV_X1", "NAND2_X1", "NOR2_X1", "TAP",
                                      "FILL")]
-    netlists = {}
-    for item in infos[:3]:
-        netlists[item.name] = tmp_path / f"{item.name}.spice"
-        netlists[item.name].write_text(
-            f".subckt {item.name} {' '.join(item.pins)}\n.ends\n")
+    netlists = {item.name: netlist_file(tmp_path, item)
+                for item in infos[:3]}
     benches = slews(100e-12, 800e-12)
     benches.update({("NAND2_X1", 1):  {"rise": 130e-12, "fall": 140e-12},
                     ("NAND2_X1", 4):  {"rise": 240e-12, "fall": 230e-12},
@@ -297,8 +229,84 @@ def test_derive_runs_unit_load_and_every_drive_bench(tmp_path):
     assert (found.slew, found.load, found.fo4) == \
         (expected.slew, expected.load, expected.fo4)
 
-    (fo4,) = [task for task in pool.tasks if task.name == "tt_drive_INV_X1_4"]
-    assert ".param load=2.000000e-14" in fo4.files["point.sp"]
+    (drive,) = [task for task in pool.tasks
+                if task.name == "tt_drive_INV_X1_4"]
+    assert "cload y 0 2.000000e-14" in drive.deck.splitlines()
+
+
+# The drive bench was a committed deck of STAGE subcircuits until the FO4
+# chain of the simulation layer took its place, and these lines are the
+# ones it held.
+DRIVE_LINES = [
+    ".lib cornerMOShv.lib mos_tt",
+    ".temp 25",
+    ".param vdd=3.3",
+    "VDD vdd 0 {vdd}",
+    "VIN in 0 PWL(0 0 50p 0 150p {vdd} 10n {vdd} 10.1n 0)",
+    "set num_threads = 1",
+    "tran 1p 20n 0 5p",
+    "let low = 0.1 * v(vdd)[0]",
+    "let high = 0.9 * v(vdd)[0]",
+    "meas tran m_rise trig v(y) val=$&low rise=1 targ v(y) val=$&high "
+    "rise=1",
+    "meas tran m_fall trig v(y) val=$&high fall=1 targ v(y) val=$&low "
+    "fall=1",
+    "let rise = m_rise",
+    "let fall = m_fall",
+    "print rise fall"]
+
+
+@pytest.mark.parametrize("name", ["INV_X1", "NAND2_X1", "NOR2_X1"])
+def test_drive_deck_chain_is_the_fo4_chain(tmp_path, name):
+    cell = info(name)
+    path = netlist_file(tmp_path, cell)
+    task = decks.drive_task(cell, TT, path, 2e-14, f"tt_drive_{name}_4")
+    stage = fo4.stages(cell, extracted.netlist(path, name))[0]
+    chain = fo4.Chain(stage, shaper_load=4, load=2e-14).lines()
+    lines = task.deck.splitlines()
+    start = lines.index(chain[0])
+    assert lines[start:start + len(chain)] == chain
+    assert sum(line.startswith("x") for line in lines) == 5
+    assert all(line in lines for line in DRIVE_LINES)
+    assert task.values == ["rise", "fall"]
+
+
+# The committed benches had their stage from the first rising arc, and the
+# drive chain must keep it so that the index does not move.
+@pytest.mark.parametrize("path", [CELLS / "INV_X1" / "cell.toml",
+                                  CELLS / "NAND2_X1" / "cell.toml",
+                                  CELLS / "NOR2_X1" / "cell.toml", MUX2],
+                         ids=["INV_X1", "NAND2_X1", "NOR2_X1", "MUX2_X1"])
+def test_drive_stage_is_the_first_rising_arc(tmp_path, path):
+    cell = read_info(path)
+    first = next(arc for arc in decks.arcs(cell) if arc.input == "rise")
+    stage = decks.drive_chain(cell, netlist_file(tmp_path, cell),
+                              1e-14).stage
+    assert (stage.pin, stage.output, stage.side) == \
+        (first.pin, first.output, first.side)
+
+
+def test_unit_load_stage_ties_sides_to_its_supply_port(tmp_path):
+    nand = info("NAND2_X1")
+    text = decks.stage(nand, netlist_file(tmp_path, nand))
+    assert ".subckt STAGE in out supply" in text
+    assert "xCELL in supply out supply 0 NAND2_X1" in text.splitlines()
+
+
+def test_unit_load_bench_writes_its_header_and_stage():
+    task = decks.bench_task("unit_load", "tt_unit_load", TT,
+                            {"stage.sp": "* stage\n"}, ["rising", "falling"])
+    assert task.files["corner.sp"].splitlines() == DRIVE_LINES[:3]
+    assert task.files["stage.sp"] == "* stage\n"
+
+
+@pytest.mark.parametrize("bench, files, says", [
+    ("unit_load", {}, "includes stage.sp"),
+    ("nobench", {"stage.sp": ""}, "bench not found"),
+])
+def test_bench_without_its_files_fails(bench, files, says):
+    with pytest.raises(RunError, match=says):
+        decks.bench_task(bench, "tt_unit_load", TT, files, ["rising"])
 
 
 # ---- index report ----------------------------------------------------------
@@ -335,8 +343,7 @@ def test_document_gives_each_corner():
 def run_report(store, out):
     return subprocess.run(
         [sys.executable, "-m", "atvorn.char.index", "--store", str(store),
-         "--out", str(out)], cwd=ROOT, capture_output=True, text=True,
-        timeout=60)
+         "--out", str(out)], cwd=ROOT, capture_output=True, text=True)
 
 
 def test_report_command_writes_every_corner(tmp_path):
@@ -524,3 +531,127 @@ def test_slowest_refuses_mixed_output_edges(reverse):
 def test_pin_limit_of_empty_axis_fails(limit, slew, load, says):
     with pytest.raises(DataError, match=says):
         limit(Index(slew, load, 5e-15, GRID.fo4))
+
+
+# ---- command and corners ---------------------------------------------------
+def logic_netlists(folder):
+    folder.mkdir()
+    for name in ("INV_X1", "NAND2_X1", "NOR2_X1"):
+        netlist_file(folder, info(name))
+    return folder
+
+
+def test_command_without_netlists_fails(tmp_path, capsys):
+    code = characterise.main(["--netlists", str(tmp_path / "none"),
+                              "--store", str(tmp_path / "store"), "INV_X1"])
+    assert code == 1
+    assert capsys.readouterr().err == (
+        f"characterise: {tmp_path / 'none' / 'INV_X1.spice'}: no extracted "
+        "netlist\n")
+
+
+def test_command_of_an_unknown_corner_fails(tmp_path, capsys):
+    code = characterise.main(["--netlists", str(logic_netlists(
+        tmp_path / "netlists")), "--store", str(tmp_path / "store"),
+        "--corner", "tt", "--corner", "nokit", "INV_X1"])
+    assert code == 1
+    assert capsys.readouterr().err == \
+        "characterise: no corner named nokit in the limits\n"
+    assert not (tmp_path / "store").exists()
+
+
+def test_command_reports_a_failure_of_the_simulation_layer(tmp_path, capsys):
+    netlists = logic_netlists(tmp_path / "netlists")
+    (netlists / "INV_X1.spice").write_text(
+        ".subckt INV_X1 A Y VDD VSS\nR0 A Y 10\n.ends\n")
+    code = characterise.main(["--netlists", str(netlists), "--store",
+                              str(tmp_path / "store"), "--jobs", "1",
+                              "--corner", "tt", "INV_X1"])
+    assert code == 1
+    assert capsys.readouterr().err == (
+        f"characterise: {netlists / 'INV_X1.spice'}:2: unparsed line "
+        "'R0 A Y 10'\n")
+
+
+# ---- import graph ----------------------------------------------------------
+def imported(path):
+    """Every module a source file names in an import, at any depth."""
+    found = set()
+    for node in ast.walk(ast.parse(path.read_text())):
+        if isinstance(node, ast.Import):
+            found.update(alias.name for alias in node.names)
+        elif isinstance(node, ast.ImportFrom) and node.module:
+            found.add(node.module)
+            found.update(f"{node.module}.{alias.name}"
+                         for alias in node.names)
+    return found
+
+
+CHAR_MODULES = sorted((ROOT / "atvorn" / "char").glob("*.py"))
+
+
+@pytest.mark.parametrize("path", CHAR_MODULES, ids=lambda path: path.stem)
+def test_char_source_names_no_cli_or_bench(path):
+    names = imported(path)
+    assert not [name for name in names
+                if re.match(r"atvorn\.(cli|bench)\b", name)]
+
+
+def test_import_scan_sees_a_nested_import(tmp_path):
+    path = tmp_path / "nested.py"
+    path.write_text("def main():\n    from atvorn import cli\n")
+    assert "atvorn.cli" in imported(path)
+
+
+def test_index_and_characterise_form_no_circle():
+    char = ROOT / "atvorn" / "char"
+    assert "atvorn.char.index.derive" in imported(char / "characterise.py")
+    assert not [name for name in imported(char / "index.py")
+                if name.startswith("atvorn.char.characterise")]
+
+
+LOADED = """\
+import importlib, json, sys
+for name in sys.argv[1:]:
+    importlib.import_module(name)
+print(json.dumps(sorted(sys.modules)))
+"""
+
+
+def loaded(*modules, script=LOADED):
+    run = subprocess.run([sys.executable, "-c", script, *modules], cwd=ROOT,
+                         capture_output=True, text=True)
+    assert run.returncode == 0, run.stderr
+    return set(json.loads(run.stdout.splitlines()[-1]))
+
+
+def test_module_scan_sees_a_loaded_cli():
+    assert "atvorn.cli" in loaded("atvorn.cli")
+
+
+def test_char_modules_load_no_cli_or_bench():
+    found = loaded(*[f"atvorn.char.{path.stem}" for path in CHAR_MODULES
+                     if path.stem != "__init__"])
+    assert "atvorn.char.characterise" in found
+    assert not [name for name in found
+                if re.match(r"atvorn\.(cli|bench)\b", name)]
+
+
+REPORT = """\
+import json, sys
+from atvorn.char import index
+code = index.main(sys.argv[1:])
+print(json.dumps(sorted(sys.modules) + [f"exit {code}"]))
+"""
+
+
+def test_index_report_loads_no_characterise(tmp_path):
+    for name in ("tt", "ss"):
+        (tmp_path / name).mkdir()
+        shutil.copy(CASES / "tt" / "index.json", tmp_path / name)
+    out = tmp_path / "index.md"
+    found = loaded("--store", str(tmp_path), "--out", str(out),
+                   script=REPORT)
+    assert "exit 0" in found and out.is_file()
+    assert "atvorn.char.index" in found
+    assert "atvorn.char.characterise" not in found

@@ -238,8 +238,7 @@ def test_opensta_reads_without_warning(tmp_path, written):
                       "foreach cell [get_lib_cells */*] "
                       "{ puts \"cell [get_full_name $cell]\" }\n")
     run = subprocess.run(["sta", "-no_init", "-no_splash", "-exit",
-                          str(script)], capture_output=True, text=True,
-                         timeout=60)
+                          str(script)], capture_output=True, text=True)
     output = run.stdout + run.stderr
     assert run.returncode == 0, output
     assert not re.search(r"warning|error", output, re.IGNORECASE), output
@@ -249,7 +248,7 @@ def test_opensta_reads_without_warning(tmp_path, written):
 
 def test_yosys_reads(written):
     run = subprocess.run(["yosys", "-p", f"read_liberty -lib {written}"],
-                         capture_output=True, text=True, timeout=60)
+                         capture_output=True, text=True)
     output = run.stdout + run.stderr
     assert run.returncode == 0, output
     assert f"Imported {len(CELLS)} cell types" in output
@@ -420,7 +419,7 @@ def run_cli(store, out):
     return subprocess.run(
         [sys.executable, "-m", "atvorn.char.liberty", "--corner", "tt",
          "--store", str(store), "--lef", str(LEF), "--out", str(out),
-         *CELLS], cwd=ROOT, capture_output=True, text=True, timeout=60)
+         *CELLS], cwd=ROOT, capture_output=True, text=True)
 
 
 def test_cli_writes_library(tmp_path, text):

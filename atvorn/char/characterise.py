@@ -7,30 +7,21 @@ import argparse
 import os
 import sys
 import time
-import tomllib
 from pathlib import Path
 
-from atvorn import ROOT
 from atvorn.char import decks, pick
-from atvorn.char.data import (STORE, Arc, CellData, Corner, DataError,
-                              Leakage, save_cell, save_index)
+from atvorn.char.data import (STORE, Arc, CellData, DataError, Leakage,
+                              save_cell, save_index)
+from atvorn.char.decks import RunError
 from atvorn.char.index import derive
-from atvorn.char.run import Pool, RunError
-from atvorn.cli import library_cells
+from atvorn.library import LibraryError, library_cells
+from atvorn.logic import LogicError
 from atvorn.netlist import CELLS, NetlistError, read_info
-from atvorn.views.verilog import VerilogError
+from atvorn.spice import SimulationError
+from atvorn.spice.kit import corners
+from atvorn.spice.pool import Pool
 
-LIMITS = ROOT / "signoff" / "atvorn.limits.toml"
 POINTS = 7
-
-
-def corners(path=LIMITS):
-    data = tomllib.loads(Path(path).read_text())
-    found = [Corner(entry["name"], entry["process"], float(entry["vdd"]),
-                    float(entry["temp"])) for entry in data["corner"]]
-    if not found:
-        raise RunError(f"{path}: no [[corner]]")
-    return found
 
 
 # ---- one cell at one corner ------------------------------------------------
@@ -39,7 +30,8 @@ def leakage(pool, info, corner, netlist):
     tasks = [decks.leakage_task(info, corner, netlist, state)
              for state in states]
     found = []
-    for state, task, values in zip(states, tasks, pool.map(tasks)):
+    for state, task, result in zip(states, tasks, pool.map(tasks)):
+        values = result.values
         power = corner.vdd * values["current"]
         if power <= 0:
             raise RunError(f"{task.name}: supply current "
@@ -129,8 +121,12 @@ def characterise(names, netlists, jobs, store=STORE, points=POINTS,
         if not path.is_file():
             raise RunError(f"{path}: no extracted netlist")
         paths[info.name] = path
+    found = corners()
+    unknown = sorted(set(only or ()) - {corner.name for corner in found})
+    if unknown:
+        raise RunError(f"no corner named {', '.join(unknown)} in the limits")
     total = 0
-    for corner in corners():
+    for corner in found:
         if only and corner.name not in only:
             continue
         started = time.monotonic()
@@ -141,7 +137,8 @@ def characterise(names, netlists, jobs, store=STORE, points=POINTS,
             leak, count = leakage(pool, info, corner, paths[info.name])
             tasks, places = grid_tasks(info, corner, paths[info.name],
                                        index)
-            results = list(zip(places, pool.map(tasks)))
+            results = [(place, result.values) for place, result in
+                       zip(places, pool.map(tasks))]
             data = cell_data(info, corner, paths[info.name], index, leak,
                              results)
             data.runs = count + len(tasks)
@@ -162,13 +159,13 @@ def main(argv=None):
     parser.add_argument("--points", type=int, default=POINTS)
     parser.add_argument("--corner", action="append")
     args = parser.parse_args(argv)
-    names = args.cells or library_cells()
     try:
+        names = args.cells or library_cells()
         started = time.monotonic()
         runs = characterise(names, args.netlists, args.jobs, args.store,
                             args.points, args.corner)
-    except (RunError, DataError, NetlistError, VerilogError, OSError) \
-            as error:
+    except (SimulationError, LogicError, LibraryError, DataError,
+            NetlistError, OSError) as error:
         print(f"characterise: {error}", file=sys.stderr)
         return 1
     print(f"characterise: {runs} ngspice runs in "

@@ -13,6 +13,7 @@ from dataclasses import asdict, dataclass, field
 from pathlib import Path
 
 from atvorn import ROOT
+from atvorn.spice.kit import Corner
 
 STORE = ROOT / "build" / "char"
 EDGES = ("rise", "fall")
@@ -24,14 +25,6 @@ class DataError(ValueError):
 
 
 # ---- records ---------------------------------------------------------------
-@dataclass
-class Corner:
-    name: str
-    process: str
-    vdd: float
-    temp: float
-
-
 @dataclass
 class Index:
     slew: list                   # 10 to 90 % input transition, s

@@ -6,12 +6,11 @@ import re
 from dataclasses import dataclass
 from pathlib import Path
 
-from atvorn import ROOT
-from atvorn.bench import fo4
-from atvorn.char.run import RunError, Task
+from atvorn import ROOT, logic
+from atvorn.spice import SimulationError, extracted, fo4, kit
+from atvorn.spice.pool import Task
 
 BENCHES = ROOT / "benches"
-MODELS  = {"tt": "mos_tt", "ss": "mos_ss"}
 
 # ---- transient settings ----------------------------------------------------
 # The edge starts after a short flat so the operating point is clean, and
@@ -24,6 +23,15 @@ MAX_STEP  = 5e-12
 SLEW_LOW  = 0.1
 SLEW_HIGH = 0.9
 SETTLED   = 0.01               # of the supply, from the final rail
+
+# ---- drive bench -----------------------------------------------------------
+DRIVE_SOURCE = "VIN in 0 PWL(0 0 50p 0 150p {vdd} 10n {vdd} 10.1n 0)"
+DRIVE_TRAN   = "tran 1p 20n 0 5p"
+SHAPER_LOAD  = 4
+
+
+class RunError(SimulationError):
+    pass
 
 
 @dataclass(frozen=True)
@@ -46,8 +54,8 @@ def arcs(info):
         raise RunError(f"{info.name}: the characteriser takes one output")
     output = info.outputs[0]
     try:
-        sensed = list(fo4.sensitised(info))
-    except fo4.BenchError as error:
+        sensed = list(logic.sensitised(info))
+    except logic.LogicError as error:
         raise RunError(str(error)) from None
     found = []
     for pin, side, sense in sensed:
@@ -66,29 +74,6 @@ def states(info):
 
 
 # ---- shared parts ----------------------------------------------------------
-def corner_lines(corner):
-    if corner.process not in MODELS:
-        raise RunError(f"corner {corner.name}: no hv model section for "
-                       f"process {corner.process!r}")
-    return [f".lib cornerMOShv.lib {MODELS[corner.process]}",
-            f".temp {corner.temp:g}",
-            f".param vdd={corner.vdd:g}"]
-
-
-def subckt_ports(netlist, cell):
-    try:
-        return fo4.subckt_ports(Path(netlist).read_text(), cell)
-    except fo4.BenchError as error:
-        raise RunError(f"{netlist}: {error}") from None
-
-
-def instance(name, cell, ports, nodes):
-    try:
-        return fo4.instance(name, ports, nodes, cell)
-    except fo4.BenchError as error:
-        raise RunError(str(error)) from None
-
-
 def ramp(name, node, rising, slew, start=START):
     """A straight ramp whose 10 to 90 % time is the given slew."""
     full = slew / (SLEW_HIGH - SLEW_LOW)
@@ -113,7 +98,7 @@ def stop_time(slew):
 
 def arc_task(info, corner, netlist, arc, slew, load, tag):
     """One arc at one point of the grid: delay, transition, charges."""
-    ports = subckt_ports(netlist, info.name)
+    cell = extracted.netlist(netlist, info.name)
     nodes = {pin: ("vside" if level else "0") for pin, level in arc.side}
     nodes.update({arc.pin: "in", arc.output: "out", "VDD": "vdd",
                   "VSS": "0"})
@@ -125,13 +110,13 @@ def arc_task(info, corner, netlist, arc, slew, load, tag):
     settle = (1 - SETTLED) if rising_out else SETTLED
     lines = [f"* {info.name} {arc.pin} {arc.input} to {arc.output} "
              f"{arc.output_edge}, slew {slew:.4e} s, load {load:.4e} F",
-             *corner_lines(corner),
+             *kit.header(corner),
              f".include {Path(netlist).resolve()}",
              "",
              "VDD vdd 0 {vdd}",
              "VSIDE vside 0 {vdd}",
              ramp("VIN", "in", rising_in, slew),
-             instance("DUT", info.name, ports, nodes),
+             extracted.instance("DUT", cell, nodes),
              f"CLOAD out 0 {load:.6e}"]
     trig, targ = arc.input, arc.output_edge
     low, high = (SLEW_LOW, SLEW_HIGH) if rising_out else \
@@ -153,19 +138,19 @@ def arc_task(info, corner, netlist, arc, slew, load, tag):
 
 # ---- leakage deck ----------------------------------------------------------
 def leakage_task(info, corner, netlist, state):
-    ports = subckt_ports(netlist, info.name)
+    cell = extracted.netlist(netlist, info.name)
     nodes = {pin: ("vin" if level else "0") for pin, level in state.items()}
     nodes.update({"VDD": "vdd", "VSS": "0"})
     for output in info.outputs:
         nodes[output] = f"out_{output}"
     label = "".join(f"{pin}{level}" for pin, level in state.items())
     lines = [f"* {info.name} leakage in state {label}",
-             *corner_lines(corner),
+             *kit.header(corner),
              f".include {Path(netlist).resolve()}",
              "",
              "VDD vdd 0 {vdd}",
              "VIN vin 0 {vdd}",
-             instance("DUT", info.name, ports, nodes)]
+             extracted.instance("DUT", cell, nodes)]
     analysis = ["op", "let m_current = -i(VDD)"]
     names = ["current"]
     deck = "\n".join(lines + control(analysis, names))
@@ -173,36 +158,63 @@ def leakage_task(info, corner, netlist, state):
 
 
 # ---- index benches ---------------------------------------------------------
+def first_stage(info, netlist):
+    """The cell as a one-input stage in its first sensitised state."""
+    return fo4.stages(info, extracted.netlist(netlist, info.name))[0]
+
+
 def stage(info, netlist, name="STAGE"):
-    """A one-input stage of the cell, side inputs at their first state
-    that lets the first input move the output."""
-    spec = next(arc for arc in arcs(info) if arc.input == "rise")
-    ports = subckt_ports(netlist, info.name)
-    nodes = {pin: ("supply" if level else "0") for pin, level in spec.side}
-    nodes.update({spec.pin: "in", spec.output: "out", "VDD": "supply",
+    """Subcircuit of the first stage for the committed benches, side
+    inputs on its own supply port."""
+    first = first_stage(info, netlist)
+    nodes = {pin: ("supply" if level else "0") for pin, level in first.side}
+    nodes.update({first.pin: "in", first.output: "out", "VDD": "supply",
                   "VSS": "0"})
     return "\n".join([
-        f"* {info.name} as a one-input stage, {spec.pin} to {spec.output}",
+        f"* {info.name} as a one-input stage, {first.pin} to {first.output}",
         f".include {Path(netlist).resolve()}",
         f".subckt {name} in out supply",
-        instance("CELL", info.name, ports, nodes),
-        f".ends {name}", ""]), spec
+        extracted.instance("CELL", first.netlist, nodes),
+        f".ends {name}", ""])
 
 
-def bench_task(bench, name, corner, files, parameters, names):
+def drive_chain(info, netlist, load):
+    """Shaper loaded by the cell and three copies, the cell, a capacitor."""
+    return fo4.Chain(first_stage(info, netlist), shaper_load=SHAPER_LOAD,
+                     load=load)
+
+
+def drive_task(info, corner, netlist, load, name):
+    """Output slew of the cell at one load, 10 to 90 % of the supply."""
+    lines = [f"* {info.name} drive bench, load {load:.4e} F",
+             *kit.header(corner),
+             f".include {Path(netlist).resolve()}",
+             "",
+             "VDD vdd 0 {vdd}",
+             DRIVE_SOURCE,
+             *drive_chain(info, netlist, load).lines()]
+    analysis = [
+        DRIVE_TRAN,
+        f"let low = {SLEW_LOW:g} * v(vdd)[0]",
+        f"let high = {SLEW_HIGH:g} * v(vdd)[0]",
+        "meas tran m_rise trig v(y) val=$&low rise=1 "
+        "targ v(y) val=$&high rise=1",
+        "meas tran m_fall trig v(y) val=$&high fall=1 "
+        "targ v(y) val=$&low fall=1"]
+    names = ["rise", "fall"]
+    deck = "\n".join(lines + control(analysis, names))
+    return Task(name, deck, names)
+
+
+def bench_task(bench, name, corner, files, names):
     """A committed bench of benches/, run with its include files."""
     path = BENCHES / f"{bench}.sp"
     if not path.is_file():
         raise RunError(f"{path}: bench not found")
     text = path.read_text()
     for include in re.findall(r"^\.include\s+(\S+)", text, re.M):
-        if include not in files and include not in ("corner.sp",
-                                                     "point.sp"):
+        if include not in files and include != "corner.sp":
             raise RunError(f"{path}: includes {include}, which the "
                            "characteriser does not write")
-    point = [f".param {key}={value:.6e}" for key, value in
-             parameters.items()]
-    return Task(name, text, names, {
-        **files,
-        "corner.sp": "\n".join(corner_lines(corner)) + "\n",
-        "point.sp": "\n".join(point) + "\n"})
+    return Task(name, text, names, files={
+        **files, "corner.sp": "\n".join(kit.header(corner)) + "\n"})

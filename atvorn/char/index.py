@@ -1,11 +1,16 @@
 # ----------------------------------------------------------------------------
 # index.py : slew and load index of the characterisation template
 # ----------------------------------------------------------------------------
+import argparse
 import math
+import sys
 
+from atvorn.runs import describe
 from atvorn.char import decks
-from atvorn.char.data import Index
-from atvorn.char.run import RunError
+from atvorn.char.data import STORE, DataError, Index, load_index
+from atvorn.char.decks import RunError
+from atvorn.spice import SimulationError
+from atvorn.spice.kit import corners
 
 UNIT_CELL   = "INV_X1"
 FO4         = 4
@@ -60,10 +65,10 @@ def derive(pool, corner, netlists, infos, points):
         raise RunError(f"{UNIT_CELL} is needed for the unit load")
 
     # ---- unit load
-    text, _ = decks.stage(unit[0], netlists[UNIT_CELL])
+    text = decks.stage(unit[0], netlists[UNIT_CELL])
     task = decks.bench_task("unit_load", f"{corner.name}_unit_load", corner,
-                            {"stage.sp": text}, {}, ["rising", "falling"])
-    values = pool.map([task])[0]
+                            {"stage.sp": text}, ["rising", "falling"])
+    values = pool.map([task])[0].values
     unit_load = unit_capacitance(values)
     runs = 1
 
@@ -73,14 +78,12 @@ def derive(pool, corner, netlists, infos, points):
                for info in drivers}
     tasks, keys = [], []
     for info in drivers:
-        text, _ = decks.stage(info, netlists[info.name])
         for fanout in fanouts[info.name]:
-            tasks.append(decks.bench_task(
-                "drive", f"{corner.name}_drive_{info.name}_{fanout}",
-                corner, {"stage.sp": text}, {"load": fanout * unit_load},
-                ["rise", "fall"]))
+            tasks.append(decks.drive_task(
+                info, corner, netlists[info.name], fanout * unit_load,
+                f"{corner.name}_drive_{info.name}_{fanout}"))
             keys.append((info.name, fanout))
-    slews = dict(zip(keys, pool.map(tasks)))
+    slews = dict(zip(keys, [result.values for result in pool.map(tasks)]))
     runs += len(tasks)
     index = choose(values, slews, drivers, points)
     index.runs = runs
@@ -163,13 +166,15 @@ def document(found, run):
         "# Atvorn Characterisation Template", "",
         "Every Liberty table of the library is indexed by input slew and "
         "output load. The index is derived again at each corner from two "
-        "testbenches in benches/, run on the netlists that signoff extract "
-        "writes. `unit_load.sp` drives INV_X1 from a copy of itself and "
-        "loads it with four more, and its input charge over the swing is "
-        "the unit load. `drive.sp` drives each logic cell from a copy of "
-        "itself at a fanout of four and measures its output slew "
-        "(10 % to 90 %) at one unit load, at four unit loads per drive "
-        "strength and at sixteen.", "",
+        "testbenches, run on the netlists that signoff extract writes. "
+        "The unit-load bench (benches/unit_load.sp) drives INV_X1 from a "
+        "copy of itself and loads it with four more, and its input charge "
+        "over the swing is the unit load. In the drive bench, built on the "
+        "FO4 chain of the simulation layer, a copy of each logic cell drives "
+        "the cell under test and three more copies, and the cell under test "
+        "drives a capacitor. Its output slew (10 % to 90 %) is measured at "
+        "one unit load, at four unit loads per drive strength and at "
+        "sixteen.", "",
         "The slew index runs from the least slew of the strongest driver "
         "at one unit load to the greatest slew of the weakest driver at its "
         "largest fanout. The load index runs from one unit load to the "
@@ -202,13 +207,6 @@ def document(found, run):
 
 
 def main(argv=None):
-    import argparse
-    import sys
-
-    from atvorn import runs
-    from atvorn.char.characterise import corners
-    from atvorn.char.data import STORE, DataError, load_index
-
     parser = argparse.ArgumentParser(prog="python -m atvorn.char.index")
     parser.add_argument("--store", default=str(STORE))
     parser.add_argument("--out", required=True)
@@ -216,11 +214,12 @@ def main(argv=None):
     try:
         found = [load_index(corner.name, args.store)
                  for corner in corners()]
-    except DataError as error:
+    except (DataError, SimulationError) as error:
         print(f"index: {error}", file=sys.stderr)
         return 1
-    run = runs.describe("make characterise", ["atvorn/char", "benches",
-                                             "cells"])
+    run = describe("make characterise", [
+        "atvorn/char", "atvorn/spice", "atvorn/logic.py", "benches",
+        "cells"])
     with open(args.out, "w") as out:
         out.write(document(found, run))
     return 0

@@ -44,7 +44,8 @@ and signoff's rebuilt check fails when they differ.
 
 `make characterise` extracts the cells with `signoff extract` and runs
 the characteriser (`python -m atvorn.char.characterise`) at both corners.
-It derives the slew and load index from the testbenches in `benches/`, then
+It derives the slew and load index from the unit-load testbench in
+`benches/` and from drive benches on the shared FO4 chain, then
 runs one ngspice deck per arc and grid point and one per leakage state, on
 as many workers as the machine has cores (make variable `CHAR_JOBS`), and
 stores the results in `build/char`. `make liberty` writes the Liberty files
@@ -240,7 +241,7 @@ signoff/atvorn.toml, whose last line must be SIGNOFF PASS.
 | spec/ | row template and hardening rules |
 | cells/CELL/ | hand-written schematic and cell description |
 | lib/, lef/, verilog/, cdl/ | committed views, each naming its generator |
-| benches/ | testbenches that set the characterisation index |
+| benches/ | the unit-load testbench of the characterisation index |
 | signoff/ | sign-off configuration, locked limits, pending list |
 | doc/ | cell sizes, specification, row template study, block, design review, plan notes and CI stage times |
 | tests/ | pytest suite, own cases (tests/cases) and planted faults (tests/faults) |

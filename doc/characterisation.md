@@ -1,14 +1,15 @@
 # Atvorn Characterisation
 
 The timing and power views of Atvorn are made by the project's own
-characteriser, atvorn.char, from the netlists that `signoff extract` writes.
-It runs plain ngspice decks with the kit's `.spiceinit` and
+characteriser, atvorn.char, from the netlists that `signoff extract`
+writes. It runs plain ngspice decks with the kit's `.spiceinit` and
 `cornerMOShv.lib` at each corner of the locked limits (tt at 3.30 V and
-25 C, ss at 2.97 V and 125 C). Every ngspice run has one thread and runs in
-the folder of its worker, and the number of workers is a setting that
-defaults to the machine's cores. The results are stored in `build/char` as
-JSON, and the Liberty writer reads only those files, so Liberty can be
-written again without simulating.
+25 C, ss at 2.97 V and 125 C). Every ngspice run is started by the worker
+pool of the simulation layer (Atvorn Simulation Layer, section 3), has one
+thread and runs in the folder of its worker, and the number of workers is a
+setting that defaults to the machine's cores. The results are stored in
+`build/char` as JSON, and the Liberty writer reads only those files, so
+Liberty can be written again without simulating.
 
 ## 1. Measurements
 
@@ -30,12 +31,12 @@ are defined in the table below.
 | Pin capacitance | charge through the input source over the supply, at the FO4 point of the cell's drive, the greatest over the side states |
 | Leakage | supply current times VDD in a DC operating point of every input state |
 
-A run that fails, a measure that ngspice reports as failed or does not
-print, and a value that cannot be read stop the characteriser with the
-name of the deck. Leakage is a plain DC operating point per input state
-until the leakage state check is built. cell_leakage_power is the leakiest
-state. max_transition and max_capacitance of every pin are the largest
-slew and load of the index.
+A run that fails or aborts its transient, a measure that ngspice reports as
+failed or does not print, and a value that cannot be read stop the
+characteriser with the name of the deck. Leakage is a plain DC operating
+point per input state until the leakage state check is built.
+cell_leakage_power is the leakiest state. max_transition and
+max_capacitance of every pin are the largest slew and load of the index.
 
 Each Liberty file maps VDD to the supply of its corner and VSS to 0 V in
 a voltage_map. Every cell, TAP and FILL included, holds a pg_pin group of
@@ -45,14 +46,15 @@ stops on a cell whose cell.toml does not list both supplies among its pins.
 
 ## 2. Template
 
-The slew and load index are derived at each corner by the testbenches in
-`benches/` and are described, with the bench results, in the Atvorn
-Characterisation Template. Each axis has seven points. At tt the slew runs
-from 134.4 ps to 937.9 ps and the load from 5.142 fF (one INV_X1 input) to
-82.27 fF. At ss they run from 204.5 ps to 1436 ps and from 4.985 fF to
-79.76 fF. The FO4 point of drive 1 (279.1 ps and 20.57 fF at tt) is a grid
-point, and the Verilog models take their specify delays from the tt tables
-there.
+The slew and load index are derived at each corner by the unit-load
+testbench in `benches/` and by drive benches built on the FO4 chain of the
+simulation layer (Atvorn Simulation Layer, section 4). Both are described,
+with the bench results, in the Atvorn Characterisation Template. Each axis
+has seven points. At tt the slew runs from 134.4 ps to 937.9 ps and the
+load from 5.142 fF (one INV_X1 input) to 82.27 fF. At ss they run from
+204.5 ps to 1436 ps and from 4.985 fF to 79.76 fF. The FO4 point of drive 1
+(279.1 ps and 20.57 fF at tt) is a grid point, and the Verilog models take
+their specify delays from the tt tables there.
 
 ## 3. Results
 
