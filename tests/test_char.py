@@ -17,6 +17,7 @@ from atvorn.char import characterise, decks, index, pick
 from atvorn.char.data import (Arc, Corner, DataError, Index, Leakage,
                               cell_from_dict, load_cell)
 from atvorn.char.decks import RunError
+from atvorn.library import LibraryError
 from atvorn.netlist import CELLS, CellInfo, read_info
 from atvorn.spice import SimulationError, extracted, fo4
 from atvorn.spice.pool import Result
@@ -539,6 +540,17 @@ def logic_netlists(folder):
     for name in ("INV_X1", "NAND2_X1", "NOR2_X1"):
         netlist_file(folder, info(name))
     return folder
+
+
+def test_command_without_a_cell_list_fails(tmp_path, capsys, monkeypatch):
+    def garbled():
+        raise LibraryError("atvorn.toml: no [library] cells")
+
+    monkeypatch.setattr(characterise, "library_cells", garbled)
+    code = characterise.main(["--netlists", str(tmp_path)])
+    assert code == 1
+    assert capsys.readouterr().err == \
+        "characterise: atvorn.toml: no [library] cells\n"
 
 
 def test_command_without_netlists_fails(tmp_path, capsys):
