@@ -222,17 +222,22 @@ def test_derive_runs_unit_load_and_every_drive_bench(tmp_path):
     benches.update({("NAND2_X1", 1):  {"rise": 130e-12, "fall": 140e-12},
                     ("NAND2_X1", 4):  {"rise": 240e-12, "fall": 230e-12},
                     ("NAND2_X1", 16): {"rise": 820e-12, "fall": 810e-12}})
-    pool = BenchPool(UNIT, benches)
+    unit = {"rising": 5.1e-15, "falling": 5.3e-15}
+    pool = BenchPool(unit, benches)
 
     found = index.derive(pool, TT, netlists, infos, 7)
     assert found.runs == len(pool.tasks) == 10
-    expected = index.choose(UNIT, benches, infos[:3], 7)
+    expected = index.choose(unit, benches, infos[:3], 7)
     assert (found.slew, found.load, found.fo4) == \
         (expected.slew, expected.load, expected.fo4)
 
-    (drive,) = [task for task in pool.tasks
-                if task.name == "tt_drive_INV_X1_4"]
-    assert "cload y 0 2.000000e-14" in drive.deck.splitlines()
+    # drive loads in units of 5.2 fF
+    for task in pool.tasks[1:]:
+        fanout = int(task.name.rsplit("_", 1)[1])
+        assert f"cload y 0 {fanout * 5.2e-15:.6e}" in task.deck.splitlines()
+    assert [task.name for task in pool.tasks if task.name.endswith("_16")] \
+        == ["tt_drive_INV_X1_16", "tt_drive_NAND2_X1_16",
+            "tt_drive_NOR2_X1_16"]
 
 
 # The drive bench was a committed deck of STAGE subcircuits until the FO4
