@@ -10,31 +10,46 @@ from pathlib import Path
 import pytest
 
 from atvorn.bench import fo4
-from atvorn.bench.fo4 import Arc, BenchError, CellResult
+from atvorn.bench.fo4 import BenchError, CellResult
 from atvorn.netlist import CELLS, read_info
+from atvorn.spice import SimulationError, extracted, kit, read
+from atvorn.spice.fo4 import Chain
 
 KIT   = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2")
-CASES = Path(__file__).resolve().parent / "cases" / "cells"
+ROOT  = Path(__file__).resolve().parent
+CASES = ROOT / "cases" / "cells"
+FAKE  = ROOT / "cases" / "spice" / "fake_ngspice.py"
 
 
 def info(cell, folder=CELLS):
     return read_info(folder / cell / "cell.toml")
 
 
-def with_function(cell, function):
+def with_field(cell, **changes):
     data = info(cell)
-    return type(data)(**{**data.__dict__, "function": function})
+    return type(data)(**{**data.__dict__, **changes})
 
 
-def deck_of(cell, ports=None):
-    data = info(cell)
-    return fo4.deck(data, ports or list(data.pins), "/x/header.spice",
+def subckt(cell, folder=CELLS):
+    return extracted.netlist(folder / cell / f"{cell}.sp", cell)
+
+
+def arcs_of(cell, folder=CELLS, data=None):
+    return fo4.arcs(fo4.chains(data or info(cell, folder),
+                               subckt(cell, folder)))
+
+
+def deck_of(cell, ports=None, folder=CELLS):
+    netlist = subckt(cell, folder)
+    if ports:
+        netlist.ports = ports
+    return fo4.deck(info(cell, folder), netlist, "/x/header.spice",
                     "/x/cells.spice")
 
 
 # ---- arcs and states -------------------------------------------------------
 def test_nand2_side_inputs_are_high():
-    found = fo4.arcs(info("NAND2_X1"))
+    found = arcs_of("NAND2_X1")
     assert [(a.pin, a.side, a.edge) for a in found] == [
         ("A", (("B", 1),), 0), ("A", (("B", 1),), 1),
         ("B", (("A", 1),), 0), ("B", (("A", 1),), 1)]
@@ -42,12 +57,12 @@ def test_nand2_side_inputs_are_high():
 
 
 def test_nor2_side_inputs_are_low():
-    found = fo4.arcs(info("NOR2_X1"))
+    found = arcs_of("NOR2_X1")
     assert {a.side for a in found} == {(("B", 0),), (("A", 0),)}
 
 
-def test_inverting_driver_makes_the_first_cell_edge_fall():
-    first, second = fo4.arcs(info("INV_X1"))
+def test_inverting_shaper_makes_the_first_cell_edge_fall():
+    first, second = arcs_of("INV_X1")
     assert not first.rising and first.output_rising
     assert second.rising and not second.output_rising
     assert first.state(("A",), before=True) == (1,)
@@ -55,16 +70,14 @@ def test_inverting_driver_makes_the_first_cell_edge_fall():
 
 
 def test_buffer_output_follows_the_input():
-    first, second = fo4.arcs(info("BUF_X2", CASES))
+    first, second = arcs_of("BUF_X2", CASES)
     assert first.sense == 1 and second.sense == 1
     assert first.rising and first.output_rising
     assert not second.rising and not second.output_rising
 
 
 def test_buffer_deck_measures_rising_output_first():
-    data = info("BUF_X2", CASES)
-    text, _ = fo4.deck(data, list(data.pins), "/x/header.spice",
-                       "/x/cells.spice")
+    text, _ = deck_of("BUF_X2", folder=CASES)
     lines = text.splitlines()
     assert ("meas tran m_delay_0_0 trig v(a_0) val=$&half td=1e-09 rise=1 "
             "targ v(y_0) val=$&half td=1e-09 rise=1") in lines
@@ -75,31 +88,37 @@ def test_buffer_deck_measures_rising_output_first():
 
 
 def test_mux_select_gives_two_chains_of_opposite_sense():
-    found = [arc for arc in fo4.arcs(info("MUX2_X1", CASES))
-             if arc.pin == "S"]
+    found = [arc for arc in arcs_of("MUX2_X1", CASES) if arc.pin == "S"]
     assert sorted({(arc.side, arc.sense) for arc in found}) == [
         ((("A0", 0), ("A1", 1)), 1), ((("A0", 1), ("A1", 0)), -1)]
 
 
 @pytest.mark.parametrize("function", ["Y = (A", "Y = A A", "Y = !", "Y = ()"])
 def test_garbled_function_is_refused(function):
-    with pytest.raises(BenchError, match="INV_X1: function"):
-        fo4.arcs(with_function("INV_X1", function))
+    data = with_field("INV_X1", function=function)
+    with pytest.raises(SimulationError, match="INV_X1: function"):
+        arcs_of("INV_X1", data=data)
 
 
-@pytest.mark.parametrize("data", [info("TIEHI", CASES),
-                                  with_function("INV_X1", "Y = A | !A")],
-                         ids=["TIEHI", "constant"])
-def test_cell_whose_output_no_input_moves_is_refused(data):
-    with pytest.raises(BenchError, match="no input moves the output"):
-        fo4.arcs(data)
+@pytest.mark.parametrize("cell, folder, data", [
+    ("TIEHI", CASES, None),
+    ("INV_X1", CELLS, with_field("INV_X1", function="Y = A | !A"))],
+    ids=["TIEHI", "constant"])
+def test_cell_whose_output_no_input_moves_is_refused(cell, folder, data):
+    with pytest.raises(SimulationError, match="no input moves the output"):
+        arcs_of(cell, folder, data)
 
 
 def test_cell_with_two_outputs_is_refused():
-    data = info("INV_X1")
-    data = type(data)(**{**data.__dict__, "outputs": ("Y", "Z")})
-    with pytest.raises(BenchError, match="one output"):
-        fo4.arcs(data)
+    data = with_field("INV_X1", outputs=("Y", "Z"))
+    with pytest.raises(SimulationError, match="one output"):
+        arcs_of("INV_X1", data=data)
+
+
+def test_cell_that_is_not_logic_is_refused():
+    with pytest.raises(BenchError, match="INV_X1: the FO4 bench needs a "
+                       "logic cell"):
+        arcs_of("INV_X1", data=with_field("INV_X1", kind="tap"))
 
 
 # ---- deck ------------------------------------------------------------------
@@ -116,11 +135,41 @@ def test_deck_builds_fanout_of_four_loaded_by_four():
     text, _ = deck_of("NAND2_X1")
     lines = text.splitlines()
     for chain in (0, 1):
-        assert sum(line.startswith(f"xload_{chain}_") for line in lines) == 4
-        assert sum(line.startswith(f"xtail_{chain}_") for line in lines) == 16
+        loads = [line for line in lines
+                 if re.match(rf"xload\d+_{chain} ", line)]
+        tails = [line for line in lines
+                 if re.match(rf"xtail\d+_\d+_{chain} ", line)]
+        assert len(loads) == 4 and len(tails) == 16
+    assert "xshaper_0 in_0 vdd a_0 vdd 0 NAND2_X1" in lines
     assert "xdut_0 a_0 vdd y_0 vdut_0 0 NAND2_X1" in lines
     assert "xdut_1 vdd a_1 y_1 vdut_1 0 NAND2_X1" in lines
-    assert "xdrive_0 in_0 vdd a_0 vdd 0 NAND2_X1" in lines
+    assert "xload1_0 y_0 vdd l1_0 vdd 0 NAND2_X1" in lines
+    assert "xtail1_1_1 vdd l1_1 t1_1_1 vdd 0 NAND2_X1" in lines
+
+
+def test_deck_measures_the_charge_of_the_cell_supply():
+    text, _ = deck_of("INV_X1")
+    lines = text.splitlines()
+    assert "vvdut_0 vdut_0 0 {vdd}" in lines
+    assert ("meas tran m_charge_0_1 integ i(vvdut_0) from=1.1e-08 "
+            "to=$&m_settle_0_1") in lines
+
+
+def test_deck_chains_are_those_of_the_shared_builder():
+    netlist = subckt("NAND2_X1")
+    text, _ = fo4.deck(info("NAND2_X1"), netlist, "/x/header.spice",
+                       "/x/cells.spice")
+    lines = text.splitlines()
+    found = fo4.chains(info("NAND2_X1"), netlist)
+    shared = []
+    for chain, stage in enumerate(found):
+        block = Chain(stage, suffix=f"_{chain}").lines()
+        start = lines.index(block[0])
+        assert lines[start:start + len(block)] == block
+        shared += block
+    cells = [line for line in lines
+             if line.startswith("x") and not line.startswith("xleak_")]
+    assert cells == [line for line in shared if line.startswith("x")]
 
 
 def test_deck_follows_the_netlist_port_order():
@@ -146,7 +195,7 @@ def pwl_points(line):
 def test_deck_input_ramps():
     text, _ = deck_of("NAND2_X1")
     sources = [line for line in text.splitlines() if line.startswith("vin_")]
-    assert len(sources) == 2
+    assert [line.split()[1] for line in sources] == ["in_0", "in_1"]
     for line in sources:
         times, levels = pwl_points(line)
         assert times == pytest.approx([0, 1e-9, 1.1e-9, 11e-9, 11.1e-9],
@@ -156,13 +205,8 @@ def test_deck_input_ramps():
 
 
 def test_deck_refuses_ports_unlike_the_pins():
-    with pytest.raises(BenchError, match="differ"):
+    with pytest.raises(SimulationError, match="differ"):
         deck_of("INV_X1", ["A", "Z", "VDD", "VSS"])
-
-
-def test_subckt_ports_of_a_missing_cell_fail():
-    with pytest.raises(BenchError, match="no .subckt NOR2_X1"):
-        fo4.subckt_ports(".subckt INV_X1 A Y VDD VSS\n.ends\n", "NOR2_X1")
 
 
 # ---- picks -----------------------------------------------------------------
@@ -193,49 +237,42 @@ def test_leakiest_state_and_mean(order):
     assert result.mean_leakage() == pytest.approx(2.8e-12 / 4, rel=1e-9, abs=0)
 
 
-# ---- values printed by ngspice ---------------------------------------------
+# ---- results from printed values -------------------------------------------
 INV_NAMES = ["supply", "current_0", "current_1", "delay_0_0", "settle_0_0",
              "charge_0_0", "delay_0_1", "settle_0_1", "charge_0_1"]
 
 
-def inverter_output(**changes):
+def inverter_values(**changes):
     values = {"supply": 3.3, "current_0": -1e-13, "current_1": -2e-13,
               "delay_0_0": 1.2e-10, "settle_0_0": 1.6e-9,
               "charge_0_0": -8e-14, "delay_0_1": 1.3e-10,
               "settle_0_1": 11.5e-9, "charge_0_1": 2e-15}
     values.update(changes)
-    return "\n".join(f"{name} = {value}" for name, value in values.items()
-                     if value is not None)
+    return values
+
+
+def inverter_output(**changes):
+    return "\n".join(f"{name} = {value}" for name, value
+                     in inverter_values(**changes).items())
+
+
+def inverter_result(**changes):
+    return fo4.result(info("INV_X1"), subckt("INV_X1"),
+                      inverter_values(**changes))
 
 
 def test_values_are_read_from_print_lines():
+    _, names = deck_of("INV_X1")
+    assert names == INV_NAMES
     text = "delay_0_0 = 1e-10 targ= 2e-9 trig= 1e-9\n" + inverter_output()
-    values = fo4.read_values(text, INV_NAMES)
+    values = read.values(text, names, "INV_X1.sp")
     assert values["delay_0_0"] == 1.2e-10
     assert values["current_1"] == -2e-13
 
 
-def test_missing_measure_fails():
-    with pytest.raises(BenchError, match="no value for settle_0_1"):
-        fo4.read_values(inverter_output(settle_0_1=None), INV_NAMES)
-
-
-@pytest.mark.parametrize("garbled", ["1.2e-1x0", "nan", "-inf"])
-def test_garbled_measure_fails(garbled):
-    with pytest.raises(BenchError, match="delay_0_0"):
-        fo4.read_values(inverter_output(delay_0_0=garbled), INV_NAMES)
-
-
-def test_measure_printed_twice_fails():
-    text = inverter_output() + "\ndelay_0_0 = 1e-10"
-    with pytest.raises(BenchError, match="printed twice"):
-        fo4.read_values(text, INV_NAMES)
-
-
 def test_energy_is_supply_charge_less_standing_leakage():
-    values = fo4.read_values(inverter_output(), INV_NAMES)
-    result = fo4.result(info("INV_X1"), values)
-    first, second = fo4.arcs(info("INV_X1"))
+    result = inverter_result()
+    first, second = arcs_of("INV_X1")
     standing = 0.5 * (3.3e-13 + 6.6e-13) * 0.6e-9
     assert result.energies[first] == pytest.approx(3.3 * 8e-14 - standing, rel=1e-9, abs=0)
     assert result.worst_delay() == (second, 1.3e-10)
@@ -243,9 +280,8 @@ def test_energy_is_supply_charge_less_standing_leakage():
 
 
 def test_worst_delay_follows_the_larger_edge():
-    values = fo4.read_values(inverter_output(delay_0_0=1.4e-10), INV_NAMES)
-    result = fo4.result(info("INV_X1"), values)
-    first, _ = fo4.arcs(info("INV_X1"))
+    result = inverter_result(delay_0_0=1.4e-10)
+    first, _ = arcs_of("INV_X1")
     assert result.worst_delay() == (first, 1.4e-10)
 
 
@@ -253,16 +289,14 @@ def test_worst_delay_follows_the_larger_edge():
                                           ("settle_0_0", 1e-9),
                                           ("settle_0_1", 11e-9)])
 def test_settle_before_or_at_the_edge_fails(name, settle):
-    values = fo4.read_values(inverter_output(**{name: settle}), INV_NAMES)
     with pytest.raises(BenchError, match="settled before the edge"):
-        fo4.result(info("INV_X1"), values)
+        inverter_result(**{name: settle})
 
 
 def test_settle_just_after_the_edge_is_kept():
-    values = fo4.read_values(inverter_output(settle_0_0=1.001e-9), INV_NAMES)
-    first, _ = fo4.arcs(info("INV_X1"))
+    first, _ = arcs_of("INV_X1")
     standing = 0.5 * (3.3e-13 + 6.6e-13) * 0.001e-9
-    result = fo4.result(info("INV_X1"), values)
+    result = inverter_result(settle_0_0=1.001e-9)
     assert result.energies[first] == pytest.approx(3.3 * 8e-14 - standing,
                                                    rel=1e-9, abs=0)
 
@@ -274,9 +308,14 @@ def inputs(tmp_path):
     header.write_text(
         f".lib {KIT}/libs.tech/ngspice/models/cornerMOShv.lib mos_tt\n"
         ".temp 25\n.param vdd=3.3\n")
-    netlist = tmp_path / "cells.spice"
-    netlist.write_text((CELLS / "INV_X1" / "INV_X1.sp").read_text())
-    return header, netlist
+    return header, netlist_of(tmp_path, "INV_X1")
+
+
+def netlist_of(tmp_path, *cells):
+    path = tmp_path / "cells.spice"
+    path.write_text("".join((CELLS / cell / f"{cell}.sp").read_text()
+                            for cell in cells))
+    return path
 
 
 def fake_ngspice(tmp_path, body):
@@ -286,22 +325,57 @@ def fake_ngspice(tmp_path, body):
     return str(path)
 
 
-def command(inputs, tmp_path, *extra):
+def command(inputs, tmp_path, *extra, cells=("INV_X1",)):
     header, netlist = inputs
-    return fo4.main(["INV_X1", "--header", str(header), "--netlist",
+    return fo4.main([*cells, "--header", str(header), "--netlist",
                      str(netlist), "--out", str(tmp_path / "out"), *extra])
+
+
+def printed(capsys):
+    return [tuple(line.split(" = ")) for line in
+            capsys.readouterr().out.splitlines()]
+
+
+# fake prints, one delay per cell
+DELAYS = {"INV_X1": 1.2e-10, "NAND2_X1": 2.0e-10}
+
+
+def fake_values(names, delay):
+    lines = []
+    for name in names:
+        kind = name.split("_")[0]
+        value = {"supply": 3.3, "current": -1e-13, "delay": delay,
+                 "charge": -8e-14}.get(kind)
+        if kind == "settle":
+            value = 1.6e-9 if name.endswith("_0") else 11.5e-9
+        lines.append(f"{name} = {value!r}")
+    return lines
+
+
+@pytest.fixture
+def fake_prints(monkeypatch):
+    build = fo4.deck
+
+    def deck(info, subckt, header, netlist):
+        text, names = build(info, subckt, header, netlist)
+        title, rest = text.split("\n", 1)
+        fake = [f"* fake: {line}"
+                for line in fake_values(names, DELAYS[info.name])]
+        return "\n".join([title, *fake, rest]), names
+
+    monkeypatch.setattr(fo4, "deck", deck)
 
 
 def test_failed_simulation_exits_non_zero(inputs, tmp_path, capsys):
     ngspice = fake_ngspice(tmp_path, "echo 'timestep too small'; exit 1")
     assert command(inputs, tmp_path, "--ngspice", ngspice) == 1
-    assert "exited with 1" in capsys.readouterr().err
+    assert "INV_X1.sp: ngspice exited with 1" in capsys.readouterr().err
 
 
 def test_silent_simulation_exits_non_zero(inputs, tmp_path, capsys):
     ngspice = fake_ngspice(tmp_path, "echo 'supply = 3.3'")
     assert command(inputs, tmp_path, "--ngspice", ngspice) == 1
-    assert "no value for current_0" in capsys.readouterr().err
+    assert "no value printed for current_0" in capsys.readouterr().err
 
 
 def test_ngspice_error_line_exits_non_zero(inputs, tmp_path, capsys):
@@ -319,6 +393,23 @@ def test_missing_netlist_exits_non_zero(inputs, tmp_path, capsys):
     assert "file not found" in capsys.readouterr().err
 
 
+def test_garbled_netlist_exits_non_zero(inputs, tmp_path, capsys):
+    header, netlist = inputs
+    netlist.write_text(netlist.read_text().replace(".ends", "R0 A Y 10\n"
+                                                   ".ends"))
+    assert command(inputs, tmp_path, "--ngspice", str(FAKE)) == 1
+    assert "unparsed line" in capsys.readouterr().err
+
+
+def test_cell_missing_from_the_netlist_exits_non_zero(inputs, tmp_path,
+                                                      capsys):
+    code = command(inputs, tmp_path, "--ngspice", str(FAKE),
+                   cells=("INV_X1", "NAND2_X1"))
+    assert code == 1
+    assert "no .subckt NAND2_X1" in capsys.readouterr().err
+    assert not (tmp_path / "out" / "runs").exists()
+
+
 def test_mux_bench_is_built_and_its_failed_run_exits_non_zero(
         inputs, tmp_path, capsys):
     header, _ = inputs
@@ -328,25 +419,84 @@ def test_mux_bench_is_built_and_its_failed_run_exits_non_zero(
                      str(tmp_path / "out"), "--cells-dir", str(CASES),
                      "--ngspice", ngspice])
     assert code == 1
-    assert "MUX2_X1: ngspice exited with 1" in capsys.readouterr().err
-    deck = (tmp_path / "out" / "MUX2_X1" / "fo4.sp").read_text()
-    assert sum(line.startswith("xdut_") for line in deck.splitlines()) == 6
+    assert "MUX2_X1.sp: ngspice exited with 1" in capsys.readouterr().err
+    deck = tmp_path / "out" / "runs" / "worker0" / "MUX2_X1.sp"
+    assert sum(line.startswith("xdut_")
+               for line in deck.read_text().splitlines()) == 6
 
 
 def test_missing_kit_exits_non_zero(inputs, tmp_path, capsys, monkeypatch):
     monkeypatch.setenv("PDK_ROOT", str(tmp_path / "nokit"))
-    assert command(inputs, tmp_path) == 1
-    assert "kit model file not found" in capsys.readouterr().err
+    assert command(inputs, tmp_path, "--ngspice", str(FAKE)) == 1
+    assert ".spiceinit is missing" in capsys.readouterr().err
+
+
+def test_kit_spiceinit_is_copied_beside_the_deck(inputs, tmp_path,
+                                                 fake_prints):
+    assert command(inputs, tmp_path, "--ngspice", str(FAKE)) == 0
+    decks = list((tmp_path / "out" / "runs").glob("worker*/INV_X1.sp"))
+    assert len(decks) == 1
+    assert (decks[0].parent / ".spiceinit").read_text() == \
+        kit.spiceinit().read_text()
+
+
+@pytest.mark.parametrize("cores, workers", [(1, 1), (2, 2), (8, 2)])
+def test_workers_are_the_fewer_of_cells_and_cores(
+        inputs, tmp_path, fake_prints, monkeypatch, cores, workers):
+    monkeypatch.setattr(fo4.os, "sched_getaffinity",
+                        lambda pid: set(range(cores)))
+    netlist_of(tmp_path, "INV_X1", "NAND2_X1")
+    assert command(inputs, tmp_path, "--ngspice", str(FAKE),
+                   cells=("INV_X1", "NAND2_X1")) == 0
+    found = sorted(path.name for path in (tmp_path / "out" / "runs").iterdir())
+    assert found == [f"worker{k}" for k in range(workers)]
+
+
+def test_cells_print_in_their_order_when_the_second_finishes_first(
+        inputs, tmp_path, fake_prints, capsys, monkeypatch):
+    monkeypatch.setattr(fo4.os, "sched_getaffinity", lambda pid: {0, 1, 2})
+    netlist_of(tmp_path, "INV_X1", "NAND2_X1")
+
+    # INV_X1 polls for NAND2_X1's mark, 500 times at most, before it prints
+    mark, order = tmp_path / "nand2.done", tmp_path / "order"
+    ngspice = fake_ngspice(tmp_path, f"""\
+if [ "$2" = INV_X1.sp ]; then
+    count=0
+    while [ ! -f {mark} ] && [ $count -lt 500 ]; do
+        sleep 0.01
+        count=$((count + 1))
+    done
+fi
+{FAKE} "$@"
+code=$?
+echo "$2" >> {order}
+[ "$2" = NAND2_X1.sp ] && touch {mark}
+exit $code""")
+
+    assert command(inputs, tmp_path, "--ngspice", ngspice,
+                   cells=("INV_X1", "NAND2_X1")) == 0
+    assert order.read_text().split() == ["NAND2_X1.sp", "INV_X1.sp"]
+    figures = printed(capsys)
+    assert [name for name, _ in figures] == [
+        f"{cell}_{figure}" for cell in ("INV_X1", "NAND2_X1")
+        for figure in ("delay_ps", "energy_fJ", "leakage_pW",
+                       "leakage_mean_pW")]
+    assert figures[0] == ("INV_X1_delay_ps", "120")
+    assert figures[4] == ("NAND2_X1_delay_ps", "200")
+    rows = (tmp_path / "out" / "fo4.csv").read_text().splitlines()
+    assert rows[0] == "cell,figure,condition,value,unit"
+    cells = [row.split(",")[0] for row in rows[1:]]
+    assert cells == sorted(cells, key=("INV_X1", "NAND2_X1").index)
+    assert cells.count("INV_X1") == 2 + 2 + 2
 
 
 def test_inverter_schematic_in_ngspice(inputs, tmp_path, capsys):
     assert command(inputs, tmp_path) == 0
-    printed = dict(line.split(" = ") for line in
-                   capsys.readouterr().out.splitlines())
-    assert list(printed) == ["INV_X1_delay_ps", "INV_X1_energy_fJ",
+    figures = dict(printed(capsys))
+    assert list(figures) == ["INV_X1_delay_ps", "INV_X1_energy_fJ",
                              "INV_X1_leakage_pW", "INV_X1_leakage_mean_pW"]
-    assert 50 < float(printed["INV_X1_delay_ps"]) < 300
-    assert 50 < float(printed["INV_X1_energy_fJ"]) < 1000
-    leakiest = float(printed["INV_X1_leakage_pW"])
-    assert 0 < float(printed["INV_X1_leakage_mean_pW"]) < leakiest
+    assert 50 < float(figures["INV_X1_delay_ps"]) < 300
+    assert 50 < float(figures["INV_X1_energy_fJ"]) < 1000
+    leakiest = float(figures["INV_X1_leakage_pW"])
+    assert 0 < float(figures["INV_X1_leakage_mean_pW"]) < leakiest
     assert (tmp_path / "out" / "fo4.csv").is_file()

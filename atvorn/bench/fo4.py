@@ -5,14 +5,15 @@ import argparse
 import itertools
 import math
 import os
-import re
-import subprocess
 import sys
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from atvorn import logic
+from atvorn.logic import LogicError
 from atvorn.netlist import CELLS, NetlistError, read_info
+from atvorn.spice import SimulationError, extracted
+from atvorn.spice.fo4 import Chain, stages
+from atvorn.spice.pool import Pool, Task
 
 # ---- bench timing ----------------------------------------------------------
 # Each edge gets 10 ns to settle, far beyond the slowest FO4 delay at ss, so
@@ -24,11 +25,6 @@ RAMP        = 100e-12
 STEP        = 1e-12
 MAX_STEP    = 10e-12
 SETTLE_BAND = 0.001           # share of the supply from the final rail
-FANOUT      = 4
-TIMEOUT     = 600             # seconds for one ngspice run
-
-OSDI = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
-LINE = re.compile(r"^\s*([a-z][a-z0-9_]*)\s*=\s*(\S+)\s*$", re.IGNORECASE)
 
 
 class BenchError(RuntimeError):
@@ -97,33 +93,28 @@ def greatest(values):
     return key, values[key]
 
 
-# ---- cell function ---------------------------------------------------------
-def sensitised(info):
-    """(pin, side, sense) of every input that moves the output."""
-    try:
-        return list(logic.sensitised(info))
-    except logic.LogicError as error:
-        raise BenchError(str(error)) from None
+# ---- chains and arcs -------------------------------------------------------
+def chains(info, subckt):
+    """The FO4 stage of every sensitised state, one chain each."""
+    if info.kind != "logic":
+        raise BenchError(f"{info.name}: the FO4 bench needs a logic cell")
+    return stages(info, subckt)
 
 
-def arcs(info):
-    """Every input edge that moves the output, both ways, in chain order."""
-    if info.kind != "logic" or len(info.outputs) != 1:
-        raise BenchError(f"{info.name}: the FO4 bench needs a logic cell "
-                         "with one output")
-    found = []
-    for pin, side, sense in sensitised(info):
-        chain = len(found) // 2
-        first = driver_output(sense, source_high=True)
-        found.append(Arc(chain, pin, side, sense, 0, first == 1))
-        found.append(Arc(chain, pin, side, sense, 1, first == 0))
-    if not found:
-        raise BenchError(f"{info.name}: no input moves the output")
-    return found
+def arcs(found):
+    """Both input edges of every chain, in chain order."""
+    edges = []
+    for chain, stage in enumerate(found):
+        first = shaper_output(stage.sense, source_high=True)
+        edges.append(Arc(chain, stage.pin, stage.side, stage.sense, 0,
+                         first == 1))
+        edges.append(Arc(chain, stage.pin, stage.side, stage.sense, 1,
+                         first == 0))
+    return edges
 
 
-def driver_output(sense, source_high):
-    """Level at the driver's output, a copy of the cell, for a source level."""
+def shaper_output(sense, source_high):
+    """Level at the shaper's output, a copy of the cell, for a source level."""
     return int(source_high) if sense > 0 else int(not source_high)
 
 
@@ -131,72 +122,31 @@ def states(info):
     return list(itertools.product((0, 1), repeat=len(info.inputs)))
 
 
-# ---- netlist ---------------------------------------------------------------
-def subckt_ports(text, cell):
-    for line in text.splitlines():
-        words = line.split()
-        if len(words) >= 2 and words[0].lower() == ".subckt" \
-                and words[1] == cell:
-            return words[2:]
-    raise BenchError(f"no .subckt {cell} in the netlist")
-
-
-def instance(name, ports, nodes, cell):
-    missing = [port for port in ports if port not in nodes]
-    if missing:
-        raise BenchError(f"{cell}: no node for ports {missing}")
-    return f"x{name} {' '.join(nodes[port] for port in ports)} {cell}"
-
-
 # ---- deck ------------------------------------------------------------------
-def deck(info, ports, header, netlist):
+def deck(info, subckt, header, netlist):
     """The ngspice deck of one cell, and the names it prints."""
-    if set(ports) != set(info.pins):
-        raise BenchError(f"{info.name}: netlist ports {ports} differ from "
-                         f"the pins {list(info.pins)}")
-    output = info.outputs[0]
-    cell = info.name
-    edges = arcs(info)
-    lines = [f"* FO4 bench of {cell}",
+    found = chains(info, subckt)
+    edges = arcs(found)
+    lines = [f"* FO4 bench of {info.name}",
              f".include {header}",
              f".include {netlist}",
              "",
              "vsupply vdd 0 {vdd}"]
 
     # ---- FO4 chains
-    for chain in sorted({arc.chain for arc in edges}):
-        arc = next(a for a in edges if a.chain == chain)
-        rail = {name: ("vdd" if value else "0") for name, value in arc.side}
-        lines += ["", f"* chain {chain}: {arc.pin} switching, "
-                  + (" ".join(f"{n}={v}" for n, v in arc.side) or "no side input"),
-                  f"vdut_{chain} vdut_{chain} 0 {{vdd}}",
+    for chain, stage in enumerate(found):
+        lines += ["", *Chain(stage, suffix=f"_{chain}").lines(),
                   source(f"vin_{chain}", f"in_{chain}")]
-
-        def stage(name, pin_node, out_node, supply="vdd"):
-            nodes = {**rail, arc.pin: pin_node, output: out_node,
-                     "VDD": supply, "VSS": "0"}
-            return instance(name, ports, nodes, cell)
-
-        lines.append(stage(f"drive_{chain}", f"in_{chain}", f"a_{chain}"))
-        lines.append(stage(f"dut_{chain}", f"a_{chain}", f"y_{chain}",
-                           f"vdut_{chain}"))
-        for load in range(FANOUT):
-            lines.append(stage(f"load_{chain}_{load}", f"y_{chain}",
-                               f"l_{chain}_{load}"))
-            for tail in range(FANOUT):
-                lines.append(stage(f"tail_{chain}_{load}_{tail}",
-                                   f"l_{chain}_{load}",
-                                   f"t_{chain}_{load}_{tail}"))
 
     # ---- leakage states
     lines += ["", "* leakage states, one copy and supply each"]
     for index, state in enumerate(states(info)):
         nodes = {name: ("vdd" if value else "0")
                  for name, value in zip(info.inputs, state)}
-        nodes.update({output: f"q_{index}", "VDD": f"vleak_{index}",
-                      "VSS": "0"})
+        nodes.update({info.outputs[0]: f"q_{index}",
+                      "VDD": f"vleak_{index}", "VSS": "0"})
         lines.append(f"vleak_{index} vleak_{index} 0 {{vdd}}")
-        lines.append(instance(f"leak_{index}", ports, nodes, cell))
+        lines.append(extracted.instance(f"leak_{index}", subckt, nodes))
 
     # ---- analyses and measures
     # Measures print their own lines, so each result is copied to a plain
@@ -225,7 +175,7 @@ def deck(info, ports, header, netlist):
             f"td={start:g} {targ}=1",
             f"meas tran m_settle_{key} when v(y_{arc.chain})=$&{band} "
             f"from={start:g} to={end:g} cross=last",
-            f"meas tran m_charge_{key} integ i(vdut_{arc.chain}) "
+            f"meas tran m_charge_{key} integ i(vvdut_{arc.chain}) "
             f"from={start:g} to=$&m_settle_{key}"]
         for measure in ("delay", "settle", "charge"):
             control.append(f"let {measure}_{key} = m_{measure}_{key}")
@@ -242,38 +192,14 @@ def source(name, node):
     return f"{name} {node} 0 pwl({text})"
 
 
-# ---- reading ngspice output ------------------------------------------------
-def read_values(text, names):
-    """The named values that ngspice printed, each exactly once."""
-    wanted = {name.lower() for name in names}
-    found = {}
-    for line in text.splitlines():
-        match = LINE.match(line)
-        if not match or match.group(1).lower() not in wanted:
-            continue
-        name = match.group(1).lower()
-        if name in found:
-            raise BenchError(f"{name} printed twice")
-        try:
-            value = float(match.group(2))
-        except ValueError:
-            raise BenchError(f"{name}: cannot read {match.group(2)!r}")
-        if not math.isfinite(value):
-            raise BenchError(f"{name}: value {match.group(2)} is not finite")
-        found[name] = value
-    missing = [name for name in names if name.lower() not in found]
-    if missing:
-        raise BenchError(f"no value for {', '.join(missing)}")
-    return found
-
-
-def result(info, values):
+# ---- results ---------------------------------------------------------------
+def result(info, subckt, values):
     """Delays, energies and leakage of one cell from its printed values."""
     outcome = CellResult(info.name)
     supply = values["supply"]
     for index, state in enumerate(states(info)):
         outcome.leakage[state] = -supply * values[f"current_{index}"]
-    for arc in arcs(info):
+    for arc in arcs(chains(info, subckt)):
         start = (FIRST_EDGE, SECOND_EDGE)[arc.edge]
         settle = values[f"settle_{arc.key}"]
         if settle <= start:
@@ -291,46 +217,22 @@ def result(info, values):
 
 
 # ---- running ---------------------------------------------------------------
-def spiceinit(kit):
-    lines = []
-    for name in OSDI:
-        path = Path(kit) / "libs.tech" / "ngspice" / "osdi" / name
-        if not path.is_file():
-            raise BenchError(f"kit model file not found: {path}")
-        lines.append(f"osdi '{path}'")
-    return "\n".join(lines) + "\n"
+def simulate(cells, header, netlist, folder, ngspice="ngspice"):
+    """Results of every cell, run side by side, in the order given."""
+    subckts = extracted.read(netlist)
+    header, netlist = Path(header).resolve(), Path(netlist).resolve()
+    benches, tasks = [], []
+    for info in cells:
+        if info.name not in subckts:
+            raise BenchError(f"no .subckt {info.name} in {netlist}")
+        text, names = deck(info, subckts[info.name], header, netlist)
+        benches.append((info, subckts[info.name]))
+        tasks.append(Task(info.name, text, names))
 
-
-def simulate(info, header, netlist, folder, kit, ngspice="ngspice"):
-    text = Path(netlist).read_text()
-    ports = subckt_ports(text, info.name)
-    folder = Path(folder) / info.name
-    folder.mkdir(parents=True, exist_ok=True)
-    body, names = deck(info, ports, Path(header).resolve(),
-                       Path(netlist).resolve())
-    (folder / "fo4.sp").write_text(body)
-    (folder / ".spiceinit").write_text(spiceinit(kit))
-
-    # ngspice reads .spiceinit from its working folder, so it runs there
-    environment = dict(os.environ, OMP_NUM_THREADS="1")
-    try:
-        run = subprocess.run([ngspice, "-b", "fo4.sp"], cwd=folder,
-                             capture_output=True, text=True,
-                             timeout=TIMEOUT, env=environment)
-    except FileNotFoundError:
-        raise BenchError(f"{ngspice} not found")
-    except subprocess.TimeoutExpired:
-        raise BenchError(f"{info.name}: ngspice ran past {TIMEOUT} s")
-    log = run.stdout + run.stderr
-    (folder / "fo4.log").write_text(log)
-    if run.returncode != 0:
-        raise BenchError(f"{info.name}: ngspice exited with "
-                         f"{run.returncode}, see {folder / 'fo4.log'}")
-    errors = [line for line in log.splitlines()
-              if re.match(r"\s*error", line, re.IGNORECASE)]
-    if errors:
-        raise BenchError(f"{info.name}: ngspice reported {errors[0].strip()}")
-    return result(info, read_values(run.stdout, names))
+    jobs = min(len(tasks), len(os.sched_getaffinity(0)))
+    pool = Pool(Path(folder) / "runs", jobs, ngspice)
+    return [result(info, subckt, run.values)
+            for (info, subckt), run in zip(benches, pool.map(tasks))]
 
 
 # ---- figures ---------------------------------------------------------------
@@ -370,7 +272,6 @@ def main(argv=None):
     parser.add_argument("--ngspice", default="ngspice")
     args = parser.parse_args(argv)
 
-    kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
     try:
         for name, value in (("--header", args.header),
                             ("--netlist", args.netlist), ("--out", args.out)):
@@ -380,14 +281,16 @@ def main(argv=None):
         for path in (args.header, args.netlist):
             if not Path(path).is_file():
                 raise BenchError(f"file not found: {path}")
+        cells = [read_info(Path(args.cells_dir) / cell / "cell.toml")
+                 for cell in args.cells]
+        outcomes = simulate(cells, args.header, args.netlist, args.out,
+                            args.ngspice)
         printed, rows = [], []
-        for cell in args.cells:
-            info = read_info(Path(args.cells_dir) / cell / "cell.toml")
-            outcome = simulate(info, args.header, args.netlist, args.out,
-                               kit, args.ngspice)
+        for info, outcome in zip(cells, outcomes):
             printed += figures(outcome)
             rows += details(outcome, info.inputs)[0 if not rows else 1:]
-    except (BenchError, NetlistError, OSError) as error:
+    except (BenchError, LogicError, NetlistError, SimulationError,
+            OSError) as error:
         print(f"fo4: {error}", file=sys.stderr)
         return 1
 

@@ -29,7 +29,7 @@ The worst energy per transition has no limit and is recorded only.
 
 ## 3. Testbench
 
-The testbench is atvorn/bench/fo4.py, run by signoff as the bench `fo4` once per corner around the netlist and model header that signoff supplies. Each cell is simulated in one ngspice run on one thread.
+The testbench is atvorn/bench/fo4.py, run by signoff as the bench `fo4` once per corner around the netlist and model header that signoff supplies. Its FO4 chains come from the chain builder of the simulation layer (Atvorn Simulation Layer, section 4). Each cell is simulated in one ngspice run on one thread, with the kit's .spiceinit copied beside the deck, and the cells of one corner run in parallel.
 
 An ideal ramp drives a copy of the cell, which drives the cell under test. The cell under test drives four copies of itself, and each of these drives four more. All copies are driven on the switching pin. Inputs that do not switch are tied to their non-controlling level (high for NAND2_X1, low for NOR2_X1), and every input that can move the output is switched in its own chain. Only the cell under test is fed from its own supply source, so the energy is that cell's alone. The bench settings are listed below.
 
@@ -50,7 +50,7 @@ The figures are defined as follows.
 
 On a falling output the energy can be slightly negative, because the rising input returns charge to the supply through its extracted capacitance to VDD. In this run the worst energy of every cell is that of a rising output.
 
-A settle measure that is not found within 10 ns of the edge, a missing or unreadable value, an ngspice error line or a non-zero exit stops the bench with a non-zero exit, so signoff fails the rows. Each run leaves fo4.csv with every edge and state, and the deck and log of each cell, in build/signoff/atvorn/spec/fo4/CORNER/.
+A settle measure that is not found within 10 ns of the edge, a missing or unreadable value, an ngspice error line or a non-zero exit stops the bench with a non-zero exit, so signoff fails the rows. Each run leaves fo4.csv with every edge and state in build/signoff/atvorn/spec/fo4/CORNER/, and the deck and log of each cell (CELL.sp, CELL.log) in one of its worker folders, runs/workerN/.
 
 ## 4. Measured Values
 
