@@ -268,11 +268,16 @@ def test_drive_deck_chain_is_the_fo4_chain(tmp_path, name):
     path = netlist_file(tmp_path, cell)
     task = decks.drive_task(cell, TT, path, 2e-14, f"tt_drive_{name}_4")
     stage = fo4.stages(cell, extracted.netlist(path, name))[0]
-    chain = fo4.Chain(stage, shaper_load=4, load=2e-14).lines()
+    chain = fo4.Chain(stage, shaper_load=4, load=2e-14,
+                      own_supply=False).lines()
     lines = task.deck.splitlines()
     start = lines.index(chain[0])
     assert lines[start:start + len(chain)] == chain
     assert sum(line.startswith("x") for line in lines) == 5
+
+    # one supply, as in the committed deck: a second ideal source moves the
+    # solver's time points and the slews in their fifth digit
+    assert not any("vdut" in line for line in lines)
     assert all(line in lines for line in DRIVE_LINES)
     assert task.values == ["rise", "fall"]
 

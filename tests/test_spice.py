@@ -451,6 +451,14 @@ def test_chain_with_capacitor_and_loaded_shaper(tmp_path):
     assert "cload y 0 2.500000e-14" in lines
 
 
+def test_chain_on_the_common_supply(tmp_path):
+    stage = fo4.stages(read_info(CELLS / "NAND2_X1" / "cell.toml"),
+                       nand2(tmp_path))[0]
+    lines = fo4.Chain(stage, "_2", own_supply=False).lines()
+    assert "xdut_2 a_2 vdd y_2 vdd 0 NAND2_X1" in lines
+    assert not any("vdut" in line for line in lines)
+
+
 def test_chain_without_shaper(tmp_path):
     stage = fo4.stages(read_info(CELLS / "NAND2_X1" / "cell.toml"),
                        nand2(tmp_path))[0]

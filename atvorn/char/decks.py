@@ -179,9 +179,10 @@ def stage(info, netlist, name="STAGE"):
 
 
 def drive_chain(info, netlist, load):
-    """Shaper loaded by the cell and three copies, the cell, a capacitor."""
+    """Shaper loaded by the cell and three copies, the cell on vdd, a
+    capacitor."""
     return fo4.Chain(first_stage(info, netlist), shaper_load=SHAPER_LOAD,
-                     load=load)
+                     load=load, own_supply=False)
 
 
 def drive_task(info, corner, netlist, load, name):

@@ -65,6 +65,7 @@ class Chain:
     fanout: int = FANOUT         # copies on y
     tails: int = FANOUT          # copies on each load
     load: float = None           # capacitor on y in place of the copies
+    own_supply: bool = True      # vdut source for the cell under test
 
     def node(self, name):
         return f"{name}{self.suffix}"
@@ -79,9 +80,11 @@ class Chain:
             raise SimulationError(f"chain{self.suffix}: load {self.load!r} "
                                   "is not a positive capacitance")
         stage, node = self.stage, self.node
-        supply = node("vdut")
-        lines = [f"* chain{self.suffix}: {stage.label()}",
-                 f"v{supply} {supply} 0 {{vdd}}"]
+        lines = [f"* chain{self.suffix}: {stage.label()}"]
+        supply = "vdd"
+        if self.own_supply:
+            supply = node("vdut")
+            lines.append(f"v{supply} {supply} 0 {{vdd}}")
 
         # ---- shaper and its side copies
         if self.shaper:
