@@ -6,7 +6,7 @@ Every Liberty table of the library is indexed by input slew and output load. The
 
 The slew index runs from the least slew of the strongest driver at one unit load to the greatest slew of the weakest driver at its largest fanout. The load index runs from one unit load to the largest fanout of the strongest drive. The FO4 slew and load of each drive strength are grid points. The remaining points are shared out among the gaps by their log length and placed geometrically, and every value is rounded to four digits. Adding a cell of another drive adds its FO4 point and moves the ends.
 
-The figures below come from `make characterise` on 2026-12-20, sources at commit 192c0e1.
+The figures below come from `make characterise` on 2026-12-20, sources at commit 83a5a5f.
 
 ## 1 Corner tt (3.30 V, 25 C)
 
@@ -30,13 +30,13 @@ The benches gave the results below, from which the ends and FO4 points were take
 - FO4 of drive 1: INV_X1 at 4 unit loads, output slew rise 282.71 ps, fall 275.41 ps
 - drive bench: INV_X1 at 1 unit loads, rise 138.12 ps, fall 134.45 ps
 - drive bench: INV_X1 at 4 unit loads, rise 282.71 ps, fall 275.41 ps
-- drive bench: INV_X1 at 16 unit loads, rise 899.32 ps, fall 872.06 ps
+- drive bench: INV_X1 at 16 unit loads, rise 899.32 ps, fall 872.05 ps
 - drive bench: NAND2_X1 at 1 unit loads, rise 155.70 ps, fall 158.62 ps
 - drive bench: NAND2_X1 at 4 unit loads, rise 307.36 ps, fall 283.58 ps
 - drive bench: NAND2_X1 at 16 unit loads, rise 924.09 ps, fall 761.70 ps
 - drive bench: NOR2_X1 at 1 unit loads, rise 162.17 ps, fall 192.85 ps
 - drive bench: NOR2_X1 at 4 unit loads, rise 302.19 ps, fall 338.59 ps
-- drive bench: NOR2_X1 at 16 unit loads, rise 896.23 ps, fall 937.93 ps
+- drive bench: NOR2_X1 at 16 unit loads, rise 896.18 ps, fall 937.93 ps
 
 ## 2 Corner ss (2.97 V, 125 C)
 
@@ -56,14 +56,14 @@ The benches gave the results below, from which the ends and FO4 points were take
 
 - unit load: INV_X1 input, rising 4.9847 fF, falling 4.9844 fF
 - least slew: INV_X1 at one unit load, 204.54 ps
-- greatest slew: NAND2_X1 at 16 unit loads, 1435.73 ps
+- greatest slew: NAND2_X1 at 16 unit loads, 1435.72 ps
 - FO4 of drive 1: INV_X1 at 4 unit loads, output slew rise 434.22 ps, fall 409.09 ps
 - drive bench: INV_X1 at 1 unit loads, rise 206.88 ps, fall 204.54 ps
 - drive bench: INV_X1 at 4 unit loads, rise 434.22 ps, fall 409.09 ps
 - drive bench: INV_X1 at 16 unit loads, rise 1394.45 ps, fall 1264.47 ps
 - drive bench: NAND2_X1 at 1 unit loads, rise 241.70 ps, fall 246.21 ps
 - drive bench: NAND2_X1 at 4 unit loads, rise 478.50 ps, fall 439.85 ps
-- drive bench: NAND2_X1 at 16 unit loads, rise 1435.73 ps, fall 1170.96 ps
+- drive bench: NAND2_X1 at 16 unit loads, rise 1435.72 ps, fall 1170.96 ps
 - drive bench: NOR2_X1 at 1 unit loads, rise 240.95 ps, fall 289.30 ps
 - drive bench: NOR2_X1 at 4 unit loads, rise 463.30 ps, fall 502.57 ps
 - drive bench: NOR2_X1 at 16 unit loads, rise 1397.64 ps, fall 1363.75 ps
