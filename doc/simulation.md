@@ -32,7 +32,7 @@ imports `cli`.
 | `atvorn.logic` | nothing of the project |
 | `atvorn.bench` | `atvorn.spice`, `atvorn.logic`, `atvorn.netlist` |
 | `atvorn.study.supply` | `atvorn.spice`, `atvorn.logic`, `atvorn.netlist`, `atvorn.runs` |
-| `atvorn.char` | `atvorn.spice`, `atvorn.logic`, `atvorn.library`, `atvorn.netlist`, `atvorn.views.verilog` (Liberty reading) |
+| `atvorn.char` | `atvorn.spice`, `atvorn.logic`, `atvorn.library`, `atvorn.netlist` |
 | `atvorn.char.hand` | as `atvorn.char`, and `atvorn.study.supply` for the FO4 run and the trace helpers of the energy comparison |
 | `atvorn.views` | `atvorn.logic`, `atvorn.netlist` |
 | `atvorn.cli` | `atvorn.library`, `atvorn.layout`, `atvorn.views` |
@@ -122,8 +122,14 @@ bench's. The users of the builder are listed in the table below.
 |---|---|---|---|
 | signoff `[[bench]]` fo4 | FO4, one chain per sensitised state in one deck | two edges, at 1 ns and 11 ns, 100 ps ramps | delay, settling, charge of vdut, leakage copies |
 | supply study | FO4, one chain per run | one edge at 0, 50 ps ramp, window doubled | levels and crossings from `wrdata` |
-| characteriser drive benches | the first sensitised state, shaper loaded by the cell and three more copies, a capacitor of 1, 4 x drive or 16 x drive unit loads in place of the loads | two edges, at 50 ps and 10 ns, 100 ps ramps | output slew, 10 % to 90 % |
+| characteriser drive benches | the first sensitised state, shaper loaded by the cell and three more copies, the cell on vdd, a capacitor of 1, 4 x drive or 16 x drive unit loads in place of the loads | two edges, at 50 ps and 10 ns, 100 ps ramps | output slew, 10 % to 90 % |
 | INV_X1 hand comparison | no shaper, the ramp drives a | one edge at the characterised slew | energy |
+
+The drive bench measures no supply current, so its cell under test stays on
+vdd as in the committed deck it replaced. A second ideal source of the same
+value changes the solver's time points, and it moved three of the bench's
+slews in their fifth digit and with them the index comment of the Liberty
+files.
 
 The first sensitised state is that of the first input in the cell's order,
 with the other inputs' levels counted up in binary, and it sets the drive
