@@ -236,7 +236,7 @@ signoff/atvorn.toml, whose last line must be SIGNOFF PASS.
 
 | Folder | Contents |
 |---|---|
-| atvorn/ | the generator package, the own geometry checks, the FO4 testbench, the studies and the characteriser |
+| atvorn/ | the generator package, the own geometry checks, the FO4 testbench, the studies, the characteriser and the simulation layer (atvorn/spice) that starts every ngspice run |
 | block/ | the block's RTL, Yosys script and cell map, OpenROAD flow and GDS merge |
 | spec/ | row template and hardening rules |
 | cells/CELL/ | hand-written schematic and cell description |
