@@ -10,8 +10,9 @@ from atvorn.char import hand
 from atvorn.char.data import (Arc, CellData, Corner, DataError, Index,
                               Leakage, save_cell, save_index)
 from atvorn.char.hand import HandError
+from atvorn.spice import extracted
+from atvorn.spice.pool import Result, Task
 from atvorn.study import supply
-from atvorn.study.supply import StudyError
 
 # Figures of the INV_X1 run at tt, 3.3 V, in J, F and C.
 ENERGY      = {"rise": 50.555e-15, "fall": -3.057e-15}
@@ -233,7 +234,11 @@ XMP0 Y A VDD VDD sg13_hv_pmos w=1.4u l=0.4u ng=1 m=1
 def netlist(tmp_path, text=INVERTER, name="INV_X1.spice"):
     path = tmp_path / name
     path.write_text(text)
-    return supply.read_netlist(path)
+    return extracted.netlist(path, "INV_X1")
+
+
+def schematic():
+    return extracted.netlist(hand.SCHEMATIC, "INV_X1")
 
 
 @pytest.mark.parametrize("order", ["Cw1 A Y 0.5e-15", "Cw1 Y A 0.5e-15"])
@@ -274,23 +279,12 @@ def test_no_width(tmp_path):
         hand.gated(netlist(tmp_path, INVERTER.replace(" w=0.6u", "")), "A")
 
 
-@pytest.mark.parametrize("old, new", [("Cw0 A VSS 1e-15", "R0 A VSS 10"),
-                                      ("w=0.6u", "w=wide")])
-def test_netlist_garbled(tmp_path, old, new):
-    with pytest.raises(StudyError):
-        netlist(tmp_path, INVERTER.replace(old, new))
-
-
-def test_netlist_missing(tmp_path):
-    with pytest.raises(StudyError, match="no extracted netlist"):
-        supply.read_netlist(tmp_path / "INV_X1.spice")
-
-
 # ---- gate charge run -------------------------------------------------------
 def test_gate_deck():
-    deck = hand.gate_deck(supply.read_netlist(hand.SCHEMATIC), "A",
-                          279.1e-12)
-    assert ".lib cornerMOShv.lib mos_tt" in deck
+    deck = hand.gate_deck(schematic(), "A", 279.1e-12)
+    assert deck.splitlines()[:4] == ["* INV_X1 gate charge of A, tt",
+                                     ".lib cornerMOShv.lib mos_tt",
+                                     ".temp 25", ".param vdd=3.3"]
     assert "set num_threads = 1" in deck
     assert "XM0 y g0 0 0 sg13_hv_nmos w=6e-07 l=4.5e-07 ng=1 m=1 " \
         "pre_layout=0" in deck
@@ -334,8 +328,7 @@ def gate_trace(stop=2.4e-9, charges=GATE_CHARGE, final=0.0):
 
 
 def test_gate_charges():
-    charges = hand.gate_charges(gate_trace(), supply.read_netlist(
-        hand.SCHEMATIC), "A")
+    charges = hand.gate_charges(gate_trace(), schematic(), "A")
     assert [charge[:3] for charge in charges] == [
         ("nmos", pytest.approx(0.6e-6), pytest.approx(0.45e-6)),
         ("pmos", pytest.approx(1.4e-6), pytest.approx(0.4e-6))]
@@ -345,19 +338,17 @@ def test_gate_charges():
 
 @pytest.mark.parametrize("final, accepted", [(0.032, True), (0.034, False)])
 def test_gate_charge_output_settled(final, accepted):
-    schematic = supply.read_netlist(hand.SCHEMATIC)
     if accepted:
-        hand.gate_charges(gate_trace(final=final), schematic, "A")
+        hand.gate_charges(gate_trace(final=final), schematic(), "A")
         return
     with pytest.raises(HandError, match="does not swing"):
-        hand.gate_charges(gate_trace(final=final), schematic, "A")
+        hand.gate_charges(gate_trace(final=final), schematic(), "A")
 
 
 @pytest.mark.parametrize("charges", [(0.0, 5e-15), (4e-15, -1e-16)])
 def test_gate_charge_not_positive(charges):
     with pytest.raises(HandError, match="takes"):
-        hand.gate_charges(gate_trace(charges=charges),
-                          supply.read_netlist(hand.SCHEMATIC), "A")
+        hand.gate_charges(gate_trace(charges=charges), schematic(), "A")
 
 
 @pytest.mark.parametrize("column", ["v(y)", "i(vg1)", "time"])
@@ -365,7 +356,7 @@ def test_gate_charge_missing_column(column):
     trace = gate_trace()
     del trace[column]
     with pytest.raises(HandError, match="has no"):
-        hand.gate_charges(trace, supply.read_netlist(hand.SCHEMATIC), "A")
+        hand.gate_charges(trace, schematic(), "A")
 
 
 # ---- stored results --------------------------------------------------------
@@ -477,9 +468,9 @@ def bench_trace(deck, vdd=3.3):
     """Ideal edges of the fanout-of-four bench, timed from the deck's own
     ramp and window, drawing STUDY_DRAWN from the cell's supply."""
     title = deck.splitlines()[0]
-    edge = "rise" if " A rise" in title else "fall"
+    edge = "rise" if "output rise" in title else "fall"
     window = float(re.search(r"^tran \S+ (\S+)", deck, re.M).group(1))
-    ramp = float(re.search(r"^VIN a 0 PWL\(0 \S+ (\S+) ", deck,
+    ramp = float(re.search(r"^vin a 0 PWL\(0 \S+ (\S+) ", deck,
                            re.M).group(1))
     times = [k * window / 400 for k in range(401)]
     up = edge == "rise"
@@ -487,25 +478,55 @@ def bench_trace(deck, vdd=3.3):
             "v(a)": wave(times, 0.0, ramp, not up),
             "v(y)": wave(times, ramp / 2, 0.1e-9, up),
             "v(l1)": wave(times, ramp / 2 + 0.1e-9, 0.1e-9, not up),
-            "v(m11)": wave(times, ramp / 2 + 0.2e-9, 0.1e-9, up),
-            "i(vcell)": pulse(times, STUDY_DRAWN[edge] / vdd)}
+            "v(t1_1)": wave(times, ramp / 2 + 0.2e-9, 0.1e-9, up),
+            "i(vvdut)": pulse(times, STUDY_DRAWN[edge] / vdd)}
+
+
+def dc_table(vdd=3.3):
+    """Inverter chain without shaper, input at 0 and at VDD."""
+    return {"v-sweep": [0.0, vdd], "v(a)": [0.0, vdd], "v(y)": [vdd, 0.0],
+            "v(l1)": [0.0, vdd], "v(t1_1)": [vdd, 0.0]}
 
 
 class Runner:
-    """Stands in for ngspice, with the Recorder's traces and count."""
+    """Stands in for the pool, with the Recorder's traces and count."""
 
     def __init__(self):
         self.traces, self.count = {}, 0
 
-    def run(self, deck, output="bench.dat"):
-        if output == "gate.dat":
-            stop = float(re.search(r"^tran \S+ (\S+)", deck, re.M).group(1))
-            columns = gate_trace(stop)
+    def run(self, task):
+        if task.tables == ["gate.dat"]:
+            stop = float(re.search(r"^tran \S+ (\S+)", task.deck,
+                                   re.M).group(1))
+            tables = {"gate.dat": gate_trace(stop)}
         else:
-            columns = bench_trace(deck)
+            tables = {"bench.dat": bench_trace(task.deck),
+                      "dc.dat": dc_table()}
         self.count += 1
-        self.traces[deck] = columns
-        return columns
+        self.traces[task.deck] = tables
+        return Result({}, tables)
+
+
+class Pool:
+    """Stands in for the shared pool, one fixed table per run."""
+
+    def __init__(self):
+        self.count = 0
+
+    def run(self, task):
+        self.count += 1
+        return Result({}, {"gate.dat": {"time": [0.0, float(self.count)]}})
+
+
+def test_recorder_keeps_tables_by_deck():
+    recorder = hand.Recorder(Pool())
+    first = recorder.run(Task("one", "* first", tables=["gate.dat"]))
+    recorder.run(Task("two", "* second", tables=["gate.dat"]))
+    recorder.run(Task("one", "* first", tables=["gate.dat"]))
+    assert recorder.count == 3
+    assert first.tables["gate.dat"]["time"] == [0.0, 1.0]
+    assert recorder.traces == {"* first": {"gate.dat": {"time": [0.0, 3.0]}},
+                               "* second": {"gate.dat": {"time": [0.0, 2.0]}}}
 
 
 def figures(lines):
@@ -552,9 +573,9 @@ def test_run_capacitance_hand(tmp_path):
 
 def test_run_bench_at_the_grid_slew(tmp_path):
     lines, runner = run_with_fakes(tmp_path)
-    decks = [deck for deck in runner.traces if "fanout-of-four" in deck]
+    decks = [deck for deck in runner.traces if "FO4 supply point" in deck]
     assert len(decks) == 2
-    assert all("ramp 3.488750e-10 s on a" in deck and "XDRIVE" not in deck
+    assert all("ramp 3.488750e-10 s on a" in deck and "xshaper" not in deck
                for deck in decks)
     assert any(line.startswith("output rise") and "279.1 ps" in line
                and "slew[1]" in line and "load[1]" in line
@@ -574,16 +595,22 @@ def test_cli_no_netlist(tmp_path, capsys):
     assert hand.main(["--store", str(tmp_path / "store"), "--netlists",
                       str(tmp_path / "netlists"), "--out",
                       str(tmp_path / "runs")]) == 1
-    assert "no extracted netlist" in capsys.readouterr().err
+    assert "INV_X1.spice: no netlist" in capsys.readouterr().err
     assert not (tmp_path / "runs").exists()
 
 
-def test_cli_garbled_netlist(tmp_path, capsys):
+@pytest.mark.parametrize("old, new, says", [
+    ("Cw0 A VSS 1e-15", "Cw0 A VSS",    "unparsed line"),
+    ("Cw0 A VSS 1e-15", "R0 A VSS 10",  "unparsed line"),
+    ("w=0.6u",          "w=wide",       "unreadable value"),
+])
+def test_cli_garbled_netlist(tmp_path, capsys, old, new, says):
     store(tmp_path / "store")
     (tmp_path / "netlists").mkdir()
     (tmp_path / "netlists" / "INV_X1.spice").write_text(
-        INVERTER.replace("Cw0 A VSS 1e-15", "Cw0 A VSS"))
+        INVERTER.replace(old, new))
     assert hand.main(["--store", str(tmp_path / "store"), "--netlists",
                       str(tmp_path / "netlists"), "--out",
                       str(tmp_path / "runs")]) == 1
-    assert "unparsed line" in capsys.readouterr().err
+    assert says in capsys.readouterr().err
+    assert not (tmp_path / "runs").exists()

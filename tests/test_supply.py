@@ -3,19 +3,24 @@
 # ----------------------------------------------------------------------------
 import json
 import re
+import shutil
 import subprocess
 import xml.etree.ElementTree as ElementTree
+from dataclasses import asdict
 from pathlib import Path
-from types import SimpleNamespace
 
 import pytest
 
 from atvorn import ROOT
+from atvorn.netlist import CELLS, read_info
+from atvorn.spice import extracted, fo4, kit
+from atvorn.spice.pool import Pool, Result
 from atvorn.study import supply
 from atvorn.study.supply import StudyError
 
 STEP     = supply.STEP
 NETLISTS = Path(__file__).resolve().parent / "cases" / "supply"
+NODES    = ("a", "y", "l1", "t1_1")
 
 
 # ---- agreement of bisection and sweep ---------------------------------------
@@ -139,21 +144,26 @@ def test_sweep_supplies():
 
 
 # ---- judgement of an edge --------------------------------------------------
-def trace(vdd=1.0, final=1.0, settle=0.2e-9, window=2e-9, drift=None):
-    """Rising cell output, falling driver and first load rank."""
+def trace(vdd=1.0, final=None, settle=0.2e-9, window=2e-9, drift=None,
+          edge="rise", sense=-1):
+    """Edge of the cell's output y, with a, l1 and t1_1 moving in turn."""
     times = [index * window / 100 for index in range(101)]
+    high = edge == "rise"
+    ends = {"a": high == (sense > 0), "y": high, "l1": high == (sense > 0),
+            "t1_1": high}
 
-    def ramp(high, at):
-        values = []
-        for time in times:
-            share = min(max((time - at) / settle, 0.0), 1.0)
-            values.append(share * high if high else vdd - share * vdd)
-        return values
+    def ramp(node, at):
+        bottom = 0.0 if ends[node] else vdd
+        top = vdd - bottom
+        if node == "y" and final is not None:
+            top = final
+        return [bottom + min(max((time - at) / settle, 0.0), 1.0)
+                * (top - bottom) for time in times]
 
-    columns = {"time": times, "v(a)": ramp(0.0, 0.0),
-               "v(y)": ramp(final, 0.05e-9), "v(l1)": ramp(0.0, 0.1e-9),
-               "v(m11)": ramp(vdd, 0.15e-9),
-               "i(vcell)": [-1e-6 if time < 0.4e-9 else -1e-12
+    columns = {"time": times, "v(a)": ramp("a", 0.0),
+               "v(y)": ramp("y", 0.05e-9), "v(l1)": ramp("l1", 0.1e-9),
+               "v(t1_1)": ramp("t1_1", 0.15e-9),
+               "i(vvdut)": [-1e-6 if time < 0.4e-9 else -1e-12
                             for time in times]}
     if drift is not None:
         columns["v(y)"][-1] = drift
@@ -161,50 +171,62 @@ def trace(vdd=1.0, final=1.0, settle=0.2e-9, window=2e-9, drift=None):
 
 
 def test_judge_working():
-    edge, _ = supply.judge(trace(), 1.0, "A", "rise", 2e-9)
-    assert edge.working and edge.delay == pytest.approx(0.05e-9, rel=0.05, abs=0)
+    edge, _ = supply.judge(trace(), 1.0, "A", -1, "rise", 2e-9)
+    assert edge.working and edge.delay == pytest.approx(0.05e-9, rel=0.05,
+                                                        abs=0)
 
 
 def test_judge_just_outside_band():
-    edge, longer = supply.judge(trace(final=0.899), 1.0, "A", "rise", 2e-9)
+    edge, longer = supply.judge(trace(final=0.899), 1.0, "A", -1, "rise",
+                                2e-9)
     assert not edge.working and longer
 
 
 def test_judge_just_inside_band():
-    edge, _ = supply.judge(trace(final=0.901), 1.0, "A", "rise", 2e-9)
+    edge, _ = supply.judge(trace(final=0.901), 1.0, "A", -1, "rise", 2e-9)
     assert edge.working
 
 
 def test_judge_drifts_off():
-    edge, longer = supply.judge(trace(drift=0.85), 1.0, "A", "rise", 2e-9)
+    edge, longer = supply.judge(trace(drift=0.85), 1.0, "A", -1, "rise",
+                                2e-9)
     assert not edge.working and longer
 
 
 def test_judge_wrong_start_is_final():
     columns = trace()
     columns["v(l1)"][0] = 0.5
-    edge, longer = supply.judge(columns, 1.0, "A", "rise", 2e-9)
+    edge, longer = supply.judge(columns, 1.0, "A", -1, "rise", 2e-9)
     assert not edge.working and not longer
 
 
 def test_judge_short_window():
     edge, longer = supply.judge(trace(window=0.4e-9, settle=0.02e-9), 1.0,
-                                "A", "rise", 0.4e-9)
+                                "A", -1, "rise", 0.4e-9)
     assert not edge.working and longer
 
 
-@pytest.mark.parametrize("column", ["v(y)", "i(vcell)", "time"])
+@pytest.mark.parametrize("edge", ["rise", "fall"])
+def test_judge_follows_the_sense_of_the_stage(edge):
+    buffer = trace(edge=edge, sense=1)
+    found, _ = supply.judge(buffer, 1.0, "A", 1, edge, 2e-9)
+    assert found.working
+    found, longer = supply.judge(buffer, 1.0, "A", -1, edge, 2e-9)
+    assert not found.working and not longer and "a starts" in found.reason
+
+
+@pytest.mark.parametrize("column", ["v(y)", "v(t1_1)", "i(vvdut)", "time"])
 def test_judge_missing_column(column):
     columns = trace()
     del columns[column]
     with pytest.raises(StudyError):
-        supply.judge(columns, 1.0, "A", "rise", 2e-9)
+        supply.judge(columns, 1.0, "A", -1, "rise", 2e-9)
 
 
 def test_judge_truncated_run():
     columns = {name: values[:50] for name, values in trace().items()}
     with pytest.raises(StudyError):
-        supply.judge(columns, 1.0, "A", "rise", 2e-9)
+        supply.judge(columns, 1.0, "A", -1, "rise", 2e-9)
 
 
 @pytest.mark.parametrize("fraction, accepted", [(0.9995, True),
@@ -214,34 +236,132 @@ def test_judge_run_end(fraction, accepted):
     columns["time"] = [time * fraction for time in columns["time"]]
     if not accepted:
         with pytest.raises(StudyError):
-            supply.judge(columns, 1.0, "A", "rise", 2e-9)
+            supply.judge(columns, 1.0, "A", -1, "rise", 2e-9)
         return
-    edge, _ = supply.judge(columns, 1.0, "A", "rise", 2e-9)
+    edge, _ = supply.judge(columns, 1.0, "A", -1, "rise", 2e-9)
     assert edge.working and edge.end == columns["time"][-1]
 
 
-# ---- window ladder ---------------------------------------------------------
+# ---- final levels ----------------------------------------------------------
+def test_levels_of_an_inverting_and_a_following_stage():
+    assert supply.levels("rise", -1) == {"a": False, "y": True,
+                                         "l1": False, "t1_1": True}
+    assert supply.levels("fall", 1) == dict.fromkeys(NODES, False)
+
+
+@pytest.mark.parametrize("edge, sense, shaper, expected", [
+    ("rise", -1, True,  True),
+    ("rise", -1, False, False),
+    ("fall", -1, False, True),
+    ("rise", 1,  True,  True),
+    ("rise", 1,  False, True),
+    ("fall", 1,  True,  False),
+])
+def test_source_level(edge, sense, shaper, expected):
+    assert supply.source_level(edge, sense, shaper) is expected
+
+
+# ---- DC levels -------------------------------------------------------------
+def dc_table(vdd=1.0, low=(1, 0, 1, 0)):
+    """DC result with the source at 0 and at vdd; low holds the levels of
+    a, y, l1 and t1_1 with the source at 0."""
+    table = {"v-sweep": [0.0, vdd]}
+    for node, level in zip(NODES, low):
+        table[f"v({node})"] = [level * vdd, (1 - level) * vdd]
+    return table
+
+
+@pytest.mark.parametrize("sense, shaper, low", [(-1, True,  (1, 0, 1, 0)),
+                                                (-1, False, (0, 1, 0, 1)),
+                                                (1,  True,  (0, 0, 0, 0)),
+                                                (1,  False, (0, 0, 0, 0))])
+def test_dc_levels_at_their_rails(sense, shaper, low):
+    assert supply.dc_levels(dc_table(3.3, low), 3.3, sense, shaper) == ""
+
+
+def test_dc_levels_of_the_other_sense_fail():
+    reason = supply.dc_levels(dc_table(), 1.0, 1, True)
+    assert reason.startswith("DC level of a 1.000 V with the input at 0 V")
+
+
+@pytest.mark.parametrize("row, node", [(0, "a"), (0, "t1_1"), (1, "y"),
+                                       (1, "l1")])
+@pytest.mark.parametrize("shift, fails", [(0.101, True), (0.099, False)])
+def test_dc_level_band(row, node, shift, fails):
+    table = dc_table()
+    value = table[f"v({node})"][row]
+    table[f"v({node})"][row] = value - shift if value else shift
+    reason = supply.dc_levels(table, 1.0, -1)
+    assert bool(reason) is fails
+    if fails:
+        assert f"DC level of {node}" in reason
+
+
+@pytest.mark.parametrize("change", [
+    lambda table: table.pop("v(l1)"),
+    lambda table: table.pop("v-sweep"),
+    lambda table: table.update({"v-sweep": [0.0, 0.5]}),
+    lambda table: table.update({"v-sweep": [0.0, 0.5, 1.0]}),
+])
+def test_dc_result_missing_or_garbled(change):
+    table = dc_table()
+    change(table)
+    with pytest.raises(StudyError):
+        supply.dc_levels(table, 1.0, -1)
+
+
+# ---- stand-in pool ---------------------------------------------------------
+def deck_point(deck):
+    """Supply, output edge and window of a supply study deck."""
+    vdd = float(re.search(r"^\.param vdd=(\S+)$", deck, re.M).group(1))
+    edge = re.search(r"output (rise|fall)", deck.splitlines()[0]).group(1)
+    window = float(re.search(r"^tran \S+ (\S+)", deck, re.M).group(1))
+    return vdd, edge, window
+
+
 class Ladder:
-    """Stand-in runner whose edges settle from a window of settle_from on."""
+    """Stand-in pool whose edges settle from a window of settle_from(vdd)
+    on, with the DC result dc(vdd)."""
 
-    def __init__(self, settle_from=None):
+    def __init__(self, settle_from=None, dc=dc_table, order=list):
         self.settle_from = settle_from
-        self.windows = []
-        self.count = 0
+        self.dc = dc
+        self.order = order
+        self.tasks = []
 
-    def run(self, deck, output="bench.dat"):
-        window = float(re.search(r"^tran \S+ (\S+)", deck, re.M).group(1))
-        self.windows.append(window)
-        self.count += 1
-        if self.settle_from and window >= self.settle_from * (1 - 1e-6):
-            return trace(window=window)
-        return trace(window=window, drift=0.85)
+    @property
+    def count(self):
+        return len(self.tasks)
+
+    @property
+    def windows(self):
+        return [deck_point(task.deck)[2] for task in self.tasks]
+
+    def run(self, task):
+        vdd, edge, window = deck_point(task.deck)
+        self.tasks.append(task)
+        settles = self.settle_from is not None \
+            and window >= self.settle_from(vdd) * (1 - 1e-6)
+        drift = None if settles else (0.85 if edge == "rise" else 0.15) * vdd
+        return Result({}, {"bench.dat": trace(vdd, window=window, edge=edge,
+                                              drift=drift),
+                           "dc.dat": self.dc(vdd)})
+
+    def each(self, function, items):
+        """function on the items in the given order, results in theirs."""
+        items = list(items)
+        found = {}
+        for index in self.order(range(len(items))):
+            found[index] = function(items[index])
+        return [found[index] for index in range(len(items))]
 
 
+# ---- window ladder ---------------------------------------------------------
 def test_ladder_doubles_once_to_settle():
-    runner = Ladder(settle_from=4e-9)
+    runner = Ladder(settle_from=lambda vdd: 4e-9)
     study = supply.Study(runner, NETLISTS, ["INV_X1"])
-    edge = study.edge("INV_X1", "tt", 1.0, "A", "rise", 0)
+    stage = study.stages["INV_X1"][0]
+    edge = study.edge("INV_X1", "tt", 1.0, stage, "rise", 0)
     assert edge.working and edge.rung == 1
     assert edge.window == 4e-9
     assert runner.windows == [2e-9, 4e-9]
@@ -250,11 +370,139 @@ def test_ladder_doubles_once_to_settle():
 def test_ladder_stops_after_28_doublings():
     runner = Ladder()
     study = supply.Study(runner, NETLISTS, ["INV_X1"])
-    edge = study.edge("INV_X1", "tt", 1.0, "A", "rise", 0)
+    stage = study.stages["INV_X1"][0]
+    edge = study.edge("INV_X1", "tt", 1.0, stage, "rise", 0)
     assert not edge.working and edge.rung == 28
     assert "limit of 28 doublings" in edge.reason
     assert runner.count == 29
     assert edge.window == pytest.approx(0.536870912, rel=1e-12, abs=0)
+
+
+def off_rail(shift, row=0, node="y"):
+    """DC result with one node moved off its rail by shift times vdd."""
+    def dc(vdd):
+        table = dc_table(vdd)
+        value = table[f"v({node})"][row]
+        table[f"v({node})"][row] = value - shift * vdd if value \
+            else shift * vdd
+        return table
+    return dc
+
+
+def test_dc_level_just_outside_fails_the_point_at_once():
+    runner = Ladder(settle_from=lambda vdd: 2e-9, dc=off_rail(0.101))
+    study = supply.Study(runner, NETLISTS, ["INV_X1"])
+    point = study.point("INV_X1", "tt", 1.0)
+    assert not point.working
+    assert point.reason.startswith("A rise: DC level of y 0.101 V")
+    assert runner.count == 1 and point.edges[0].rung == 0
+
+
+def test_dc_level_just_inside_lets_the_point_run():
+    runner = Ladder(settle_from=lambda vdd: 2e-9, dc=off_rail(0.099))
+    study = supply.Study(runner, NETLISTS, ["INV_X1"])
+    point = study.point("INV_X1", "tt", 1.0)
+    assert point.working
+    assert runner.count == 2
+
+
+def test_dc_level_fails_before_the_window_would_double():
+    runner = Ladder(dc=off_rail(0.2, row=1, node="t1_1"))
+    study = supply.Study(runner, NETLISTS, ["INV_X1"])
+    point = study.point("INV_X1", "tt", 1.0)
+    assert "DC level of t1_1" in point.reason and runner.count == 1
+
+
+# ---- first rung of a point -------------------------------------------------
+@pytest.mark.parametrize("rungs, vdd, expected", [
+    ({}, 0.3, 0),
+    ({0.5: 3}, 0.2, 3),
+    ({0.5: 0, 0.2: 6, 0.1: 10}, 0.16, 7),
+    ({0.1: 10, 0.2: 6, 0.5: 0}, 0.16, 7),
+    ({0.2: 20, 0.1: 26}, 0.05, 28),
+    ({0.2: 2, 0.3: 1}, 3.3, 0),
+])
+def test_hint_from_the_two_nearest_supplies(rungs, vdd, expected):
+    assert supply.hint(supply.Record(rungs), vdd) == expected
+
+
+def test_hint_without_a_record():
+    assert supply.hint(None, 0.2) == 0
+
+
+def needed(vdd):
+    """Window that settles an edge at a supply, growing faster than
+    exponentially towards low supplies."""
+    return 2e-9 * 2 ** min(28, int(2.0 / vdd))
+
+
+def working_from(lowest):
+    return lambda vdd: dc_table(vdd) if vdd >= lowest - 1e-9 else \
+        off_rail(0.5)(vdd)
+
+
+def first_windows(order):
+    """First window of every dense point, with the pool finishing the
+    points in the given order."""
+    runner = Ladder(settle_from=needed, dc=working_from(0.15), order=order)
+    study = supply.Study(runner, NETLISTS, ["INV_X1"])
+    found = supply.search(study, runner)
+    start = runner.count
+    swept = supply.dense(study, runner, {pair: (0.10, 0.30)
+                                         for pair in found})
+    first = {}
+    for task in runner.tasks[start:]:
+        vdd, _, window = deck_point(task.deck)
+        first.setdefault(vdd, window)
+    return first, {pair: [asdict(point) for point in points]
+                   for pair, points in swept.items()}
+
+
+def test_first_rung_does_not_depend_on_the_order_points_finish():
+    forward, forward_points = first_windows(list)
+    backward, backward_points = first_windows(
+        lambda indices: list(reversed(indices)))
+    assert len(forward) == 41
+    assert forward == backward
+    assert forward_points == backward_points
+
+
+def test_dense_points_read_the_record_and_never_write_it():
+    runner = Ladder(settle_from=needed, dc=working_from(0.15))
+    study = supply.Study(runner, NETLISTS, ["INV_X1"])
+    supply.search(study, runner)
+    record = study.records[("INV_X1", "tt")]
+    written = list(record.rungs.items())
+    assert record.closed and len(written) > 3
+    swept = supply.dense(study, runner, {("INV_X1", "tt"): (0.10, 0.30)})
+    assert list(record.rungs.items()) == written
+    assert sum(point.working for point in swept[("INV_X1", "tt")]) == 31
+
+
+def test_closed_record_refuses_a_write():
+    record = supply.Record({0.2: 4})
+    record.write(0.3, 2)
+    record.closed = True
+    with pytest.raises(StudyError, match="closed"):
+        record.write(0.25, 3)
+    assert record.rungs == {0.2: 4, 0.3: 2}
+
+
+def test_point_beside_an_open_bisection_fails():
+    runner = Ladder(settle_from=lambda vdd: 2e-9)
+    study = supply.Study(runner, NETLISTS, ["INV_X1"])
+    study.records[("INV_X1", "tt")] = supply.Record()
+    with pytest.raises(StudyError, match="bisection is still running"):
+        study.point("INV_X1", "tt", 1.0)
+    assert runner.count == 0
+
+
+def test_second_bisection_of_a_pair_fails():
+    runner = Ladder(settle_from=lambda vdd: 2e-9)
+    study = supply.Study(runner, NETLISTS, ["INV_X1"])
+    assert study.lowest("INV_X1", "tt") == 0.05
+    with pytest.raises(StudyError, match="bisected twice"):
+        study.lowest("INV_X1", "tt")
 
 
 # ---- energy integral -------------------------------------------------------
@@ -275,9 +523,9 @@ STATIC = 1e-12
 def charged(first, last):
     """Rising edge whose cell draws 1 uA from sample first to last."""
     columns = trace()
-    columns["i(vcell)"] = [-1e-6 if first <= index <= last else -STATIC
+    columns["i(vvdut)"] = [-1e-6 if first <= index <= last else -STATIC
                            for index in range(len(columns["time"]))]
-    rise, _ = supply.judge(columns, 1.0, "A", "rise", 2e-9)
+    rise, _ = supply.judge(columns, 1.0, "A", -1, "rise", 2e-9)
     fall = supply.Edge("A", "fall", True, delay=1e-10, end=2e-9, drawn=0.0,
                        power_before=STATIC)
     supply.attach_leakage(rise, fall)
@@ -289,7 +537,7 @@ def test_energy_counts_tail_after_settle():
     assert rise.settle == pytest.approx(0.24e-9, rel=1e-9, abs=0)
     assert rise.end == columns["time"][-1]
     assert rise.energy == pytest.approx(1e-6 * 0.38e-9, rel=1e-4, abs=0)
-    to_settle = -supply.integral(columns["time"], columns["i(vcell)"],
+    to_settle = -supply.integral(columns["time"], columns["i(vvdut)"],
                                  rise.settle)
     assert to_settle < 0.6 * rise.energy
 
@@ -328,7 +576,7 @@ def test_leakage_split_at_middle_of_given_ramp():
 
 
 def test_leakage_taken_off():
-    rise, _ = supply.judge(trace(), 1.0, "A", "rise", 2e-9)
+    rise, _ = supply.judge(trace(), 1.0, "A", -1, "rise", 2e-9)
     fall = supply.Edge("A", "fall", True, delay=1e-10, end=2e-9,
                        drawn=1e-17, power_before=2e-12)
     supply.attach_leakage(rise, fall)
@@ -346,29 +594,7 @@ def test_leakage_missing_measure(missing):
         supply.attach_leakage(rise, fall)
 
 
-# ---- run results and netlists ----------------------------------------------
-def test_read_table(tmp_path):
-    path = tmp_path / "bench.dat"
-    path.write_text(" time v(y)\n 0 1\n 1e-9 2\n 2e-9 3\n")
-    assert supply.read_table(path)["v(y)"] == [1.0, 2.0, 3.0]
-
-
-@pytest.mark.parametrize("text", [" time v(y)\n 0 1\n 1e-9\n 2e-9 3\n",
-                                  " time v(y)\n 0 1\n 1e-9 x\n 2e-9 3\n",
-                                  " time v(y)\n 0 1\n 1e-9 nan\n 2e-9 3\n",
-                                  ""])
-def test_read_table_garbled(tmp_path, text):
-    path = tmp_path / "bench.dat"
-    path.write_text(text)
-    with pytest.raises(StudyError):
-        supply.read_table(path)
-
-
-def test_read_table_missing(tmp_path):
-    with pytest.raises(StudyError):
-        supply.read_table(tmp_path / "bench.dat")
-
-
+# ---- hand capacitance ------------------------------------------------------
 INVERTER = """* INV_X1, extracted by Magic
 .subckt INV_X1 A Y VDD VSS
 X0 Y A VSS VSS sg13_hv_nmos ad=0.2p pd=2u as=0.2p ps=2u w=1u l=0.5u
@@ -382,7 +608,7 @@ Cw1 VDD Y 2e-15
 def test_load_capacitance(tmp_path):
     path = tmp_path / "INV_X1.spice"
     path.write_text(INVERTER)
-    netlist = supply.read_netlist(path)
+    netlist = extracted.netlist(path, "INV_X1")
     gates = (1e-6 * 0.5e-6 * supply.EPS_OX / supply.OXIDE["nmos"]
         + 2e-6 * 0.5e-6 * supply.EPS_OX / supply.OXIDE["pmos"])
     drains = (0.2e-12 * supply.AREA_CJ["nmos"] + 2e-6 * supply.SIDE_CJ["nmos"]
@@ -393,43 +619,82 @@ def test_load_capacitance(tmp_path):
 
 
 # ---- testbench -------------------------------------------------------------
-def bench_netlist(tmp_path):
-    path = tmp_path / "INV_X1.spice"
-    path.write_text(INVERTER)
-    return supply.read_netlist(path)
+def stages(cell, folder=NETLISTS, cells=CELLS):
+    netlist = extracted.netlist(Path(folder) / f"{cell}.spice", cell)
+    return fo4.stages(read_info(Path(cells) / cell / "cell.toml"), netlist)
+
+
+TT = kit.corner("tt")
 
 
 @pytest.mark.parametrize("edge, wave", [("rise", "PWL(0 0 5.000e-11 {vdd})"),
                                         ("fall", "PWL(0 {vdd} 5.000e-11 0)")])
-def test_bench_driven_by_a_copy(tmp_path, edge, wave):
-    deck = supply.bench(bench_netlist(tmp_path), "tt", 3.3, "A", edge, 2e-9)
-    assert f"VIN in 0 {wave}" in deck
-    assert "XDRIVE in a vdd 0 INV_X1" in deck
-    assert "wrdata bench.dat v(in) v(a) v(y)" in deck
+def test_bench_driven_by_a_copy(edge, wave):
+    deck = supply.bench(stages("INV_X1")[0], TT, 3.3, edge, 2e-9)
+    lines = deck.splitlines()
+    assert lines[:4] == [f"* INV_X1 FO4 supply point, tt, A switching, no "
+                         f"side input, output {edge}",
+                         ".lib cornerMOShv.lib mos_tt", ".temp 25",
+                         ".param vdd=3.3"]
+    assert f"vin in 0 {wave}" in lines
+    assert "xshaper in a vdd 0 INV_X1" in lines
+    assert "xdut a y vdut 0 INV_X1" in lines
+    dc = lines.index("dc vin 0 3.3 3.3")
+    assert lines[dc + 1] == "wrdata dc.dat v(a) v(y) v(l1) v(t1_1)"
+    assert lines[dc + 2].startswith("tran ")
+    assert lines[dc + 3] == ("wrdata bench.dat v(in) v(a) v(y) v(l1) "
+                             "v(t1_1) i(vvdut)")
 
 
 @pytest.mark.parametrize("edge, wave", [
     ("rise", "PWL(0 {vdd} 3.488750e-10 0)"),
     ("fall", "PWL(0 0 3.488750e-10 {vdd})")])
-def test_bench_driven_by_a_ramp(tmp_path, edge, wave):
-    deck = supply.bench(bench_netlist(tmp_path), "tt", 3.3, "A", edge, 2e-9,
+def test_bench_driven_by_a_ramp(edge, wave):
+    deck = supply.bench(stages("INV_X1")[0], TT, 3.3, edge, 2e-9,
                         ramp=3.48875e-10)
-    assert f"VIN a 0 {wave}" in deck
-    assert "XDRIVE" not in deck and " in " not in deck
-    assert "XCELL a y vcell 0 INV_X1" in deck
-    assert "wrdata bench.dat v(a) v(y)" in deck
+    lines = deck.splitlines()
+    assert f"vin a 0 {wave}" in lines
+    assert "xshaper" not in deck and " in " not in deck
+    assert "xdut a y vdut 0 INV_X1" in lines
+    assert "dc vin 0 3.3 3.3" in lines
+    assert "wrdata bench.dat v(a) v(y) v(l1) v(t1_1) i(vvdut)" in lines
 
 
-def test_netlist_unparsed_line(tmp_path):
-    path = tmp_path / "INV_X1.spice"
-    path.write_text(INVERTER.replace("Cw1 VDD Y 2e-15", "R0 VDD Y 10"))
-    with pytest.raises(StudyError):
-        supply.read_netlist(path)
+@pytest.mark.parametrize("cell", ["INV_X1", "NAND2_X1"])
+@pytest.mark.parametrize("ramp", [None, 3.48875e-10])
+def test_bench_chain_is_the_signoff_chain(cell, ramp):
+    for stage in stages(cell):
+        lines = supply.bench(stage, TT, 0.2, "fall", 2e-9, ramp).splitlines()
+        chain = fo4.Chain(stage, shaper=ramp is None).lines()
+        start = lines.index(chain[0])
+        assert lines[start:start + len(chain)] == chain
+        assert sum(line.startswith("x") for line in lines) == \
+            sum(line.startswith("x") for line in chain)
 
 
-def test_netlist_missing(tmp_path):
-    with pytest.raises(StudyError):
-        supply.read_netlist(tmp_path / "INV_X1.spice")
+def test_bench_side_inputs_of_every_stage():
+    first, second = stages("NAND2_X1")
+    assert "xdut a vdd y vdut 0 NAND2_X1" in \
+        supply.bench(first, TT, 3.3, "rise", 2e-9)
+    assert "xdut vdd a y vdut 0 NAND2_X1" in \
+        supply.bench(second, TT, 3.3, "rise", 2e-9)
+
+
+@pytest.mark.parametrize("ramp, wave", [
+    (None,       "vin in 0 PWL(0 0 5.000e-11 {vdd})"),
+    (3.48875e-10, "vin a 0 PWL(0 0 3.488750e-10 {vdd})")])
+def test_bench_source_follows_a_buffer(tmp_path, ramp, wave):
+    shutil.copy(ROOT / "tests" / "cases" / "cells" / "BUF_X2" / "BUF_X2.sp",
+                tmp_path / "BUF_X2.spice")
+    stage, = stages("BUF_X2", tmp_path, ROOT / "tests" / "cases" / "cells")
+    assert stage.sense == 1
+    assert wave in supply.bench(stage, TT, 3.3, "rise", 2e-9,
+                                ramp).splitlines()
+
+
+def test_study_of_a_cell_without_description(tmp_path):
+    with pytest.raises(StudyError, match="cell description not found"):
+        supply.Study(None, NETLISTS, ["INV_X1"], descriptions=tmp_path)
 
 
 # ---- hand comparison ---------------------------------------------------------
@@ -475,34 +740,35 @@ def test_hand_missing(name):
 
 # ---- on-resistance ---------------------------------------------------------
 class OnRun:
-    """Stand-in runner that returns fixed i(VOUT) columns."""
+    """Stand-in pool that returns fixed i(vout) columns."""
 
     def __init__(self, columns):
         self.columns = columns
-        self.decks = []
+        self.tasks = []
 
-    def run(self, deck, output="bench.dat"):
-        self.decks.append((deck, output))
-        return self.columns
+    def run(self, task):
+        self.tasks.append(task)
+        return Result({}, {"on.dat": self.columns})
 
 
 @pytest.fixture
 def hand_inverter():
-    return supply.read_netlist(NETLISTS / "INV_X1.spice")
+    return extracted.netlist(NETLISTS / "INV_X1.spice", "INV_X1")
 
 
 @pytest.mark.parametrize("pull, currents, sweep, expected", [
-    ("down", [-1e-3, -2e-3],  "dc VOUT 3.3000 1.6500 -1.6500", 2062.5),
-    ("up",   [2e-3, 1.5e-3],  "dc VOUT 0.0000 1.6500 1.6500",  1375.0),
+    ("down", [-1e-3, -2e-3],  "dc vout 3.3000 1.6500 -1.6500", 2062.5),
+    ("up",   [2e-3, 1.5e-3],  "dc vout 0.0000 1.6500 1.6500",  1375.0),
 ])
 def test_on_resistance_from_two_points(hand_inverter, pull, currents, sweep,
                                        expected):
     runner = OnRun({"i(vout)": currents})
-    resistance = supply.on_resistance(runner, hand_inverter, "tt", 3.3, pull)
+    resistance = supply.on_resistance(runner, hand_inverter, TT, 3.3, pull)
     assert resistance == pytest.approx(expected, rel=1e-12, abs=0)
-    deck, output = runner.decks[0]
-    assert output == "on.dat"
-    assert sweep in deck.splitlines()
+    task, = runner.tasks
+    assert task.tables == ["on.dat"]
+    assert sweep in task.deck.splitlines()
+    assert ".lib cornerMOShv.lib mos_tt" in task.deck.splitlines()
 
 
 @pytest.mark.parametrize("columns", [
@@ -514,7 +780,7 @@ def test_on_resistance_from_two_points(hand_inverter, pull, currents, sweep,
 ])
 def test_on_resistance_missing_or_garbled(hand_inverter, columns):
     with pytest.raises(StudyError):
-        supply.on_resistance(OnRun(columns), hand_inverter, "tt", 3.3, "down")
+        supply.on_resistance(OnRun(columns), hand_inverter, TT, 3.3, "down")
 
 
 # ---- exit code of the CI run -----------------------------------------------
@@ -523,6 +789,11 @@ class Threshold:
 
     def __init__(self, holes=()):
         self.holes = holes
+        self.corners = {"tt": None, "ss": None}
+
+    def pairs(self):
+        return [(cell, corner) for cell in supply.CELLS
+                for corner in self.corners]
 
     def point(self, cell, corner, vdd):
         vdd = round(vdd, 4)
@@ -547,10 +818,9 @@ def test_ci_exit_code(tmp_path, monkeypatch, holes, hand_fails, code):
         measured["energy_rise"] *= 2
     hand = dict(HAND, capacitance=100e-15, resistance_down=2000.0,
                 resistance_up=2500.0)
-    monkeypatch.setattr(supply, "Runner",
-                        lambda root, jobs: SimpleNamespace(count=0))
+    monkeypatch.setattr(supply, "Pool", lambda root, jobs: Ladder())
     monkeypatch.setattr(supply, "Study",
-                        lambda runner, netlists: Threshold(holes))
+                        lambda pool, netlists: Threshold(holes))
     monkeypatch.setattr(supply, "hand_comparison", lambda study: (
         measured, hand, supply.hand_check(measured, hand)))
 
@@ -561,6 +831,14 @@ def test_ci_exit_code(tmp_path, monkeypatch, holes, hand_fails, code):
     agreeing = [row[3] for row in report["agreement"]]
     assert agreeing == [not holes] * 6
     assert bool(report["hand"]["failures"]) == hand_fails
+
+
+def test_simulation_failure_exits_with_one(tmp_path, monkeypatch, capsys):
+    monkeypatch.setattr(supply, "Pool", lambda root, jobs: Pool(
+        root, jobs, ngspice=str(tmp_path / "no-ngspice")))
+    assert supply.main(["--netlists", str(NETLISTS), "--ci", "--jobs", "1",
+                        "--out", str(tmp_path / "out")]) == 1
+    assert capsys.readouterr().err.startswith("supply study: ")
 
 
 # ---- delay against energy plot ---------------------------------------------
@@ -644,8 +922,8 @@ def test_inverter_at_nominal(tmp_path):
                     "--out", str(tmp_path / "signoff"), "--to",
                     str(tmp_path / "netlists")], check=True, cwd=ROOT,
                    capture_output=True)
-    study = supply.Study(supply.Runner(tmp_path / "runs", 1),
-                         tmp_path / "netlists", ["INV_X1"])
+    study = supply.Study(Pool(tmp_path / "runs", 1), tmp_path / "netlists",
+                         ["INV_X1"])
     point = study.point("INV_X1", "tt", 3.3)
     assert point.working
     assert 50e-12 < point.delay < 300e-12

@@ -13,6 +13,8 @@ from atvorn import ROOT, runs
 from atvorn.char import decks
 from atvorn.char.data import STORE, DataError, load_cell, load_index
 from atvorn.char.decks import SETTLED, SLEW_HIGH, SLEW_LOW
+from atvorn.spice import SimulationError, extracted, fo4, kit
+from atvorn.spice.pool import Pool, Task
 from atvorn.study import supply
 from atvorn.study.supply import StudyError
 
@@ -21,7 +23,7 @@ CORNER    = supply.HAND_CORNER
 SUPPLY    = supply.HAND_SUPPLY
 PIN       = "A"
 OUTPUT    = supply.OUTPUT
-FANOUT    = supply.FANOUT
+FANOUT    = fo4.FANOUT
 DRIVE     = "1"                # FO4 point of this drive is the grid point
 FACTOR    = 1.5
 MATCH     = 0.01               # bench slew and load against the grid point
@@ -30,7 +32,8 @@ EDGES     = ("rise", "fall")
 RAILS     = {"VDD": "vdd", "VSS": "0"}
 BULKS     = {"nmos": "0", "pmos": "vdd"}
 SCHEMATIC = ROOT / "cells" / CELL / f"{CELL}.sp"
-SOURCES   = ["atvorn/char/hand.py", "atvorn/study/supply.py", f"cells/{CELL}"]
+SOURCES   = ["atvorn/char/hand.py", "atvorn/study/supply.py", "atvorn/spice",
+             f"cells/{CELL}"]
 GATE_TAIL = 2e-9               # gate charge run, after the ramp
 RUNS      = ROOT / "build" / "char" / "hand"
 SWAP      = "a swap of rise and fall cannot show here"
@@ -214,12 +217,9 @@ def gate_deck(schematic, pin, slew, vdd=SUPPLY, corner=CORNER):
     The drains are joined at y as in the inverter rather than held at a
     rail, so that the gate-drain overlap takes its Miller charge in the
     model just as the extracted A-to-Y capacitor takes it by its factor."""
-    library, temp = supply.CORNERS[corner]
     stop = decks.START + slew / (SLEW_HIGH - SLEW_LOW) + GATE_TAIL
     lines = [f"* {schematic.name} gate charge of {pin}, {corner}",
-             f".lib cornerMOShv.lib {library}",
-             f".temp {temp}",
-             f".param vdd={vdd:.4f}",
+             *kit.header(kit.corner(corner), vdd),
              "",
              "VDD vdd 0 {vdd}"]
     probes = []
@@ -303,7 +303,7 @@ def characterised(store, cell=CELL, corner=CORNER):
     supply and temperature the study runs at."""
     stored_corner, index = load_index(corner, store)
     data = load_cell(corner, cell, store)
-    _, temp = supply.CORNERS[corner]
+    temp = kit.corner(corner).temp
     for name, record in (("index", stored_corner), (cell, data.corner)):
         if record.name != corner or not math.isclose(record.vdd, SUPPLY) \
                 or not math.isclose(record.temp, temp):
@@ -332,17 +332,21 @@ def characterised(store, cell=CELL, corner=CORNER):
 
 
 # ---- study runs ------------------------------------------------------------
-class Recorder(supply.Runner):
-    """The study's runner, keeping every run result by its deck."""
+class Recorder:
+    """Runs of the pool, each result's tables kept by its deck."""
 
-    def __init__(self, root, jobs):
-        super().__init__(root, jobs)
+    def __init__(self, pool):
+        self.pool = pool
         self.traces = {}
 
-    def run(self, deck, output="bench.dat"):
-        columns = super().run(deck, output)
-        self.traces[deck] = columns
-        return columns
+    @property
+    def count(self):
+        return self.pool.count
+
+    def run(self, task):
+        result = self.pool.run(task)
+        self.traces[task.deck] = result.tables
+        return result
 
 
 def study_edges(study, runner):
@@ -353,15 +357,20 @@ def study_edges(study, runner):
         raise HandError(f"study: {CELL} not working at {SUPPLY:g} V, "
                         f"{point.reason}")
     edges = {edge.edge: edge for edge in point.edges if edge.pin == PIN}
+    stages = [stage for stage in study.stages[CELL] if stage.pin == PIN]
+    if len(stages) != 1:
+        raise HandError(f"study: {len(stages)} stages of {CELL} switch "
+                        f"{PIN}, expected one")
+    stage, = stages
     slews = {}
     for edge in EDGES:
         if edge not in edges or edges[edge].energy is None:
             raise HandError(f"study: no energy of the output {edge}")
-        deck = supply.bench(study.netlists[CELL], CORNER, round(SUPPLY, 4),
-                            PIN, edge, edges[edge].window, study.ramp)
+        deck = study.deck(CORNER, round(SUPPLY, 4), stage, edge,
+                          edges[edge].window)
         if deck not in runner.traces:
             raise HandError(f"study: no run result of the output {edge}")
-        slews[edge] = input_slew(runner.traces[deck], SUPPLY,
+        slews[edge] = input_slew(runner.traces[deck]["bench.dat"], SUPPLY,
                                  rising=edge == "fall")
     return edges, slews
 
@@ -369,20 +378,21 @@ def study_edges(study, runner):
 # ---- whole comparison ------------------------------------------------------
 def run(store, netlists, out, runner=None, schematic=SCHEMATIC):
     index, data, arcs = characterised(store)
-    netlist = supply.read_netlist(Path(netlists) / f"{CELL}.spice")
-    drawn = supply.read_netlist(schematic)
+    netlist = extracted.netlist(Path(netlists) / f"{CELL}.spice", CELL)
+    drawn = extracted.netlist(schematic, CELL)
     same_devices(drawn, netlist, PIN)
     capacitors = coupled(netlist, PIN)
     i, j = grid_point(index)
     slew, load = index.slew[i], index.load[j]
 
     if runner is None:
-        runner = Recorder(Path(out) / "runs", 1)
+        runner = Recorder(Pool(Path(out) / "runs", 1))
     study = supply.Study(runner, netlists, (CELL,),
                          ramp=slew / (SLEW_HIGH - SLEW_LOW))
     edges, slews = study_edges(study, runner)
-    charges = gate_charges(runner.run(gate_deck(drawn, PIN, slew),
-                                      "gate.dat"), drawn, PIN)
+    gate = Task(f"{CELL}_gate_{PIN}", gate_deck(drawn, PIN, slew),
+                tables=["gate.dat"])
+    charges = gate_charges(runner.run(gate).tables["gate.dat"], drawn, PIN)
     pin_capacitance = pin_hand(charges, capacitors)
 
     # ---- energy at the grid point
@@ -458,7 +468,8 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         lines = run(args.store, args.netlists, args.out)
-    except (HandError, DataError, StudyError, OSError) as error:
+    except (HandError, DataError, StudyError, SimulationError,
+            OSError) as error:
         print(f"hand: {error}", file=sys.stderr)
         return 1
     print("\n".join(lines))

@@ -1,43 +1,22 @@
 # ----------------------------------------------------------------------------
 # supply.py : lowest working supply, delay and energy sweep
 # ----------------------------------------------------------------------------
-"""python -m atvorn.study.supply --netlists DIR [--ci] [--jobs N]
-
-Every cell is run in a fanout-of-four testbench on the netlists written by
-signoff extract, at the tt and ss corners.
-"""
+"""python -m atvorn.study.supply --netlists DIR [--ci] [--jobs N]"""
 
 import argparse
 import json
 import math
 import os
-import queue
-import re
-import shutil
-import subprocess
 import sys
-from concurrent.futures import ThreadPoolExecutor
 from dataclasses import asdict, dataclass, field
 from pathlib import Path
 
 from atvorn import ROOT, runs
+from atvorn.netlist import NetlistError, read_info
+from atvorn.spice import SimulationError, extracted, fo4, kit
+from atvorn.spice.pool import Pool, Task
 
-# ---- kit and corners -------------------------------------------------------
-PDK_ROOT  = os.environ.get("PDK_ROOT", "/opt/pdk")
-KIT       = "ihp-sg13g2"
-SPICEINIT = Path(PDK_ROOT) / KIT / "libs.tech" / "ngspice" / ".spiceinit"
-CORNERS   = {"tt": ("mos_tt", 25), "ss": ("mos_ss", 125)}
-LIMITS    = ROOT / "signoff" / "atvorn.limits.toml"
-
-# ---- cells under test ------------------------------------------------------
-# Inputs that do not switch are tied to the rail named here (1 is VDD).
-CELLS = {
-    "INV_X1":   {"pins": ("A",),     "quiet": 1},
-    "NAND2_X1": {"pins": ("A", "B"), "quiet": 1},
-    "NOR2_X1":  {"pins": ("A", "B"), "quiet": 0},
-}
-OUTPUT = "Y"
-FANOUT = 4
+CELLS = ("INV_X1", "NAND2_X1", "NOR2_X1")
 
 # ---- judgement and search --------------------------------------------------
 BAND         = 0.10            # of the supply, around each rail
@@ -52,6 +31,8 @@ DENSE_SIDE   = 0.05
 FULL_WINDOW  = (0.05, 0.60)
 SWEEP_RATIO  = 1.10
 SWEEP_TOP    = 3.3
+NODES        = ("a", "y", "l1", "t1_1")
+TABLES       = ("bench.dat", "dc.dat")
 
 # ---- hand comparison -------------------------------------------------------
 # Oxide thickness and zero-bias junction capacitance of sg13g2_hv_*_psp in
@@ -62,11 +43,13 @@ AREA_CJ  = {"nmos": 0.00085856, "pmos": 0.0008095}
 SIDE_CJ  = {"nmos": 2.4557e-11, "pmos": 4.2583e-11}
 FACTOR   = 1.5
 FALL_MAX = 0.25
+OUTPUT   = "Y"
 HAND_CELL, HAND_CORNER, HAND_SUPPLY = "INV_X1", "tt", 3.3
 
-STUDY = ROOT / "build" / "study" / "supply"
-DOC   = ROOT / "doc" / "supply.md"
-SVG   = ROOT / "doc" / "supply.svg"
+STUDY   = ROOT / "build" / "study" / "supply"
+DOC     = ROOT / "doc" / "supply.md"
+SVG     = ROOT / "doc" / "supply.svg"
+SOURCES = ["atvorn/study/supply.py", "atvorn/spice", "cells"]
 
 
 class StudyError(ValueError):
@@ -101,193 +84,90 @@ class Point:
     edges: list = field(default_factory=list)
 
 
-# ---- netlists --------------------------------------------------------------
 @dataclass
-class Netlist:
-    name: str
-    ports: list
-    devices: list                # (kind, drain, gate, source, values)
-    capacitors: list             # (node, node, farads)
-    path: Path = None
+class Record:
+    """Least rung of every working supply a bisection tried, in search
+    order. Only the bisection writes it, and it is closed when the
+    bisection ends."""
+    rungs: dict = field(default_factory=dict)
+    closed: bool = False
+
+    def write(self, vdd, rung):
+        if self.closed:
+            raise StudyError(f"{vdd:.4f} V: the bisection's record is "
+                             "closed")
+        self.rungs[vdd] = rung
 
 
-SI = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0}
+# ---- levels ----------------------------------------------------------------
+def follow(level, sense):
+    return level if sense > 0 else not level
 
 
-def number(text):
-    match = re.fullmatch(r"([-+0-9.eE]+?)([fpnum]?)", text)
-    if not match:
-        raise StudyError(f"unreadable value {text!r}")
-    try:
-        return float(match.group(1)) * SI[match.group(2)]
-    except ValueError:
-        raise StudyError(f"unreadable value {text!r}") from None
+def levels(edge, sense):
+    """Final logic level of a, y, l1 and t1_1 after an edge of y."""
+    high = edge == "rise"
+    return {"a": follow(high, sense), "y": high, "l1": follow(high, sense),
+            "t1_1": high}
 
 
-def read_netlist(path):
-    path = Path(path)
-    if not path.is_file():
-        raise StudyError(f"{path}: no extracted netlist")
-    name, ports, devices, capacitors = None, None, [], []
-    for line in path.read_text().splitlines():
-        words = line.split()
-        if not words or words[0].startswith("*"):
-            continue
-        head = words[0].lower()
-        if head == ".subckt":
-            name, ports = words[1], words[2:]
-        elif head == ".ends":
-            break
-        elif head.startswith("x") and len(words) > 5 and "mos" in words[5]:
-            values = dict(word.split("=", 1) for word in words[6:])
-            values = {key: number(value) for key, value in values.items()}
-            kind = "nmos" if "nmos" in words[5] else "pmos"
-            devices.append((kind, words[1], words[2], words[3], values))
-        elif head.startswith("c") and len(words) == 4:
-            capacitors.append((words[1], words[2], number(words[3])))
-        else:
-            raise StudyError(f"{path}: unparsed line {line!r}")
-    if name is None or ports is None:
-        raise StudyError(f"{path}: no .subckt")
-    return Netlist(name, ports, devices, capacitors, path)
+def source_level(edge, sense, shaper=True):
+    """Final level of the input source for an edge of y."""
+    level = follow(edge == "rise", sense)
+    return follow(level, sense) if shaper else level
+
+
+def rails(source, sense, shaper=True):
+    """Logic level of a, y, l1 and t1_1 with the input source held."""
+    level = follow(source, sense) if shaper else source
+    found = {}
+    for node in NODES:
+        found[node] = level
+        level = follow(level, sense)
+    return found
 
 
 # ---- testbench -------------------------------------------------------------
-def levels(edge):
-    """Final level of input, driver, cell and both load ranks."""
-    high = edge == "rise"
-    return {"in": high, "a": not high, "y": high, "l": not high, "m": high}
-
-
-def instance(name, netlist, pin, quiet, wires):
-    nets = []
-    for port in netlist.ports:
-        if port == pin:
-            nets.append(wires["in"])
-        elif port == OUTPUT:
-            nets.append(wires["out"])
-        elif port == "VDD":
-            nets.append(wires["vdd"])
-        elif port == "VSS":
-            nets.append("0")
-        else:
-            nets.append("vdd" if quiet else "0")
-    return f"X{name} {' '.join(nets)} {netlist.name}"
-
-
-def bench(netlist, corner, vdd, pin, edge, window, ramp=None):
-    """Fanout-of-four bench. With a ramp length the cell's input is driven
-    straight by an ideal ramp of that length and the driver copy is left
-    out."""
-    library, temp = CORNERS[corner]
-    quiet = CELLS[netlist.name]["quiet"]
-    start, end = (0, "{vdd}") if edge == "rise" else ("{vdd}", 0)
-    title = f"* {netlist.name} fanout-of-four, {corner}, {pin} {edge}"
-    if ramp is None:
-        source = [f"VIN in 0 PWL(0 {start} {RAMP:.3e} {end})", "",
-                  instance("DRIVE", netlist, pin, quiet,
-                           {"in": "in", "out": "a", "vdd": "vdd"})]
-        probes = "v(in) v(a)"
+def bench(stage, corner, vdd, edge, window, ramp=None):
+    """FO4 chain of the stage at one supply. With a ramp length the cell's
+    input a is driven straight by an ideal ramp of that length and the
+    shaper is left out."""
+    shaper = ramp is None
+    high = source_level(edge, stage.sense, shaper)
+    start, end = ("0", "{vdd}") if high else ("{vdd}", "0")
+    title = (f"* {stage.netlist.name} FO4 supply point, {corner.name}, "
+             f"{stage.label()}, output {edge}")
+    if shaper:
+        source = f"vin in 0 PWL(0 {start} {RAMP:.3e} {end})"
     else:
         title += f", ramp {ramp:.6e} s on a"
-        source = [f"VIN a 0 PWL(0 {end} {ramp:.6e} {start})", ""]
-        probes = "v(a)"
+        source = f"vin a 0 PWL(0 {start} {ramp:.6e} {end})"
+    chain = fo4.Chain(stage, shaper=shaper)
+    nodes = " ".join(f"v({node})" for node in NODES)
+    probes = f"v(in) {nodes}" if shaper else nodes
     lines = [
         title,
-        f".lib cornerMOShv.lib {library}",
-        f".include {netlist.path.resolve()}",
-        f".temp {temp}",
-        f".param vdd={vdd:.4f}",
+        *kit.header(corner, vdd),
+        f".include {stage.netlist.path.resolve()}",
         "",
-        "VDD vdd 0 {vdd}",
-        "VCELL vcell 0 {vdd}",
-        *source,
-        instance("CELL", netlist, pin, quiet,
-                 {"in": "a", "out": "y", "vdd": "vcell"}),
-    ]
-    for load in range(1, FANOUT + 1):
-        lines.append(instance(f"LOAD{load}", netlist, pin, quiet,
-                              {"in": "y", "out": f"l{load}", "vdd": "vdd"}))
-        for far in range(1, FANOUT + 1):
-            lines.append(instance(f"FAR{load}{far}", netlist, pin, quiet,
-                                  {"in": f"l{load}", "out": f"m{load}{far}",
-                                   "vdd": "vdd"}))
-    lines += [
+        "vdd vdd 0 {vdd}",
+        source,
+        *chain.lines(),
         "",
         ".control",
         "set num_threads = 1",
-        f"tran {window / 1000:.4e} {window:.4e} 0 {window / 200:.4e}",
         "set wr_singlescale",
         "set wr_vecnames",
-        f"wrdata bench.dat {probes} v(y) v(l1) v(m11) i(VCELL)",
+        f"dc vin 0 {vdd:g} {vdd:g}",
+        f"wrdata dc.dat {nodes}",
+        f"tran {window / 1000:.4e} {window:.4e} 0 {window / 200:.4e}",
+        f"wrdata bench.dat {probes} i(vvdut)",
         "quit",
         ".endc",
         ".end",
         "",
     ]
     return "\n".join(lines)
-
-
-# ---- ngspice runs ----------------------------------------------------------
-class Runner:
-    """ngspice runs, each in the run folder of the worker it is given."""
-
-    def __init__(self, root, jobs):
-        if shutil.which("ngspice") is None:
-            raise StudyError("ngspice not found")
-        if not SPICEINIT.is_file():
-            raise StudyError(f"{SPICEINIT}: no .spiceinit")
-        self.jobs = jobs
-        self.folders = queue.Queue()
-        for worker in range(jobs):
-            folder = Path(root) / f"worker{worker}"
-            folder.mkdir(parents=True, exist_ok=True)
-            shutil.copy(SPICEINIT, folder / ".spiceinit")
-            self.folders.put(folder)
-        self.environment = dict(os.environ, PDK_ROOT=PDK_ROOT, PDK=KIT,
-                                OMP_NUM_THREADS="1")
-        self.count = 0
-
-    def run(self, deck, output="bench.dat"):
-        folder = self.folders.get()
-        try:
-            (folder / output).unlink(missing_ok=True)
-            (folder / "bench.sp").write_text(deck)
-            done = subprocess.run(["ngspice", "-b", "bench.sp"], cwd=folder,
-                                  env=self.environment, capture_output=True,
-                                  text=True)
-            (folder / "bench.log").write_text(done.stdout + done.stderr)
-            self.count += 1
-            if done.returncode != 0:
-                raise StudyError(f"ngspice failed in {folder}: "
-                                 f"{done.stderr.strip()[-300:]}")
-            return read_table(folder / output)
-        finally:
-            self.folders.put(folder)
-
-
-def read_table(path):
-    """Columns of an ngspice wrdata file, by vector name."""
-    if not Path(path).is_file():
-        raise StudyError(f"{path}: no run result")
-    rows = Path(path).read_text().splitlines()
-    if len(rows) < 3:
-        raise StudyError(f"{path}: run result too short")
-    names = rows[0].lower().split()
-    columns = {name: [] for name in names}
-    for row in rows[1:]:
-        words = row.split()
-        if len(words) != len(names):
-            raise StudyError(f"{path}: unparsed line {row!r}")
-        try:
-            for name, word in zip(names, words):
-                columns[name].append(float(word))
-        except ValueError:
-            raise StudyError(f"{path}: unparsed line {row!r}") from None
-    for name, values in columns.items():
-        if any(not math.isfinite(value) for value in values):
-            raise StudyError(f"{path}: {name} is not finite")
-    return columns
 
 
 # ---- judgement of one edge -------------------------------------------------
@@ -323,15 +203,33 @@ def integral(time, values, end):
     return total
 
 
-NODES = {"a": "v(a)", "y": "v(y)", "l": "v(l1)", "m": "v(m11)"}
+def dc_levels(table, vdd, sense, shaper=True):
+    """Reason the chain's two DC states fail the band, or an empty
+    string."""
+    for name in ("v-sweep", *(f"v({node})" for node in NODES)):
+        if name not in table:
+            raise StudyError(f"DC result has no {name}")
+    sweep = table["v-sweep"]
+    if len(sweep) != 2 or abs(sweep[0]) > 1e-9 \
+            or abs(sweep[1] - vdd) > 1e-9:
+        raise StudyError(f"DC result holds the input levels {sweep}, not "
+                         f"0 and {vdd:g} V")
+    band = BAND * vdd
+    for row, source in enumerate((False, True)):
+        for node, high in rails(source, sense, shaper).items():
+            value = table[f"v({node})"][row]
+            if abs(value - (vdd if high else 0.0)) > band:
+                return (f"DC level of {node} {value:.3f} V with the input "
+                        f"at {sweep[row]:g} V, not at its rail")
+    return ""
 
 
-def judge(trace, vdd, pin, edge, window):
+def judge(trace, vdd, pin, sense, edge, window):
     """One edge: working, or the reason a doubled window will or won't help.
 
     Returns the Edge and whether a longer window can change the verdict.
     """
-    for name in ("time", "i(vcell)", *NODES.values()):
+    for name in ("time", "i(vvdut)", *(f"v({node})" for node in NODES)):
         if name not in trace:
             raise StudyError(f"run result has no {name}")
     time = trace["time"]
@@ -339,26 +237,23 @@ def judge(trace, vdd, pin, edge, window):
         raise StudyError(f"run result ends at {time[-1]:.3e} s, "
                          f"not {window:.3e} s")
     band = BAND * vdd
-    final = levels(edge)
+    final = levels(edge, sense)
 
-    for node, column in NODES.items():
-        initial = 0.0 if final[node] else vdd
-        if abs(trace[column][0] - initial) > band:
-            return Edge(pin, edge, False, f"{node} starts "
-                        f"{trace[column][0]:.3f} V, not at its rail",
-                        window), False
+    for node in NODES:
+        first = trace[f"v({node})"][0]
+        if abs(first - (0.0 if final[node] else vdd)) > band:
+            return Edge(pin, edge, False, f"{node} starts {first:.3f} V, "
+                        "not at its rail", window), False
 
-    times = []
-    for node, column in NODES.items():
-        settled = settling(time, trace[column], vdd if final[node] else 0.0,
-                           band)
+    for node in NODES:
+        settled = settling(time, trace[f"v({node})"],
+                           vdd if final[node] else 0.0, band)
         if settled is None or settled > window / 2:
             return Edge(pin, edge, False, f"{node} not settled and held "
                         f"within {window:.3e} s", window), True
-        times.append(settled)
 
     half = vdd / 2
-    start = crossing(time, trace["v(a)"], half, not final["y"])
+    start = crossing(time, trace["v(a)"], half, final["a"])
     stop = crossing(time, trace["v(y)"], half, final["y"])
     if start is None or stop is None:
         return Edge(pin, edge, False, "no 50 % crossing", window), True
@@ -371,10 +266,10 @@ def judge(trace, vdd, pin, edge, window):
     # point, because the charging current still flows inside the 10 % band.
     settle = settling(time, trace["v(y)"], vdd if final["y"] else 0.0, band)
     end = time[-1]
-    drawn = -vdd * integral(time, trace["i(vcell)"], end)
+    drawn = -vdd * integral(time, trace["i(vvdut)"], end)
     return Edge(pin, edge, True, "", window, delay=delay, settle=settle,
                 end=end, drawn=drawn,
-                power_before=-vdd * trace["i(vcell)"][0]), False
+                power_before=-vdd * trace["i(vvdut)"][0]), False
 
 
 def attach_leakage(rise, fall, ramp=RAMP):
@@ -395,67 +290,112 @@ def attach_leakage(rise, fall, ramp=RAMP):
         edge.energy = edge.drawn - leak
 
 
+# ---- window ladder ---------------------------------------------------------
+def hint(record, vdd):
+    """First rung of a point's ladder, from the two recorded supplies
+    nearest to it, extrapolated in log of the window."""
+    if record is None:
+        return 0
+    known = sorted(record.rungs.items(),
+                   key=lambda item: abs(item[0] - vdd))[:2]
+    if not known:
+        return 0
+    if len(known) == 1 or known[0][0] == known[1][0]:
+        return known[0][1]
+    (near, first), (far, second) = known
+    slope = (first - second) / (near - far)
+    guess = math.floor(first + slope * (vdd - near))
+    return max(0, min(DOUBLINGS, guess))
+
+
 # ---- one supply point ------------------------------------------------------
 class Study:
-    def __init__(self, runner, netlists, cells=tuple(CELLS), ramp=None):
+    def __init__(self, runner, netlists, cells=CELLS, ramp=None,
+                 descriptions=ROOT / "cells"):
         self.runner = runner
-        self.netlists = {name: read_netlist(Path(netlists) / f"{name}.spice")
-                         for name in cells}
+        self.corners = {corner.name: corner for corner in kit.corners()}
+        self.netlists, self.stages = {}, {}
+        for cell in cells:
+            found = extracted.netlist(Path(netlists) / f"{cell}.spice", cell)
+            try:
+                info = read_info(Path(descriptions) / cell / "cell.toml")
+            except NetlistError as error:
+                raise StudyError(str(error)) from None
+            self.netlists[cell] = found
+            self.stages[cell] = fo4.stages(info, found)
         self.ramp = ramp
-        self.rungs = {}
+        self.records = {}
 
-    def hint(self, cell, corner, vdd):
-        """First rung of the window ladder, from the rungs that worked at
-        the nearest supplies, extrapolated in log of the window."""
-        known = sorted(self.rungs.get((cell, corner), {}).items(),
-                       key=lambda item: abs(item[0] - vdd))[:2]
-        if not known:
-            return 0
-        if len(known) == 1 or known[0][0] == known[1][0]:
-            return known[0][1]
-        (near, first), (far, second) = known
-        slope = (first - second) / (near - far)
-        guess = math.floor(first + slope * (vdd - near))
-        return max(0, min(DOUBLINGS, guess))
+    def pairs(self):
+        return [(cell, corner) for cell in self.netlists
+                for corner in self.corners]
 
-    def edge(self, cell, corner, vdd, pin, edge, rung):
-        netlist = self.netlists[cell]
+    def deck(self, corner, vdd, stage, edge, window):
+        return bench(stage, self.corners[corner], vdd, edge, window,
+                     self.ramp)
+
+    def edge(self, cell, corner, vdd, stage, edge, rung):
+        name = f"{cell}_{corner}_{vdd:.4f}_{stage.pin}_{edge}"
         while True:
             window = FIRST_WINDOW * 2 ** rung
-            trace = self.runner.run(bench(netlist, corner, vdd, pin, edge,
-                                          window, self.ramp))
-            result, longer = judge(trace, vdd, pin, edge, window)
+            deck = self.deck(corner, vdd, stage, edge, window)
+            tables = self.runner.run(Task(f"{name}_{rung}", deck,
+                                          tables=list(TABLES))).tables
+
+            # A DC state off its rail will not settle in any window.
+            reason = dc_levels(tables["dc.dat"], vdd, stage.sense,
+                               self.ramp is None)
+            if reason:
+                return Edge(stage.pin, edge, False, reason, window, rung)
+
+            result, longer = judge(tables["bench.dat"], vdd, stage.pin,
+                                   stage.sense, edge, window)
             result.rung = rung
             if result.working or not longer:
                 return result
             if rung == DOUBLINGS:
-                result.reason += f" (window at its limit of {DOUBLINGS} doublings)"
+                result.reason += (f" (window at its limit of {DOUBLINGS} "
+                                  "doublings)")
                 return result
             rung += 1
 
-    def point(self, cell, corner, vdd):
+    def point(self, cell, corner, vdd, search=None):
+        """One supply. The bisection passes its own open record, which the
+        point writes. Every other point reads the closed record."""
         vdd = round(vdd, 4)
-        rung = self.hint(cell, corner, vdd)
+        record = self.records.get((cell, corner)) if search is None \
+            else search
+        if record is not None and not record.closed and record is not search:
+            raise StudyError(f"{cell} {corner} {vdd:.4f} V: the bisection "
+                             "is still running")
+        rung = hint(record, vdd)
         edges = []
-        for pin in CELLS[cell]["pins"]:
+        for stage in self.stages[cell]:
             pair = []
             for edge in ("rise", "fall"):
-                result = self.edge(cell, corner, vdd, pin, edge, rung)
+                result = self.edge(cell, corner, vdd, stage, edge, rung)
                 edges.append(result)
                 if not result.working:
                     return Point(cell, corner, vdd, False,
-                                 f"{pin} {edge}: {result.reason}",
+                                 f"{stage.pin} {edge}: {result.reason}",
                                  edges=edges)
                 rung = max(rung, result.rung)
                 pair.append(result)
             attach_leakage(*pair, RAMP if self.ramp is None else self.ramp)
-        self.rungs.setdefault((cell, corner), {})[vdd] = min(
-            result.rung for result in edges)
+        if search is not None:
+            search.write(vdd, min(result.rung for result in edges))
         return Point(cell, corner, vdd, True, "", worst(edges, "delay"),
                      worst(edges, "energy"), edges)
 
     def lowest(self, cell, corner):
-        return bisect(lambda vdd: self.point(cell, corner, vdd).working)
+        if (cell, corner) in self.records:
+            raise StudyError(f"{cell} {corner}: bisected twice")
+        record = self.records[(cell, corner)] = Record()
+        try:
+            return bisect(lambda vdd: self.point(cell, corner, vdd,
+                                                 record).working)
+        finally:
+            record.closed = True
 
 
 # ---- pickers ---------------------------------------------------------------
@@ -585,7 +525,7 @@ def load_capacitance(netlist, pin):
     gates and input wiring of the four loads."""
     return (wiring_capacitance(netlist, OUTPUT)
             + junction_capacitance(netlist, OUTPUT)
-            + FANOUT * (gate_capacitance(netlist, pin)
+            + fo4.FANOUT * (gate_capacitance(netlist, pin)
                         + wiring_capacitance(netlist, pin)))
 
 
@@ -594,33 +534,32 @@ def on_resistance(runner, netlist, corner, vdd, pull):
     run of the inverter with its output held by a source."""
     if netlist.ports != ["A", OUTPUT, "VDD", "VSS"]:
         raise StudyError(f"{netlist.name}: not an inverter's ports")
-    library, temp = CORNERS[corner]
     gate, start = ("{vdd}", vdd) if pull == "down" else (0, 0.0)
     middle = vdd / 2
     deck = "\n".join([
-        f"* {netlist.name} pull-{pull} on-current, {corner}",
-        f".lib cornerMOShv.lib {library}",
+        f"* {netlist.name} pull-{pull} on-current, {corner.name}",
+        *kit.header(corner, vdd),
         f".include {netlist.path.resolve()}",
-        f".temp {temp}",
-        f".param vdd={vdd:.4f}",
-        "VDD vdd 0 {vdd}",
-        f"VIN in 0 {gate}",
-        "VOUT out 0 0",
-        f"XON in out vdd 0 {netlist.name}",
+        "vdd vdd 0 {vdd}",
+        f"vin in 0 {gate}",
+        "vout out 0 0",
+        f"xon in out vdd 0 {netlist.name}",
         ".control",
         "set num_threads = 1",
-        f"dc VOUT {start:.4f} {middle:.4f} {middle - start:.4f}",
+        f"dc vout {start:.4f} {middle:.4f} {middle - start:.4f}",
         "set wr_singlescale",
         "set wr_vecnames",
-        "wrdata on.dat i(VOUT)",
+        "wrdata on.dat i(vout)",
         "quit",
         ".endc",
         ".end",
         "",
     ])
-    columns = runner.run(deck, "on.dat")
+    task = Task(f"{netlist.name}_{corner.name}_pull_{pull}", deck,
+                tables=["on.dat"])
+    columns = runner.run(task).tables["on.dat"]
     if "i(vout)" not in columns or len(columns["i(vout)"]) != 2:
-        raise StudyError(f"pull-{pull} run has no two points of i(VOUT)")
+        raise StudyError(f"pull-{pull} run has no two points of i(vout)")
     current = [abs(value) for value in columns["i(vout)"]]
     if min(current) <= 0:
         raise StudyError(f"no pull-{pull} on-current")
@@ -657,6 +596,7 @@ def hand_check(measured, hand, factor=FACTOR, fall_max=FALL_MAX):
 
 def hand_comparison(study):
     netlist = study.netlists[HAND_CELL]
+    corner = study.corners[HAND_CORNER]
     vdd = HAND_SUPPLY
     point = study.point(HAND_CELL, HAND_CORNER, vdd)
     if not point.working:
@@ -664,8 +604,8 @@ def hand_comparison(study):
                          f"{point.reason}")
     edges = {edge.edge: edge for edge in point.edges}
     capacitance = load_capacitance(netlist, "A")
-    down = on_resistance(study.runner, netlist, HAND_CORNER, vdd, "down")
-    up = on_resistance(study.runner, netlist, HAND_CORNER, vdd, "up")
+    down = on_resistance(study.runner, netlist, corner, vdd, "down")
+    up = on_resistance(study.runner, netlist, corner, vdd, "up")
     measured = {"delay_fall": edges["fall"].delay,
                 "delay_rise": edges["rise"].delay,
                 "energy_rise": edges["rise"].energy,
@@ -680,41 +620,47 @@ def hand_comparison(study):
 
 
 # ---- parallel work ---------------------------------------------------------
-def pairs():
-    return [(cell, corner) for cell in CELLS for corner in CORNERS]
-
-
+# Every point after the bisections reads the closed records only, so the
+# order in which the pool finishes them changes no window.
 def search(study, pool):
-    found = dict(zip(pairs(), pool.map(lambda pair: study.lowest(*pair),
-                                       pairs())))
-    return found
+    pairs = study.pairs()
+    return dict(zip(pairs, pool.each(lambda pair: study.lowest(*pair),
+                                     pairs)))
+
+
+def each_point(study, pool, jobs):
+    return pool.each(lambda job: study.point(*job), jobs)
 
 
 def dense(study, pool, windows):
     jobs = [(cell, corner, vdd) for (cell, corner), (low, high)
             in windows.items() for vdd in grid(low, high)]
-    points = list(pool.map(lambda job: study.point(*job), jobs))
     swept = {}
-    for point in points:
+    for point in each_point(study, pool, jobs):
         swept.setdefault((point.cell, point.corner), []).append(point)
     return swept
 
 
+def supply_sweep(study, pool, found):
+    jobs = [(cell, corner, vdd) for (cell, corner), value in found.items()
+            for vdd in sweep_supplies(value)]
+    sweeps = {}
+    for point in each_point(study, pool, jobs):
+        if not point.working:
+            raise StudyError(f"{point.cell} {point.corner} {point.vdd} V: "
+                             f"{point.reason}")
+        sweeps.setdefault((point.cell, point.corner), []).append(point)
+    return sweeps
+
+
 def check_agreement(found, swept):
     rows, failed = [], False
-    for pair in pairs():
+    for pair in found:
         agrees, reason = agreement(found[pair], [(point.vdd, point.working)
                                                  for point in swept[pair]])
         failed |= not agrees
         rows.append((*pair, found[pair], agrees, reason))
     return rows, failed
-
-
-def locked_corners():
-    import tomllib
-    corners = tomllib.loads(LIMITS.read_text())["corner"]
-    return {corner["name"]: (corner["vdd"], corner["temp"])
-            for corner in corners}
 
 
 # ---- reports ---------------------------------------------------------------
@@ -726,15 +672,22 @@ def fj(joules):
     return f"{joules * 1e15:.1f}"
 
 
+def by_cell(found):
+    """Worst corner of each cell, and the worst cell of the library."""
+    cells = {}
+    for (cell, corner), value in found.items():
+        cells.setdefault(cell, {})[corner] = value
+    per_cell = {cell: highest(values) for cell, values in cells.items()}
+    library = highest({cell: value for cell, (_, value) in per_cell.items()})
+    return per_cell, library
+
+
 def print_summary(found, rows, hand_result, runner, out=sys.stdout):
     print("cell      corner  lowest (V)  dense sweep", file=out)
     for cell, corner, lowest, agrees, reason in rows:
         print(f"{cell:<9} {corner:<7} {lowest:>9.3f}   "
               f"{'agrees' if agrees else 'DISAGREES'}, {reason}", file=out)
-    per_cell = {cell: highest({corner: found[(cell, corner)]
-                               for corner in CORNERS})
-                for cell in CELLS}
-    library = highest({cell: value for cell, (_, value) in per_cell.items()})
+    per_cell, library = by_cell(found)
     for cell, (corner, value) in per_cell.items():
         print(f"{cell}: lowest working supply {value:.3f} V ({corner})",
               file=out)
@@ -816,23 +769,27 @@ def svg(sweeps, source):
     return "\n".join(lines) + "\n"
 
 
-def document(found, rows, full_rows, sweeps, hand_result, source):
-    per_cell = {cell: highest({corner: found[(cell, corner)]
-                               for corner in CORNERS}) for cell in CELLS}
-    library = highest({cell: value for cell, (_, value) in per_cell.items()})
-    corners = locked_corners()
+def document(found, rows, sweeps, hand_result, source, corners):
+    per_cell, library = by_cell(found)
+    names = [corner.name for corner in corners]
+    first, *others = corners
+    runs_at = (f"The {first.name} corner is run at {first.temp:g} C"
+               + "".join(f" and the {corner.name} corner at "
+                         f"{corner.temp:g} C" for corner in others))
+    stays_at = " and ".join(f"{corner.vdd:.2f} V ({corner.name})"
+                            for corner in corners)
     text = [
         "<!-- generated by atvorn/study/supply.py (make study); "
         "do not edit -->",
         "# Atvorn Supply Study",
         "",
-        "Each cell is run in a fanout-of-four testbench on the netlist "
-        "written by `signoff extract`. An ideal 50 ps ramp drives a copy of "
-        "the cell, which drives the cell under test, and its output drives "
-        "four copies, each loaded by four more. Inputs that do not switch "
-        "are held at their non-controlling level. The tt corner is run at "
-        f"25 C and the ss corner at 125 C. The library's corners stay at "
-        f"{corners['tt'][0]:.2f} V (tt) and {corners['ss'][0]:.2f} V (ss).",
+        "Each cell is run in the FO4 chain of the signoff bench (Atvorn "
+        "Simulation Layer, section 4) on the netlist written by `signoff "
+        "extract`. An ideal 50 ps ramp drives a copy of the cell, which "
+        "drives the cell under test, and its output drives four copies, "
+        "each loaded by four more. Inputs that do not switch are tied to "
+        "the level at which the switching input moves the output. "
+        f"{runs_at}. The library's corners stay at {stays_at}.",
         "",
         f"Every figure below comes from {source}.",
         "",
@@ -842,26 +799,37 @@ def document(found, rows, full_rows, sweeps, hand_result, source):
         "driver, the cell and both load ranks settle within 10 % of their "
         "rails and hold there for the second half of the run. A run lasts "
         f"at least {DELAYS} delays and is doubled until the outputs settle, "
-        f"at most {DOUBLINGS} times from {FIRST_WINDOW * 1e9:.0f} ns. The "
+        f"at most {DOUBLINGS} times from {FIRST_WINDOW * 1e9:.0f} ns. Each "
+        "run first holds its input source at 0 and at VDD, and a point "
+        "whose DC levels already lie outside the band fails at once. The "
         "lowest working supply is bisected to 5 mV between 0.05 V and "
         "3.3 V, and a sweep in 5 mV steps from "
         f"{FULL_WINDOW[0]:.2f} V to {FULL_WINDOW[1]:.2f} V checks it. Both "
         "agree when the bisected value is the least supply from which every "
         "swept point to the top of the sweep works, within one step.",
         "",
+        "Every point after the bisection starts its window at the rung "
+        "that worked at the two nearest supplies of its own cell and "
+        "corner's bisection, extrapolated in the log of the window. The "
+        "figures therefore do not depend on the order in which the runs "
+        "finish.",
+        "",
         "The lowest working supplies are given in the table below.",
         "",
-        "| Cell | tt (V) | ss (V) | Cell (V) | Sweep at tt | Sweep at ss |",
-        "|---|---|---|---|---|---|",
+        "| Cell | " + " | ".join(f"{name} (V)" for name in names)
+        + " | Cell (V) | " + " | ".join(f"Sweep at {name}" for name in names)
+        + " |",
+        "|---|" + "---|" * (2 * len(names) + 1),
     ]
     verdict = {(cell, corner): ("agrees" if agrees else "disagrees")
-               + f", {reason}" for cell, corner, _, agrees, reason
-               in full_rows}
-    for cell in CELLS:
-        text.append(f"| {cell} | {found[(cell, 'tt')]:.3f} | "
-                    f"{found[(cell, 'ss')]:.3f} | {per_cell[cell][1]:.3f} "
-                    f"({per_cell[cell][0]}) | {verdict[(cell, 'tt')]} | "
-                    f"{verdict[(cell, 'ss')]} |")
+               + f", {reason}" for cell, corner, _, agrees, reason in rows}
+    for cell, (corner, value) in per_cell.items():
+        text.append(f"| {cell} | "
+                    + " | ".join(f"{found[(cell, name)]:.3f}"
+                                 for name in names)
+                    + f" | {value:.3f} ({corner}) | "
+                    + " | ".join(verdict[(cell, name)] for name in names)
+                    + " |")
     text += [
         "",
         f"The library's lowest working supply is {library[1]:.3f} V, set by "
@@ -964,37 +932,24 @@ def main(argv=None):
     jobs = max(1, min(options.jobs, 3, len(os.sched_getaffinity(0))))
     out = Path(options.out)
     try:
-        runner = Runner(out / "runs", jobs)
-        study = Study(runner, options.netlists)
-        with ThreadPoolExecutor(jobs) as pool:
-            found = search(study, pool)
-            if options.ci:
-                windows = {pair: (round(value - DENSE_SIDE, 4),
-                                  round(value + DENSE_SIDE, 4))
-                           for pair, value in found.items()}
-            else:
-                windows = {pair: FULL_WINDOW for pair in found}
-            swept = dense(study, pool, windows)
-            rows, disagrees = check_agreement(found, swept)
-            hand_result = hand_comparison(study)
-            sweeps = {}
-            if not options.ci:
-                jobs_list = [(cell, corner, vdd) for (cell, corner), value
-                             in found.items()
-                             for vdd in sweep_supplies(value)]
-                points = list(pool.map(lambda job: study.point(*job),
-                                       jobs_list))
-                for point in points:
-                    if not point.working:
-                        raise StudyError(f"{point.cell} {point.corner} "
-                                         f"{point.vdd} V: {point.reason}")
-                    sweeps.setdefault((point.cell, point.corner),
-                                      []).append(point)
-    except StudyError as error:
+        pool = Pool(out / "runs", jobs)
+        study = Study(pool, options.netlists)
+        found = search(study, pool)
+        if options.ci:
+            windows = {pair: (round(value - DENSE_SIDE, 4),
+                              round(value + DENSE_SIDE, 4))
+                       for pair, value in found.items()}
+        else:
+            windows = {pair: FULL_WINDOW for pair in found}
+        swept = dense(study, pool, windows)
+        rows, disagrees = check_agreement(found, swept)
+        hand_result = hand_comparison(study)
+        sweeps = {} if options.ci else supply_sweep(study, pool, found)
+    except (StudyError, SimulationError) as error:
         print(f"supply study: {error}", file=sys.stderr)
         return 1
 
-    print_summary(found, rows, hand_result, runner)
+    print_summary(found, rows, hand_result, pool)
     report = {
         "lowest": {f"{cell} {corner}": value
                    for (cell, corner), value in found.items()},
@@ -1011,11 +966,11 @@ def main(argv=None):
         json.dumps(report, indent=1))
 
     if not options.ci:
-        source = runs.describe("make study", ["atvorn/study/supply.py",
-                                              "cells"])
+        source = runs.describe("make study", SOURCES)
         Path(options.svg).write_text(svg(sweeps, source))
-        Path(options.doc).write_text(document(found, rows, rows, sweeps,
-                                              hand_result, source))
+        Path(options.doc).write_text(document(found, rows, sweeps,
+                                              hand_result, source,
+                                              list(study.corners.values())))
     return 1 if disagrees or hand_result[2] else 0
 
 
