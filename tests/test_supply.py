@@ -915,6 +915,27 @@ def test_plot_of_nothing():
         supply.svg({("INV_X1", "tt"): []}, "make study")
 
 
+# ---- report ----------------------------------------------------------------
+def test_document_takes_the_corners_of_the_limits_file():
+    found = {(cell, corner): 0.2 if corner == "tt" else 0.25
+             for cell in supply.CELLS for corner in ("tt", "ss")}
+    rows = [(*pair, value, True, "sweep's lowest") for pair, value
+            in found.items()]
+    hand = dict(HAND, capacitance=100e-15, resistance_down=2000.0,
+                resistance_up=2500.0)
+    lines = supply.document(found, rows, sweeps(), (MEASURED, hand, []),
+                            "`make study`", kit.corners()).splitlines()
+    assert any("The tt corner is run at 25 C and the ss corner at 125 C. "
+               "The library's corners stay at 3.30 V (tt) and 2.97 V (ss)."
+               in line for line in lines)
+    table = lines.index("| Cell | tt (V) | ss (V) | Cell (V) | Sweep at tt "
+                        "| Sweep at ss |")
+    assert lines[table + 1] == "|---|---|---|---|---|---|"
+    assert lines[table + 4] == ("| NOR2_X1 | 0.200 | 0.250 | 0.250 (ss) | "
+                                "agrees, sweep's lowest | agrees, sweep's "
+                                "lowest |")
+
+
 # ---- one real ngspice run -------------------------------------------------
 def test_inverter_at_nominal(tmp_path):
     subprocess.run(["signoff", "extract", str(ROOT / "signoff" /

@@ -788,8 +788,11 @@ def document(found, rows, sweeps, hand_result, source, corners):
         "extract`. An ideal 50 ps ramp drives a copy of the cell, which "
         "drives the cell under test, and its output drives four copies, "
         "each loaded by four more. Inputs that do not switch are tied to "
-        "the level at which the switching input moves the output. "
-        f"{runs_at}. The library's corners stay at {stays_at}.",
+        "the level at which the switching input moves the output. The "
+        "signoff bench uses 100 ps ramps, and the copy between the ramp "
+        "and the cell under test makes the cell's own input edge differ "
+        f"little between the two. {runs_at}. The library's corners stay "
+        f"at {stays_at}.",
         "",
         f"Every figure below comes from {source}.",
         "",
