@@ -293,6 +293,11 @@ def test_gate_deck():
     assert "wrdata gate.dat v(y) i(VG0) i(VG1)" in deck
 
 
+def test_gate_deck_at_another_supply():
+    deck = hand.gate_deck(schematic(), "A", 279.1e-12, vdd=2.5)
+    assert ".param vdd=2.5" in deck.splitlines()
+
+
 def test_gate_deck_overrides_pre_layout(tmp_path):
     text = SCHEMATIC.replace("m=1\nXMP0", "m=1 pre_layout=1\nXMP0")
     deck = hand.gate_deck(netlist(tmp_path, text, "INV_X1.sp"), "A",
