@@ -1,6 +1,8 @@
 # ----------------------------------------------------------------------------
 # test_spice.py : shared simulation layer, readers, pool and FO4 chain
 # ----------------------------------------------------------------------------
+import ast
+import re
 import shutil
 import textwrap
 
@@ -481,3 +483,63 @@ def test_stages_refuse_ports_unlike_the_pins(tmp_path):
     inverter.ports = ["A", "Z", "VDD", "VSS"]
     with pytest.raises(SimulationError, match="differ"):
         fo4.stages(read_info(CELLS / "INV_X1" / "cell.toml"), inverter)
+
+
+# ---- layer boundaries ------------------------------------------------------
+PACKAGE = ROOT / "atvorn"
+
+
+def calls(path):
+    """Modules a source file imports and names it calls, read with ast."""
+    tree = ast.parse(path.read_text())
+    modules, keywords = set(), set()
+    for node in ast.walk(tree):
+        if isinstance(node, ast.Import):
+            modules.update(alias.name for alias in node.names)
+        elif isinstance(node, ast.ImportFrom) and node.module:
+            modules.add(node.module)
+            modules.update(f"{node.module}.{alias.name}"
+                           for alias in node.names)
+        elif isinstance(node, ast.keyword) and node.arg:
+            keywords.add(node.arg)
+    return modules, keywords
+
+
+SOURCES = sorted(PACKAGE.rglob("*.py"))
+
+
+def test_ngspice_is_started_by_the_pool_alone():
+    starters = [path.relative_to(ROOT).as_posix() for path in SOURCES
+                if "subprocess" in calls(path)[0]]
+    assert starters == ["atvorn/runs.py", "atvorn/spice/pool.py"]
+    assert "ngspice" not in (PACKAGE / "runs.py").read_text()
+
+
+@pytest.mark.parametrize("path", SOURCES,
+                         ids=[p.relative_to(PACKAGE).as_posix()
+                              for p in SOURCES])
+def test_no_limit_in_seconds(path):
+    assert "timeout" not in calls(path)[1]
+
+
+@pytest.mark.parametrize("path", sorted((PACKAGE / "spice").glob("*.py")),
+                         ids=lambda p: p.name)
+def test_layer_imports_nothing_above_it(path):
+    above = [name for name in calls(path)[0] if re.match(
+        r"atvorn\.(bench|study|char|views|cli|layout|checks)\b", name)]
+    assert above == []
+
+
+@pytest.mark.parametrize("module", ["bench/fo4.py", "study/supply.py",
+                                    "char/decks.py", "char/hand.py"])
+def test_benches_stand_on_the_layer(module):
+    assert any(name.startswith("atvorn.spice")
+               for name in calls(PACKAGE / module)[0])
+
+
+def test_boundary_scan_sees_a_timeout_and_a_subprocess(tmp_path):
+    path = tmp_path / "runner.py"
+    path.write_text("def go():\n    import subprocess\n"
+                    "    subprocess.run(['ngspice'], timeout=600)\n")
+    modules, keywords = calls(path)
+    assert "subprocess" in modules and "timeout" in keywords

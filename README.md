@@ -65,8 +65,9 @@ INV_X1, NAND2_X1 and NOR2_X1 at both corners by bisection, checks it with a
 5 mV sweep 50 mV on each side, and compares INV_X1 with a hand calculation.
 `make study` runs the whole supply study (a sweep from 0.05 V to 0.60 V and
 the delay and energy sweep to 3.3 V) and rewrites doc/supply.md and
-doc/supply.svg. It took about 17 min on three workers and is not part of
-CI.
+doc/supply.svg. Two runs at commit 40c22a1 took 27 min and 26 min on three
+workers, on a machine shared with other runs, and wrote the same report. It
+is not part of CI.
 
 ## 2. Sign-off
 
