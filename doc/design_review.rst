@@ -454,12 +454,26 @@ six cases are listed below in the same form.
      - Low
      - The DC sweep runs in the deck of each transient, ahead of it, in
        the same ngspice run.
-     - Supply study tests in tests/test_supply.py and the timed supply
-       stage of CI.
+     - test_dc_level_just_outside_fails_the_point_at_once,
+       test_dc_level_just_inside_lets_the_point_run and
+       test_dc_level_fails_before_the_window_would_double
+       (tests/test_supply.py). The time of the supply stage is in
+       doc/ci_times.md.
    * - D6
      - The import table left out char/hand.py, which uses the supply
        study's bench and keeps traces through a subclass of its runner.
      - Low
      - The table names it, and the hand comparison keeps its traces by
        wrapping the pool's run.
-     - tests/test_hand.py.
+     - test_recorder_keeps_tables_by_deck (tests/test_hand.py), and
+       test_benches_stand_on_the_layer (tests/test_spice.py) for hand.py.
+
+The reviewer also noted that the design did not say which sensitised state
+sets the drive bench's stage. The rule is now in section 4 of the
+simulation layer document, and test_first_state_is_the_first_input_with_the_sides_counted_up
+(tests/test_logic.py) and test_drive_stage_is_the_first_rising_arc
+(tests/test_char.py) hold it. One deck of the reviewer's, an ideal
+current switch that oscillates, ran on until it was stopped. ngspice-45
+bounds no total count of time points (`.option itl5` is ignored), so such a
+deck is not stopped by the layer, and the cells' benches hold no such
+element.
