@@ -587,6 +587,36 @@ def test_run_bench_at_the_grid_slew(tmp_path):
                for line in lines)
 
 
+def test_run_finds_the_rise_deck_with_and_the_fall_deck_without_dc(tmp_path):
+    _, runner = run_with_fakes(tmp_path)
+    decks = [deck for deck in runner.traces if "FO4 supply point" in deck]
+    assert [("output rise" in deck, "dc vin" in deck) for deck in decks] == \
+        [(True, True), (False, False)]
+
+
+class Twice(Runner):
+    """Records every study run under both deck forms, so the edge's last
+    run cannot be told apart."""
+
+    def run(self, task):
+        result = super().run(task)
+        if "dc vin" in task.deck:
+            deck = re.sub(r"^(dc vin|wrdata dc\.dat) .*\n", "", task.deck,
+                          flags=re.M)
+            self.traces[deck] = result.tables
+        return result
+
+
+def test_run_refuses_an_edge_whose_last_deck_is_not_one(tmp_path):
+    store(tmp_path / "store")
+    (tmp_path / "netlists").mkdir()
+    (tmp_path / "netlists" / "INV_X1.spice").write_text(INVERTER)
+    with pytest.raises(hand.HandError, match="2 run results of the output "
+                       "rise at its window, expected one"):
+        hand.run(tmp_path / "store", tmp_path / "netlists",
+                 tmp_path / "runs", Twice())
+
+
 # ---- command line, up to the first ngspice run -----------------------------
 def test_cli_no_stored_results(tmp_path, capsys):
     assert hand.main(["--store", str(tmp_path / "store"), "--netlists",

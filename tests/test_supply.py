@@ -413,6 +413,24 @@ def test_dc_level_fails_before_the_window_would_double():
     assert "DC level of t1_1" in point.reason and runner.count == 1
 
 
+def test_dc_states_are_swept_once_per_stage():
+    runner = Ladder(settle_from=lambda vdd: 2e-9)
+    study = supply.Study(runner, NETLISTS, ["INV_X1"])
+    assert study.point("INV_X1", "tt", 1.0).working
+    assert [task.tables for task in runner.tasks] == [
+        ["bench.dat", "dc.dat"], ["bench.dat"]]
+    assert ["dc vin" in task.deck for task in runner.tasks] == [True, False]
+
+
+def test_doubled_window_runs_without_the_dc_sweep():
+    runner = Ladder(settle_from=lambda vdd: 4e-9)
+    study = supply.Study(runner, NETLISTS, ["INV_X1"])
+    stage = study.stages["INV_X1"][0]
+    edge = study.edge("INV_X1", "tt", 1.0, stage, "rise", 0)
+    assert edge.working and runner.windows == [2e-9, 4e-9]
+    assert ["dc vin" in task.deck for task in runner.tasks] == [True, False]
+
+
 # ---- first rung of a point -------------------------------------------------
 @pytest.mark.parametrize("rungs, vdd, expected", [
     ({}, 0.3, 0),

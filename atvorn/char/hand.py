@@ -366,12 +366,16 @@ def study_edges(study, runner):
     for edge in EDGES:
         if edge not in edges or edges[edge].energy is None:
             raise HandError(f"study: no energy of the output {edge}")
-        deck = study.deck(CORNER, round(SUPPLY, 4), stage, edge,
-                          edges[edge].window)
-        if deck not in runner.traces:
-            raise HandError(f"study: no run result of the output {edge}")
-        slews[edge] = input_slew(runner.traces[deck]["bench.dat"], SUPPLY,
-                                 rising=edge == "fall")
+        # the edge's last run swept the DC states too when it was the
+        # first run of the rising edge, so either deck may be the one
+        decks = [study.deck(CORNER, round(SUPPLY, 4), stage, edge,
+                            edges[edge].window, dc) for dc in (True, False)]
+        found = [deck for deck in decks if deck in runner.traces]
+        if len(found) != 1:
+            raise HandError(f"study: {len(found)} run results of the "
+                            f"output {edge} at its window, expected one")
+        slews[edge] = input_slew(runner.traces[found[0]]["bench.dat"],
+                                 SUPPLY, rising=edge == "fall")
     return edges, slews
 
 

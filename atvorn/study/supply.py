@@ -128,10 +128,11 @@ def rails(source, sense, shaper=True):
 
 
 # ---- testbench -------------------------------------------------------------
-def bench(stage, corner, vdd, edge, window, ramp=None):
+def bench(stage, corner, vdd, edge, window, ramp=None, dc=True):
     """FO4 chain of the stage at one supply. With a ramp length the cell's
     input a is driven straight by an ideal ramp of that length and the
-    shaper is left out."""
+    shaper is left out. With dc, a DC sweep of the source to 0 and to VDD
+    runs ahead of the transient."""
     shaper = ramp is None
     high = source_level(edge, stage.sense, shaper)
     start, end = ("0", "{vdd}") if high else ("{vdd}", "0")
@@ -158,8 +159,8 @@ def bench(stage, corner, vdd, edge, window, ramp=None):
         "set num_threads = 1",
         "set wr_singlescale",
         "set wr_vecnames",
-        f"dc vin 0 {vdd:g} {vdd:g}",
-        f"wrdata dc.dat {nodes}",
+        *([f"dc vin 0 {vdd:g} {vdd:g}", f"wrdata dc.dat {nodes}"] if dc
+          else []),
         f"tran {window / 1000:.4e} {window:.4e} 0 {window / 200:.4e}",
         f"wrdata bench.dat {probes} i(vvdut)",
         "quit",
@@ -330,23 +331,29 @@ class Study:
         return [(cell, corner) for cell in self.netlists
                 for corner in self.corners]
 
-    def deck(self, corner, vdd, stage, edge, window):
+    def deck(self, corner, vdd, stage, edge, window, dc=True):
         return bench(stage, self.corners[corner], vdd, edge, window,
-                     self.ramp)
+                     self.ramp, dc)
 
-    def edge(self, cell, corner, vdd, stage, edge, rung):
+    def edge(self, cell, corner, vdd, stage, edge, rung, dc=True):
+        """The ladder of one edge. With dc, its first run also sweeps the
+        DC states, which do not depend on the edge or the window, so the
+        point runs that sweep once per stage."""
         name = f"{cell}_{corner}_{vdd:.4f}_{stage.pin}_{edge}"
         while True:
             window = FIRST_WINDOW * 2 ** rung
-            deck = self.deck(corner, vdd, stage, edge, window)
-            tables = self.runner.run(Task(f"{name}_{rung}", deck,
-                                          tables=list(TABLES))).tables
+            deck = self.deck(corner, vdd, stage, edge, window, dc)
+            tables = self.runner.run(Task(
+                f"{name}_{rung}", deck,
+                tables=list(TABLES) if dc else ["bench.dat"])).tables
 
             # A DC state off its rail will not settle in any window.
-            reason = dc_levels(tables["dc.dat"], vdd, stage.sense,
-                               self.ramp is None)
-            if reason:
-                return Edge(stage.pin, edge, False, reason, window, rung)
+            if dc:
+                reason = dc_levels(tables["dc.dat"], vdd, stage.sense,
+                                   self.ramp is None)
+                if reason:
+                    return Edge(stage.pin, edge, False, reason, window, rung)
+                dc = False
 
             result, longer = judge(tables["bench.dat"], vdd, stage.pin,
                                    stage.sense, edge, window)
@@ -373,7 +380,8 @@ class Study:
         for stage in self.stages[cell]:
             pair = []
             for edge in ("rise", "fall"):
-                result = self.edge(cell, corner, vdd, stage, edge, rung)
+                result = self.edge(cell, corner, vdd, stage, edge, rung,
+                                   dc=edge == "rise")
                 edges.append(result)
                 if not result.working:
                     return Point(cell, corner, vdd, False,
