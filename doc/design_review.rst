@@ -452,13 +452,17 @@ six cases are listed below in the same form.
      - A DC pre-check as a separate ngspice run costs about 0.5 s a
        point, about 320 runs in CI, on a stage already over its budget.
      - Low
-     - The DC sweep runs in the deck of each transient, ahead of it, in
-       the same ngspice run.
+     - The DC sweep runs ahead of the transient in the same ngspice run,
+       once per stage of a point, in the first run of its rising edge. A
+       sweep in every run cost about 0.4 s more per run at low supply.
+       The supply stage of a CI run at fcef327 took 305 s on 8 cores with
+       a sweep in every run, and `make supply` at de89109 took 271 s on
+       the same machine with one sweep per stage, both in 641 runs.
      - test_dc_level_just_outside_fails_the_point_at_once,
-       test_dc_level_just_inside_lets_the_point_run and
-       test_dc_level_fails_before_the_window_would_double
-       (tests/test_supply.py). The time of the supply stage is in
-       doc/ci_times.md.
+       test_dc_level_just_inside_lets_the_point_run,
+       test_dc_level_fails_before_the_window_would_double and
+       test_dc_states_are_swept_once_per_stage (tests/test_supply.py). The
+       time of the supply stage is in doc/ci_times.md.
    * - D6
      - The import table left out char/hand.py, which uses the supply
        study's bench and keeps traces through a subclass of its runner.

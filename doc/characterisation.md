@@ -164,9 +164,10 @@ the study's rising energy cut off at the 10 % settling point (a ratio of
 
 CI runs the characteriser and the Liberty writer as its stage
 `characterise`, with as many workers as the machine gives it. The stage
-times below are from clean clones of commit 5582954 on 2026-12-20.
+times below are from the CI runs of clean clones of commit de89109 on
+2026-12-20, which doc/ci_times.md gives in full.
 
 | Machine | ngspice runs | Characteriser (s) | Stage (s) | Budget on 2 cores |
 |---|---|---|---|---|
-| 8 cores | 1,020 | 36 | 41 | |
-| 2 cores (taskset -c 0,1) | 1,020 | 156 | 163 | 8 min |
+| 8 cores | 1,020 | 63 | 69 | |
+| 2 cores (taskset -c 0,1) | 1,020 | 233 | 242 | 8 min |

@@ -3,30 +3,44 @@
 .ci/run prints the time of each stage, and the budget of the architecture
 (section 12) is kept per stage on two cores. The table below gives two runs
 of `bash .ci/run` with an empty HOME on 2026-12-20, both on clean clones of
-commit 5582954: one with all 8 cores of the machine, and one pinned to two
+commit de89109: one with all 8 cores of the machine, and one pinned to two
 of them with `taskset -c 0,1`. Both build five cells (INV_X1, NAND2_X1,
 NOR2_X1, TAP and FILL) in the 18-track row, the block of doc/block.md, the
-Liberty files of both corners and the seven release 0.2 routing cases.
+Liberty files of both corners and the seven release 0.2 routing cases, and
+both ended with SIGNOFF PASS.
 
 | Stage | 8 cores (s) | 2 cores (s) | Budget on 2 cores |
 |---|---|---|---|
 | install (system packages present) | 0 | 0 | 3 min with the build |
-| venv (pip install into .venv) | 37 | 26 | 3 min with the build |
-| library (`make cells`, 5 cells, all views) | 1 | 1 | 3 min with the install |
-| block (`make block`, synthesis to merged GDS) | 15 | 15 | 5 min |
-| supply (bisection, 50 mV sweep, hand comparison) | 167 | 191 | 3 min |
-| characterise (extraction, 1,020 ngspice runs, Liberty, hand comparison) | 41 | 163 | 8 min |
-| routing cases and pytest | 47 | 57 | 2 min |
-| signoff run (five faults, routed block, FO4 spec rows, liberty and arcs) | 45 | 104 | 22 min |
-| own checks (rings, drain spacing, connectivity with the cases' lvs) | 7 | 9 | part of the margin |
-| whole run (sum of the stages) | 366 | 574 | 60 min |
+| venv (pip install into .venv) | 37 | 38 | 3 min with the build |
+| library (`make cells`, 5 cells, all views) | 1 | 2 | 3 min with the install |
+| block (`make block`, synthesis to merged GDS) | 21 | 24 | 5 min |
+| supply (bisection, 50 mV sweep, hand comparison, 641 ngspice runs) | 240 | 393 | 3 min |
+| characterise (extraction, 1,020 ngspice runs, Liberty, hand comparison) | 69 | 242 | 8 min |
+| routing cases and pytest | 82 | 110 | 2 min |
+| signoff run (five faults, routed block, FO4 spec rows, liberty and arcs) | 56 | 154 | 22 min |
+| own checks (rings, drain spacing, connectivity with the cases' lvs) | 12 | 15 | part of the margin |
+| whole run (sum of the stages that .ci/run prints) | 525 | 990 | 60 min |
 
 The supply stage is over its budget on two cores, and signoff/pending lists
 that. It runs at most three ngspice workers, so 8 cores shorten it little.
-The characteriser alone took 36 s on 8 workers and 156 s on two, and it
-prints its run count per corner. Within signoff on two cores, the spec
-check (the FO4 bench at both corners) took 75 s and the routed check 61 s.
-A run of a clean clone of commit b997c68 pinned to two cores on the same
-day took 115 s in the characteriser, so its time varies by about a third
-between runs on this machine. `make row-height` and `make study` are
-studies and are not part of CI.
+
+Times on this machine move by a third or more during a day. The same
+pinned stages at commit 5582954 took 191 s (supply), 163 s (characterise)
+and 104 s (signoff) earlier on 2026-12-20. To compare the supply study
+before and after the shared simulation layer, both versions were run with
+`python -m atvorn.study.supply --ci --jobs 3`, pinned to two cores, one
+after the other on the same extracted netlists. The results are given in
+the table below.
+
+| Sources | ngspice runs | Time (s) |
+|---|---|---|
+| e352850, own runner and bench | 603 | 313 |
+| de89109, shared layer | 641 | 353 |
+
+The shared layer's study makes 38 more runs, because a point now starts its
+window ladder from its own bisection's record alone, and its DC sweep costs
+about 0.4 s per stage of a point at low supply. The older study's run count
+depends on the order in which its workers finish (612 runs in another run of
+e352850 on the same day), while the new one made 641 runs in every run.
+`make row-height` and `make study` are studies and are not part of CI.

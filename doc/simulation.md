@@ -151,8 +151,11 @@ supplies nearest to it, extrapolated in the log of the window as before. The
 record is closed when the bisection ends. The dense sweep, the supply sweep
 and the hand comparison read it and never write it.
 
-Each deck of a point runs a DC sweep of its source to 0 and to VDD ahead of
-the transient, in the same ngspice run. When any of the nodes a, y, l1 and
+The first run of the rising edge of each stage of a point runs a DC sweep of
+its source to 0 and to VDD ahead of the transient, in the same ngspice run.
+The DC states depend on neither the edge nor the window, so the other runs
+of the point leave the sweep out. Each sweep costs about 0.4 s of ngspice
+time at low supply, where both operating points need gmin stepping. When any of the nodes a, y, l1 and
 t1_1 lies outside 10 % of its rail in either state, the point fails at once
 with the DC level as its reason, and no window is doubled for it. A point
 that settles today has passed both states as the operating points of its
