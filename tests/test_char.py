@@ -1,7 +1,6 @@
 # ----------------------------------------------------------------------------
 # test_char.py : characteriser runs, index and tables
 # ----------------------------------------------------------------------------
-import ast
 import copy
 import json
 import math
@@ -21,6 +20,7 @@ from atvorn.library import LibraryError
 from atvorn.netlist import CELLS, CellInfo, read_info
 from atvorn.spice import SimulationError, extracted, fo4
 from atvorn.spice.pool import Result
+from sources import imported
 
 CASES = ROOT / "tests" / "cases" / "char"
 MUX2  = ROOT / "tests" / "cases" / "cells" / "MUX2_X1" / "cell.toml"
@@ -596,19 +596,6 @@ def test_command_reports_a_failure_of_the_simulation_layer(tmp_path, capsys):
 
 
 # ---- import graph ----------------------------------------------------------
-def imported(path):
-    """Every module a source file names in an import, at any depth."""
-    found = set()
-    for node in ast.walk(ast.parse(path.read_text())):
-        if isinstance(node, ast.Import):
-            found.update(alias.name for alias in node.names)
-        elif isinstance(node, ast.ImportFrom) and node.module:
-            found.add(node.module)
-            found.update(f"{node.module}.{alias.name}"
-                         for alias in node.names)
-    return found
-
-
 CHAR_MODULES = sorted((ROOT / "atvorn" / "char").glob("*.py"))
 
 

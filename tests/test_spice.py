@@ -1,9 +1,7 @@
 # ----------------------------------------------------------------------------
 # test_spice.py : shared simulation layer, readers, pool and FO4 chain
 # ----------------------------------------------------------------------------
-import ast
 import re
-import shutil
 import textwrap
 
 import pytest
@@ -12,6 +10,7 @@ from atvorn import ROOT
 from atvorn.netlist import CELLS, read_info
 from atvorn.spice import SimulationError, extracted, fo4, kit, read
 from atvorn.spice.pool import Pool, Task
+from sources import imported, keywords
 
 CASES = ROOT / "tests" / "cases" / "spice"
 FAKE  = CASES / "fake_ngspice.py"
@@ -271,7 +270,6 @@ quit
 """
 
 
-@pytest.mark.skipif(shutil.which("ngspice") is None, reason="no ngspice")
 def test_deck_that_never_prints_fails_and_frees_its_worker(tmp_path):
     pool = Pool(tmp_path, 2)
     printing = SILENT.replace("quit", "let delay = m_delay\nprint delay\n"
@@ -300,7 +298,6 @@ def test_items_that_run_their_own_decks_do_not_wait_on_each_other(tmp_path):
     assert pool.count == 6
 
 
-@pytest.mark.skipif(shutil.which("ngspice") is None, reason="no ngspice")
 def test_aborted_transient_fails_though_it_prints_every_value(tmp_path):
     deck = (CASES / "aborted.sp").read_text()
     with pytest.raises(SimulationError, match="aborted.sp: ngspice reported "
@@ -308,7 +305,6 @@ def test_aborted_transient_fails_though_it_prints_every_value(tmp_path):
         Pool(tmp_path, 1).run(Task("aborted", deck, ["up", "fin", "q"]))
 
 
-@pytest.mark.skipif(shutil.which("ngspice") is None, reason="no ngspice")
 def test_failed_measure_in_ngspice_fails(tmp_path):
     broken = SILENT.replace("val=0.5 rise=1\nquit",
                             "val=2 rise=1\nlet delay = m_delay\n"
@@ -489,28 +485,12 @@ def test_stages_refuse_ports_unlike_the_pins(tmp_path):
 PACKAGE = ROOT / "atvorn"
 
 
-def calls(path):
-    """Modules a source file imports and names it calls, read with ast."""
-    tree = ast.parse(path.read_text())
-    modules, keywords = set(), set()
-    for node in ast.walk(tree):
-        if isinstance(node, ast.Import):
-            modules.update(alias.name for alias in node.names)
-        elif isinstance(node, ast.ImportFrom) and node.module:
-            modules.add(node.module)
-            modules.update(f"{node.module}.{alias.name}"
-                           for alias in node.names)
-        elif isinstance(node, ast.keyword) and node.arg:
-            keywords.add(node.arg)
-    return modules, keywords
-
-
 SOURCES = sorted(PACKAGE.rglob("*.py"))
 
 
 def test_ngspice_is_started_by_the_pool_alone():
     starters = [path.relative_to(ROOT).as_posix() for path in SOURCES
-                if "subprocess" in calls(path)[0]]
+                if "subprocess" in imported(path)]
     assert starters == ["atvorn/runs.py", "atvorn/spice/pool.py"]
     assert "ngspice" not in (PACKAGE / "runs.py").read_text()
 
@@ -519,13 +499,13 @@ def test_ngspice_is_started_by_the_pool_alone():
                          ids=[p.relative_to(PACKAGE).as_posix()
                               for p in SOURCES])
 def test_no_limit_in_seconds(path):
-    assert "timeout" not in calls(path)[1]
+    assert "timeout" not in keywords(path)
 
 
 @pytest.mark.parametrize("path", sorted((PACKAGE / "spice").glob("*.py")),
                          ids=lambda p: p.name)
 def test_layer_imports_nothing_above_it(path):
-    above = [name for name in calls(path)[0] if re.match(
+    above = [name for name in imported(path) if re.match(
         r"atvorn\.(bench|study|char|views|cli|layout|checks)\b", name)]
     assert above == []
 
@@ -534,12 +514,11 @@ def test_layer_imports_nothing_above_it(path):
                                     "char/decks.py", "char/hand.py"])
 def test_benches_stand_on_the_layer(module):
     assert any(name.startswith("atvorn.spice")
-               for name in calls(PACKAGE / module)[0])
+               for name in imported(PACKAGE / module))
 
 
 def test_boundary_scan_sees_a_timeout_and_a_subprocess(tmp_path):
     path = tmp_path / "runner.py"
     path.write_text("def go():\n    import subprocess\n"
                     "    subprocess.run(['ngspice'], timeout=600)\n")
-    modules, keywords = calls(path)
-    assert "subprocess" in modules and "timeout" in keywords
+    assert "subprocess" in imported(path) and "timeout" in keywords(path)
