@@ -5,10 +5,10 @@ import argparse
 import math
 import sys
 
-from atvorn.runs import describe
 from atvorn.char import decks
 from atvorn.char.data import STORE, DataError, Index, load_index
 from atvorn.char.decks import RunError
+from atvorn.runs import describe
 from atvorn.spice import SimulationError
 from atvorn.spice.kit import corners
 
