@@ -415,6 +415,13 @@ def nand2(tmp_path):
     return extracted.read(write(tmp_path, NETLIST))["NAND2_X1"]
 
 
+@pytest.mark.parametrize("level, sense, output", [
+    (0, 1, False), (1, 1, True), (0, -1, True), (1, -1, False),
+    (True, -1, False), (False, 1, False)])
+def test_follow_gives_the_output_level_of_a_stage(level, sense, output):
+    assert fo4.follow(level, sense) is output
+
+
 def test_stages_of_every_sensitised_state(tmp_path):
     found = fo4.stages(read_info(CELLS / "NAND2_X1" / "cell.toml"),
                        nand2(tmp_path))

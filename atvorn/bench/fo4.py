@@ -12,7 +12,7 @@ from pathlib import Path
 from atvorn.logic import LogicError
 from atvorn.netlist import CELLS, NetlistError, read_info
 from atvorn.spice import SimulationError, extracted
-from atvorn.spice.fo4 import Chain, stages
+from atvorn.spice.fo4 import Chain, follow, stages
 from atvorn.spice.pool import Pool, Task
 
 # ---- bench timing ----------------------------------------------------------
@@ -105,17 +105,12 @@ def arcs(found):
     """Both input edges of every chain, in chain order."""
     edges = []
     for chain, stage in enumerate(found):
-        first = shaper_output(stage.sense, source_high=True)
+        first = follow(1, stage.sense)
         edges.append(Arc(chain, stage.pin, stage.side, stage.sense, 0,
                          first == 1))
         edges.append(Arc(chain, stage.pin, stage.side, stage.sense, 1,
                          first == 0))
     return edges
-
-
-def shaper_output(sense, source_high):
-    """Level at the shaper's output, a copy of the cell, for a source level."""
-    return int(source_high) if sense > 0 else int(not source_high)
 
 
 def states(info):

@@ -60,9 +60,9 @@ def arcs(info):
     found = []
     for pin, side, sense in sensed:
         for edge in ("rise", "fall"):
-            follows = (edge == "rise") == (sense > 0)
+            rises = fo4.follow(edge == "rise", sense)
             found.append(ArcSpec(pin, output, side, edge,
-                                 "rise" if follows else "fall"))
+                                 "rise" if rises else "fall"))
     if not found:
         raise RunError(f"{info.name}: no input edge moves an output")
     return found

@@ -31,6 +31,12 @@ class Stage:
         return f"{self.pin} switching, " + (side or "no side input")
 
 
+def follow(level, sense):
+    """Logic level at a stage's output, True for high, for a level at its
+    switching input."""
+    return bool(level) if sense > 0 else not level
+
+
 def stages(info, netlist):
     """One stage for every sensitised input state of a one-output cell."""
     if len(info.outputs) != 1:

@@ -100,30 +100,26 @@ class Record:
 
 
 # ---- levels ----------------------------------------------------------------
-def follow(level, sense):
-    return level if sense > 0 else not level
-
-
 def levels(edge, sense):
     """Final logic level of a, y, l1 and t1_1 after an edge of y."""
     high = edge == "rise"
-    return {"a": follow(high, sense), "y": high, "l1": follow(high, sense),
-            "t1_1": high}
+    other = fo4.follow(high, sense)
+    return {"a": other, "y": high, "l1": other, "t1_1": high}
 
 
 def source_level(edge, sense, shaper=True):
     """Final level of the input source for an edge of y."""
-    level = follow(edge == "rise", sense)
-    return follow(level, sense) if shaper else level
+    level = fo4.follow(edge == "rise", sense)
+    return fo4.follow(level, sense) if shaper else level
 
 
 def rails(source, sense, shaper=True):
     """Logic level of a, y, l1 and t1_1 with the input source held."""
-    level = follow(source, sense) if shaper else source
+    level = fo4.follow(source, sense) if shaper else source
     found = {}
     for node in NODES:
         found[node] = level
-        level = follow(level, sense)
+        level = fo4.follow(level, sense)
     return found
 
 
