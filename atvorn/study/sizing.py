@@ -1,0 +1,681 @@
+# ----------------------------------------------------------------------------
+# sizing.py : channel length and width sweep, sizing table
+# ----------------------------------------------------------------------------
+"""python -m atvorn.study.sizing --netlists DIR [--ci] [--jobs N]"""
+
+import argparse
+import json
+import math
+import os
+import sys
+import tomllib
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import asdict, dataclass, field
+from pathlib import Path
+
+from atvorn import ROOT, runs
+from atvorn.bench import fo4 as bench
+from atvorn.layout import cell as cells
+from atvorn.layout import place
+from atvorn.layout import template as templates
+from atvorn.layout.device import DeviceError, DeviceRules
+from atvorn.layout.route import RouteError
+from atvorn.layout.rules import Rules
+from atvorn.netlist import CELLS, NetlistError, load_cell
+from atvorn.spice import SimulationError, extracted, kit
+from atvorn.spice.pool import Pool, Task
+from atvorn.study import reff, sizing_report
+from atvorn.study.schematic import SizingError, sized, subckt, wiring
+
+# ---- sweep -----------------------------------------------------------------
+L_MIN       = {"nmos": 0.45, "pmos": 0.40}
+L_STEPS     = 20               # 10 % of the least L each, up to three times
+L_GRID      = 0.01             # a centred gate needs L on two grid steps
+W_MIN       = 0.30
+WP_TOP      = 6.0              # Wp up to six times its least
+RATIO_BAND  = (0.9, 1.1)       # t_rise / t_fall of the FO4 inverter
+MARGIN      = 0.9              # of the specification's FO4 limit
+AREA_RATIO  = 1.25             # of the least-area point
+SEARCH_CORNER = "tt"
+
+LOGIC   = ("INV_X1", "NAND2_X1", "NOR2_X1")
+RELEASE_01 = ("INV_X1", "NAND2_X1", "NOR2_X1", "TAP", "FILL")
+RELEASE_02 = ("INV_X4", "BUF_X2", "AOI21_X1", "MUX2_X1", "DFFR_X1", "TIEHI",
+              "TIELO")
+CASES   = ROOT / "tests" / "cases" / "cells"
+TABLE   = ROOT / "spec" / "sizing.toml"
+SPEC    = ROOT / "signoff" / "atvorn.toml"
+STUDY   = ROOT / "build" / "study" / "sizing"
+DOC     = ROOT / "doc" / "sizing.md"
+SOURCES = ["atvorn/study", "atvorn/spice", "atvorn/bench", "atvorn/layout",
+           "cells", "tests/cases/cells"]
+
+# ---- path of every device --------------------------------------------------
+# Each device takes the width of a network of atvorn.study.reff: n1 and p1
+# are the inverter's, n2/p2/n3 stacks of that depth on the worst conducting
+# path, n1x2/p1x2 and n1x4/p1x4 the X2 and X4 output devices. Devices in
+# parallel take the width of one path.
+ROLES = {
+    "INV_X1":   {"XMN0": "n1", "XMP0": "p1"},
+    "NAND2_X1": {"XMN0": "n2", "XMN1": "n2", "XMP0": "p1", "XMP1": "p1"},
+    "NOR2_X1":  {"XMN0": "n1", "XMN1": "n1", "XMP0": "p2", "XMP1": "p2"},
+    "INV_X4":   {"XMN0": "n1x4", "XMP0": "p1x4"},
+    "BUF_X2":   {"XMN0": "n1", "XMP0": "p1", "XMN1": "n1x2",
+                 "XMP1": "p1x2"},
+    "AOI21_X1": {"XMN0": "n2", "XMN1": "n2", "XMN2": "n1",
+                 "XMP0": "p2", "XMP1": "p2", "XMP2": "p2"},
+    "MUX2_X1":  {"XMN0": "n2", "XMN1": "n2", "XMN2": "n1", "XMN3": "n2",
+                 "XMN4": "n2", "XMN5": "n1",
+                 "XMP0": "p2", "XMP1": "p2", "XMP2": "p1", "XMP3": "p2",
+                 "XMP4": "p2", "XMP5": "p1"},
+    # master: clock inverters, transmission gate, NAND with RN, clocked
+    # inverter keeper (n2/p2); slave: transmission gate, clocked NAND
+    # keeper (n3, and p2 through the parallel pair), output inverters
+    "DFFR_X1":  {"XMN0": "n1", "XMN1": "n1", "XMN2": "n1", "XMN3": "n2",
+                 "XMN4": "n2", "XMN5": "n2", "XMN6": "n2", "XMN7": "n1",
+                 "XMN8": "n3", "XMN9": "n3", "XMN10": "n3", "XMN11": "n1",
+                 "XMN12": "n1",
+                 "XMP0": "p1", "XMP1": "p1", "XMP2": "p2", "XMP3": "p1",
+                 "XMP4": "p2", "XMP5": "p1", "XMP6": "p1", "XMP7": "p2",
+                 "XMP8": "p1", "XMP9": "p2", "XMP10": "p2", "XMP11": "p1",
+                 "XMP12": "p1"},
+    "TIEHI":    {"XMN0": "n1", "XMN1": "n1", "XMP0": "p1", "XMP1": "p1"},
+    "TIELO":    {"XMN0": "n1", "XMN1": "n1", "XMP0": "p1", "XMP1": "p1"},
+}
+
+
+# ---- records ---------------------------------------------------------------
+@dataclass
+class Figures:
+    """FO4 figures of one cell at one corner, in ps, fJ and pW."""
+    delay: float
+    rise: float                  # worst delay of a rising output
+    fall: float
+    energy: float
+    leakage_mean: float
+    leakage_max: float
+
+
+@dataclass
+class Point:
+    step: int
+    l_nmos: float
+    l_pmos: float
+    wn: float = None
+    wp: float = None
+    ratio: float = None
+    tries: list = field(default_factory=list)     # [wn, wp, ratio]
+    feasible: bool = False
+    reason: str = ""
+    networks: dict = field(default_factory=dict)  # name -> reff.Sized dict
+    figures: dict = field(default_factory=dict)   # cell -> corner -> Figures
+    areas: dict = field(default_factory=dict)     # cell -> um2
+    area_failure: str = ""
+
+    @property
+    def total_area(self):
+        if self.area_failure or not self.areas:
+            return None
+        return round(sum(self.areas.values()), 4)
+
+
+def lengths(step):
+    """L of both devices at a step of 10 % of the least L, each rounded up
+    to the 10 nm on which a centred gate has its edges on the grid."""
+    if not 0 <= step <= L_STEPS:
+        raise SizingError(f"L step {step} lies outside 0 to {L_STEPS}")
+    found = []
+    for kind in ("nmos", "pmos"):
+        value = L_MIN[kind] * (1 + 0.1 * step)
+        found.append(round(math.ceil(round(value / L_GRID, 6)) * L_GRID, 4))
+    return tuple(found)
+
+
+def wn_values(template):
+    """Wn from the least width up in 10 % steps to the nmos finger limit."""
+    values, step = [], 0
+    while True:
+        value = round(W_MIN * (1 + 0.1 * step), 4)
+        if value > template.nmos_finger_max + 1e-9:
+            return values
+        values.append(value)
+        step += 1
+
+
+def wp_values():
+    count = round((WP_TOP - 1) / 0.1)
+    return [round(W_MIN * (1 + 0.1 * step), 4) for step in range(count + 1)]
+
+
+def in_band(ratio):
+    return RATIO_BAND[0] <= ratio <= RATIO_BAND[1]
+
+
+def first_in_band(ratios):
+    """Index of the first ratio within the band, or None."""
+    for index, ratio in enumerate(ratios):
+        if not isinstance(ratio, float) or not math.isfinite(ratio) \
+                or ratio <= 0:
+            raise SizingError(f"rise/fall ratio {ratio!r} is not a positive "
+                              "number")
+        if in_band(ratio):
+            return index
+    return None
+
+
+def worst(values):
+    """Greatest of a non-empty set of finite numbers."""
+    values = list(values)
+    if not values:
+        raise SizingError("no value to take the worst of")
+    for value in values:
+        if not isinstance(value, float) or not math.isfinite(value):
+            raise SizingError(f"value {value!r} is not a finite number")
+    return max(values)
+
+
+# ---- specification ---------------------------------------------------------
+def delay_limits(path=SPEC):
+    """The specification's FO4 delay limit of each X1 logic cell and
+    corner, in ps, from the [[spec]] rows of the sign-off configuration."""
+    try:
+        data = tomllib.loads(Path(path).read_text())
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise SizingError(f"{path}: {error}") from None
+    found = {}
+    for row in data.get("spec", []):
+        figure = row.get("figure", "")
+        for cell in LOGIC:
+            if figure == f"fo4.{cell}_delay_ps" and "max" in row \
+                    and not row.get("stretch", False):
+                for corner in row.get("corners", []):
+                    found[(cell, corner)] = float(row["max"])
+    names = [corner.name for corner in kit.corners()]
+    missing = [(cell, corner) for cell in LOGIC for corner in names
+               if (cell, corner) not in found]
+    if missing:
+        raise SizingError(f"{path}: no FO4 delay limit for {missing}")
+    return found
+
+
+# ---- cells -----------------------------------------------------------------
+@dataclass
+class Library:
+    rules: object
+    template: object
+    dims: object
+    loaded: dict                 # cell -> (info, netlist)
+    wiring: object
+    limits: dict
+    corners: dict                # name -> kit.Corner
+
+
+def library(inverter_netlist):
+    rules = Rules()
+    template = templates.load()
+    loaded = {}
+    for name in RELEASE_01:
+        loaded[name] = load_cell(name, CELLS)
+    for name in RELEASE_02:
+        loaded[name] = load_cell(name, CASES)
+    for name, (info, netlist) in loaded.items():
+        roles = ROLES.get(name, {})
+        devices = {device.name for device in netlist.devices}
+        if devices != set(roles):
+            raise SizingError(f"{name}: devices {sorted(devices)} and sizing "
+                              f"roles {sorted(roles)} differ")
+        for device in netlist.devices:
+            network = reff.NETWORKS.get(roles[device.name])
+            if network is None or network.kind != device.kind:
+                raise SizingError(f"{name} {device.name}: role "
+                                  f"{roles[device.name]} is no "
+                                  f"{device.kind} network")
+    inverter = extracted.netlist(inverter_netlist, "INV_X1")
+    return Library(rules, template, DeviceRules.from_rules(rules), loaded,
+                   wiring(inverter), delay_limits(),
+                   {corner.name: corner for corner in kit.corners()})
+
+
+def sizes_of(lib, point, name):
+    """(w, l) of every device of a cell at a point."""
+    _, netlist = lib.loaded[name]
+    found = {}
+    for device in netlist.devices:
+        network = reff.NETWORKS[ROLES[name][device.name]]
+        w = point.networks[network.name]["w"]
+        l = point.l_nmos if device.kind == "nmos" else point.l_pmos
+        found[device.name] = (w, l)
+    return found
+
+
+def sized_netlist(lib, point, name):
+    info, netlist = lib.loaded[name]
+    if not netlist.devices:
+        return info, netlist
+    return info, sized(netlist, sizes_of(lib, point, name), lib.template)
+
+
+def areas(lib, point):
+    """Drawn area of every release 0.1 and 0.2 cell at the point."""
+    found = {}
+    for name in (*RELEASE_01, *RELEASE_02):
+        info, netlist = sized_netlist(lib, point, name)
+        try:
+            cell = cells.build(info, netlist, lib.rules, lib.template)
+        except (RouteError, DeviceError, place.PlaceError,
+                cells.CellError) as error:
+            point.area_failure = f"{name}: {error}"
+            return {}
+        found[name] = cell.area
+    return found
+
+
+# ---- simulation ------------------------------------------------------------
+def folder(point):
+    path = STUDY / "points" / f"step{point.step:02d}"
+    path.mkdir(parents=True, exist_ok=True)
+    return path
+
+
+def header_file(lib, corner):
+    path = STUDY / f"header_{corner}.spice"
+    if not path.exists():
+        path.parent.mkdir(parents=True, exist_ok=True)
+        path.write_text("\n".join(kit.header(lib.corners[corner])) + "\n")
+    return path
+
+
+def fo4_task(lib, point, name, netlist_path, corner, tag):
+    info = lib.loaded[name][0]
+    netlist = extracted.netlist(netlist_path, name)
+    text, names = bench.deck(info, netlist, header_file(lib, corner),
+                             netlist_path)
+    return Task(f"fo4_{point.step:02d}_{tag}_{name}_{corner}", text,
+                names), info, netlist
+
+
+def figures(info, netlist, values):
+    outcome = bench.result(info, netlist, values)
+    rise = worst(delay for arc, delay in outcome.delays.items()
+                 if arc.output_rising)
+    fall = worst(delay for arc, delay in outcome.delays.items()
+                 if not arc.output_rising)
+    return Figures(worst(outcome.delays.values()) * 1e12, rise * 1e12,
+                   fall * 1e12, worst(outcome.energies.values()) * 1e15,
+                   outcome.mean_leakage() * 1e12,
+                   worst(outcome.leakage.values()) * 1e12)
+
+
+def write_netlist(lib, path, point, names, overrides=None):
+    texts = []
+    for name in names:
+        info, netlist = lib.loaded[name]
+        if overrides and name in overrides:
+            netlist = sized(netlist, overrides[name], lib.template)
+        else:
+            _, netlist = sized_netlist(lib, point, name)
+        texts.append(subckt(info, netlist, lib.wiring, lib.dims,
+                            lib.template))
+    path.write_text("\n".join(texts))
+    return path
+
+
+def ratio_of(lib, pool, point, wn, wp):
+    """t_rise / t_fall of the FO4 inverter at the search corner."""
+    path = folder(point) / f"inv_{wn:.3f}_{wp:.3f}.spice"
+    write_netlist(lib, path, point, ["INV_X1"], {"INV_X1": {
+        "XMN0": (wn, point.l_nmos), "XMP0": (wp, point.l_pmos)}})
+    task, info, netlist = fo4_task(lib, point, "INV_X1", path, SEARCH_CORNER,
+                                   f"{wn:.3f}_{wp:.3f}")
+    found = figures(info, netlist, pool.run(task).values)
+    return found.rise / found.fall
+
+
+def search(lib, pool, point):
+    """Least Wn, then least Wp, whose FO4 inverter has its ratio in the
+    band. Each Wp batch runs on the pool's workers, and the first in
+    order counts, so the answer does not depend on which ends first."""
+    for wn in wn_values(lib.template):
+        candidates = wp_values()
+        for start in range(0, len(candidates), pool.jobs):
+            batch = candidates[start:start + pool.jobs]
+            ratios = pool.each(lambda wp, wn=wn: ratio_of(lib, pool, point, wn,
+                                                          wp), batch)
+            point.tries += [[wn, wp, ratio] for wp, ratio in
+                            zip(batch, ratios)]
+            index = first_in_band(ratios)
+            if index is not None:
+                return wn, batch[index], ratios[index]
+    return None
+
+
+def evaluate(lib, pool, step):
+    """One L step: ratio search, R_eff sizing, areas and FO4 figures."""
+    point = Point(step, *lengths(step))
+    found = search(lib, pool, point)
+    if found is None:
+        point.reason = "no Wn and Wp give a rise/fall ratio in the band"
+        return point
+    point.wn, point.wp, point.ratio = found
+    sizes = reff.size(pool, lib.corners[SEARCH_CORNER], point.wn, point.wp,
+                      point.l_nmos, point.l_pmos, lib.dims, lib.template)
+    point.networks = {name: asdict(value) for name, value in sizes.items()}
+    point.areas = areas(lib, point)
+
+    path = write_netlist(lib, folder(point) / "cells.spice", point, LOGIC)
+    jobs = [fo4_task(lib, point, name, path, corner, "cell")
+            for name in LOGIC for corner in lib.corners]
+    results = pool.map([task for task, _, _ in jobs])
+    for (task, info, netlist), result in zip(jobs, results):
+        corner = task.name.rsplit("_", 1)[1]
+        point.figures.setdefault(info.name, {})[corner] = asdict(
+            figures(info, netlist, result.values))
+
+    # inverter alone decides whether the L step is feasible
+    misses = [f"{corner} {point.figures['INV_X1'][corner]['delay']:.1f} ps "
+              f"over {MARGIN * lib.limits[('INV_X1', corner)]:.0f} ps"
+              for corner in lib.corners
+              if point.figures["INV_X1"][corner]["delay"]
+              > MARGIN * lib.limits[("INV_X1", corner)]]
+    point.feasible = not misses
+    point.reason = "" if not misses else "INV_X1 FO4 delay " + \
+        ", ".join(misses)
+    return point
+
+
+def extracted_figures(lib, pool, netlists):
+    """FO4 figures of the extracted X1 logic cells at every corner, to set
+    beside the sweep's prediction."""
+    jobs = []
+    for name in LOGIC:
+        path = Path(netlists) / f"{name}.spice"
+        for corner in lib.corners:
+            info = lib.loaded[name][0]
+            netlist = extracted.netlist(path, name)
+            text, names = bench.deck(info, netlist, header_file(lib, corner),
+                                     path.resolve())
+            jobs.append((Task(f"extracted_{name}_{corner}", text, names),
+                         info, netlist, corner))
+    results = pool.map([task for task, _, _, _ in jobs])
+    found = {}
+    for (_, info, netlist, corner), result in zip(jobs, results):
+        found.setdefault(info.name, {})[corner] = asdict(
+            figures(info, netlist, result.values))
+    return found
+
+
+# ---- sweep order and choice ------------------------------------------------
+def swept(points):
+    """The points up to the first infeasible one after a feasible one."""
+    kept, seen = [], False
+    for point in points:
+        kept.append(point)
+        if point.feasible:
+            seen = True
+        elif seen:
+            break
+    return kept
+
+
+def meets(point, limits, corners):
+    """Misses of the three X1 logic cells against the limits with margin."""
+    misses = []
+    for name in LOGIC:
+        for corner in corners:
+            delay = point.figures[name][corner]["delay"]
+            bound = MARGIN * limits[(name, corner)]
+            if delay > bound:
+                misses.append(f"{name} {corner} {delay:.1f} ps over "
+                              f"{bound:.0f} ps")
+    return misses
+
+
+def choose(points, limits, corners, least_area=None):
+    """The chosen point and, for every point, why it lost or won.
+
+    Candidates are feasible points whose three logic cells meet the limits
+    with margin and whose total area is at most AREA_RATIO times the least
+    area; the least mean INV_X1 leakage at ss wins, ties to less area."""
+    drawn = [point.total_area for point in points
+              if point.total_area is not None]
+    if least_area is None:
+        if not drawn:
+            raise SizingError("no swept point has a drawn area")
+        least_area = min(drawn)
+    verdicts, candidates = {}, []
+    for point in points:
+        if not point.feasible:
+            verdicts[point.step] = point.reason or "infeasible"
+            continue
+        misses = meets(point, limits, corners)
+        if misses:
+            verdicts[point.step] = "misses " + "; ".join(misses)
+            continue
+        if point.total_area is None:
+            verdicts[point.step] = f"not drawn: {point.area_failure}"
+            continue
+        if point.total_area > AREA_RATIO * least_area + 1e-9:
+            verdicts[point.step] = (f"area {point.total_area:.1f} um2 over "
+                                    f"{AREA_RATIO} x {least_area:.1f} um2")
+            continue
+        candidates.append(point)
+    if not candidates:
+        raise SizingError("no swept point meets the choice rule: " + "; ".join(
+            f"step {step}: {why}" for step, why in verdicts.items()))
+    for point in candidates:
+        leak = point.figures["INV_X1"]["ss"]["leakage_mean"]
+        if not isinstance(leak, float) or not math.isfinite(leak):
+            raise SizingError(f"step {point.step}: INV_X1 ss mean leakage "
+                              f"{leak!r} is not a finite number")
+    best = min(candidates, key=lambda point: (
+        point.figures["INV_X1"]["ss"]["leakage_mean"], point.total_area))
+    for point in candidates:
+        if point is best:
+            verdicts[point.step] = "chosen"
+        else:
+            verdicts[point.step] = (
+                "leaks more, "
+                f"{point.figures['INV_X1']['ss']['leakage_mean']:.3f} pW "
+                "mean INV_X1 at ss" if point.figures["INV_X1"]["ss"]
+                ["leakage_mean"] != best.figures["INV_X1"]["ss"]
+                ["leakage_mean"] else
+                f"same leakage, more area ({point.total_area:.1f} um2)")
+    return best, verdicts, least_area
+
+
+# ---- runs ------------------------------------------------------------------
+def sweep(lib, pool, steps=None, wave=None):
+    """The full sweep, in waves of L steps run side by side, ending at the
+    first infeasible step after a feasible one."""
+    steps = list(range(L_STEPS + 1)) if steps is None else list(steps)
+    wave = wave or max(1, pool.jobs // 2)
+    points = []
+    for start in range(0, len(steps), wave):
+        batch = steps[start:start + wave]
+        with ThreadPoolExecutor(len(batch)) as executor:
+            points += list(executor.map(lambda step: evaluate(lib, pool, step),
+                                        batch))
+        if ended(points):
+            break
+    return swept(points)
+
+
+def ended(points):
+    """Whether an infeasible point follows a feasible one."""
+    seen = False
+    for point in points:
+        if point.feasible:
+            seen = True
+        elif seen:
+            return True
+    return False
+
+
+def neighbours(step, swept_steps):
+    """The chosen step and its neighbours in the sweep, one at either end."""
+    if step not in swept_steps:
+        raise SizingError(f"chosen step {step} is not among the swept steps "
+                          f"{swept_steps}")
+    index = swept_steps.index(step)
+    return swept_steps[max(0, index - 1):index + 2]
+
+
+# ---- sizing table ----------------------------------------------------------
+def cell_table(lib, point):
+    """(w, l, ng) of every device of every sized cell at the point."""
+    table = {}
+    for name in (*RELEASE_01, *RELEASE_02):
+        _, netlist = sized_netlist(lib, point, name)
+        table[name] = {device.name: (device.w, device.l, device.ng)
+                       for device in netlist.devices}
+    return {name: devices for name, devices in table.items() if devices}
+
+
+def table_text(lib, point, steps, least_area, run):
+    rule = "# " + "-" * 76
+    lines = [rule, "# sizing.toml : device sizes of every cell, chosen by the "
+             "sizing study", rule,
+             "# Generated by atvorn/study/sizing.py (make sizing); do not "
+             "edit.", f"# Run: {run}", "",
+             "[choice]",
+             f"step       = {point.step}",
+             f"l_nmos     = {point.l_nmos}      # um",
+             f"l_pmos     = {point.l_pmos}      # um",
+             f"wn         = {point.wn}      # um, INV_X1",
+             f"wp         = {point.wp}      # um, INV_X1",
+             f"ratio      = {point.ratio:.4f}    # t_rise / t_fall, FO4 at "
+             f"{SEARCH_CORNER}",
+             f"swept      = {list(steps)}",
+             f"least_area = {least_area}    # um2, least total area of the "
+             "sweep", ""]
+    lines.append(f"# ---- R_eff at {SEARCH_CORNER}, ohm " + "-" * 46)
+    for name, value in point.networks.items():
+        lines.append(f"[network.{name}]")
+        lines.append(f"w = {value['w']}\nreff = {value['reff']:.1f}\n"
+                     f"target = {value['target']:.1f}")
+    lines.append("")
+    lines.append("# ---- devices, w and l in um " + "-" * 47)
+    for name, devices in cell_table(lib, point).items():
+        lines.append(f"[cell.{name}]")
+        for device, (w, l, ng) in devices.items():
+            lines.append(f"{device:6s} = {{ w = {w}, l = {l}, ng = {ng} }}")
+        lines.append("")
+    return "\n".join(lines)
+
+
+def read_table(path=TABLE):
+    try:
+        data = tomllib.loads(Path(path).read_text())
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise SizingError(f"{path}: {error}") from None
+    for key in ("choice", "cell"):
+        if key not in data:
+            raise SizingError(f"{path}: no [{key}] table")
+    return data
+
+
+# ---- results on disc -------------------------------------------------------
+def to_json(points):
+    return [dict(asdict(point), total_area=point.total_area)
+            for point in points]
+
+
+def from_json(data):
+    points = []
+    for entry in data:
+        entry = dict(entry)
+        entry.pop("total_area", None)
+        points.append(Point(**entry))
+    return points
+
+
+# ---- command line ----------------------------------------------------------
+def recheck(lib, pool, table):
+    """The chosen step and its neighbours again; the choice must hold."""
+    choice = table["choice"]
+    steps = neighbours(int(choice["step"]), [int(step) for step in
+                                             choice["swept"]])
+    points = [evaluate(lib, pool, step) for step in steps] if pool.jobs == 1 \
+        else pool_points(lib, pool, steps)
+    best, verdicts, _ = choose(points, lib.limits, list(lib.corners),
+                               float(choice["least_area"]))
+    problems = []
+    if best.step != int(choice["step"]):
+        problems.append(f"step {best.step} wins, not step {choice['step']}")
+    if (best.wn, best.wp) != (choice["wn"], choice["wp"]):
+        problems.append(f"Wn {best.wn} um and Wp {best.wp} um, not "
+                        f"{choice['wn']} and {choice['wp']}")
+    written = {name: {device: (value["w"], value["l"], value["ng"])
+                      for device, value in devices.items()}
+               for name, devices in table["cell"].items()}
+    if cell_table(lib, best) != written:
+        problems.append("the device sizes differ from spec/sizing.toml")
+    return points, verdicts, problems
+
+
+def pool_points(lib, pool, steps):
+    with ThreadPoolExecutor(len(steps)) as executor:
+        return list(executor.map(lambda step: evaluate(lib, pool, step), steps))
+
+
+def summary(points, verdicts):
+    rows = []
+    for point in points:
+        inv = point.figures.get("INV_X1", {})
+        figures_ = " ".join(
+            f"{corner} {inv[corner]['delay']:.1f} ps "
+            f"{inv[corner]['leakage_mean']:.4g} pW" for corner in inv)
+        rows.append(f"step {point.step:2d} L {point.l_nmos}/{point.l_pmos} "
+                    f"Wn {point.wn} Wp {point.wp} area {point.total_area} "
+                    f"INV_X1 {figures_}: {verdicts.get(point.step, '')}")
+    return rows
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m atvorn.study.sizing")
+    parser.add_argument("--netlists", required=True,
+                        help="folder of the extracted INV_X1, NAND2_X1 and "
+                        "NOR2_X1")
+    parser.add_argument("--ci", action="store_true",
+                        help="rerun the chosen step and its neighbours")
+    parser.add_argument("--jobs", type=int, default=len(
+        os.sched_getaffinity(0)))
+    parser.add_argument("--ngspice", default="ngspice")
+    args = parser.parse_args(argv)
+
+    netlists = Path(args.netlists)
+    try:
+        lib = library(netlists / "INV_X1.spice")
+        pool = Pool(STUDY / "runs", args.jobs, args.ngspice)
+        if args.ci:
+            points, verdicts, problems = recheck(lib, pool, read_table())
+            print("\n".join(summary(points, verdicts)))
+            print(f"{pool.count} ngspice runs")
+            if problems:
+                raise SizingError("the choice does not hold: "
+                                  + "; ".join(problems))
+            print("sizing choice holds")
+            return 0
+        points = sweep(lib, pool)
+        (STUDY / "sweep.json").write_text(json.dumps(to_json(points),
+                                                     indent=1) + "\n")
+        best, verdicts, least_area = choose(points, lib.limits,
+                                            list(lib.corners))
+        drawn = extracted_figures(lib, pool, netlists)
+        run = runs.describe("make sizing", SOURCES)
+        TABLE.write_text(table_text(lib, best, [p.step for p in points],
+                                    least_area, run))
+        (STUDY / "extracted.json").write_text(json.dumps(drawn, indent=1))
+        sizing_report.write(points, verdicts, best, least_area, lib, drawn,
+                            run)
+        print("\n".join(summary(points, verdicts)))
+        print(f"{pool.count} ngspice runs")
+    except (SizingError, SimulationError, NetlistError, DeviceError,
+            OSError) as error:
+        print(f"sizing: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
