@@ -2,6 +2,6 @@
 * INV_X4.sp : inverter of four times INV_X1's drive, routing case
 * ----------------------------------------------------------------------------
 .subckt INV_X4 A Y VDD VSS
-XMN0 Y A VSS VSS sg13_hv_nmos w=2.4u l=0.45u ng=4 m=1
-XMP0 Y A VDD VDD sg13_hv_pmos w=5.6u l=0.4u ng=4 m=1
+XMN0 Y A VSS VSS sg13_hv_nmos w=1.32u l=0.45u ng=3 m=1
+XMP0 Y A VDD VDD sg13_hv_pmos w=2.59u l=0.4u ng=2 m=1
 .ends INV_X4
