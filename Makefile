@@ -17,7 +17,8 @@ BLOCK    := build/block
 
 .PHONY: library cells block views cases test pytest signoff rings rings-abutment \
         rings-block connectivity spacing spacing-abutment spacing-block row-height \
-        supply study characterise liberty hand-comparison index-report clean
+        supply study sizing sizing-check characterise liberty hand-comparison \
+        index-report clean
 .DELETE_ON_ERROR:
 
 # ---- Python environment ----
@@ -191,6 +192,26 @@ study: cells
 	    INV_X1 NAND2_X1 NOR2_X1 --out build/study/signoff --to $(STUDY_NETLISTS)
 	@dir=$$(test -f $(NETLISTS)/INV_X1.spice && echo $(NETLISTS) || echo $(STUDY_NETLISTS)); \
 	    $(PY) -m atvorn.study.supply --jobs $(JOBS) --netlists $$dir
+
+# ---- sizing study ----
+# The schematic netlists take their wiring from the extracted INV_X1, and
+# the report sets the extracted X1 logic cells beside the prediction.
+# CI reruns only the chosen L step and its neighbours.
+SIZING_JOBS ?= $(shell nproc)
+
+sizing: cells
+	@test -f $(NETLISTS)/INV_X1.spice || signoff extract signoff/atvorn.toml \
+	    INV_X1 NAND2_X1 NOR2_X1 --out build/study/signoff --to $(STUDY_NETLISTS)
+	@dir=$$(test -f $(NETLISTS)/INV_X1.spice && echo $(NETLISTS) || echo $(STUDY_NETLISTS)); \
+	    TIMEFORMAT='==== sizing study: %0R s ===='; \
+	    time $(PY) -m atvorn.study.sizing --jobs $(SIZING_JOBS) --netlists $$dir
+
+sizing-check: cells
+	@test -f $(NETLISTS)/INV_X1.spice || signoff extract signoff/atvorn.toml \
+	    INV_X1 NAND2_X1 NOR2_X1 --out build/study/signoff --to $(STUDY_NETLISTS)
+	@dir=$$(test -f $(NETLISTS)/INV_X1.spice && echo $(NETLISTS) || echo $(STUDY_NETLISTS)); \
+	    TIMEFORMAT='==== sizing check: %0R s ===='; \
+	    time $(PY) -m atvorn.study.sizing --ci --jobs $(SIZING_JOBS) --netlists $$dir
 
 pytest: $(VENV)/.installed
 	$(PY) -m pytest -q -p no:cacheprovider tests

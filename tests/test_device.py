@@ -96,6 +96,21 @@ def test_length_below_kit_minimum(plan, dims, template, kind, l):
         device(plan, dims, template, kind, 0.6, l)
 
 
+@pytest.mark.parametrize("kind, l", [("nmos", 0.495), ("pmos", 0.405),
+                                     ("nmos", 0.585)])
+def test_length_off_the_gate_grid(plan, dims, template, kind, l):
+    with pytest.raises(DeviceError, match="off the grid"):
+        device(plan, dims, template, kind, 0.6, l)
+
+
+@pytest.mark.parametrize("kind, l", [("nmos", 0.50), ("pmos", 0.44),
+                                     ("nmos", 0.59)])
+def test_drawn_gate_length(plan, dims, template, kind, l):
+    drawn = device(plan, dims, template, kind, 0.6, l)
+    gates = [rect for rect in drawn.shapes().rects if rect.layer == "GatPoly"]
+    assert gates and all(abs(rect.x1 - rect.x0 - l) < EPS for rect in gates)
+
+
 @pytest.mark.parametrize("kind, w, ng", [("nmos", 1.2, 2), ("pmos", 2.8, 2),
                                          ("nmos", 2.4, 4), ("pmos", 4.2, 3)])
 def test_fingers_within_limits(plan, dims, template, kind, w, ng):

@@ -230,6 +230,12 @@ class Device:
             raise DeviceError(f"{name}: L {l} um is below the kit's {min_l} um")
         if l < dims.cont + 2 * dims.poly_encl_cont - 1e-9:
             raise DeviceError(f"{name}: L {l} um cannot hold a gate contact")
+        # A gate is centred on its grid point, so an L of an odd number of
+        # grid steps would be drawn one step longer than the netlist says.
+        if abs(l / (2 * GRID) - round(l / (2 * GRID))) > 1e-6:
+            raise DeviceError(f"{name}: L {l} um is no whole number of "
+                              f"{2 * GRID:g} um, so a centred gate would be "
+                              "drawn off the grid")
         self.name, self.kind, self.w, self.l = name, kind, w, l
         self.ng, self.finger_w = ng, finger
         self.nets = dict(nets)
