@@ -105,6 +105,7 @@ build/lib/atvorn_ss_2p97V_125C.lib: $(CHAR)/.done $(LIBERTY_SOURCES) build/.cell
 
 hand-comparison: $(CHAR)/.done
 	$(PY) -m atvorn.char.hand --store $(CHAR) --netlists $(CHAR)/extracted
+	$(PY) -m atvorn.study.reff_hand --store $(CHAR) --netlists $(CHAR)/extracted
 
 index-report: $(CHAR)/.done
 	$(PY) -m atvorn.char.index --store $(CHAR) --out doc/index.md

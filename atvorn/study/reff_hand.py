@@ -1,0 +1,374 @@
+# ----------------------------------------------------------------------------
+# reff_hand.py : inverter R_eff against RC model and DC sweep
+# ----------------------------------------------------------------------------
+"""python -m atvorn.study.reff_hand --store DIR --netlists DIR [--out DIR]"""
+
+import argparse
+import math
+import sys
+from pathlib import Path
+
+from atvorn import ROOT, runs
+from atvorn.char import hand
+from atvorn.char.data import STORE, DataError
+from atvorn.char.hand import HandError, finite
+from atvorn.layout import template as templates
+from atvorn.layout.device import DeviceError, DeviceRules, least_fingers
+from atvorn.layout.rules import Rules
+from atvorn.netlist import Transistor
+from atvorn.spice import SimulationError, extracted, kit
+from atvorn.spice.pool import Pool, Task
+from atvorn.study import reff, sizing
+from atvorn.study.schematic import SizingError, device_lines
+
+CELL       = hand.CELL
+CORNER     = "tt"
+PIN        = hand.PIN
+FACTOR     = 1.5               # R_eff against the RC model
+# Both sides see the same channel at Vgs = VDD over the same swing, so
+# they should agree to a few per cent. A swap of nmos and pmos moves R x W
+# by about 2.3, far outside this factor.
+DC_FACTOR  = 1.25
+DELAY      = 0.69              # t_p = 0.69 R C, 50 % point of an RC step
+POINTS     = 200               # DC sweep steps from 0 to VDD
+START      = 0.01              # of VDD, as reff.average allows
+EDGES      = ("fall", "rise")
+DEVICES    = ("nmos", "pmos")
+PATH_OF    = {"fall": "n1", "rise": "p1"}
+KIND_OF    = {"fall": "nmos", "rise": "pmos"}
+TABLE      = "sweep.dat"
+RUNS       = ROOT / "build" / "char" / "reff_hand"
+SOURCES    = ["atvorn/study/reff_hand.py", "atvorn/study/reff.py",
+              "atvorn/study/schematic.py", "atvorn/char/hand.py",
+              "atvorn/spice", "spec/sizing.toml", f"cells/{CELL}"]
+SWAP       = "a swap of nmos and pmos cannot show here"
+KILO       = 1e3
+
+
+# ---- chosen sizes ----------------------------------------------------------
+def chosen(table):
+    """Wn, Wp, L of the nmos and L of the pmos in um from the [choice]
+    table of the sizing table."""
+    choice = table.get("choice")
+    if not isinstance(choice, dict):
+        raise HandError("sizing table: no [choice] table")
+    found = {}
+    for key in ("wn", "wp", "l_nmos", "l_pmos"):
+        if key not in choice:
+            raise HandError(f"sizing table [choice]: no {key}")
+        value = finite(choice[key], f"sizing table [choice] {key}")
+        if value <= 0:
+            raise HandError(f"sizing table [choice] {key}: {value:g} um is "
+                            f"not positive")
+        found[key] = value
+    return found
+
+
+def drawn_sizes(netlist, pin=PIN):
+    """Total W and the L in nm of each kind of device gated by the pin."""
+    found = {}
+    for kind, width, length in hand.sizes(netlist, pin):
+        total, lengths = found.get(kind, (0, set()))
+        found[kind] = (total + width, lengths | {length})
+    sizes = {}
+    for kind, (total, lengths) in found.items():
+        if len(lengths) != 1:
+            raise HandError(f"{netlist.path}: {kind} devices on {pin} have "
+                            f"lengths {sorted(lengths)} nm")
+        sizes[kind] = (total, lengths.pop())
+    return sizes
+
+
+def same_sizes(netlist, choice, pin=PIN):
+    """The extracted cell must hold the chosen sizes."""
+    expected = {"nmos": (round(choice["wn"] * 1000),
+                         round(choice["l_nmos"] * 1000)),
+                "pmos": (round(choice["wp"] * 1000),
+                         round(choice["l_pmos"] * 1000))}
+    found = drawn_sizes(netlist, pin)
+    if found != expected:
+        raise HandError(f"{netlist.path}: {CELL} devices on {pin} are "
+                        f"{found}, the sizing table's choice is {expected} "
+                        f"(W and L in nm)")
+
+
+# ---- RC model --------------------------------------------------------------
+def rc_model(delay, load):
+    """R of t_p = 0.69 R C."""
+    delay = finite(delay, "delay")
+    load = finite(load, "load")
+    if delay <= 0 or load <= 0:
+        raise HandError(f"delay {delay:g} s and load {load:g} F must be "
+                        f"positive")
+    return delay / (DELAY * load)
+
+
+def fo4_point(store):
+    """Delay of each output edge at the FO4 point of drive 1 and the load
+    of that point."""
+    index, _, arcs = hand.characterised(store, CELL, CORNER)
+    i, j = hand.grid_point(index)
+    load = index.load[j]
+    delays = {edge: finite(arcs[edge].delay[i][j], f"{CELL} delay {edge}")
+              for edge in EDGES}
+    return delays, load, (i, j)
+
+
+# ---- DC sweep --------------------------------------------------------------
+def transistor(kind, w, l, template):
+    """One device alone, its drain on d, source and bulk on their rail."""
+    limit = template.nmos_finger_max if kind == "nmos" \
+        else template.pmos_finger_max
+    rail = "0" if kind == "nmos" else "vdd"
+    return Transistor(f"XM{kind}", reff.MODELS[kind], "d", "g", rail, rail,
+                      w, l, least_fingers(w, limit), 1)
+
+
+def sweep_deck(corner, kind, w, l, dims, template, points=POINTS):
+    """Drain current of one device at |Vgs| = VDD with the drain swept
+    from 0 to VDD. The pmos has its source at VDD and its gate at 0."""
+    gate = "{vdd}" if kind == "nmos" else "0"
+    step = corner.vdd / points
+    lines = [f"* Id-Vds of the {kind} alone at |Vgs| = VDD, {corner.name}",
+             *kit.header(corner),
+             "",
+             "vsupply vdd 0 {vdd}",
+             f"vgate g 0 {gate}",
+             "vdrain d 0 0",
+             *device_lines(transistor(kind, w, l, template), dims, template),
+             "",
+             ".control",
+             "set num_threads = 1",
+             "set wr_vecnames",
+             "set wr_singlescale",
+             f"dc vdrain 0 {corner.vdd:g} {step:.6g}",
+             "let supply = v(vdd)[0]",
+             "print supply",
+             f"wrdata {TABLE} v(d) i(vdrain)",
+             "quit",
+             ".endc",
+             ".end",
+             ""]
+    return "\n".join(lines)
+
+
+def dc_average(volts, amps, vdd):
+    """Average of V/I over V from VDD down to VDD/2, V across the device,
+    by the trapezoid rule in V exactly as reff.average takes it."""
+    vdd = finite(vdd, "supply")
+    if vdd <= 0:
+        raise SimulationError(f"DC sweep: supply {vdd:g} V")
+    if len(volts) != len(amps):
+        raise SimulationError("DC sweep: voltage and current tables differ "
+                              "in length")
+    samples = []
+    for volt, amp in zip(volts, amps):
+        if not all(isinstance(value, (int, float))
+                   and not isinstance(value, bool) and math.isfinite(value)
+                   for value in (volt, amp)):
+            raise SimulationError("DC sweep: a sample is not a finite "
+                                  "number")
+        samples.append((float(volt), abs(float(amp))))
+    if len(samples) < 2:
+        raise SimulationError("DC sweep: fewer than two samples")
+
+    # ---- from VDD downwards
+    if samples[0][0] < samples[-1][0]:
+        samples.reverse()
+    if any(current[0] >= previous[0]
+           for previous, current in zip(samples, samples[1:])):
+        raise SimulationError("DC sweep: the voltage does not move one way")
+    begin = next((index for index, (volt, _) in enumerate(samples)
+                  if volt <= vdd), None)
+    if begin is None:
+        raise SimulationError("DC sweep: no sample at or below VDD")
+    if begin == 0:
+        if samples[0][0] < (1 - START) * vdd:
+            raise SimulationError(f"DC sweep: starts at {samples[0][0]:.4g} "
+                                  f"V, not at the {vdd:g} V rail")
+    else:
+        samples = [reff.between(samples[begin - 1], samples[begin], vdd),
+                   *samples[begin:]]
+
+    # ---- trapezoid in V down to VDD/2
+    half = vdd / 2
+    total = 0.0
+    for previous, current in zip(samples, samples[1:]):
+        if previous[1] <= 0 or current[1] <= 0:
+            raise SimulationError("DC sweep: no current in the device")
+        if current[0] <= half:
+            current = reff.between(previous, current, half)
+            total += 0.5 * (previous[0] / previous[1]
+                            + current[0] / current[1]) \
+                * (previous[0] - current[0])
+            return total / (samples[0][0] - half)
+        total += 0.5 * (previous[0] / previous[1] + current[0] / current[1]) \
+            * (previous[0] - current[0])
+    raise SimulationError("DC sweep: does not reach VDD/2")
+
+
+def sweep_average(table, kind, vdd):
+    """V/I average of one device's sweep table, V across the device."""
+    try:
+        drain, amps = table["v(d)"], table["i(vdrain)"]
+    except KeyError as error:
+        raise SimulationError(f"DC sweep {kind}: no column {error}") \
+            from None
+    vdd = finite(vdd, "supply")
+    across = drain if kind == "nmos" else [vdd - volt for volt in drain]
+    try:
+        return dc_average(across, amps, vdd)
+    except SimulationError as error:
+        raise SimulationError(f"{kind}: {error}") from None
+
+
+def swept(pool, corner, choice, dims, template, kinds=DEVICES):
+    """DC average V/I of each device alone, ohm, one run each."""
+    sizes = {"nmos": (choice["wn"], choice["l_nmos"]),
+             "pmos": (choice["wp"], choice["l_pmos"])}
+    tasks = [Task(f"sweep_{kind}",
+                  sweep_deck(corner, kind, *sizes[kind], dims, template),
+                  ["supply"], [TABLE]) for kind in kinds]
+    found = {}
+    for kind, result in zip(kinds, pool.map(tasks)):
+        vdd = finite(result.values.get("supply"), f"{kind} sweep supply")
+        if not math.isclose(vdd, corner.vdd, rel_tol=1e-6):
+            raise SimulationError(f"DC sweep {kind}: supply {vdd:g} V, the "
+                                  f"corner's is {corner.vdd:g} V")
+        if TABLE not in result.tables:
+            raise SimulationError(f"DC sweep {kind}: no table {TABLE}")
+        found[kind] = sweep_average(result.tables[TABLE], kind, vdd)
+    return found
+
+
+def measured(pool, corner, choice, dims, template):
+    """R_eff of the inverter's nmos and pmos path, ohm."""
+    sized = reff.size(pool, corner, choice["wn"], choice["wp"],
+                      choice["l_nmos"], choice["l_pmos"], dims, template,
+                      names=["n1", "p1"])
+    return {KIND_OF[edge]: finite(sized[PATH_OF[edge]].reff,
+                                  f"R_eff {PATH_OF[edge]}")
+            for edge in EDGES}
+
+
+# ---- comparison ------------------------------------------------------------
+def compare_pair(quantity, values, hands, unit, factor, keys):
+    """Both keys of one quantity, and a note when the two values would
+    pass either way round, so the check cannot catch a swap."""
+    for name, table in (("measured", values), ("hand", hands)):
+        missing = [key for key in keys if key not in table]
+        if missing:
+            raise HandError(f"{quantity}: no {name} value for "
+                            f"{', '.join(missing)}")
+    rows = [hand.compare(quantity, key, values[key], hands[key], unit,
+                         factor) for key in keys]
+    crossed = [hand.compare(quantity, key, values[other], hands[key], unit,
+                            factor) for key, other in zip(keys, keys[::-1])]
+    note = None
+    if all(row.passed for row in rows + crossed):
+        note = (f"{quantity}: {SWAP}, because the two values would pass "
+                f"either way round")
+    return rows, crossed, note
+
+
+def report(header, rows, notes, details):
+    """Text of the comparison, its misses listed at the end."""
+    lines = list(header)
+    lines.append(f"{'quantity':<36} {'of':<5} {'measured':>9} "
+                 f"{'hand':>9} {'ratio':>7}  result")
+    for row in rows:
+        ratio = f"{row.ratio:7.3f}" if row.ratio is not None else "      -"
+        lines.append(f"{row.quantity + ' (' + row.unit + ')':<36} "
+                     f"{row.edge:<5} {row.value:9.3f} {row.hand:9.3f} "
+                     f"{ratio}  {'PASS' if row.passed else 'MISS'}")
+    lines += [f"note: {note}" for note in notes if note]
+    lines += details
+    misses = [row for row in rows if not row.passed]
+    lines.append(f"misses: {len(misses)}")
+    lines += [f"  MISS {row.quantity} {row.edge}: {row.reason}"
+              for row in misses]
+    return lines, not misses
+
+
+# ---- whole comparison ------------------------------------------------------
+def run(store, netlists, out, pool=None, table=None):
+    choice = chosen(sizing.read_table(table or sizing.TABLE))
+    netlist = extracted.netlist(Path(netlists) / f"{CELL}.spice", CELL)
+    same_sizes(netlist, choice)
+    delays, load, (i, j) = fo4_point(store)
+    models = {edge: rc_model(delays[edge], load) for edge in EDGES}
+
+    corner = kit.corner(CORNER)
+    rules = Rules()
+    template = templates.load()
+    dims = DeviceRules.from_rules(rules)
+    if pool is None:
+        pool = Pool(Path(out) / "runs", 2)
+    reffs = measured(pool, corner, choice, dims, template)
+    sweeps = swept(pool, corner, choice, dims, template)
+
+    # ---- RC model per edge
+    model_rows, _, model_note = compare_pair(
+        "R_eff against RC model", {edge: reffs[KIND_OF[edge]] / KILO
+                                   for edge in EDGES},
+        {edge: models[edge] / KILO for edge in EDGES}, "kohm", FACTOR,
+        EDGES)
+
+    # ---- R x W per device
+    widths = {"nmos": choice["wn"], "pmos": choice["wp"]}
+    device_rows, crossed, device_note = compare_pair(
+        "R_eff x W against DC sweep",
+        {kind: reffs[kind] * widths[kind] / KILO for kind in DEVICES},
+        {kind: sweeps[kind] * widths[kind] / KILO for kind in DEVICES},
+        "kohm um", DC_FACTOR, DEVICES)
+    rows = model_rows + device_rows
+    header = [
+        f"R_eff hand comparison {CELL} {CORNER} {corner.vdd:g} V, "
+        f"tolerance a factor of {FACTOR:g} against the RC model and "
+        f"{DC_FACTOR:g} against the DC sweep",
+        runs.describe("make hand-comparison", SOURCES),
+        f"Sizes of the sizing table's choice: Wn {choice['wn']:g} um, "
+        f"Wp {choice['wp']:g} um, L {choice['l_nmos']:g} um (nmos) and "
+        f"{choice['l_pmos']:g} um (pmos), the same as the extracted "
+        f"{CELL}."]
+    details = [
+        f"RC model: R = t_p / ({DELAY:g} C) with the characterised {CELL} "
+        f"delay at the FO4 point of drive {hand.DRIVE} (slew[{i}], "
+        f"load[{j}] = {load * 1e15:.2f} fF), output fall "
+        f"{delays['fall'] * 1e12:.1f} ps for the nmos and output rise "
+        f"{delays['rise'] * 1e12:.1f} ps for the pmos. The delay also "
+        f"holds the input slew and the cell's own drain and wiring "
+        f"capacitance, which C leaves out.",
+        f"R_eff: average V/I of the path over the output's move from its "
+        f"rail to VDD/2 in atvorn.study.reff, nmos "
+        f"{reffs['nmos']:.1f} ohm, pmos {reffs['pmos']:.1f} ohm.",
+        f"DC sweep: each device alone at |Vgs| = VDD with the drawn "
+        f"diffusion figures, |Vds| from VDD down to VDD/2 in "
+        f"{POINTS // 2} steps, average V/I nmos {sweeps['nmos']:.1f} ohm, "
+        f"pmos {sweeps['pmos']:.1f} ohm.",
+        "Swapped: " + ", ".join(
+            f"{other} R_eff x W over the {row.edge} sweep "
+            f"{row.ratio:.3f} {'PASS' if row.passed else 'MISS'}"
+            for row, other in zip(crossed, DEVICES[::-1])),
+        f"{pool.count} ngspice runs, 2 of R_eff and 2 of the DC sweep"]
+    return report(header, rows, [model_note, device_note], details)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m atvorn.study.reff_hand")
+    parser.add_argument("--store", default=str(STORE))
+    parser.add_argument("--netlists", required=True)
+    parser.add_argument("--out", default=str(RUNS))
+    args = parser.parse_args(argv)
+    try:
+        lines, passed = run(args.store, args.netlists, args.out)
+    except (HandError, DataError, SizingError, SimulationError, DeviceError,
+            OSError) as error:
+        print(f"reff_hand: {error}", file=sys.stderr)
+        return 1
+    print("\n".join(lines))
+    return 0 if passed else 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,474 @@
+# ----------------------------------------------------------------------------
+# test_reff_hand.py : inverter R_eff against RC model and DC sweep
+# ----------------------------------------------------------------------------
+import json
+import math
+
+import pytest
+
+from atvorn.char import hand
+from atvorn.char.data import (Arc, CellData, Corner, DataError, Index,
+                              Leakage, save_cell, save_index)
+from atvorn.char.hand import HandError
+from atvorn.layout import template as templates
+from atvorn.layout.device import DeviceRules
+from atvorn.layout.rules import Rules
+from atvorn.spice import SimulationError, extracted, kit
+from atvorn.spice.pool import Pool, Result
+from atvorn.study import reff, reff_hand, sizing
+
+# Figures of the sizing table's choice at tt, ohm and um
+REFF   = {"nmos": 14676.2, "pmos": 16080.9}
+WIDTH  = {"nmos": 0.3, "pmos": 0.63}
+CHOICE = {"wn": 0.3, "wp": 0.63, "l_nmos": 0.45, "l_pmos": 0.4}
+VDD    = 3.3
+
+SLEWS  = [134.4e-12, 279.1e-12]
+LOADS  = [5.142e-15, 20.57e-15]
+
+INVERTER = """.subckt INV_X1 A Y VDD VSS
+X0 Y A VSS VSS sg13_hv_nmos ad=0.102p pd=1.28u as=0.102p ps=1.28u w=0.3u l=0.45u pre_layout=0
+X1 Y A VDD VDD sg13_hv_pmos ad=0.2142p pd=1.94u as=0.2142p ps=1.94u w=0.63u l=0.4u pre_layout=0
+Cw0 A VDD 2.8649e-16
+Cw2 A Y 6.6287e-16
+.ends INV_X1
+"""
+
+SIZING = """[choice]
+wn     = 0.3
+wp     = 0.63
+l_nmos = 0.45
+l_pmos = 0.4
+
+[cell.INV_X1]
+XMN0 = { w = 0.3, l = 0.45, ng = 1 }
+"""
+
+
+def delay_of(resistance, load=LOADS[1]):
+    return reff_hand.DELAY * resistance * load
+
+
+# ---- RC model --------------------------------------------------------------
+def test_rc_model_inverts_the_delay():
+    assert reff_hand.rc_model(delay_of(REFF["nmos"]), LOADS[1]) == \
+        pytest.approx(REFF["nmos"], rel=1e-12)
+
+
+@pytest.mark.parametrize("delay, load", [(0.0, 2e-14), (2e-10, 0.0),
+                                         (-2e-10, 2e-14),
+                                         (float("nan"), 2e-14),
+                                         (None, 2e-14), (2e-10, "20 fF")])
+def test_rc_model_garbled(delay, load):
+    with pytest.raises(HandError):
+        reff_hand.rc_model(delay, load)
+
+
+def model_values(scale_n=1.0, scale_p=1.0):
+    values = {"fall": scale_n * REFF["nmos"], "rise": scale_p * REFF["pmos"]}
+    hands = {edge: reff_hand.rc_model(delay_of(REFF[reff_hand.KIND_OF[edge]]),
+                                      LOADS[1])
+             for edge in reff_hand.EDGES}
+    return values, hands
+
+
+def test_right_values_pass_the_rc_model():
+    values, hands = model_values()
+    rows, _, note = reff_hand.compare_pair(
+        "R_eff", values, hands, "ohm", reff_hand.FACTOR, reff_hand.EDGES)
+    assert all(row.passed for row in rows)
+    # the two R_eff differ by about 10 %, well inside a factor of 1.5
+    assert reff_hand.SWAP in note
+
+
+@pytest.mark.parametrize("scale_n, scale_p", [(2.0, 1.0), (1.0, 2.0)])
+def test_doubled_reff_misses_the_rc_model(scale_n, scale_p):
+    values, hands = model_values(scale_n, scale_p)
+    rows, _, _ = reff_hand.compare_pair(
+        "R_eff", values, hands, "ohm", reff_hand.FACTOR, reff_hand.EDGES)
+    assert [row.passed for row in rows] == [scale_n == 1.0, scale_p == 1.0]
+
+
+@pytest.mark.parametrize("factor, limit, passed", [
+    (1.49, "FACTOR", True), (1.51, "FACTOR", False),
+    (1 / 1.49, "FACTOR", True), (1 / 1.51, "FACTOR", False),
+    (1.24, "DC_FACTOR", True), (1.26, "DC_FACTOR", False),
+    (1 / 1.24, "DC_FACTOR", True), (1 / 1.26, "DC_FACTOR", False)])
+def test_tolerance_edges(factor, limit, passed):
+    row = hand.compare("R_eff", "fall", factor * 14.7, 14.7, "kohm",
+                       getattr(reff_hand, limit))
+    assert row.passed is passed
+
+
+def test_missing_value_is_an_error():
+    values, hands = model_values()
+    del hands["rise"]
+    with pytest.raises(HandError, match="no hand value for rise"):
+        reff_hand.compare_pair("R_eff", values, hands, "ohm",
+                               reff_hand.FACTOR, reff_hand.EDGES)
+
+
+# ---- R x W per device ------------------------------------------------------
+def device_values():
+    values = {kind: REFF[kind] * WIDTH[kind] for kind in reff_hand.DEVICES}
+    sweeps = {kind: 0.95 * values[kind] for kind in reff_hand.DEVICES}
+    return values, sweeps
+
+
+def test_right_devices_pass():
+    values, sweeps = device_values()
+    rows, crossed, note = reff_hand.compare_pair(
+        "R x W", values, sweeps, "ohm um", reff_hand.DC_FACTOR,
+        reff_hand.DEVICES)
+    assert all(row.passed for row in rows) and note is None
+    assert not any(row.passed for row in crossed)
+
+
+def test_swapped_devices_miss():
+    values, sweeps = device_values()
+    swapped = {"nmos": values["pmos"], "pmos": values["nmos"]}
+    rows, _, _ = reff_hand.compare_pair(
+        "R x W", swapped, sweeps, "ohm um", reff_hand.DC_FACTOR,
+        reff_hand.DEVICES)
+    assert [row.passed for row in rows] == [False, False]
+
+
+def test_swap_is_outside_the_dc_factor():
+    ratio = (REFF["pmos"] * WIDTH["pmos"]) / (REFF["nmos"] * WIDTH["nmos"])
+    assert ratio > reff_hand.DC_FACTOR ** 2
+
+
+# ---- DC average ------------------------------------------------------------
+def linear(resistance, points=200, vdd=VDD):
+    volts = [vdd * step / points for step in range(points + 1)]
+    return volts, [volt / resistance for volt in volts]
+
+
+@pytest.mark.parametrize("points", [200, 7])
+def test_dc_average_of_a_resistor(points):
+    volts, amps = linear(4400.0, points)
+    assert reff_hand.dc_average(volts, amps, VDD) == \
+        pytest.approx(4400.0, rel=1e-12)
+    volts.reverse(), amps.reverse()
+    assert reff_hand.dc_average(volts, amps, VDD) == \
+        pytest.approx(4400.0, rel=1e-12)
+
+
+def curved(points=50):
+    """A saturating I-V, V from VDD down to 0 V."""
+    volts = [VDD * (1 - step / points) for step in range(points + 1)]
+    amps = [1e-4 * math.tanh(volt / 0.8) for volt in volts]
+    return volts, amps
+
+
+def test_dc_average_is_the_transient_trapezoid():
+    volts, amps = curved()
+    times = [1e-12 * step for step in range(len(volts))]
+    expected = reff.average(times, volts, amps, VDD, "nmos", start=0.0)
+    assert reff_hand.dc_average(volts, amps, VDD) == \
+        pytest.approx(expected, rel=1e-12)
+
+
+def test_dc_average_interpolates_at_the_rail():
+    volts, amps = linear(4400.0, 10, vdd=1.05 * VDD)
+    assert reff_hand.dc_average(volts, amps, VDD) == \
+        pytest.approx(4400.0, rel=1e-12)
+
+
+@pytest.mark.parametrize("change, match", [
+    ("short", "fewer than two"),
+    ("nan", "not a finite"),
+    ("text", "not a finite"),
+    ("below", "not at the"),
+    ("half", "does not reach"),
+    ("zero", "no current"),
+    ("length", "differ in length"),
+    ("order", "one way")])
+def test_dc_average_garbled(change, match):
+    volts, amps = linear(4400.0, 20)
+    if change == "short":
+        volts, amps = volts[-1:], amps[-1:]
+    elif change == "nan":
+        amps[15] = float("nan")
+    elif change == "text":
+        volts[15] = "2.4"
+    elif change == "below":
+        volts, amps = volts[:-2], amps[:-2]
+    elif change == "half":
+        volts, amps = volts[12:], amps[12:]
+    elif change == "zero":
+        amps[18] = 0.0
+    elif change == "length":
+        amps.pop()
+    elif change == "order":
+        volts[17], volts[18] = volts[18], volts[17]
+    with pytest.raises(SimulationError, match=match):
+        reff_hand.dc_average(volts, amps, VDD)
+
+
+def sweep_table(kind, resistance, points=40, vdd=VDD):
+    across, amps = linear(resistance, points, vdd)
+    if kind == "nmos":
+        return {"v-sweep": across, "v(d)": across,
+                "i(vdrain)": [-amp for amp in amps]}
+    drain = [vdd - volt for volt in across]
+    return {"v-sweep": drain, "v(d)": drain, "i(vdrain)": amps}
+
+
+@pytest.mark.parametrize("kind", reff_hand.DEVICES)
+def test_sweep_average_mirrors_the_pmos(kind):
+    table = sweep_table(kind, 9000.0)
+    assert reff_hand.sweep_average(table, kind, VDD) == \
+        pytest.approx(9000.0, rel=1e-12)
+
+
+@pytest.mark.parametrize("column", ["v(d)", "i(vdrain)"])
+def test_sweep_average_missing_column(column):
+    table = sweep_table("nmos", 9000.0)
+    del table[column]
+    with pytest.raises(SimulationError, match="no column"):
+        reff_hand.sweep_average(table, "nmos", VDD)
+
+
+# ---- deck ------------------------------------------------------------------
+@pytest.fixture(scope="module")
+def kit_parts():
+    rules = Rules()
+    return kit.corner("tt"), DeviceRules.from_rules(rules), templates.load()
+
+
+@pytest.mark.parametrize("kind, gate, rail", [("nmos", "{vdd}", "0"),
+                                              ("pmos", "0", "vdd")])
+def test_sweep_deck(kit_parts, kind, gate, rail):
+    corner, dims, template = kit_parts
+    text = reff_hand.sweep_deck(corner, kind, WIDTH[kind],
+                                CHOICE[f"l_{kind}"], dims, template)
+    lines = text.splitlines()
+    assert lines[0].startswith(f"* Id-Vds of the {kind}")
+    assert lines[1:4] == kit.header(corner)
+    assert "set num_threads = 1" in lines
+    assert f"vgate g 0 {gate}" in lines
+    device, = [line for line in lines if line.startswith("XM")]
+    assert device.split()[1:5] == ["d", "g", rail, rail]
+    assert f"sg13_hv_{kind}" in device and "pre_layout=0" in device
+    assert f"w={WIDTH[kind]:g}u" in device
+    assert f"dc vdrain 0 {corner.vdd:g} {corner.vdd / 200:.6g}" in lines
+    assert f"wrdata {reff_hand.TABLE} v(d) i(vdrain)" in lines
+
+
+# ---- inputs ----------------------------------------------------------------
+def table_of(tmp_path, text=SIZING):
+    path = tmp_path / "sizing.toml"
+    path.write_text(text)
+    return sizing.read_table(path)
+
+
+def test_chosen_sizes(tmp_path):
+    assert reff_hand.chosen(table_of(tmp_path)) == CHOICE
+
+
+@pytest.mark.parametrize("old, new", [("wn     = 0.3\n", ""),
+                                      ("wp     = 0.63", 'wp = "0.63"'),
+                                      ("l_pmos = 0.4", "l_pmos = 0.0")])
+def test_chosen_sizes_garbled(tmp_path, old, new):
+    with pytest.raises(HandError):
+        reff_hand.chosen(table_of(tmp_path, SIZING.replace(old, new)))
+
+
+def netlist(tmp_path, text=INVERTER):
+    path = tmp_path / "INV_X1.spice"
+    path.write_text(text)
+    return extracted.netlist(path, "INV_X1")
+
+
+def test_extracted_sizes_match(tmp_path):
+    reff_hand.same_sizes(netlist(tmp_path), CHOICE)
+
+
+@pytest.mark.parametrize("old, new", [("w=0.3u", "w=0.6u"),
+                                      ("l=0.4u", "l=0.45u")])
+def test_extracted_sizes_differ(tmp_path, old, new):
+    with pytest.raises(HandError, match="choice"):
+        reff_hand.same_sizes(netlist(tmp_path, INVERTER.replace(old, new)),
+                             CHOICE)
+
+
+# ---- stored results --------------------------------------------------------
+def table(value):
+    return [[value] * len(LOADS) for _ in SLEWS]
+
+
+def store(tmp_path, delays=None):
+    delays = delays or {edge: delay_of(REFF[reff_hand.KIND_OF[edge]])
+                        for edge in reff_hand.EDGES}
+    corner = Corner("tt", "tt", VDD, 25.0)
+    index = Index(SLEWS, LOADS, 5.142e-15,
+                  {"1": {"slew": SLEWS[1], "load": LOADS[1]}})
+    save_index(corner, index, tmp_path)
+    data = CellData("INV_X1", corner, index, "INV_X1.spice",
+                    leakage=[Leakage({"A": 0}, 2.4e-13),
+                             Leakage({"A": 1}, 6.6e-13)])
+    for edge in ("rise", "fall"):
+        delay = table(1e-12)
+        delay[1][1] = delays[edge]
+        data.arcs.append(Arc("A", "Y", {}, "fall" if edge == "rise"
+                             else "rise", edge, delay, table(1e-10),
+                             table(1e-15), table(1.7e-14)))
+    data.capacitance = {"A": {"rise": 5.14e-15, "fall": 5.14e-15}}
+    save_cell(data, tmp_path)
+    return tmp_path
+
+
+def test_fo4_point(tmp_path):
+    delays, load, point = reff_hand.fo4_point(store(tmp_path))
+    assert point == (1, 1) and load == LOADS[1]
+    assert delays["fall"] == pytest.approx(delay_of(REFF["nmos"]))
+
+
+def test_no_store(tmp_path):
+    with pytest.raises(DataError, match="no stored results"):
+        reff_hand.fo4_point(tmp_path)
+
+
+def test_garbled_delay_table(tmp_path):
+    store(tmp_path)
+    path = tmp_path / "tt" / "INV_X1.json"
+    raw = json.loads(path.read_text())
+    raw["arcs"][0]["delay"][1][1] = "208 ps"
+    path.write_text(json.dumps(raw))
+    with pytest.raises(DataError):
+        reff_hand.fo4_point(tmp_path)
+
+
+def test_short_delay_table(tmp_path):
+    store(tmp_path)
+    path = tmp_path / "tt" / "INV_X1.json"
+    raw = json.loads(path.read_text())
+    raw["arcs"][1]["delay"].pop()
+    path.write_text(json.dumps(raw))
+    with pytest.raises(DataError):
+        reff_hand.fo4_point(tmp_path)
+
+
+# ---- whole comparison on a stand-in pool -----------------------------------
+class StandIn:
+    """Pool of made tables: an RC discharge of the R_eff given per kind
+    and a resistor of the sweep's R."""
+
+    def __init__(self, reffs, sweeps, fail=None):
+        self.reffs, self.sweeps, self.fail = reffs, sweeps, fail
+        self.count = 0
+
+    def map(self, tasks):
+        return [self.run(task) for task in tasks]
+
+    def run(self, task):
+        self.count += 1
+        if task.name == self.fail:
+            raise SimulationError(f"{task.name}.sp: ngspice exited with 1")
+        if task.name.startswith("sweep_"):
+            kind = task.name[len("sweep_"):]
+            return Result({"supply": VDD},
+                          {reff_hand.TABLE: sweep_table(kind,
+                                                        self.sweeps[kind])})
+        name = task.name[len("reff_"):]
+        kind = reff.NETWORKS[name].kind
+        resistance = self.reffs[kind]
+        times = [step * 1e-12 for step in range(2000)]
+        falling = [VDD if time < reff.RAMP else
+                   VDD * math.exp(-(time - reff.RAMP)
+                                  / (resistance * reff.CAPACITOR))
+                   for time in times]
+        output = falling if kind == "nmos" else [VDD - v for v in falling]
+        return Result({"supply": VDD},
+                      {"reff.dat": {"time": times,
+                                    f"v(out_{name}_0)": output,
+                                    f"i(vsense_{name}_0)":
+                                        [v / resistance for v in falling]}})
+
+
+@pytest.fixture
+def inputs(tmp_path):
+    netlists = tmp_path / "extracted"
+    netlists.mkdir()
+    (netlists / "INV_X1.spice").write_text(INVERTER)
+    sizing_table = tmp_path / "sizing.toml"
+    sizing_table.write_text(SIZING)
+    return store(tmp_path / "char"), netlists, sizing_table
+
+
+def sweeps_of(scale=1.0):
+    return {kind: 0.97 * scale * REFF[kind] for kind in reff_hand.DEVICES}
+
+
+def compared(inputs, tmp_path, pool):
+    store_path, netlists, sizing_table = inputs
+    return reff_hand.run(store_path, netlists, tmp_path / "runs", pool,
+                         sizing_table)
+
+
+def test_run_passes(inputs, tmp_path):
+    pool = StandIn(REFF, sweeps_of())
+    lines, passed = compared(inputs, tmp_path, pool)
+    assert passed and lines[-1] == "misses: 0"
+    assert pool.count == 4
+    rows = [line for line in lines if line.endswith("PASS")]
+    assert len(rows) == 4
+
+
+def test_run_doubled_reff_misses(inputs, tmp_path):
+    doubled = {kind: 2 * value for kind, value in REFF.items()}
+    lines, passed = compared(inputs, tmp_path,
+                             StandIn(doubled, sweeps_of()))
+    # the doubled R_eff is also twice the DC sweep
+    assert not passed and "misses: 4" in lines
+
+
+def test_run_sweeps_apart_miss(inputs, tmp_path):
+    lines, passed = compared(inputs, tmp_path,
+                             StandIn(REFF, sweeps_of(1.3)))
+    assert not passed and "misses: 2" in lines
+
+
+def test_run_ngspice_failure(inputs, tmp_path):
+    with pytest.raises(SimulationError, match="exited"):
+        compared(inputs, tmp_path,
+                 StandIn(REFF, sweeps_of(), fail="sweep_pmos"))
+
+
+@pytest.mark.parametrize("reffs, sweeps, code", [
+    (REFF, sweeps_of(), 0),
+    ({"nmos": 2 * REFF["nmos"], "pmos": REFF["pmos"]}, sweeps_of(), 1)])
+def test_main_exit_code(inputs, tmp_path, monkeypatch, reffs, sweeps, code):
+    store_path, netlists, sizing_table = inputs
+    monkeypatch.setattr(reff_hand, "Pool",
+                        lambda root, jobs: StandIn(reffs, sweeps))
+    monkeypatch.setattr(sizing, "TABLE", sizing_table)
+    assert reff_hand.main(["--store", str(store_path), "--netlists",
+                           str(netlists), "--out",
+                           str(tmp_path / "runs")]) == code
+
+
+def test_main_missing_store(inputs, tmp_path, monkeypatch, capsys):
+    _, netlists, sizing_table = inputs
+    monkeypatch.setattr(sizing, "TABLE", sizing_table)
+    assert reff_hand.main(["--store", str(tmp_path / "none"), "--netlists",
+                           str(netlists), "--out",
+                           str(tmp_path / "runs")]) == 1
+    assert "no stored results" in capsys.readouterr().err
+
+
+# ---- real run --------------------------------------------------------------
+def test_real_sweep_of_the_nmos(kit_parts, tmp_path):
+    """One DC sweep of the 0.3 um nmos and the two R_eff runs at tt. A
+    missing ngspice fails here, through the pool."""
+    corner, dims, template = kit_parts
+    choice = reff_hand.chosen(sizing.read_table())
+    choice["wn"] = 0.3
+    pool = Pool(tmp_path, 2)
+    reffs = reff_hand.measured(pool, corner, choice, dims, template)
+    sweeps = reff_hand.swept(pool, corner, choice, dims, template,
+                             kinds=("nmos",))
+    row = hand.compare("R_eff x W", "nmos", reffs["nmos"] * 0.3,
+                       sweeps["nmos"] * 0.3, "ohm um", reff_hand.DC_FACTOR)
+    assert row.passed, row.reason
