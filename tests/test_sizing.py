@@ -131,10 +131,6 @@ def test_choose_garbled_leakage(position, leak):
         sizing.choose(points, LIMITS, CORNERS)
 
 
-@pytest.mark.xfail(strict=True, raises=KeyError,
-                   reason="meets() reads point.figures[cell][corner] "
-                   "unguarded, so a missing figure raises KeyError, not "
-                   "SizingError")
 @pytest.mark.parametrize("cell, corner", [("NAND2_X1", "ss"),
                                           ("NOR2_X1", "tt")])
 def test_choose_missing_figure(cell, corner):
@@ -144,9 +140,6 @@ def test_choose_missing_figure(cell, corner):
         sizing.choose(points, LIMITS, CORNERS)
 
 
-@pytest.mark.xfail(strict=True, raises=pytest.fail.Exception,
-                   reason="meets() refuses only delay > bound, so a NaN "
-                   "delay counts as inside the bound")
 def test_choose_nan_delay():
     points = [point(0, 1.0, delays={("NOR2_X1", "ss"): NAN})]
     with pytest.raises(SizingError):
@@ -205,9 +198,6 @@ def test_first_in_band_refuses(ratio, before):
         sizing.first_in_band([*before, ratio])
 
 
-@pytest.mark.xfail(strict=True, raises=pytest.fail.Exception,
-                   reason="first_in_band returns at the first in-band "
-                   "ratio and never reads the ratios after it")
 def test_first_in_band_refuses_after_band():
     with pytest.raises(SizingError):
         sizing.first_in_band([1.0, NAN])
@@ -397,10 +387,6 @@ def test_average_trims_overshoot(kind):
     assert value == pytest.approx(RESISTANCE, rel=0.005)
 
 
-@pytest.mark.xfail(strict=True, raises=SimulationError,
-                   reason="average() starts at the first sample on or "
-                   "inside the rail, here the one at the end of the ramp, "
-                   "and then refuses the overshoot as a turn back")
 @pytest.mark.parametrize("kind", ["nmos", "pmos"])
 def test_average_trims_overshoot_from_ramp_end(kind):
     value = reff.average(*discharge(kind, overshoot=200), VDD, kind)
@@ -467,9 +453,6 @@ def test_first_within_refuses(values):
         reff.first_within(values, 2.0)
 
 
-@pytest.mark.xfail(strict=True, raises=pytest.fail.Exception,
-                   reason="first_within returns at the first value within "
-                   "the target and never reads the values after it")
 def test_first_within_refuses_after_target():
     with pytest.raises(SimulationError):
         reff.first_within([1.0, NAN], 2.0)

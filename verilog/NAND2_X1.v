@@ -10,9 +10,9 @@ module NAND2_X1 (A, B, Y);
   output Y;
   assign Y = ~(A & B);
 
-  // delays from atvorn_tt_3p30V_25C at the FO4 point of drive 1 (slew 0.2791 ns, load 0.02057 pF)
+  // delays from atvorn_tt_3p30V_25C at the FO4 point of drive 1 (slew 0.3882 ns, load 0.01405 pF)
   specify
-    (A => Y) = (0.209, 0.164);
-    (B => Y) = (0.225, 0.155);
+    (A => Y) = (0.303, 0.254);
+    (B => Y) = (0.316, 0.236);
   endspecify
 endmodule

@@ -10,9 +10,9 @@ module NOR2_X1 (A, B, Y);
   output Y;
   assign Y = ~(A | B);
 
-  // delays from atvorn_tt_3p30V_25C at the FO4 point of drive 1 (slew 0.2791 ns, load 0.02057 pF)
+  // delays from atvorn_tt_3p30V_25C at the FO4 point of drive 1 (slew 0.3882 ns, load 0.01405 pF)
   specify
-    (A => Y) = (0.184, 0.237);
-    (B => Y) = (0.189, 0.209);
+    (A => Y) = (0.267, 0.295);
+    (B => Y) = (0.282, 0.271);
   endspecify
 endmodule

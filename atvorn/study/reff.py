@@ -136,11 +136,15 @@ def average(times, volts, amps, vdd, kind, start=RAMP):
                               "gate ramp")
 
     # ---- start on the rail
-    begin = next((index for index, (volt, _) in enumerate(samples)
-                  if volt <= vdd), None)
-    if begin is None:
-        raise SimulationError("R_eff: the output never came back to the "
-                              "rail")
+    # The move starts after the last sample at or past the rail that comes
+    # before the output first reaches VDD/2.
+    half = vdd / 2
+    end = next((index for index, (volt, _) in enumerate(samples)
+                if volt <= half), None)
+    if end is None:
+        raise SimulationError("R_eff: the output did not reach VDD/2")
+    past = [index for index in range(end) if samples[index][0] >= vdd]
+    begin = past[-1] + 1 if past else 0
     if begin == 0:
         if samples[0][0] < (1 - 0.01) * vdd:
             raise SimulationError(f"R_eff: the path starts at "
@@ -151,7 +155,6 @@ def average(times, volts, amps, vdd, kind, start=RAMP):
                    *samples[begin:]]
 
     # ---- trapezoid in V down to VDD/2
-    half = vdd / 2
     total = 0.0
     for previous, current in zip(samples, samples[1:]):
         if previous[1] <= 0 or current[1] <= 0:
@@ -197,13 +200,13 @@ def measured(result, network, count, vdd):
 
 
 def first_within(values, target):
-    """Index of the first value at most the target, or None."""
-    for index, value in enumerate(values):
-        if not math.isfinite(value):
+    """Index of the first value at most the target, or None. Every value
+    is checked, the ones after the first within the target too."""
+    for value in values:
+        if not isinstance(value, float) or not math.isfinite(value):
             raise SimulationError(f"R_eff {value!r} is not a finite number")
-        if value <= target:
-            return index
-    return None
+    return next((index for index, value in enumerate(values)
+                 if value <= target), None)
 
 
 # ---- sizing ----------------------------------------------------------------
@@ -220,6 +223,10 @@ def size(pool, corner, wn, wp, ln, lp, dims, template, names=None):
     """Width of every network, the inverter's R_eff first. Each path is
     one run holding all its candidate widths."""
     names = list(names or NETWORKS)
+    unknown = [name for name in names if name not in NETWORKS]
+    if unknown or not {"n1", "p1"} <= set(names):
+        raise SizingError(f"networks {names}: every sizing needs the "
+                          f"inverter's n1 and p1, and {unknown} are unknown")
     base = {"nmos": wn, "pmos": wp}
     length = {"nmos": ln, "pmos": lp}
     limit = {"nmos": template.nmos_finger_max,

@@ -37,6 +37,7 @@ RATIO_BAND  = (0.9, 1.1)       # t_rise / t_fall of the FO4 inverter
 MARGIN      = 0.9              # of the specification's FO4 limit
 AREA_RATIO  = 1.25             # of the least-area point
 SEARCH_CORNER = "tt"
+CHOICE_CORNER = "ss"           # corner of the leakage that decides
 
 LOGIC   = ("INV_X1", "NAND2_X1", "NOR2_X1")
 RELEASE_01 = ("INV_X1", "NAND2_X1", "NOR2_X1", "TAP", "FILL")
@@ -152,15 +153,15 @@ def in_band(ratio):
 
 
 def first_in_band(ratios):
-    """Index of the first ratio within the band, or None."""
-    for index, ratio in enumerate(ratios):
+    """Index of the first ratio within the band, or None. Every ratio is
+    checked, the ones after the first in the band too."""
+    for ratio in ratios:
         if not isinstance(ratio, float) or not math.isfinite(ratio) \
                 or ratio <= 0:
             raise SizingError(f"rise/fall ratio {ratio!r} is not a positive "
                               "number")
-        if in_band(ratio):
-            return index
-    return None
+    return next((index for index, ratio in enumerate(ratios)
+                 if in_band(ratio)), None)
 
 
 def worst(values):
@@ -417,12 +418,25 @@ def swept(points):
     return kept
 
 
+def figure(point, name, corner, key):
+    """One figure of a point, refusing a missing or non-finite one."""
+    try:
+        value = point.figures[name][corner][key]
+    except (KeyError, TypeError):
+        raise SizingError(f"step {point.step}: no {key} of {name} at "
+                          f"{corner}") from None
+    if not isinstance(value, float) or not math.isfinite(value):
+        raise SizingError(f"step {point.step}: {key} of {name} at {corner} "
+                          f"is {value!r}, not a finite number")
+    return value
+
+
 def meets(point, limits, corners):
     """Misses of the three X1 logic cells against the limits with margin."""
     misses = []
     for name in LOGIC:
         for corner in corners:
-            delay = point.figures[name][corner]["delay"]
+            delay = figure(point, name, corner, "delay")
             bound = MARGIN * limits[(name, corner)]
             if delay > bound:
                 misses.append(f"{name} {corner} {delay:.1f} ps over "
@@ -462,24 +476,19 @@ def choose(points, limits, corners, least_area=None):
     if not candidates:
         raise SizingError("no swept point meets the choice rule: " + "; ".join(
             f"step {step}: {why}" for step, why in verdicts.items()))
-    for point in candidates:
-        leak = point.figures["INV_X1"]["ss"]["leakage_mean"]
-        if not isinstance(leak, float) or not math.isfinite(leak):
-            raise SizingError(f"step {point.step}: INV_X1 ss mean leakage "
-                              f"{leak!r} is not a finite number")
-    best = min(candidates, key=lambda point: (
-        point.figures["INV_X1"]["ss"]["leakage_mean"], point.total_area))
+    leakage = {point.step: figure(point, "INV_X1", CHOICE_CORNER,
+                                  "leakage_mean") for point in candidates}
+    best = min(candidates, key=lambda point: (leakage[point.step],
+                                              point.total_area))
     for point in candidates:
         if point is best:
             verdicts[point.step] = "chosen"
+        elif leakage[point.step] != leakage[best.step]:
+            verdicts[point.step] = (f"leaks more, {leakage[point.step]:.3f} "
+                                    f"pW mean INV_X1 at {CHOICE_CORNER}")
         else:
-            verdicts[point.step] = (
-                "leaks more, "
-                f"{point.figures['INV_X1']['ss']['leakage_mean']:.3f} pW "
-                "mean INV_X1 at ss" if point.figures["INV_X1"]["ss"]
-                ["leakage_mean"] != best.figures["INV_X1"]["ss"]
-                ["leakage_mean"] else
-                f"same leakage, more area ({point.total_area:.1f} um2)")
+            verdicts[point.step] = (f"same leakage, more area "
+                                    f"({point.total_area:.1f} um2)")
     return best, verdicts, least_area
 
 
@@ -663,11 +672,11 @@ def main(argv=None):
                                             list(lib.corners))
         drawn = extracted_figures(lib, pool, netlists)
         run = runs.describe("make sizing", SOURCES)
-        TABLE.write_text(table_text(lib, best, [p.step for p in points],
-                                    least_area, run))
         (STUDY / "extracted.json").write_text(json.dumps(drawn, indent=1))
         sizing_report.write(points, verdicts, best, least_area, lib, drawn,
                             run)
+        TABLE.write_text(table_text(lib, best, [p.step for p in points],
+                                    least_area, run))
         print("\n".join(summary(points, verdicts)))
         print(f"{pool.count} ngspice runs")
     except (SizingError, SimulationError, NetlistError, DeviceError,
