@@ -15,7 +15,7 @@ from atvorn.layout.device import DeviceRules
 from atvorn.layout.rules import Rules
 from atvorn.spice import SimulationError, extracted, kit
 from atvorn.spice.pool import Pool, Result
-from atvorn.study import reff, reff_hand, sizing
+from atvorn.study import reff, reff_hand, sizing, supply
 
 # Figures of the sizing table's choice at tt, ohm and um
 REFF   = {"nmos": 14676.2, "pmos": 16080.9}
@@ -34,6 +34,26 @@ Cw2 A Y 6.6287e-16
 .ends INV_X1
 """
 
+# Own capacitance at Y of INVERTER, F
+OWN = (2 * 6.6287e-16
+       + 0.102e-12 * supply.AREA_CJ["nmos"] + 1.28e-6 * supply.SIDE_CJ["nmos"]
+       + 0.2142e-12 * supply.AREA_CJ["pmos"]
+       + 1.94e-6 * supply.SIDE_CJ["pmos"])
+TOTAL = LOADS[1] + OWN
+
+# Y on the drain of one device and the source of the other, and wiring on
+# Y to both rails, to A, to itself and a capacitor off Y
+OUTPUT_NODE = """.subckt INV_X1 A Y VDD VSS
+X0 Y A VSS VSS sg13_hv_nmos ad=0.1p pd=1u as=0.3p ps=3u w=0.3u l=0.45u
+X1 VDD A Y VDD sg13_hv_pmos ad=0.4p pd=4u as=0.2p ps=2u w=0.63u l=0.4u
+C0 A Y 1f
+C1 Y VSS 0.5f
+C2 VDD Y 0.25f
+C3 Y Y 8f
+C4 A VDD 16f
+.ends INV_X1
+"""
+
 SIZING = """[choice]
 wn     = 0.3
 wp     = 0.63
@@ -45,29 +65,81 @@ XMN0 = { w = 0.3, l = 0.45, ng = 1 }
 """
 
 
-def delay_of(resistance, load=LOADS[1]):
-    return reff_hand.DELAY * resistance * load
+def delay_of(resistance, capacitance=TOTAL):
+    return resistance * capacitance
+
+
+# ---- output capacitance ----------------------------------------------------
+def test_own_capacitance_by_hand(tmp_path):
+    cell = netlist(tmp_path, OUTPUT_NODE)
+    capacitors = reff_hand.output_capacitors(cell)
+    assert capacitors == [("A", 1e-15, 2), ("VSS", 0.5e-15, 1),
+                          ("VDD", 0.25e-15, 1)]
+    junctions = reff_hand.output_junctions(cell)
+    assert [kind for kind, _, _ in junctions] == ["nmos", "pmos"]
+    # nmos drain: 0.1 um2 and 1 um, pmos source: 0.2 um2 and 2 um
+    assert junctions[0][1] == pytest.approx(0.1e-12 * 0.00085856)
+    assert junctions[0][2] == pytest.approx(1e-6 * 2.4557e-11)
+    assert junctions[1][1] == pytest.approx(0.2e-12 * 0.0008095)
+    assert junctions[1][2] == pytest.approx(2e-6 * 4.2583e-11)
+    expected = (2 * 1e-15 + 0.5e-15 + 0.25e-15
+                + 0.1e-12 * 0.00085856 + 1e-6 * 2.4557e-11
+                + 0.2e-12 * 0.0008095 + 2e-6 * 4.2583e-11)
+    assert reff_hand.own_capacitance(capacitors, junctions) == \
+        pytest.approx(expected, rel=1e-12)
+
+
+def test_own_capacitance_of_the_inverter(tmp_path):
+    cell = netlist(tmp_path)
+    assert reff_hand.own_capacitance(reff_hand.output_capacitors(cell),
+                                     reff_hand.output_junctions(cell)) == \
+        pytest.approx(OWN, rel=1e-12)
+
+
+def test_no_capacitor_on_the_output(tmp_path):
+    text = INVERTER.replace("Cw2 A Y", "Cw2 A VSS")
+    with pytest.raises(HandError, match="no extracted capacitor on Y"):
+        reff_hand.output_capacitors(netlist(tmp_path, text))
+
+
+@pytest.mark.parametrize("old, new, match", [
+    ("ad=0.102p ", "", "no ad"),
+    ("pd=1.94u ", "", "no pd"),
+    ("ad=0.2142p pd=1.94u ", "", "no ad or pd"),
+    ("ad=0.102p", "ad=-0.102p", "has ad")])
+def test_no_junction_figures(tmp_path, old, new, match):
+    with pytest.raises(HandError, match=match):
+        reff_hand.output_junctions(netlist(tmp_path,
+                                           INVERTER.replace(old, new)))
+
+
+def test_no_device_on_the_output(tmp_path):
+    text = INVERTER.replace("X0 Y A", "X0 Z A").replace("X1 Y A", "X1 Z A")
+    with pytest.raises(HandError, match="no device diffusion on Y"):
+        reff_hand.output_junctions(netlist(tmp_path, text))
 
 
 # ---- RC model --------------------------------------------------------------
 def test_rc_model_inverts_the_delay():
-    assert reff_hand.rc_model(delay_of(REFF["nmos"]), LOADS[1]) == \
+    assert reff_hand.rc_model(delay_of(REFF["nmos"]), TOTAL) == \
         pytest.approx(REFF["nmos"], rel=1e-12)
+    assert reff_hand.rc_model(delay_of(REFF["nmos"]), TOTAL,
+                              reff_hand.DELAY) == \
+        pytest.approx(REFF["nmos"] / 0.69, rel=1e-12)
 
 
-@pytest.mark.parametrize("delay, load", [(0.0, 2e-14), (2e-10, 0.0),
-                                         (-2e-10, 2e-14),
-                                         (float("nan"), 2e-14),
-                                         (None, 2e-14), (2e-10, "20 fF")])
-def test_rc_model_garbled(delay, load):
+@pytest.mark.parametrize("delay, capacitance", [
+    (0.0, 2e-14), (2e-10, 0.0), (-2e-10, 2e-14), (float("nan"), 2e-14),
+    (None, 2e-14), (2e-10, "20 fF")])
+def test_rc_model_garbled(delay, capacitance):
     with pytest.raises(HandError):
-        reff_hand.rc_model(delay, load)
+        reff_hand.rc_model(delay, capacitance)
 
 
 def model_values(scale_n=1.0, scale_p=1.0):
     values = {"fall": scale_n * REFF["nmos"], "rise": scale_p * REFF["pmos"]}
     hands = {edge: reff_hand.rc_model(delay_of(REFF[reff_hand.KIND_OF[edge]]),
-                                      LOADS[1])
+                                      TOTAL)
              for edge in reff_hand.EDGES}
     return values, hands
 
@@ -320,8 +392,8 @@ def store(tmp_path, delays=None):
 
 
 def test_fo4_point(tmp_path):
-    delays, load, point = reff_hand.fo4_point(store(tmp_path))
-    assert point == (1, 1) and load == LOADS[1]
+    delays, slew, load, point = reff_hand.fo4_point(store(tmp_path))
+    assert point == (1, 1) and slew == SLEWS[1] and load == LOADS[1]
     assert delays["fall"] == pytest.approx(delay_of(REFF["nmos"]))
 
 
@@ -407,6 +479,15 @@ def compared(inputs, tmp_path, pool):
                          sizing_table)
 
 
+def row_of(lines, quantity, edge):
+    found = [line.split() for line in lines
+             if line.startswith(quantity + " (") and line.split()[-1]
+             in ("PASS", "MISS", "gated")]
+    found = [words for words in found if edge in words]
+    assert len(found) == 1, found
+    return found[0]
+
+
 def test_run_passes(inputs, tmp_path):
     pool = StandIn(REFF, sweeps_of())
     lines, passed = compared(inputs, tmp_path, pool)
@@ -414,6 +495,65 @@ def test_run_passes(inputs, tmp_path):
     assert pool.count == 4
     rows = [line for line in lines if line.endswith("PASS")]
     assert len(rows) == 4
+    assert len([line for line in lines if line.endswith("not gated")]) == 2
+    words = row_of(lines, "R_eff against t_p = R C", "fall")
+    assert float(words[-4]) == pytest.approx(REFF["nmos"] / 1e3, abs=1e-3)
+    assert float(words[-3]) == pytest.approx(REFF["nmos"] / 1e3, abs=1e-3)
+    assert f"  {'total':<28} {TOTAL * 1e15:8.3f}" in lines
+    assert f"  {'capacitor to A x 2':<28} {2 * 0.66287:8.3f}" in lines
+    assert any("not gated" in line and "279.1 ps" in line
+               for line in lines)
+
+
+def scaled_store(inputs, tmp_path, factors):
+    """Delays that put R_eff at the given factor times t_p / C on each
+    edge named."""
+    _, netlists, sizing_table = inputs
+    delays = {edge: delay_of(REFF[reff_hand.KIND_OF[edge]])
+              / factors.get(edge, 1.0) for edge in reff_hand.EDGES}
+    return store(tmp_path / "scaled", delays), netlists, sizing_table
+
+
+@pytest.mark.parametrize("edge", reff_hand.EDGES)
+@pytest.mark.parametrize("factor, passed", [(1.49, True), (1.51, False),
+                                            (1 / 1.49, True),
+                                            (1 / 1.51, False)])
+def test_run_tolerance_of_the_rc_model(inputs, tmp_path, edge, factor,
+                                       passed):
+    scaled = scaled_store(inputs, tmp_path, {edge: factor})
+    lines, result = compared(scaled, tmp_path, StandIn(REFF, sweeps_of()))
+    words = row_of(lines, "R_eff against t_p = R C", edge)
+    assert float(words[-2]) == pytest.approx(factor, abs=1e-3)
+    assert words[-1] == ("PASS" if passed else "MISS")
+    assert result is passed
+    assert f"misses: {0 if passed else 1}" in lines
+
+
+@pytest.mark.parametrize("factor, code", [(1 / 1.45, 0), (1.6, 1)])
+def test_run_step_rows_are_not_gated(inputs, tmp_path, monkeypatch,
+                                     factor, code):
+    """At 1 / 1.45 the 0.69 rows are outside the factor and the gated rows
+    inside, at 1.6 the other way round. Only the gated rows decide."""
+    scaled = scaled_store(inputs, tmp_path,
+                          {edge: factor for edge in reff_hand.EDGES})
+    lines, passed = compared(scaled, tmp_path, StandIn(REFF, sweeps_of()))
+    for edge in reff_hand.EDGES:
+        words = row_of(lines, "R_eff against t_p = 0.69 R C", edge)
+        ratio = float(words[-3])
+        assert ratio == pytest.approx(factor * 0.69, abs=1e-3)
+        inside = 1 / reff_hand.FACTOR <= ratio <= reff_hand.FACTOR
+        assert inside is (code == 1)
+    assert passed is (code == 0)
+    assert f"misses: {2 * code}" in lines
+
+    # ---- through main
+    store_path, netlists, sizing_table = scaled
+    monkeypatch.setattr(reff_hand, "Pool",
+                        lambda root, jobs: StandIn(REFF, sweeps_of()))
+    monkeypatch.setattr(sizing, "TABLE", sizing_table)
+    assert reff_hand.main(["--store", str(store_path), "--netlists",
+                           str(netlists), "--out",
+                           str(tmp_path / "runs")]) == code
 
 
 def test_run_doubled_reff_misses(inputs, tmp_path):
@@ -447,6 +587,22 @@ def test_main_exit_code(inputs, tmp_path, monkeypatch, reffs, sweeps, code):
     assert reff_hand.main(["--store", str(store_path), "--netlists",
                            str(netlists), "--out",
                            str(tmp_path / "runs")]) == code
+
+
+@pytest.mark.parametrize("old, new, match", [
+    ("Cw2 A Y", "Cw2 A VSS", "no extracted capacitor on Y"),
+    ("ad=0.2142p pd=1.94u ", "", "has no ad or pd")])
+def test_main_missing_output_figures(inputs, tmp_path, monkeypatch, capsys,
+                                     old, new, match):
+    store_path, netlists, sizing_table = inputs
+    (netlists / "INV_X1.spice").write_text(INVERTER.replace(old, new))
+    monkeypatch.setattr(reff_hand, "Pool",
+                        lambda root, jobs: StandIn(REFF, sweeps_of()))
+    monkeypatch.setattr(sizing, "TABLE", sizing_table)
+    assert reff_hand.main(["--store", str(store_path), "--netlists",
+                           str(netlists), "--out",
+                           str(tmp_path / "runs")]) == 1
+    assert match in capsys.readouterr().err
 
 
 def test_main_missing_store(inputs, tmp_path, monkeypatch, capsys):

@@ -18,18 +18,21 @@ from atvorn.layout.rules import Rules
 from atvorn.netlist import Transistor
 from atvorn.spice import SimulationError, extracted, kit
 from atvorn.spice.pool import Pool, Task
-from atvorn.study import reff, sizing
+from atvorn.study import reff, sizing, supply
 from atvorn.study.schematic import SizingError, device_lines
 
 CELL       = hand.CELL
 CORNER     = "tt"
 PIN        = hand.PIN
+OUTPUT     = hand.OUTPUT
+MILLER     = hand.MILLER        # A to Y, the two ends swing opposite ways
 FACTOR     = 1.5               # R_eff against the RC model
 # Both sides see the same channel at Vgs = VDD over the same swing, so
 # they should agree to a few per cent. A swap of nmos and pmos moves R x W
 # by about 2.3, far outside this factor.
 DC_FACTOR  = 1.25
 DELAY      = 0.69              # t_p = 0.69 R C, 50 % point of an RC step
+TERMINALS  = (("ad", "pd"), ("as", "ps"))
 POINTS     = 200               # DC sweep steps from 0 to VDD
 START      = 0.01              # of VDD, as reff.average allows
 EDGES      = ("fall", "rise")
@@ -43,6 +46,8 @@ SOURCES    = ["atvorn/study/reff_hand.py", "atvorn/study/reff.py",
               "atvorn/spice", "spec/sizing.toml", f"cells/{CELL}"]
 SWAP       = "a swap of nmos and pmos cannot show here"
 KILO       = 1e3
+FEMTO      = 1e15
+PICO       = 1e12
 
 
 # ---- chosen sizes ----------------------------------------------------------
@@ -92,26 +97,79 @@ def same_sizes(netlist, choice, pin=PIN):
                         f"(W and L in nm)")
 
 
+# ---- output capacitance ----------------------------------------------------
+def output_capacitors(netlist, node=OUTPUT, pin=PIN):
+    """Extracted capacitors on the output as (other node, farads, factor)."""
+    found = []
+    for first, second, farads in netlist.capacitors:
+        if node not in (first, second) or first == second:
+            continue
+        other = second if first == node else first
+        farads = finite(farads, f"{netlist.path}: capacitor {first} "
+                                f"{second}")
+        if farads < 0:
+            raise HandError(f"{netlist.path}: capacitor {first} {second} "
+                            f"is {farads:g} F")
+        found.append((other, farads, MILLER if other == pin else 1))
+    if not found:
+        raise HandError(f"{netlist.path}: no extracted capacitor on {node}")
+    return found
+
+
+def output_junctions(netlist, node=OUTPUT):
+    """Zero-bias junction of each diffusion on the output as (kind, area
+    part, sidewall part) in farads.
+
+    The kit's zero-bias figures are used as they stand. They overstate a
+    reverse-biased junction, whose capacitance falls as the bias grows."""
+    found = []
+    for kind, drain, _, source, values in netlist.devices:
+        for terminal, (area, side) in zip((drain, source), TERMINALS):
+            if terminal != node:
+                continue
+            missing = [key for key in (area, side) if key not in values]
+            if missing:
+                raise HandError(f"{netlist.path}: a {kind} on {node} has "
+                                f"no {' or '.join(missing)}")
+            figures = [finite(values[key], f"{netlist.path}: {kind} {key}")
+                       for key in (area, side)]
+            if min(figures) < 0:
+                raise HandError(f"{netlist.path}: a {kind} on {node} has "
+                                f"{area} {figures[0]:g} and {side} "
+                                f"{figures[1]:g}")
+            found.append((kind, figures[0] * supply.AREA_CJ[kind],
+                          figures[1] * supply.SIDE_CJ[kind]))
+    if not found:
+        raise HandError(f"{netlist.path}: no device diffusion on {node}")
+    return found
+
+
+def own_capacitance(capacitors, junctions):
+    """The cell's own capacitance at the output, farads."""
+    return (sum(farads * factor for _, farads, factor in capacitors)
+            + sum(area + side for _, area, side in junctions))
+
+
 # ---- RC model --------------------------------------------------------------
-def rc_model(delay, load):
-    """R of t_p = 0.69 R C."""
+def rc_model(delay, capacitance, scale=1.0):
+    """R of t_p = scale x R C."""
     delay = finite(delay, "delay")
-    load = finite(load, "load")
-    if delay <= 0 or load <= 0:
-        raise HandError(f"delay {delay:g} s and load {load:g} F must be "
-                        f"positive")
-    return delay / (DELAY * load)
+    capacitance = finite(capacitance, "capacitance")
+    if delay <= 0 or capacitance <= 0:
+        raise HandError(f"delay {delay:g} s and capacitance "
+                        f"{capacitance:g} F must be positive")
+    return delay / (scale * capacitance)
 
 
 def fo4_point(store):
-    """Delay of each output edge at the FO4 point of drive 1 and the load
-    of that point."""
+    """Delay of each output edge at the FO4 point of drive 1, and the
+    input slew and load of that point."""
     index, _, arcs = hand.characterised(store, CELL, CORNER)
     i, j = hand.grid_point(index)
-    load = index.load[j]
+    slew, load = index.slew[i], index.load[j]
     delays = {edge: finite(arcs[edge].delay[i][j], f"{CELL} delay {edge}")
               for edge in EDGES}
-    return delays, load, (i, j)
+    return delays, slew, load, (i, j)
 
 
 # ---- DC sweep --------------------------------------------------------------
@@ -271,16 +329,21 @@ def compare_pair(quantity, values, hands, unit, factor, keys):
     return rows, crossed, note
 
 
-def report(header, rows, notes, details):
-    """Text of the comparison, its misses listed at the end."""
+def row_line(row, result):
+    ratio = f"{row.ratio:7.3f}" if row.ratio is not None else "      -"
+    return (f"{row.quantity + ' (' + row.unit + ')':<36} {row.edge:<5} "
+            f"{row.value:9.3f} {row.hand:9.3f} {ratio}  {result}")
+
+
+def report(header, rows, notes, details, ungated=()):
+    """Text of the comparison, its misses listed at the end. The ungated
+    rows are printed for information and never count as misses."""
     lines = list(header)
     lines.append(f"{'quantity':<36} {'of':<5} {'measured':>9} "
                  f"{'hand':>9} {'ratio':>7}  result")
-    for row in rows:
-        ratio = f"{row.ratio:7.3f}" if row.ratio is not None else "      -"
-        lines.append(f"{row.quantity + ' (' + row.unit + ')':<36} "
-                     f"{row.edge:<5} {row.value:9.3f} {row.hand:9.3f} "
-                     f"{ratio}  {'PASS' if row.passed else 'MISS'}")
+    lines += [row_line(row, "PASS" if row.passed else "MISS")
+              for row in rows]
+    lines += [row_line(row, "not gated") for row in ungated]
     lines += [f"note: {note}" for note in notes if note]
     lines += details
     misses = [row for row in rows if not row.passed]
@@ -295,8 +358,13 @@ def run(store, netlists, out, pool=None, table=None):
     choice = chosen(sizing.read_table(table or sizing.TABLE))
     netlist = extracted.netlist(Path(netlists) / f"{CELL}.spice", CELL)
     same_sizes(netlist, choice)
-    delays, load, (i, j) = fo4_point(store)
-    models = {edge: rc_model(delays[edge], load) for edge in EDGES}
+    capacitors = output_capacitors(netlist)
+    junctions = output_junctions(netlist)
+    own = own_capacitance(capacitors, junctions)
+    delays, slew, load, (i, j) = fo4_point(store)
+    total = load + own
+    models = {edge: rc_model(delays[edge], total) for edge in EDGES}
+    stepped = {edge: rc_model(delays[edge], total, DELAY) for edge in EDGES}
 
     corner = kit.corner(CORNER)
     rules = Rules()
@@ -308,10 +376,14 @@ def run(store, netlists, out, pool=None, table=None):
     sweeps = swept(pool, corner, choice, dims, template)
 
     # ---- RC model per edge
+    values = {edge: reffs[KIND_OF[edge]] / KILO for edge in EDGES}
     model_rows, _, model_note = compare_pair(
-        "R_eff against RC model", {edge: reffs[KIND_OF[edge]] / KILO
-                                   for edge in EDGES},
+        "R_eff against t_p = R C", values,
         {edge: models[edge] / KILO for edge in EDGES}, "kohm", FACTOR,
+        EDGES)
+    step_rows, _, _ = compare_pair(
+        "R_eff against t_p = 0.69 R C", values,
+        {edge: stepped[edge] / KILO for edge in EDGES}, "kohm", FACTOR,
         EDGES)
 
     # ---- R x W per device
@@ -331,14 +403,31 @@ def run(store, netlists, out, pool=None, table=None):
         f"Wp {choice['wp']:g} um, L {choice['l_nmos']:g} um (nmos) and "
         f"{choice['l_pmos']:g} um (pmos), the same as the extracted "
         f"{CELL}."]
+    parts = [(f"FO4 load, load[{j}]", load)]
+    parts += [(f"capacitor to {other}" + (f" x {factor}" if factor != 1
+                                          else ""), farads * factor)
+              for other, farads, factor in capacitors]
+    for kind, area, side in junctions:
+        parts += [(f"{kind} junction area", area),
+                  (f"{kind} junction sidewall", side)]
+    parts.append(("total", total))
     details = [
-        f"RC model: R = t_p / ({DELAY:g} C) with the characterised {CELL} "
-        f"delay at the FO4 point of drive {hand.DRIVE} (slew[{i}], "
-        f"load[{j}] = {load * 1e15:.2f} fF), output fall "
-        f"{delays['fall'] * 1e12:.1f} ps for the nmos and output rise "
-        f"{delays['rise'] * 1e12:.1f} ps for the pmos. The delay also "
-        f"holds the input slew and the cell's own drain and wiring "
-        f"capacitance, which C leaves out.",
+        f"RC model: R = t_p / C from t_p = R C (the thesis \"Flow for "
+        f"Generation and Characterisation of Standard-Cell Libraries for "
+        f"Ultra-Low-Power Applications\", section 2.3.1, equation 2.21) "
+        f"with the characterised {CELL} delay at the FO4 point of drive "
+        f"{hand.DRIVE} (slew[{i}] = {slew * PICO:.1f} ps, load[{j}]), "
+        f"output fall {delays['fall'] * PICO:.1f} ps for the nmos and "
+        f"output rise {delays['rise'] * PICO:.1f} ps for the pmos. C is "
+        f"the total capacitance at {OUTPUT}, the FO4 load and the cell's "
+        f"own part from the extracted {CELL} (fF):",
+        *[f"  {name:<28} {farads * FEMTO:8.3f}" for name, farads in parts],
+        f"The junctions are taken at zero bias with the kit's area and "
+        f"sidewall figures, which overstates them.",
+        f"The t_p = {DELAY:g} R C rows are printed for information only "
+        f"and are not gated, because {DELAY:g} is the 50 % point of a step "
+        f"into an RC while the FO4 delay is measured with an input slew "
+        f"of {slew * PICO:.1f} ps.",
         f"R_eff: average V/I of the path over the output's move from its "
         f"rail to VDD/2 in atvorn.study.reff, nmos "
         f"{reffs['nmos']:.1f} ohm, pmos {reffs['pmos']:.1f} ohm.",
@@ -351,7 +440,8 @@ def run(store, netlists, out, pool=None, table=None):
             f"{row.ratio:.3f} {'PASS' if row.passed else 'MISS'}"
             for row, other in zip(crossed, DEVICES[::-1])),
         f"{pool.count} ngspice runs, 2 of R_eff and 2 of the DC sweep"]
-    return report(header, rows, [model_note, device_note], details)
+    return report(header, rows, [model_note, device_note], details,
+                  step_rows)
 
 
 def main(argv=None):
