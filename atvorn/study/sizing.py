@@ -33,7 +33,7 @@ L_STEPS     = 20               # 10 % of the least L each, up to three times
 L_GRID      = 0.01             # a centred gate needs L on two grid steps
 W_MIN       = 0.30
 WP_TOP      = 6.0              # Wp up to six times its least
-RATIO_BAND  = (0.9, 1.1)       # t_rise / t_fall of the FO4 inverter
+RATIO_BAND  = (0.9, 1.1)       # t_rise / t_fall, 10 % to 90 %, FO4 inverter
 MARGIN      = 0.9              # of the specification's FO4 limit
 AREA_RATIO  = 1.25             # of the least-area point
 SEARCH_CORNER = "tt"
@@ -95,6 +95,8 @@ class Figures:
     energy: float
     leakage_mean: float
     leakage_max: float
+    rise_slew: float = None      # worst 10 % to 90 % time of a rising output
+    fall_slew: float = None
 
 
 @dataclass
@@ -291,8 +293,32 @@ def fo4_task(lib, point, name, netlist_path, corner, tag):
     netlist = extracted.netlist(netlist_path, name)
     text, names = bench.deck(info, netlist, header_file(lib, corner),
                              netlist_path)
+    text, names = with_slews(text, names, info, netlist)
     return Task(f"fo4_{point.step:02d}_{tag}_{name}_{corner}", text,
                 names), info, netlist
+
+
+def with_slews(text, names, info, netlist):
+    """The FO4 deck with the 10 % to 90 % time of the cell's output on
+    every arc measured as well."""
+    if "\nquit\n" not in text:
+        raise SizingError(f"{info.name}: FO4 deck has no quit line")
+    lines = ["let low_band = 0.1 * v(vdd)[0]",
+             "let high_band = 0.9 * v(vdd)[0]"]
+    added = []
+    for arc in bench.arcs(bench.chains(info, netlist)):
+        start = (bench.FIRST_EDGE, bench.SECOND_EDGE)[arc.edge]
+        first, last, edge = ("low_band", "high_band", "rise") \
+            if arc.output_rising else ("high_band", "low_band", "fall")
+        node = f"v(y_{arc.chain})"
+        lines += [f"meas tran m_slew_{arc.key} trig {node} val=$&{first} "
+                  f"td={start:g} {edge}=1 targ {node} val=$&{last} "
+                  f"td={start:g} {edge}=1",
+                  f"let slew_{arc.key} = m_slew_{arc.key}",
+                  f"print slew_{arc.key}"]
+        added.append(f"slew_{arc.key}")
+    text = text.replace("\nquit\n", "\n" + "\n".join(lines) + "\nquit\n", 1)
+    return text, names + added
 
 
 def figures(info, netlist, values):
@@ -301,10 +327,18 @@ def figures(info, netlist, values):
                  if arc.output_rising)
     fall = worst(delay for arc, delay in outcome.delays.items()
                  if not arc.output_rising)
-    return Figures(worst(outcome.delays.values()) * 1e12, rise * 1e12,
-                   fall * 1e12, worst(outcome.energies.values()) * 1e15,
-                   outcome.mean_leakage() * 1e12,
-                   worst(outcome.leakage.values()) * 1e12)
+    slews = {arc: values[f"slew_{arc.key}"] for arc in outcome.delays} \
+        if any(name.startswith("slew_") for name in values) else None
+    found = Figures(worst(outcome.delays.values()) * 1e12, rise * 1e12,
+                    fall * 1e12, worst(outcome.energies.values()) * 1e15,
+                    outcome.mean_leakage() * 1e12,
+                    worst(outcome.leakage.values()) * 1e12)
+    if slews is not None:
+        found.rise_slew = worst(slew for arc, slew in slews.items()
+                                if arc.output_rising) * 1e12
+        found.fall_slew = worst(slew for arc, slew in slews.items()
+                                if not arc.output_rising) * 1e12
+    return found
 
 
 def write_netlist(lib, path, point, names, overrides=None):
@@ -322,14 +356,16 @@ def write_netlist(lib, path, point, names, overrides=None):
 
 
 def ratio_of(lib, pool, point, wn, wp):
-    """t_rise / t_fall of the FO4 inverter at the search corner."""
+    """t_rise / t_fall of the FO4 inverter at the search corner, with the
+    rise and fall times of its output from 10 % to 90 % of the swing as
+    the thesis defines them."""
     path = folder(point) / f"inv_{wn:.3f}_{wp:.3f}.spice"
     write_netlist(lib, path, point, ["INV_X1"], {"INV_X1": {
         "XMN0": (wn, point.l_nmos), "XMP0": (wp, point.l_pmos)}})
     task, info, netlist = fo4_task(lib, point, "INV_X1", path, SEARCH_CORNER,
                                    f"{wn:.3f}_{wp:.3f}")
     found = figures(info, netlist, pool.run(task).values)
-    return found.rise / found.fall
+    return found.rise_slew / found.fall_slew
 
 
 def search(lib, pool, point):
@@ -395,6 +431,7 @@ def extracted_figures(lib, pool, netlists):
             netlist = extracted.netlist(path, name)
             text, names = bench.deck(info, netlist, header_file(lib, corner),
                                      path.resolve())
+            text, names = with_slews(text, names, info, netlist)
             jobs.append((Task(f"extracted_{name}_{corner}", text, names),
                          info, netlist, corner))
     results = pool.map([task for task, _, _, _ in jobs])
@@ -552,7 +589,7 @@ def table_text(lib, point, steps, least_area, run):
              f"l_pmos     = {point.l_pmos}      # um",
              f"wn         = {point.wn}      # um, INV_X1",
              f"wp         = {point.wp}      # um, INV_X1",
-             f"ratio      = {point.ratio:.4f}    # t_rise / t_fall, FO4 at "
+             f"ratio      = {point.ratio:.4f}    # t_rise / t_fall, 10-90 %, FO4 at "
              f"{SEARCH_CORNER}",
              f"swept      = {list(steps)}",
              f"least_area = {least_area}    # um2, least total area of the "
