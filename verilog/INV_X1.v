@@ -9,8 +9,8 @@ module INV_X1 (A, Y);
   output Y;
   assign Y = ~A;
 
-  // delays from atvorn_tt_3p30V_25C at the FO4 point of drive 1 (slew 0.3882 ns, load 0.01405 pF)
+  // delays from atvorn_tt_3p30V_25C at the FO4 point of drive 1 (slew 0.371 ns, load 0.01465 pF)
   specify
-    (A => Y) = (0.282, 0.249);
+    (A => Y) = (0.256, 0.254);
   endspecify
 endmodule

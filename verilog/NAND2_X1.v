@@ -10,9 +10,9 @@ module NAND2_X1 (A, B, Y);
   output Y;
   assign Y = ~(A & B);
 
-  // delays from atvorn_tt_3p30V_25C at the FO4 point of drive 1 (slew 0.3882 ns, load 0.01405 pF)
+  // delays from atvorn_tt_3p30V_25C at the FO4 point of drive 1 (slew 0.371 ns, load 0.01465 pF)
   specify
-    (A => Y) = (0.303, 0.254);
-    (B => Y) = (0.316, 0.236);
+    (A => Y) = (0.274, 0.259);
+    (B => Y) = (0.285, 0.243);
   endspecify
 endmodule

@@ -10,9 +10,9 @@ module NOR2_X1 (A, B, Y);
   output Y;
   assign Y = ~(A | B);
 
-  // delays from atvorn_tt_3p30V_25C at the FO4 point of drive 1 (slew 0.3882 ns, load 0.01405 pF)
+  // delays from atvorn_tt_3p30V_25C at the FO4 point of drive 1 (slew 0.371 ns, load 0.01465 pF)
   specify
-    (A => Y) = (0.267, 0.295);
-    (B => Y) = (0.282, 0.271);
+    (A => Y) = (0.245, 0.305);
+    (B => Y) = (0.255, 0.275);
   endspecify
 endmodule

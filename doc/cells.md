@@ -12,7 +12,7 @@ Every cell is one row of 7.56 um (18 Metal1 tracks) on the 0.48 um AtvornSite. T
 |---|---|---|---|---|---|---|---|---|
 | INV_X1 | Y = !A | 5 | 2.40 x 7.56 | 18.14 | sg13g2_inv_1 | 1.44 x 3.78 | 5.44 | 3.3 |
 | NAND2_X1 | Y = !(A & B) | 10 | 4.80 x 7.56 | 36.29 | sg13g2_nand2_1 | 1.92 x 3.78 | 7.26 | 5.0 |
-| NOR2_X1 | Y = !(A \| B) | 10 | 4.80 x 7.56 | 36.29 | sg13g2_nor2_1 | 1.92 x 3.78 | 7.26 | 5.0 |
+| NOR2_X1 | Y = !(A \| B) | 14 | 6.72 x 7.56 | 50.80 | sg13g2_nor2_1 | 1.92 x 3.78 | 7.26 | 7.0 |
 | TAP | ptap1 and ntap1 under the rails | 2 | 0.96 x 7.56 | 7.26 | none | | | |
 | FILL | template bands only | 1 | 0.48 x 7.56 | 3.63 | sg13g2_fill_1 | 0.48 x 3.78 | 1.81 | 2.0 |
 
