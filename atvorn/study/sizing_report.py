@@ -12,8 +12,9 @@ from atvorn.study.schematic import SizingError, fingers
 DOC = ROOT / "doc" / "sizing.md"
 SVG = ROOT / "doc" / "sizing.svg"
 
-# Leakage of the schematic INV_X1 at A=1 and tt, in pW, from the probe run
-# with pre_layout=0 and with pre_layout=1. It is quoted, not recomputed.
+# Leakage of the schematic INV_X1 of Wn 0.6 um and Wp 1.4 um at A=1 and tt,
+# in pW, from a probe run with pre_layout=0 and with pre_layout=1. It is
+# quoted, not recomputed.
 PROBE_LEAKAGE = (0.66, 1.19)
 
 COLOURS = {"tt": "#1f77b4", "ss": "#ff7f0e"}
@@ -127,7 +128,9 @@ def design(sizing, lib, best):
         "track has both edges on the grid only at such a length.",
         "",
         f"At each L the FO4 inverter is sized at {sizing.SEARCH_CORNER} for a "
-        f"ratio of rise delay to fall delay between {low:g} and {high:g}. Wn "
+        f"ratio of the output's rise time to its fall time, each from 10 % to "
+        f"90 % of the swing as the thesis defines them, between {low:g} and "
+        f"{high:g}. Wn "
         f"starts at {sizing.W_MIN:g} um, and Wp runs from {sizing.W_MIN:g} um "
         f"to {sizing.WP_TOP:g} times that in steps of 10 % ({wp_count} "
         "values). When no Wp brings the ratio into the band, Wn is widened "
@@ -167,9 +170,11 @@ def design(sizing, lib, best):
         "between them, as Magic's extraction splits it. Every line has "
         "pre_layout=0, as `signoff extract` writes it. With pre_layout=1 the "
         "kit's model adds its own overlap and fringe terms, and in a probe "
-        "run this raised the leakage of the schematic INV_X1 at A=1 from "
-        f"{before:g} pW to {after:g} pW at tt. The project plan had put "
-        "that rise down to the missing diffusion figures.",
+        "run of the earlier INV_X1 sizes (Wn 0.6 um, Wp 1.4 um) this raised "
+        "the leakage of the schematic at A=1 from "
+        f"{before:g} pW to {after:g} pW at tt. That rise had been put down "
+        "to the missing diffusion figures, which the model computes from W "
+        "when they are left out.",
         "",
         "The diffusion figures of the chosen INV_X1 devices are given per "
         "finger in the table below.",
