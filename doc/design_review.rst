@@ -481,3 +481,69 @@ current switch that oscillates, ran on until it was stopped. ngspice-45
 bounds no total count of time points (`.option itl5` is ignored), so such a
 deck is not stopped by the layer, and the cells' benches hold no such
 element.
+
+7 Findings of the Review of the Sizing Plan
+===========================================
+
+Two findings of the review of the sizing and leakage plans bear on the
+sizing study, K2 and K5 (sizing part). The plan was changed for both before
+the study was built, and each is listed below with the test or run that
+covers it. K5's DFFR_X1 part and K3 belong to the flip-flop and leakage
+model work, which is not built yet.
+
+.. list-table:: Review of the sizing plan
+   :header-rows: 1
+   :widths: 5 27 12 30 26
+
+   * - No.
+     - Case
+     - Severity
+     - Fix or reason
+     - Covering test or run
+   * - K2
+     - A self-loaded FO4 delay barely moves with width, while each 10 %
+       of L adds about 19 %, so a search that raised Wn whenever the delay
+       broke its bound never ended from about 1.5 times the least L, and
+       the rise/fall search with Wp capped at six times its minimum could
+       not reach a ratio of 1 once Wn passed about 0.7 um.
+     - High
+     - Wn runs from 0.30 um to the nmos finger limit and Wp from its
+       minimum to six times it, both by count, and Wn is raised only when
+       no Wp gives the ratio. An L with no ratio point or whose inverter
+       misses 90 % of the FO4 limit is recorded as infeasible, and the
+       sweep stops at the first infeasible L after a feasible one. The CI
+       recheck uses the chosen step's neighbours in the sweep, one at
+       either end.
+     - test_choose_first_step, test_choose_last_feasible_step,
+       test_choose_skips_step_without_ratio_point,
+       test_choose_nothing_feasible, test_swept_and_ended,
+       test_width_values and test_neighbours (tests/test_sizing.py). The
+       run of `make sizing` in doc/sizing.md stopped at step 4, the first
+       step whose INV_X1 misses the bound, in 228 ngspice runs.
+   * - K5
+     - The inverter is sized to a rise/fall ratio within 0.9 to 1.1, so
+       its pull-up and pull-down R_eff differ by about 10 % and still
+       agree after a swap of the two.
+     - Medium
+     - R_eff is compared per device type as R_eff x W against the average
+       V/I of a separate ngspice Id-Vds sweep of the device at
+       Vgs = VDD over the same swing, within a factor of 1.25. The nmos
+       and pmos figures differ by 2.3 to 1, so a swap fails.
+     - test_swapped_devices_miss, test_swap_is_outside_the_dc_factor,
+       test_doubled_reff_misses_the_rc_model, test_run_doubled_reff_misses
+       and test_real_sweep_of_the_nmos (tests/test_reff_hand.py), and
+       `make hand-comparison` in CI.
+
+Building the study found three places where the plan differed from the
+thesis or from the kit. The thesis defines t_rise and t_fall as the 10 %
+to 90 % times of the output, not as propagation delays, and the search
+uses them (a first sweep on delays chose Wp 0.63 um, the sweep on output
+times 0.75 um). The thesis writes its RC model as t_p = R C with C the total
+capacitance at the output node (section 2.3.1, equation 2.21), not as
+t_p = 0.69 R C. With the FO4 load alone and the 0.69 factor, the measured
+R_eff came to 0.57 and 0.55 of the model, outside the factor of 1.5. The
+hand comparison is gated on equation 2.21 and prints the 0.69 form, not
+gated, beside it. The higher leakage of a schematic INV_X1 (1.19 pW
+against 0.66 pW extracted at A=1 and tt) came from the model's pre_layout
+switch, not from missing diffusion figures, and the study's netlists carry
+pre_layout=0 as the extracted ones do.
