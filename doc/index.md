@@ -6,64 +6,64 @@ Every Liberty table of the library is indexed by input slew and output load. The
 
 The slew index runs from the least slew of the strongest driver at one unit load to the greatest slew of the weakest driver at its largest fanout. The load index runs from one unit load to the largest fanout of the strongest drive. The FO4 slew and load of each drive strength are grid points. The remaining points are shared out among the gaps by their log length and placed geometrically, and every value is rounded to four digits. Adding a cell of another drive adds its FO4 point and moves the ends.
 
-The figures below come from `make characterise` on 2026-12-20, sources at commit 83a5a5f.
+The figures below come from `make characterise` on 2026-12-20, sources at commit 915c968.
 
 ## 1 Corner tt (3.30 V, 25 C)
 
-The index at tt holds the points below. The unit load is 5.142 fF. The FO4 point of drive 1 is 279.1 ps and 20.570 fF.
+The index at tt holds the points below. The unit load is 3.663 fF. The FO4 point of drive 1 is 371.0 ps and 14.650 fF.
 
 | Point | Slew (ps) | Load (fF) |
 |---|---|---|
-| 1 | 134.4 | 5.142 |
-| 2 | 193.7 | 8.163 |
-| 3 | 279.1 | 12.960 |
-| 4 | 377.9 | 20.570 |
-| 5 | 511.6 | 32.650 |
-| 6 | 692.7 | 51.830 |
-| 7 | 937.9 | 82.270 |
+| 1 | 183.2 | 3.663 |
+| 2 | 260.7 | 5.814 |
+| 3 | 371.0 | 9.229 |
+| 4 | 502.3 | 14.650 |
+| 5 | 680.2 | 23.260 |
+| 6 | 921.0 | 36.920 |
+| 7 | 1247.0 | 58.610 |
 
 The benches gave the results below, from which the ends and FO4 points were taken (10 ngspice runs).
 
-- unit load: INV_X1 input, rising 5.1397 fF, falling 5.1435 fF
-- least slew: INV_X1 at one unit load, 134.45 ps
-- greatest slew: NOR2_X1 at 16 unit loads, 937.93 ps
-- FO4 of drive 1: INV_X1 at 4 unit loads, output slew rise 282.71 ps, fall 275.41 ps
-- drive bench: INV_X1 at 1 unit loads, rise 138.12 ps, fall 134.45 ps
-- drive bench: INV_X1 at 4 unit loads, rise 282.71 ps, fall 275.41 ps
-- drive bench: INV_X1 at 16 unit loads, rise 899.32 ps, fall 872.05 ps
-- drive bench: NAND2_X1 at 1 unit loads, rise 155.70 ps, fall 158.62 ps
-- drive bench: NAND2_X1 at 4 unit loads, rise 307.36 ps, fall 283.58 ps
-- drive bench: NAND2_X1 at 16 unit loads, rise 924.09 ps, fall 761.70 ps
-- drive bench: NOR2_X1 at 1 unit loads, rise 162.17 ps, fall 192.85 ps
-- drive bench: NOR2_X1 at 4 unit loads, rise 302.19 ps, fall 338.59 ps
-- drive bench: NOR2_X1 at 16 unit loads, rise 896.18 ps, fall 937.93 ps
+- unit load: INV_X1 input, rising 3.6635 fF, falling 3.6632 fF
+- least slew: INV_X1 at one unit load, 183.24 ps
+- greatest slew: NAND2_X1 at 16 unit loads, 1247.18 ps
+- FO4 of drive 1: INV_X1 at 4 unit loads, output slew rise 373.47 ps, fall 368.50 ps
+- drive bench: INV_X1 at 1 unit loads, rise 186.76 ps, fall 183.24 ps
+- drive bench: INV_X1 at 4 unit loads, rise 373.47 ps, fall 368.50 ps
+- drive bench: INV_X1 at 16 unit loads, rise 1171.34 ps, fall 1156.77 ps
+- drive bench: NAND2_X1 at 1 unit loads, rise 226.10 ps, fall 226.76 ps
+- drive bench: NAND2_X1 at 4 unit loads, rise 422.82 ps, fall 429.34 ps
+- drive bench: NAND2_X1 at 16 unit loads, rise 1215.88 ps, fall 1247.18 ps
+- drive bench: NOR2_X1 at 1 unit loads, rise 208.88 ps, fall 250.80 ps
+- drive bench: NOR2_X1 at 4 unit loads, rise 399.27 ps, fall 443.67 ps
+- drive bench: NOR2_X1 at 16 unit loads, rise 1204.13 ps, fall 1238.03 ps
 
 ## 2 Corner ss (2.97 V, 125 C)
 
-The index at ss holds the points below. The unit load is 4.985 fF. The FO4 point of drive 1 is 421.7 ps and 19.940 fF.
+The index at ss holds the points below. The unit load is 3.587 fF. The FO4 point of drive 1 is 568.9 ps and 14.350 fF.
 
 | Point | Slew (ps) | Load (fF) |
 |---|---|---|
-| 1 | 204.5 | 4.985 |
-| 2 | 293.7 | 7.913 |
-| 3 | 421.7 | 12.560 |
-| 4 | 572.9 | 19.940 |
-| 5 | 778.2 | 31.650 |
-| 6 | 1057.0 | 50.250 |
-| 7 | 1436.0 | 79.760 |
+| 1 | 282.7 | 3.587 |
+| 2 | 401.0 | 5.694 |
+| 3 | 568.9 | 9.040 |
+| 4 | 772.2 | 14.350 |
+| 5 | 1048.0 | 22.780 |
+| 6 | 1423.0 | 36.160 |
+| 7 | 1931.0 | 57.390 |
 
 The benches gave the results below, from which the ends and FO4 points were taken (10 ngspice runs).
 
-- unit load: INV_X1 input, rising 4.9847 fF, falling 4.9844 fF
-- least slew: INV_X1 at one unit load, 204.54 ps
-- greatest slew: NAND2_X1 at 16 unit loads, 1435.72 ps
-- FO4 of drive 1: INV_X1 at 4 unit loads, output slew rise 434.22 ps, fall 409.09 ps
-- drive bench: INV_X1 at 1 unit loads, rise 206.88 ps, fall 204.54 ps
-- drive bench: INV_X1 at 4 unit loads, rise 434.22 ps, fall 409.09 ps
-- drive bench: INV_X1 at 16 unit loads, rise 1394.45 ps, fall 1264.47 ps
-- drive bench: NAND2_X1 at 1 unit loads, rise 241.70 ps, fall 246.21 ps
-- drive bench: NAND2_X1 at 4 unit loads, rise 478.50 ps, fall 439.85 ps
-- drive bench: NAND2_X1 at 16 unit loads, rise 1435.72 ps, fall 1170.96 ps
-- drive bench: NOR2_X1 at 1 unit loads, rise 240.95 ps, fall 289.30 ps
-- drive bench: NOR2_X1 at 4 unit loads, rise 463.30 ps, fall 502.57 ps
-- drive bench: NOR2_X1 at 16 unit loads, rise 1397.64 ps, fall 1363.75 ps
+- unit load: INV_X1 input, rising 3.5865 fF, falling 3.5879 fF
+- least slew: INV_X1 at one unit load, 282.75 ps
+- greatest slew: NAND2_X1 at 16 unit loads, 1931.05 ps
+- FO4 of drive 1: INV_X1 at 4 unit loads, output slew rise 583.13 ps, fall 554.65 ps
+- drive bench: INV_X1 at 1 unit loads, rise 283.87 ps, fall 282.75 ps
+- drive bench: INV_X1 at 4 unit loads, rise 583.13 ps, fall 554.65 ps
+- drive bench: INV_X1 at 16 unit loads, rise 1852.80 ps, fall 1699.17 ps
+- drive bench: NAND2_X1 at 1 unit loads, rise 354.27 ps, fall 357.99 ps
+- drive bench: NAND2_X1 at 4 unit loads, rise 668.24 ps, fall 673.24 ps
+- drive bench: NAND2_X1 at 16 unit loads, rise 1926.35 ps, fall 1931.05 ps
+- drive bench: NOR2_X1 at 1 unit loads, rise 318.48 ps, fall 382.59 ps
+- drive bench: NOR2_X1 at 4 unit loads, rise 628.93 ps, fall 667.70 ps
+- drive bench: NOR2_X1 at 16 unit loads, rise 1930.14 ps, fall 1822.89 ps
