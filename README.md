@@ -56,7 +56,8 @@ the tt file is present, each logic cell's Verilog model carries its delays
 at the FO4 point of the cell's drive in a specify block. `make
 hand-comparison` sets INV_X1's internal energy and pin capacitance at the
 FO4 point beside the supply study's bench and a gate charge run of its
-devices, and `make index-report`
+devices, and also compares the inverter's effective resistance with an RC
+model of its delay and a DC sweep of each device. `make index-report`
 rewrites doc/index.md. doc/characterisation.md describes the method and
 gives the figures.
 
@@ -68,6 +69,17 @@ the delay and energy sweep to 3.3 V) and rewrites doc/supply.md and
 doc/supply.svg. Two runs at commit 40c22a1 took 27 min and 26 min on three
 workers, on a machine shared with other runs, and wrote the same report. It
 is not part of CI.
+
+`make sizing` runs the whole sizing study, which sweeps L, sizes the
+inverter for an FO4 rise to fall ratio between 0.9 and 1.1 and every
+other network by its effective resistance, and rewrites spec/sizing.toml, doc/sizing.md and
+doc/sizing.svg. It is not part of CI. The run at commit b66460c took
+2 min 54 s on 7 workers and made 228 ngspice runs. CI runs `make
+sizing-check` as its stage `sizing`, which simulates the chosen L step and
+its neighbours again at both corners, in 64 ngspice runs, and fails
+unless the same sizes win. The cell netlists and the routing cases take
+their W, L and finger counts from spec/sizing.toml, and
+tests/test_sizing_table.py fails when they differ from it.
 
 ## 2. Sign-off
 
@@ -214,6 +226,7 @@ The make variables below share a machine between several runs.
 | CHAR_JOBS | the number of cores | characteriser workers, each running one single-thread ngspice |
 | THREADS | 4 | OpenROAD threads of `make block` |
 | JOBS | 4 | workers of the supply study and of `make row-height` |
+| SIZING_JOBS | the number of cores | workers of `make sizing` and `make sizing-check` |
 
 The run times below were measured on clean clones of commit 2f53fe5 with an
 empty HOME on 2026-12-20, once with all 8 cores of the machine and once
@@ -239,7 +252,7 @@ signoff/atvorn.toml, whose last line must be SIGNOFF PASS.
 |---|---|
 | atvorn/ | the generator package, the own geometry checks, the FO4 testbench, the studies, the characteriser and the simulation layer (atvorn/spice) that starts every ngspice run |
 | block/ | the block's RTL, Yosys script and cell map, OpenROAD flow and GDS merge |
-| spec/ | row template and hardening rules |
+| spec/ | row template, hardening rules and the sizing table |
 | cells/CELL/ | hand-written schematic and cell description |
 | lib/, lef/, verilog/, cdl/ | committed views, each naming its generator |
 | benches/ | the unit-load testbench of the characterisation index |

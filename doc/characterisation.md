@@ -91,19 +91,23 @@ and rebuilt 15 of 15, and the whole run ended in SIGNOFF PASS.
 
 ## 5. Hand Comparison
 
+### 5.1 Internal Energy and Pin Capacitance
+
 Two figures that the arcs check only judges as a sum or within a factor
 of 1.35 are compared per edge, once, for INV_X1 at tt. Both are taken at
-the FO4 point of drive 1 (279.1 ps and 20.57 fF), which is a grid point of
-the index, and each must agree within a factor of 1.5.
+the FO4 point of drive 1 (371.0 ps and 14.65 fF at the sizes of
+spec/sizing.toml), which is a grid point of the index, and each should
+agree within a factor of 1.5.
 
 The internal energy of each output edge is set beside the supply study's
 energy of that edge at 3.3 V, drawn from the cell's own supply over the
 whole run less leakage, less the C V^2 of its four INV_X1 loads on a
 rising output. For this comparison the study's bench drives input A
 straight from a ramp of the FO4 slew instead of from a copy of the cell.
-The four loads come to 4 x 5.141 fF (20.56 fF) with the characterised
-capacitance of A. The comparison stops with an error when the input slew
-measured in the bench or this load lies more than 1 % from the grid point.
+The four loads come to 4 x 3.665 fF (14.66 fF) with the characterised
+capacitance of A, so the rising edge's 196.87 fJ loses 159.64 fJ of
+C V^2. The comparison stops with an error when the input slew measured in
+the bench or this load lies more than 1 % from the grid point.
 
 The capacitance of pin A is set beside the charge that the kit's model
 gives the two gates of INV_X1 over the 0 to 3.3 V swing, plus the
@@ -124,41 +128,117 @@ The parts of the capacitance hand value are given in the table below.
 
 | Part | Capacitance (fF) |
 |---|---|
-| Gate charge of nmos 0.60 x 0.45 um (4.371 fC) and pmos 1.40 x 0.40 um (5.550 fC) over 3.3 V | 3.006 |
-| Extracted, A to VDD | 0.332 |
-| Extracted, A to VSS | 0.450 |
-| Extracted, A to Y (0.677 fF, counted twice) | 1.353 |
-| Total | 5.141 |
+| Gate charge of nmos 0.30 x 0.45 um (2.300 fC) and pmos 0.75 x 0.40 um (3.030 fC) over 3.3 V | 1.615 |
+| Extracted, A to VDD | 0.293 |
+| Extracted, A to VSS | 0.427 |
+| Extracted, A to Y (0.665 fF, counted twice) | 1.330 |
+| Total | 3.665 |
 
 The comparison is given in the table below.
 
-| Figure | Characterised | Hand | Ratio |
-|---|---|---|---|
-| Internal energy, output rise (fJ) | 50.56 | 51.20 | 0.987 |
-| Internal energy, output fall (fJ) | -3.06 | -2.38 | 1.285 |
-| Capacitance of A, rise (fF) | 5.141 | 5.141 | 1.000 |
-| Capacitance of A, fall (fF) | 5.141 | 5.141 | 1.000 |
+| Figure | Characterised | Hand | Ratio | Result |
+|---|---|---|---|---|
+| Internal energy, output rise (fJ) | 36.734 | 37.227 | 0.987 | pass |
+| Internal energy, output fall (fJ) | -1.658 | -1.080 | 1.536 | miss |
+| Capacitance of A, rise (fF) | 3.665 | 3.665 | 1.000 | pass |
+| Capacitance of A, fall (fF) | 3.665 | 3.665 | 1.000 | pass |
 
-The capacitances agree to 0.01 %. The gate charge of a charge-conserving
-model depends only on the terminal voltages at the two ends of the swing,
-and the hand value holds the same elements as the extracted cell that the
-characteriser drives. This comparison therefore checks the characteriser's
-charge measurement and the elements counted on the pin, not the model.
-The falling output draws little from its own supply, so its energy is the
+The internal energy of the falling output misses. It is 1.54 times the
+hand value, outside the factor of 1.5, where it was 1.285 times at the
+earlier sizes. The falling output draws little from its own supply, so
+its energy is a small difference of two large supply charges and the
 figure most sensitive to the difference between four real inputs and the
-characteriser's ideal capacitor.
+characteriser's ideal capacitor. atvorn/char/hand.py prints the row as a
+MISS but exits 0 even when a row misses, so this miss does not fail
+`make hand-comparison` or the CI stage `characterise`. It is listed in
+signoff/pending as plan:hand:internal_energy.
 
-The rise and fall capacitances of A differ by 0.01 %, so a swap of the two
-edges cannot show there. The two energies differ in sign, so a swap of
-those fails.
+The capacitances agree to the printed 0.001 fF. The gate charge of a
+charge-conserving model depends only on the terminal voltages at the two
+ends of the swing, and the hand value holds the same elements as the
+extracted cell that the characteriser drives. This comparison therefore
+checks the characteriser's charge measurement and the elements counted
+on the pin, not the model.
 
-The figures were made by `make hand-comparison` on 2026-12-20 at commit
-eec65a0, in three ngspice runs. The characterised values come from `make
-characterise CHAR_JOBS=2` of the same day with the characteriser sources
-of commit 8a32514, which eec65a0 leaves unchanged. The first run of the
-comparison, before the supply study integrated over the whole run, found
-the study's rising energy cut off at the 10 % settling point (a ratio of
-15.8), and the study was corrected.
+The rise and fall capacitances of A are equal as printed, so a swap of
+the two edges cannot show there. The two energies differ in sign, so a
+swap of those fails.
+
+The figures were made by `make hand-comparison` on 2026-12-20 in four
+ngspice runs, three of the study's bench and one of the gate charge. The
+output names commit 915c968, whose hand comparison sources are those of
+581dea1, since 581dea1 changes only doc/index.md. The characterised
+values come from the store that `make views CHAR_JOBS=6` built at commit
+b66460c. The first run of the comparison, at the earlier sizes and before
+the supply study integrated over the whole run, found the study's rising
+energy cut off at the 10 % settling point (a ratio of 15.8), and the
+study was corrected.
+
+### 5.2 Effective Resistance
+
+The sizing study sizes every network by its effective resistance
+(Atvorn Sizing Study, section 5). atvorn/study/reff_hand.py, which `make
+hand-comparison` runs after the energy and capacitance comparison, checks
+that figure for INV_X1 at tt (3.3 V) at the sizes of the sizing table's
+choice (Wn 0.3 um, Wp 0.75 um, L 0.45 um nmos and 0.40 um pmos), the
+same as the extracted INV_X1. R_eff is the average V/I of the path over
+the output's move from its rail to VDD/2 into a 10 fF capacitor, which
+gives 14676.2 ohm for the nmos and 13613.5 ohm for the pmos.
+
+The first hand value is the RC model of the thesis "Flow for Generation
+and Characterisation of Standard-Cell Libraries for Ultra-Low-Power
+Applications", section 2.3.1, as its equation 2.21 writes it, t_p = R C.
+R is taken as t_p / C, with t_p the characterised INV_X1 delay at the
+FO4 point of drive 1 (253.7 ps on the output fall for the nmos, 256.3 ps
+on the output rise for the pmos). C is the total capacitance at Y, the
+FO4 load and the cell's own part from the extracted INV_X1, as listed
+below.
+
+| Part of C at Y | Capacitance (fF) |
+|---|---|
+| FO4 load, load[3] | 14.650 |
+| Extracted, Y to A (counted twice) | 1.330 |
+| Extracted, Y to VDD | 0.253 |
+| Extracted, Y to VSS | 0.360 |
+| nmos junction, area | 0.088 |
+| nmos junction, sidewall | 0.031 |
+| pmos junction, area | 0.206 |
+| pmos junction, sidewall | 0.093 |
+| Total | 17.010 |
+
+The total is that of the unrounded parts. The junctions are taken at
+zero bias with the kit's area and sidewall figures, which overstates
+them. R_eff must agree with R = t_p / C within a factor of 1.5, and a
+miss makes the module exit non-zero. The same comparison with t_p = 0.69
+R C is printed and not gated, because 0.69 is the 50 % point of a step
+into an RC while the FO4 delay is measured with an input slew of 371.0
+ps.
+
+The second hand value is a separate DC sweep of each device alone at
+|Vgs| = VDD with its drawn diffusion figures, |Vds| running from VDD down
+to VDD/2 in 100 steps. Its average V/I is 14645.7 ohm for the nmos and
+13593.8 ohm for the pmos. R_eff x W of each device must agree with the
+sweep's within a factor of 1.25, since both see the same channel over the
+same swing.
+
+The rows are given in the table below.
+
+| Figure | Of | Measured | Hand | Ratio | Result |
+|---|---|---|---|---|---|
+| R_eff against t_p = R C (kohm) | fall, nmos | 14.676 | 14.912 | 0.984 | pass |
+| R_eff against t_p = R C (kohm) | rise, pmos | 13.614 | 15.067 | 0.904 | pass |
+| R_eff x W against the DC sweep (kohm um) | nmos | 4.403 | 4.394 | 1.002 | pass |
+| R_eff x W against the DC sweep (kohm um) | pmos | 10.210 | 10.195 | 1.001 | pass |
+| R_eff against t_p = 0.69 R C (kohm) | fall, nmos | 14.676 | 21.611 | 0.679 | not gated |
+| R_eff against t_p = 0.69 R C (kohm) | rise, pmos | 13.614 | 21.837 | 0.623 | not gated |
+
+The nmos and pmos values against t_p = R C would pass either way round,
+so a swap of the two devices cannot show in those rows. It shows against
+the DC sweep, where the pmos R_eff x W over the nmos sweep gives 2.324
+and the nmos R_eff x W over the pmos sweep gives 0.432, both outside the
+factor of 1.25. The module made four ngspice runs in the same `make
+hand-comparison` run, two of R_eff and two of the DC sweep, and reported
+no miss.
 
 ## 6. Run Time
 

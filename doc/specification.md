@@ -48,43 +48,66 @@ The figures are defined as follows.
 | Energy per transition | charge drawn from the cell's supply times VDD, from the start of the source ramp until the output stays within the settling band, less the leakage of the states before and after the edge over the same window. The greatest over every input and both edges |
 | Leakage power | VDD times the supply current at a DC operating point, for each input state. The leakiest state and the mean of all states are given |
 
-On a falling output the energy can be slightly negative, because the rising input returns charge to the supply through its extracted capacitance to VDD. In this run the worst energy of every cell is that of a rising output.
+On a falling output the energy can be slightly negative, because the rising input returns charge to the supply through its extracted capacitance to VDD. In the run of section 4 the worst energy of every cell at both corners is that of a rising output, and the falling output of INV_X1 and that of NOR2_X1 on input B are negative, from -11.8 fJ to -3.5 fJ.
 
 A settle measure that is not found within 10 ns of the edge, a missing or unreadable value, an ngspice error line or a non-zero exit stops the bench with a non-zero exit, so signoff fails the rows. Each run leaves fo4.csv with every edge and state in build/signoff/atvorn/spec/fo4/CORNER/, and the deck and log of each cell (CELL.sp, CELL.log) in one of its worker folders, runs/workerN/.
 
 ## 4. Measured Values
 
-The figures below come from `signoff run signoff/atvorn.toml` on 2026-12-19 at commit 37905f5 (spec/values.csv and fo4.csv of that run). Every limit of section 2 is met, so signoff/pending holds no spec row. The mean leakage goals are missed by every cell at both corners.
+The figures below come from `signoff run signoff/atvorn.toml` on 2026-12-20 at commit 581dea1 (spec/values.csv and fo4.csv of that run), which ended in SIGNOFF PASS with 14 checks passed. The spec check passed 12 of 12 items, so every limit of section 2 is met and signoff/pending holds no spec row. The mean leakage goals are still missed by every cell at both corners, as the stretch notes of the signoff log list them.
 
 The worst figures at tt (3.30 V, 25 C) are given below.
 
 | Cell | FO4 delay (ps) | Worst input edge | Energy (fJ) | Leakiest state | Leakage (pW) | Mean leakage (pW) |
 |---|---|---|---|---|---|---|
-| INV_X1 | 132.1 | A rise | 270.5 | A=1 | 0.661 | 0.451 |
-| NAND2_X1 | 190.8 | B fall | 366.3 | A=1 B=1 | 1.322 | 0.558 |
-| NOR2_X1 | 220.9 | A rise | 410.5 | A=0 B=1 | 1.321 | 0.830 |
+| INV_X1 | 169.8 | A rise | 193.7 | A=1 | 0.434 | 0.293 |
+| NAND2_X1 | 210.5 | A fall | 225.2 | A=1 B=1 | 0.868 | 0.319 |
+| NOR2_X1 | 266.3 | A rise | 281.8 | A=0 B=1 | 0.847 | 0.524 |
 
 The worst figures at ss (2.97 V, 125 C) are given below.
 
 | Cell | FO4 delay (ps) | Worst input edge | Energy (fJ) | Leakiest state | Leakage (pW) | Mean leakage (pW) |
 |---|---|---|---|---|---|---|
-| INV_X1 | 195.5 | A fall | 213.3 | A=1 | 85.4 | 51.3 |
-| NAND2_X1 | 290.8 | B fall | 288.0 | A=1 B=1 | 170.8 | 60.4 |
-| NOR2_X1 | 325.2 | A rise | 322.9 | A=1 B=0 | 230.2 | 133.1 |
+| INV_X1 | 256.7 | A fall | 153.9 | A=1 | 51.5 | 32.4 |
+| NAND2_X1 | 326.8 | A fall | 178.2 | A=1 B=1 | 103.1 | 33.8 |
+| NOR2_X1 | 398.6 | A rise | 223.5 | A=1 B=0 | 127.2 | 76.7 |
 
-The leakage of every input state in the same run is listed below.
+The leakage of every input state in the same run is listed below, with the tt figures to the four decimals that fo4.csv holds.
 
 | Cell | State | tt (pW) | ss (pW) |
 |---|---|---|---|
-| INV_X1 | A=0 | 0.240 | 17.1 |
-| INV_X1 | A=1 | 0.661 | 85.4 |
-| NAND2_X1 | A=0 B=0 | 0.077 | 8.7 |
-| NAND2_X1 | A=0 B=1 | 0.472 | 34.1 |
-| NAND2_X1 | A=1 B=0 | 0.361 | 27.8 |
-| NAND2_X1 | A=1 B=1 | 1.322 | 170.8 |
-| NOR2_X1 | A=0 B=0 | 0.480 | 34.3 |
-| NOR2_X1 | A=0 B=1 | 1.321 | 169.7 |
-| NOR2_X1 | A=1 B=0 | 0.748 | 230.2 |
-| NOR2_X1 | A=1 B=1 | 0.773 | 98.4 |
+| INV_X1 | A=0 | 0.1522 | 13.2 |
+| INV_X1 | A=1 | 0.4342 | 51.5 |
+| NAND2_X1 | A=0 B=0 | 0.0370 | 4.0 |
+| NAND2_X1 | A=0 B=1 | 0.2085 | 15.5 |
+| NAND2_X1 | A=1 B=0 | 0.1622 | 12.7 |
+| NAND2_X1 | A=1 B=1 | 0.8685 | 103.1 |
+| NOR2_X1 | A=0 B=0 | 0.3045 | 26.5 |
+| NOR2_X1 | A=0 B=1 | 0.8474 | 99.1 |
+| NOR2_X1 | A=1 B=0 | 0.5085 | 127.2 |
+| NOR2_X1 | A=1 B=1 | 0.4373 | 53.9 |
 
-NOR2_X1 at ss is the figure nearest its limit, with 325 ps against 450 ps and 230 pW against 300 pW. The mean leakage stays above the goals by a factor of 2.8 to 5.2 at tt and 1.7 to 4.4 at ss. The spec check took 29 s of the whole signoff run of 38 s, and 21 s when run alone with `--only spec`, with both corners simulated at the same time.
+NOR2_X1 is the cell nearest its limits, with 266 ps against 300 ps at tt and 399 ps against 450 ps at ss. Both lie inside the bound of 0.9 times the limit that the sizing study applies (Atvorn Sizing Study, section 4). No leakage comes within half of its limit. The mean leakage stays above the goals by a factor of 1.8 to 3.3 at tt and 1.08 to 2.6 at ss. INV_X1 at ss is the nearest miss, with 32.4 pW against 30 pW. The signoff log prints 24 s on the line of the spec check, and the log gives no total time for the run.
+
+### 4.1 Before and After the Resizing
+
+The X1 cells were redrawn at the device sizes chosen by the sizing study (Atvorn Sizing Study, section 6). L stays at 0.45 um for the nmos and 0.40 um for the pmos. The widths are listed below, with the finger count in parentheses where it is more than one. Each of the two series devices of NAND2_X1 (nmos) and NOR2_X1 (pmos) has the width given.
+
+| Cell | nmos W before (um) | pmos W before (um) | nmos W after (um) | pmos W after (um) |
+|---|---|---|---|---|
+| INV_X1 | 0.6 | 1.4 | 0.3 | 0.75 |
+| NAND2_X1 | 1.2 (2) | 1.4 | 0.51 | 0.75 |
+| NOR2_X1 | 0.6 | 2.8 (2) | 0.3 | 1.43 (2) |
+
+The figures before and after are set side by side below. The before figures are those of the signoff run on 2026-12-19 at commit 37905f5, which this section held until the resizing, and the after figures, areas included, are those that the run above printed.
+
+| Cell | Sizes | Area (um2) | FO4 delay tt (ps) | FO4 delay ss (ps) | Mean leakage tt (pW) | Mean leakage ss (pW) |
+|---|---|---|---|---|---|---|
+| INV_X1 | before | 18.144 | 132.1 | 195.5 | 0.451 | 51.3 |
+| INV_X1 | after | 18.144 | 169.8 | 256.7 | 0.293 | 32.4 |
+| NAND2_X1 | before | 50.803 | 190.8 | 290.8 | 0.558 | 60.4 |
+| NAND2_X1 | after | 36.288 | 210.5 | 326.8 | 0.319 | 33.8 |
+| NOR2_X1 | before | 50.803 | 220.9 | 325.2 | 0.830 | 133.1 |
+| NOR2_X1 | after | 50.803 | 266.3 | 398.6 | 0.524 | 76.7 |
+
+The resizing lowers the mean leakage by 35 % to 44 % at both corners and lengthens the worst FO4 delay by 10 % to 31 %. NAND2_X1 shrinks by 29 % in area, and INV_X1 and NOR2_X1 keep theirs.
