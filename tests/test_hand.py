@@ -3,6 +3,7 @@
 # ----------------------------------------------------------------------------
 import json
 import re
+from pathlib import Path
 
 import pytest
 
@@ -237,8 +238,13 @@ def netlist(tmp_path, text=INVERTER, name="INV_X1.spice"):
     return extracted.netlist(path, "INV_X1")
 
 
+# The fixtures are extracted at the sizes before the sizing study, so the
+# runs take the schematic of those sizes, not the cell's own.
+OLD_SCHEMATIC = Path(__file__).parent / "cases" / "char" / "INV_X1.sp"
+
+
 def schematic():
-    return extracted.netlist(hand.SCHEMATIC, "INV_X1")
+    return extracted.netlist(OLD_SCHEMATIC, "INV_X1")
 
 
 @pytest.mark.parametrize("order", ["Cw1 A Y 0.5e-15", "Cw1 Y A 0.5e-15"])
@@ -552,7 +558,7 @@ def run_with_fakes(tmp_path):
     (tmp_path / "netlists" / "INV_X1.spice").write_text(INVERTER)
     runner = Runner()
     lines = hand.run(tmp_path / "store", tmp_path / "netlists",
-                     tmp_path / "runs", runner)
+                     tmp_path / "runs", runner, OLD_SCHEMATIC)
     return lines, runner
 
 
@@ -614,7 +620,7 @@ def test_run_refuses_an_edge_whose_last_deck_is_not_one(tmp_path):
     with pytest.raises(hand.HandError, match="2 run results of the output "
                        "rise at its window, expected one"):
         hand.run(tmp_path / "store", tmp_path / "netlists",
-                 tmp_path / "runs", Twice())
+                 tmp_path / "runs", Twice(), OLD_SCHEMATIC)
 
 
 # ---- command line, up to the first ngspice run -----------------------------

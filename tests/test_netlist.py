@@ -29,8 +29,8 @@ def test_inverter_devices():
     devices = {device.name: device for device in netlist.devices}
     assert sorted(devices) == ["XMN0", "XMP0"]
     nmos, pmos = devices["XMN0"], devices["XMP0"]
-    assert (nmos.kind, nmos.w, nmos.l) == ("nmos", 0.6, 0.45)
-    assert (pmos.kind, pmos.w, pmos.l) == ("pmos", 1.4, 0.4)
+    assert (nmos.kind, nmos.w, nmos.l) == ("nmos", 0.3, 0.45)
+    assert (pmos.kind, pmos.w, pmos.l) == ("pmos", 0.75, 0.4)
     assert (nmos.drain, nmos.gate, nmos.source, nmos.bulk) == \
         ("Y", "A", "VSS", "VSS")
     assert netlist.nets() == {"A", "Y", "VDD", "VSS"}

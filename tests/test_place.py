@@ -50,7 +50,7 @@ def test_parallel_multiplier_is_refused(rules, template, plan):
 
 
 # ---- arrangements ----------------------------------------------------------
-@pytest.mark.parametrize("name, count", [("INV_X1", 4), ("NAND2_X1", 8),
+@pytest.mark.parametrize("name, count", [("INV_X1", 4), ("NAND2_X1", 16),
                                          ("NOR2_X1", 8)])
 def test_arrangement_count(rules, template, plan, name, count):
     netlist = load_cell(name)[1]

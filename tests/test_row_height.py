@@ -41,10 +41,10 @@ def test_schematics_follow_the_finger_limits(template, cases):
                 f"{name} {unit.name}"
 
 
-def test_refit_splits_each_device():
-    netlist = load_cell("NOR2_X1")[1]
+def test_refit_splits_each_device(cases):
+    netlist = load_cell("CHAIN_X1", cases / "cells")[1]
     fitted = row_height.refit(netlist, 0.30, 0.70)
-    assert [unit.ng for unit in fitted.devices] == [2, 2, 4, 4]
+    assert [unit.ng for unit in fitted.devices] == [2, 2, 2, 2, 2, 2]
     assert [unit.w for unit in fitted.devices] == \
         [unit.w for unit in netlist.devices]
 

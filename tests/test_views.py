@@ -177,7 +177,7 @@ def test_cdl_holds_every_cell():
             [device.name for device in netlist.devices]
         assert lines[head + 2 + len(netlist.devices)] == ".ENDS"
     assert "*.PININFO A:I Y:O VDD:B VSS:B" in lines
-    assert "XMN0 Y A VSS VSS sg13_hv_nmos m=1 w=0.60u l=0.45u ng=1" in lines
+    assert "XMN0 Y A VSS VSS sg13_hv_nmos m=1 w=0.30u l=0.45u ng=1" in lines
 
 
 # ---- command line ----------------------------------------------------------
