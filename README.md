@@ -118,23 +118,34 @@ installation, so that the generator needs only the virtual environment.
 
 ## 4. Library
 
-The cells drawn so far are listed below, with sizes from `make library` on
-2026-12-19. doc/cells.md, written by the same run, sets each cell beside the
+The cells drawn so far are listed below, with sizes from `make cells` at
+commit b66460c on 2026-12-20. doc/cells.md gives the same sizes beside the
 nearest cell of the kit.
 
 | Cell | Function | Sites | Size (um) | Area (um2) |
 |---|---|---|---|---|
 | INV_X1 | Y = !A | 5 | 2.40 x 7.56 | 18.14 |
-| NAND2_X1 | Y = !(A & B) | 14 | 6.72 x 7.56 | 50.80 |
+| NAND2_X1 | Y = !(A & B) | 10 | 4.80 x 7.56 | 36.29 |
 | NOR2_X1 | Y = !(A \| B) | 14 | 6.72 x 7.56 | 50.80 |
 | TAP | ptap1 and ntap1 under the rails | 2 | 0.96 x 7.56 | 7.26 |
 | FILL | template bands only | 1 | 0.48 x 7.56 | 3.63 |
 
-The series devices of NAND2_X1 and NOR2_X1 are twice the width of INV_X1's
-and are drawn as two fingers in one ring. The kit's `sg13g2_inv_1` is
-5.44 um2 and its `sg13g2_nand2_1` 7.26 um2, so the Atvorn cells are three to
-seven times larger. The thick-oxide devices, one guard ring per transistor
-and the well spacings set that price.
+The device sizes come from spec/sizing.toml, chosen by the sizing study
+(Atvorn Sizing Study, section 6). Every nmos has an L of 0.45 um and every
+pmos 0.40 um. The widths are listed below. A series pair gives the width
+of each of its two devices, and a device is drawn in one finger unless the
+table says otherwise.
+
+| Cell | nmos W (um) | pmos W (um) |
+|---|---|---|
+| INV_X1 | 0.30 | 0.75 |
+| NAND2_X1 | 0.51, in series | 0.75 |
+| NOR2_X1 | 0.30 | 1.43 in two fingers, in series |
+
+The kit's `sg13g2_inv_1` is 5.44 um2 and its `sg13g2_nand2_1` and
+`sg13g2_nor2_1` 7.26 um2, so the Atvorn cells are three to seven times
+larger. The thick-oxide devices, one guard ring per transistor and the
+well spacings set that price.
 
 The row is 18 Metal1 tracks (7.56 um) high, with finger limits of 0.60 um
 for nmos and 1.40 um for pmos. `make row-height` chose them as the pair of

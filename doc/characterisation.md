@@ -50,34 +50,52 @@ The slew and load index are derived at each corner by the unit-load
 testbench in `benches/` and by drive benches built on the FO4 chain of the
 simulation layer (Atvorn Simulation Layer, section 4). Both are described,
 with the bench results, in the Atvorn Characterisation Template. Each axis
-has seven points. At tt the slew runs from 134.4 ps to 937.9 ps and the
-load from 5.142 fF (one INV_X1 input) to 82.27 fF. At ss they run from
-204.5 ps to 1436 ps and from 4.985 fF to 79.76 fF. The FO4 point of drive 1
-(279.1 ps and 20.57 fF at tt) is a grid point, and the Verilog models take
-their specify delays from the tt tables there.
+has seven points. The figures below are those of the index in the store
+that `make views CHAR_JOBS=6` built at commit b66460c on 2026-12-20, at
+the cell sizes of spec/sizing.toml.
+
+| Corner | Slew (ps) | Load (fF) |
+|---|---|---|
+| tt | 183.2 to 1247 | 3.663 to 58.61 |
+| ss | 282.7 to 1931 | 3.587 to 57.39 |
+
+The least load is one INV_X1 input. The FO4 point of drive 1 (371.0 ps
+and 14.65 fF at tt, slew[2] and load[3]) is a grid point, and the Verilog
+models take their specify delays from the tt tables there.
 
 ## 3. Results
 
 The figures below are from the tables at the FO4 point of drive 1 at each
-corner, written by `make characterise` on 2026-12-20 with the characteriser
-sources of commit 0290c6e. Each delay is the slowest arc to that output
-edge, and the mean leakage is over the input states.
+corner, in the same store. The characteriser sources of commit b66460c are
+those of commit 06a3fc9. Each delay is the slowest arc to that output
+edge, and the mean leakage is over the input states. The pin capacitance
+is the mean of the rise and fall values, as the Liberty capacitance
+attribute gives it.
 
 | Cell | Corner | Delay, output rise (ps) | Delay, output fall (ps) | Leakage, leakiest state (pW) | Leakage, mean (pW) | Pin capacitance (fF) |
 |---|---|---|---|---|---|---|
-| INV_X1 | tt | 194.8 | 192.3 | 0.661 | 0.451 | A 5.14 |
-| NAND2_X1 | tt | 225.0 | 163.7 | 1.32 | 0.558 | A 7.03, B 6.23 |
-| NOR2_X1 | tt | 189.1 | 237.1 | 1.32 | 0.830 | A 6.67, B 7.48 |
-| INV_X1 | ss | 294.9 | 289.5 | 85.4 | 51.3 | A 4.99 |
-| NAND2_X1 | ss | 341.6 | 260.0 | 171 | 60.4 | A 6.81, B 6.00 |
-| NOR2_X1 | ss | 290.9 | 353.4 | 230 | 133 | A 6.43, B 7.25 |
+| INV_X1 | tt | 256.3 | 253.7 | 0.434 | 0.293 | A 3.665 |
+| NAND2_X1 | tt | 285.3 | 259.3 | 0.868 | 0.319 | A 4.187, B 3.351 |
+| NOR2_X1 | tt | 255.2 | 305.2 | 0.847 | 0.524 | A 4.305, B 5.088 |
+| INV_X1 | ss | 396.3 | 387.1 | 51.5 | 32.4 | A 3.587 |
+| NAND2_X1 | ss | 441.5 | 411.3 | 103 | 33.8 | A 4.082, B 3.244 |
+| NOR2_X1 | ss | 403.1 | 461.5 | 127 | 76.7 | A 4.184, B 4.968 |
 
-The delays are longer than the FO4 testbench's of the specification,
-because the FO4 testbench drives each cell from a copy at a fanout of one,
-whose edge is about half the FO4 slew of the index.
+The slowest delay of each cell lies 15 % to 54 % above the worst FO4
+delay that the specification's testbench gives the same cell (the signoff
+run at commit 581dea1, Atvorn X1 Logic Cell Specification, section 4).
+The FO4 testbench drives each cell from a copy at a fanout of one, whose
+edge is faster than the FO4 slew of the index. In the drive bench of the
+index, the logic cells at one unit load give output slews of 183 ps to
+251 ps at tt, about half to two thirds of the 371.0 ps FO4 slew. The
+faster edge of a cell can still fall below the testbench's worst figure,
+which is taken over both edges. NOR2_X1 at tt gives 255.2 ps on the
+output rise against 266.3 ps in the testbench, where the worst edge is
+the output fall.
 
-The two corners took 1,020 ngspice runs in all. At each corner 10 runs set
-the index, 10 measure the leakage states and 490 fill the tables.
+The store records 1,020 ngspice runs for the two corners. At each corner
+10 runs set the index, 10 measure the leakage states and 490 fill the
+tables.
 
 ## 4. Sign-off
 
