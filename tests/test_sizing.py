@@ -605,3 +605,87 @@ def test_reff_size(tmp_path, dims, template):
     assert found["n2"].reff <= found["n1"].reff
     ratio = found["p1"].reff * 0.63 / (found["n1"].reff * 0.3)
     assert 1.8 <= ratio <= 3.0
+
+
+# ---- recheck in CI ---------------------------------------------------------
+@pytest.fixture
+def library():
+    return sizing.library(INVERTER)
+
+
+def recheck_table(library, step, swept):
+    """A sizing table whose choice is the point that point() builds."""
+    chosen_point = point(step, area=100.0)
+    chosen_point.networks = {name: {"w": 0.3 if network.kind == "nmos"
+                                    else 0.63}
+                             for name, network in reff.NETWORKS.items()}
+    cell = sizing.cell_table(library, chosen_point)
+    return {"choice": {"step": step, "swept": swept, "wn": 0.3, "wp": 0.63,
+                       "least_area": 100.0},
+            "cell": {name: {device: {"w": w, "l": l, "ng": ng}
+                            for device, (w, l, ng) in devices.items()}
+                     for name, devices in cell.items()}}
+
+
+def fake_evaluate(leaks, run):
+    def evaluate(library, pool, step):
+        run.append(step)
+        found = point(step, leak=leaks[step], area=100.0)
+        found.networks = {name: {"w": 0.3 if network.kind == "nmos"
+                                 else 0.63}
+                          for name, network in reff.NETWORKS.items()}
+        return found
+    return evaluate
+
+
+class OneWorker:
+    jobs = 1
+
+
+@pytest.mark.parametrize("step, swept, expected", [
+    (0, [0, 1, 2, 3], [0, 1]), (2, [0, 1, 2, 3], [1, 2, 3]),
+    (3, [0, 1, 2, 3], [2, 3])])
+def test_recheck_runs_the_neighbours(monkeypatch, library, step, swept,
+                                     expected):
+    run = []
+    leaks = {index: 10.0 + abs(index - step) for index in swept}
+    monkeypatch.setattr(sizing, "evaluate", fake_evaluate(leaks, run))
+    _, _, problems = sizing.recheck(library, OneWorker(),
+                                    recheck_table(library, step, swept))
+    assert run == expected and problems == []
+
+
+def test_recheck_fails_when_a_neighbour_wins(monkeypatch, library):
+    leaks = {0: 12.0, 1: 10.0, 2: 11.0}
+    monkeypatch.setattr(sizing, "evaluate", fake_evaluate(leaks, []))
+    _, _, problems = sizing.recheck(library, OneWorker(),
+                                    recheck_table(library, 1, [0, 1, 2]))
+    assert problems == []
+    leaks[2] = 9.0
+    _, _, problems = sizing.recheck(library, OneWorker(),
+                                    recheck_table(library, 1, [0, 1, 2]))
+    assert problems and "step 2 wins" in problems[0]
+
+
+def test_recheck_fails_on_other_sizes(monkeypatch, library):
+    leaks = {0: 10.0, 1: 11.0}
+    monkeypatch.setattr(sizing, "evaluate", fake_evaluate(leaks, []))
+    table = recheck_table(library, 0, [0, 1])
+    table["cell"]["NAND2_X1"]["XMN0"]["w"] = 0.54
+    _, _, problems = sizing.recheck(library, OneWorker(), table)
+    assert problems == ["the device sizes differ from spec/sizing.toml"]
+
+
+# ---- command line ----------------------------------------------------------
+def test_main_fails_when_ngspice_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(sizing, "STUDY", tmp_path / "study")
+    (tmp_path / "netlists").mkdir()
+    (tmp_path / "netlists" / "INV_X1.spice").write_text(INVERTER.read_text())
+    assert sizing.main(["--ci", "--jobs", "1", "--ngspice", "false",
+                        "--netlists", str(tmp_path / "netlists")]) == 1
+
+
+def test_main_fails_without_netlists(tmp_path, monkeypatch):
+    monkeypatch.setattr(sizing, "STUDY", tmp_path / "study")
+    assert sizing.main(["--ci", "--jobs", "1",
+                        "--netlists", str(tmp_path / "none")]) == 1
