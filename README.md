@@ -67,8 +67,9 @@ INV_X1, NAND2_X1 and NOR2_X1 at both corners by bisection, checks it with a
 `make study` runs the whole supply study (a sweep from 0.05 V to 0.60 V and
 the delay and energy sweep to 3.3 V) and rewrites doc/supply.md and
 doc/supply.svg. Two runs at commit 40c22a1 took 27 min and 26 min on three
-workers, on a machine shared with other runs, and wrote the same report. It
-is not part of CI.
+workers, on a machine shared with other runs, and wrote the same report. The
+run at 4493c2d, on the cells of spec/sizing.toml, took 15 min on four
+workers in 3,479 ngspice runs. It is not part of CI.
 
 `make sizing` runs the whole sizing study, which sweeps L, sizes the
 inverter for an FO4 rise to fall ratio between 0.9 and 1.1 and every
