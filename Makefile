@@ -196,23 +196,28 @@ study: cells
 
 # ---- sizing study ----
 # The schematic netlists take their wiring from the extracted INV_X1, and
-# the report sets the extracted X1 logic cells beside the prediction.
-# CI reruns only the chosen L step and its neighbours.
-SIZING_JOBS ?= $(shell nproc)
+# the report sets the extracted X1 logic cells beside the prediction. The
+# cells are extracted into the study's own folder whenever they change,
+# so that no netlist of an earlier drawing sets the wiring. CI reruns only
+# the chosen L step and its neighbours.
+SIZING_JOBS     ?= $(shell nproc)
+SIZING_NETLISTS := build/study/sizing/extracted
 
-sizing: cells
-	@test -f $(NETLISTS)/INV_X1.spice || signoff extract signoff/atvorn.toml \
-	    INV_X1 NAND2_X1 NOR2_X1 --out build/study/signoff --to $(STUDY_NETLISTS)
-	@dir=$$(test -f $(NETLISTS)/INV_X1.spice && echo $(NETLISTS) || echo $(STUDY_NETLISTS)); \
-	    TIMEFORMAT='==== sizing study: %0R s ===='; \
-	    time $(PY) -m atvorn.study.sizing --jobs $(SIZING_JOBS) --netlists $$dir
+$(SIZING_NETLISTS)/.done: build/.cells
+	rm -rf $(SIZING_NETLISTS)
+	mkdir -p build/study/sizing
+	signoff extract signoff/atvorn.toml INV_X1 NAND2_X1 NOR2_X1 \
+	    --out build/study/sizing/signoff --to $(SIZING_NETLISTS) \
+	    > build/study/sizing/extract.txt 2>&1 || { cat build/study/sizing/extract.txt; exit 1; }
+	touch $@
 
-sizing-check: cells
-	@test -f $(NETLISTS)/INV_X1.spice || signoff extract signoff/atvorn.toml \
-	    INV_X1 NAND2_X1 NOR2_X1 --out build/study/signoff --to $(STUDY_NETLISTS)
-	@dir=$$(test -f $(NETLISTS)/INV_X1.spice && echo $(NETLISTS) || echo $(STUDY_NETLISTS)); \
-	    TIMEFORMAT='==== sizing check: %0R s ===='; \
-	    time $(PY) -m atvorn.study.sizing --ci --jobs $(SIZING_JOBS) --netlists $$dir
+sizing: $(SIZING_NETLISTS)/.done
+	@TIMEFORMAT='==== sizing study: %0R s ===='; \
+	    time $(PY) -m atvorn.study.sizing --jobs $(SIZING_JOBS) --netlists $(SIZING_NETLISTS)
+
+sizing-check: $(SIZING_NETLISTS)/.done
+	@TIMEFORMAT='==== sizing check: %0R s ===='; \
+	    time $(PY) -m atvorn.study.sizing --ci --jobs $(SIZING_JOBS) --netlists $(SIZING_NETLISTS)
 
 pytest: $(VENV)/.installed
 	$(PY) -m pytest -q -p no:cacheprovider tests

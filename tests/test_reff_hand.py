@@ -164,8 +164,8 @@ def test_doubled_reff_misses_the_rc_model(scale_n, scale_p):
 @pytest.mark.parametrize("factor, limit, passed", [
     (1.49, "FACTOR", True), (1.51, "FACTOR", False),
     (1 / 1.49, "FACTOR", True), (1 / 1.51, "FACTOR", False),
-    (1.24, "DC_FACTOR", True), (1.26, "DC_FACTOR", False),
-    (1 / 1.24, "DC_FACTOR", True), (1 / 1.26, "DC_FACTOR", False)])
+    (1.029, "DC_FACTOR", True), (1.031, "DC_FACTOR", False),
+    (1 / 1.029, "DC_FACTOR", True), (1 / 1.031, "DC_FACTOR", False)])
 def test_tolerance_edges(factor, limit, passed):
     row = hand.compare("R_eff", "fall", factor * 14.7, 14.7, "kohm",
                        getattr(reff_hand, limit))
@@ -183,7 +183,7 @@ def test_missing_value_is_an_error():
 # ---- R x W per device ------------------------------------------------------
 def device_values():
     values = {kind: REFF[kind] * WIDTH[kind] for kind in reff_hand.DEVICES}
-    sweeps = {kind: 0.95 * values[kind] for kind in reff_hand.DEVICES}
+    sweeps = {kind: 0.99 * values[kind] for kind in reff_hand.DEVICES}
     return values, sweeps
 
 
@@ -470,7 +470,7 @@ def inputs(tmp_path):
 
 
 def sweeps_of(scale=1.0):
-    return {kind: 0.97 * scale * REFF[kind] for kind in reff_hand.DEVICES}
+    return {kind: 0.99 * scale * REFF[kind] for kind in reff_hand.DEVICES}
 
 
 def compared(inputs, tmp_path, pool):

@@ -24,8 +24,6 @@ STEPPED  = {"fall": 21.611, "rise": 21.837}        # t_p = 0.69 R C, kohm
 
 
 # ---- R1 swapped R_eff labels ----------------------------------------------
-@pytest.mark.xfail(strict=True, reason="R1: R_eff x W has the same W on "
-                   "both sides, so swapped nmos and pmos R_eff values pass")
 def test_r1_swapped_reff_values_miss_the_dc_sweep():
     swapped = {"nmos": MEASURED["pmos"], "pmos": MEASURED["nmos"]}
     rows, _, _ = reff_hand.compare_pair(
@@ -37,8 +35,6 @@ def test_r1_swapped_reff_values_miss_the_dc_sweep():
         [(row.edge, round(row.ratio, 3)) for row in rows]
 
 
-@pytest.mark.xfail(strict=True, reason="R1: the whole comparison passes "
-                   "with the nmos and pmos R_eff swapped")
 def test_r1_whole_comparison_fails_on_a_swap(inputs, tmp_path):
     swapped = {"nmos": REFF["pmos"], "pmos": REFF["nmos"]}
     lines, passed = compared(inputs, tmp_path, StandIn(swapped, sweeps_of()))
@@ -48,7 +44,8 @@ def test_r1_whole_comparison_fails_on_a_swap(inputs, tmp_path):
 
 # ---- R2 the requirement's RC model ----------------------------------------
 @pytest.mark.xfail(strict=True, reason="R2: against t_p = 0.69 R C, the "
-                   "requirement's model, the pmos row is outside 1.5")
+                   "requirement's model, the pmos row is outside 1.5; the "
+                   "comparison is gated on the thesis's t_p = R C instead")
 def test_r2_requirement_model_within_factor():
     rows = [hand.compare("R_eff against t_p = 0.69 R C", edge,
                          MEASURED[reff_hand.KIND_OF[edge]] / 1e3,
@@ -63,21 +60,27 @@ class Corners:
     corners = {corner.name: corner for corner in kit.corners()}
 
 
-@pytest.mark.xfail(strict=True, reason="R3: header_file keeps whatever "
-                   "header an earlier run left in the study folder")
+class Headers:
+    corners = {corner.name: corner for corner in kit.corners()}
+
+    def __init__(self):
+        self.headers = {}
+
+
 def test_r3_header_follows_the_kit(tmp_path, monkeypatch):
     monkeypatch.setattr(sizing, "STUDY", tmp_path)
     stale = tmp_path / "header_tt.spice"
     stale.write_text(".param vdd=1.2\n")
-    path = sizing.header_file(Corners, "tt")
-    expected = "\n".join(kit.header(Corners.corners["tt"])) + "\n"
+    lib = Headers()
+    with pytest.raises(SizingError, match="no model header"):
+        sizing.header_file(lib, "tt")
+    sizing.write_headers(lib)
+    path = sizing.header_file(lib, "tt")
+    expected = "\n".join(kit.header(Headers.corners["tt"])) + "\n"
     assert path.read_text() == expected
 
 
 # ---- R4 datasheet and its generator ---------------------------------------
-@pytest.mark.xfail(strict=True, reason="R4: doc/sizing.md names a ratio "
-                   "of delays, the search and its generator use 10-90 % "
-                   "times")
 def test_r4_datasheet_names_the_ratio_it_measured():
     text = (ROOT / "doc" / "sizing.md").read_text()
     assert "ratio of rise delay to fall delay" not in text
@@ -107,8 +110,6 @@ def fake_ratio(lib, pool, point, wn, wp):
     return 2.7 * wn / wp
 
 
-@pytest.mark.xfail(strict=True, reason="R5: the recorded tries and the "
-                   "FO4 run count of the datasheet follow --jobs")
 def test_r5_tries_do_not_depend_on_workers(monkeypatch):
     monkeypatch.setattr(sizing, "ratio_of", fake_ratio)
     found = {}
@@ -121,13 +122,56 @@ def test_r5_tries_do_not_depend_on_workers(monkeypatch):
 
 
 # ---- R6 an L without a ratio point keeps no figures ------------------------
-@pytest.mark.xfail(strict=True, reason="R6: an L with no ratio point is "
-                   "recorded without any FO4 figures")
-def test_r6_no_ratio_point_recorded_with_figures(monkeypatch):
-    monkeypatch.setattr(sizing, "search", lambda lib, pool, point: None)
-    point = sizing.evaluate(None, None, 5)
+class Task:
+    def __init__(self, name):
+        self.name = name
+
+
+class Result:
+    values = {}
+
+
+class Pool:
+    jobs = 1
+
+    def map(self, tasks):
+        return [Result() for _ in tasks]
+
+
+class Info:
+    def __init__(self, name):
+        self.name = name
+
+
+class FullLibrary:
+    dims = template = None
+    corners = {"tt": None, "ss": None}
+    limits = {(cell, corner): limit for cell in sizing.LOGIC
+              for corner, limit in (("tt", 300.0), ("ss", 450.0))}
+
+
+def test_r6_no_ratio_point_recorded_with_figures(monkeypatch, tmp_path):
+    def search(lib, pool, point):
+        point.tries += [[0.3, 0.3, 2.0], [0.3, 0.6, 1.2], [0.3, 0.9, 0.7]]
+        return None
+
+    monkeypatch.setattr(sizing, "STUDY", tmp_path)
+    monkeypatch.setattr(sizing, "search", search)
+    monkeypatch.setattr(sizing.reff, "size", lambda *args, **kw: {})
+    monkeypatch.setattr(sizing, "areas", lambda lib, point: {"INV_X1": 1.0})
+    monkeypatch.setattr(sizing, "write_netlist",
+                        lambda lib, path, point, names: path)
+    def fo4_task(lib, point, name, path, corner, tag):
+        return Task(f"fo4_{name}_{corner}"), Info(name), None
+
+    monkeypatch.setattr(sizing, "fo4_task", fo4_task)
+    monkeypatch.setattr(sizing, "figures", lambda info, netlist, values:
+                        sizing.Figures(100.0, 100.0, 90.0, 20.0, 1.0, 2.0))
+    point = sizing.evaluate(FullLibrary(), Pool(), 5)
     assert not point.feasible
-    assert point.figures, point
+    assert (point.wn, point.wp, point.ratio) == (0.3, 0.6, 1.2)
+    assert "nearest 1.200" in point.reason
+    assert set(point.figures) == set(sizing.LOGIC)
 
 
 # ---- R7 slave transmission gate in series with the NAND -------------------
@@ -137,7 +181,8 @@ SLAVE_PATH = ("XMN7", "XMN5", "XMN6")
 
 
 @pytest.mark.xfail(strict=True, reason="R7: DFFR_X1's slave input path is "
-                   "three nmos deep and sized as n1 plus n2")
+                   "three nmos deep and sized as n1 plus n2; the flip-flop's "
+                   "own work sizes its transmission gate paths")
 def test_r7_dffr_slave_path_sized_for_its_depth():
     roles = sizing.ROLES["DFFR_X1"]
     from atvorn.study.reff import NETWORKS
@@ -158,8 +203,6 @@ def leaky(step, leak):
                         areas={"INV_X1": 50.0, "NAND2_X1": 50.0})
 
 
-@pytest.mark.xfail(strict=True, reason="R8: a negative or zero mean "
-                   "leakage is taken as a figure and wins the choice")
 @pytest.mark.parametrize("order", [(1.0, -0.5), (-0.5, 1.0), (1.0, 0.0)])
 def test_r8_garbled_leakage_sign_fails(order):
     limits = {(cell, corner): limit for cell in sizing.LOGIC

@@ -689,3 +689,26 @@ def test_main_fails_without_netlists(tmp_path, monkeypatch):
     monkeypatch.setattr(sizing, "STUDY", tmp_path / "study")
     assert sizing.main(["--ci", "--jobs", "1",
                         "--netlists", str(tmp_path / "none")]) == 1
+
+
+# ---- an L without a ratio point --------------------------------------------
+@pytest.mark.parametrize("tries, expected", [
+    ([[0.3, 0.3, 2.0], [0.3, 0.6, 1.15], [0.3, 0.9, 0.85]], 1),
+    ([[0.3, 0.3, 2.0], [0.3, 0.6, 0.85], [0.3, 0.9, 1.15]], 2),
+    ([[0.3, 0.3, 0.8], [0.3, 0.6, 1.3]], 0),
+    ([[0.3, 0.3, 1.3], [0.3, 0.6, 0.8]], 1)])
+def test_closest_try(tries, expected):
+    assert sizing.closest(tries) == tries[expected]
+
+
+def test_closest_without_tries():
+    with pytest.raises(SizingError, match="no width"):
+        sizing.closest([])
+
+
+@pytest.mark.parametrize("key", ["delay", "leakage_mean"])
+def test_figure_refuses_zero(key):
+    found = point(0)
+    found.figures["INV_X1"]["ss"][key] = 0.0
+    with pytest.raises(SizingError, match="not positive"):
+        sizing.figure(found, "INV_X1", "ss", key)

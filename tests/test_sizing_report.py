@@ -253,3 +253,19 @@ def test_svg_order_of_points(lib):
                     ElementTree.fromstring(picture).iter(f"{SVG}text"))
              for picture in (forward, reverse)]
     assert texts[0] == texts[1]
+
+
+# ---- the committed report and its record -----------------------------------
+def test_committed_report_is_written_from_its_record(tmp_path):
+    sizing.rewrite(doc=tmp_path / "sizing.md", svg=tmp_path / "sizing.svg")
+    assert (tmp_path / "sizing.md").read_text() == sizing.DOC.read_text()
+    assert (tmp_path / "sizing.svg").read_text() == \
+        (sizing.DOC.parent / "sizing.svg").read_text()
+
+
+def test_garbled_record_fails(tmp_path):
+    (tmp_path / "sizing.json").write_text('{"points": [')
+    with pytest.raises(SizingError, match="record unreadable"):
+        sizing.rewrite(tmp_path / "sizing.json", tmp_path / "sizing.md",
+                       tmp_path / "sizing.svg")
+    assert not (tmp_path / "sizing.md").exists()

@@ -27,10 +27,12 @@ PIN        = hand.PIN
 OUTPUT     = hand.OUTPUT
 MILLER     = hand.MILLER        # A to Y, the two ends swing opposite ways
 FACTOR     = 1.5               # R_eff against the RC model
-# Both sides see the same channel at Vgs = VDD over the same swing, so
-# they should agree to a few per cent. A swap of nmos and pmos moves R x W
-# by about 2.3, far outside this factor.
-DC_FACTOR  = 1.25
+# Both sides see the same channel at Vgs = VDD over the same swing, and
+# they agree to 0.2 %. A swap of the nmos and pmos R x W moves it by about
+# 2.3. A swap of the two R_eff alone keeps each W, so it moves R x W only
+# by the gap between the two R_eff (7 % at the chosen sizes), which is why
+# the factor is tight.
+DC_FACTOR  = 1.03
 DELAY      = 0.69              # t_p = 0.69 R C, 50 % point of an RC step
 TERMINALS  = (("ad", "pd"), ("as", "ps"))
 POINTS     = 200               # DC sweep steps from 0 to VDD

@@ -25,7 +25,8 @@ from atvorn.netlist import CELLS, NetlistError, load_cell
 from atvorn.spice import SimulationError, extracted, kit
 from atvorn.spice.pool import Pool, Task
 from atvorn.study import reff, sizing_report
-from atvorn.study.schematic import SizingError, sized, subckt, wiring
+from atvorn.study.schematic import (SizingError, Wiring, sized, subckt,
+                                    wiring)
 
 # ---- sweep -----------------------------------------------------------------
 L_MIN       = {"nmos": 0.45, "pmos": 0.40}
@@ -48,6 +49,7 @@ TABLE   = ROOT / "spec" / "sizing.toml"
 SPEC    = ROOT / "signoff" / "atvorn.toml"
 STUDY   = ROOT / "build" / "study" / "sizing"
 DOC     = ROOT / "doc" / "sizing.md"
+RECORD  = ROOT / "doc" / "sizing.json"
 SOURCES = ["atvorn/study", "atvorn/spice", "atvorn/bench", "atvorn/layout",
            "cells", "tests/cases/cells"]
 
@@ -211,9 +213,12 @@ class Library:
     wiring: object
     limits: dict
     corners: dict                # name -> kit.Corner
+    headers: dict = field(default_factory=dict)   # corner -> path
 
 
-def library(inverter_netlist):
+def library(inverter_netlist=None, wiring_values=None):
+    """Cells, rules and limits of the study, with the wiring read from the
+    extracted INV_X1 or, to rewrite a report, from its record."""
     rules = Rules()
     template = templates.load()
     loaded = {}
@@ -233,9 +238,15 @@ def library(inverter_netlist):
                 raise SizingError(f"{name} {device.name}: role "
                                   f"{roles[device.name]} is no "
                                   f"{device.kind} network")
-    inverter = extracted.netlist(inverter_netlist, "INV_X1")
+    if wiring_values is not None:
+        try:
+            found = Wiring(**wiring_values)
+        except TypeError as error:
+            raise SizingError(f"wiring of the record: {error}") from None
+    else:
+        found = wiring(extracted.netlist(inverter_netlist, "INV_X1"))
     return Library(rules, template, DeviceRules.from_rules(rules), loaded,
-                   wiring(inverter), delay_limits(),
+                   found, delay_limits(),
                    {corner.name: corner for corner in kit.corners()})
 
 
@@ -280,12 +291,21 @@ def folder(point):
     return path
 
 
+def write_headers(lib):
+    """Model header of every corner, written afresh by each run before
+    any deck is, so that no header of an earlier run is read."""
+    STUDY.mkdir(parents=True, exist_ok=True)
+    for name, corner in lib.corners.items():
+        path = STUDY / f"header_{name}.spice"
+        path.write_text("\n".join(kit.header(corner)) + "\n")
+        lib.headers[name] = path
+
+
 def header_file(lib, corner):
-    path = STUDY / f"header_{corner}.spice"
-    if not path.exists():
-        path.parent.mkdir(parents=True, exist_ok=True)
-        path.write_text("\n".join(kit.header(lib.corners[corner])) + "\n")
-    return path
+    if corner not in lib.headers:
+        raise SizingError(f"no model header written for corner {corner} "
+                          "in this run")
+    return lib.headers[corner]
 
 
 def fo4_task(lib, point, name, netlist_path, corner, tag):
@@ -378,12 +398,27 @@ def search(lib, pool, point):
             batch = candidates[start:start + pool.jobs]
             ratios = pool.each(lambda wp, wn=wn: ratio_of(lib, pool, point, wn,
                                                           wp), batch)
-            point.tries += [[wn, wp, ratio] for wp, ratio in
-                            zip(batch, ratios)]
             index = first_in_band(ratios)
+            # runs past the first in the band are left out of the record,
+            # so that it does not depend on the batch size
+            kept = len(ratios) if index is None else index + 1
+            point.tries += [[wn, wp, ratio] for wp, ratio in
+                            zip(batch[:kept], ratios[:kept])]
             if index is not None:
                 return wn, batch[index], ratios[index]
     return None
+
+
+def closest(tries):
+    """The try whose ratio lies nearest the band, in the order tried."""
+    if not tries:
+        raise SizingError("no width was tried")
+
+    def distance(ratio):
+        low, high = RATIO_BAND
+        return max(math.log(low / ratio), math.log(ratio / high), 0.0)
+
+    return min(tries, key=lambda entry: distance(entry[2]))
 
 
 def evaluate(lib, pool, step):
@@ -391,9 +426,14 @@ def evaluate(lib, pool, step):
     point = Point(step, *lengths(step))
     found = search(lib, pool, point)
     if found is None:
-        point.reason = "no Wn and Wp give a rise/fall ratio in the band"
-        return point
-    point.wn, point.wp, point.ratio = found
+        # recorded with the figures of the try nearest the band
+        point.wn, point.wp, point.ratio = closest(point.tries)
+        no_ratio = ("no Wn and Wp give a rise/fall ratio in the band, "
+                    f"nearest {point.ratio:.3f} at Wn {point.wn} um and Wp "
+                    f"{point.wp} um")
+    else:
+        point.wn, point.wp, point.ratio = found
+        no_ratio = ""
     sizes = reff.size(pool, lib.corners[SEARCH_CORNER], point.wn, point.wp,
                       point.l_nmos, point.l_pmos, lib.dims, lib.template)
     point.networks = {name: asdict(value) for name, value in sizes.items()}
@@ -414,9 +454,11 @@ def evaluate(lib, pool, step):
               for corner in lib.corners
               if point.figures["INV_X1"][corner]["delay"]
               > MARGIN * lib.limits[("INV_X1", corner)]]
-    point.feasible = not misses
-    point.reason = "" if not misses else "INV_X1 FO4 delay " + \
-        ", ".join(misses)
+    point.feasible = not misses and not no_ratio
+    reasons = [no_ratio] if no_ratio else []
+    if misses:
+        reasons.append("INV_X1 FO4 delay " + ", ".join(misses))
+    point.reason = "; ".join(reasons)
     return point
 
 
@@ -456,7 +498,8 @@ def swept(points):
 
 
 def figure(point, name, corner, key):
-    """One figure of a point, refusing a missing or non-finite one."""
+    """One figure of a point, refusing a missing or non-finite one, and a
+    delay or leakage that is not positive."""
     try:
         value = point.figures[name][corner][key]
     except (KeyError, TypeError):
@@ -465,6 +508,9 @@ def figure(point, name, corner, key):
     if not isinstance(value, float) or not math.isfinite(value):
         raise SizingError(f"step {point.step}: {key} of {name} at {corner} "
                           f"is {value!r}, not a finite number")
+    if (key == "delay" or key.startswith("leakage")) and value <= 0:
+        raise SizingError(f"step {point.step}: {key} of {name} at {corner} "
+                          f"is {value!r}, not positive")
     return value
 
 
@@ -635,6 +681,38 @@ def from_json(data):
     return points
 
 
+# ---- record of a sweep -----------------------------------------------------
+def record(points, verdicts, best, least_area, lib, drawn, run):
+    """Everything the report is written from, so that it can be written
+    again without a simulation."""
+    return {"generator": "atvorn/study/sizing.py (make sizing)", "run": run,
+            "wiring": asdict(lib.wiring), "least_area": least_area,
+            "chosen": best.step,
+            "verdicts": {str(step): text for step, text in verdicts.items()},
+            "points": to_json(points), "extracted": drawn}
+
+
+def rewrite(path=RECORD, doc=None, svg=None):
+    """The report again from the record of a sweep."""
+    try:
+        data = json.loads(Path(path).read_text())
+        lib = library(wiring_values=data["wiring"])
+        points = from_json(data["points"])
+        best = next(point for point in points
+                    if point.step == data["chosen"])
+        verdicts = {int(step): text for step, text in
+                    data["verdicts"].items()}
+        least_area, drawn, run = (data["least_area"], data["extracted"],
+                                  data["run"])
+    except (OSError, ValueError, KeyError, TypeError,
+            StopIteration) as error:
+        raise SizingError(f"{path}: record unreadable ({error!r})") from None
+    options = {key: value for key, value in (("doc", doc), ("svg", svg))
+               if value is not None}
+    sizing_report.write(points, verdicts, best, least_area, lib, drawn, run,
+                        **options)
+
+
 # ---- command line ----------------------------------------------------------
 def recheck(lib, pool, table):
     """The chosen step and its neighbours again; the choice must hold."""
@@ -679,19 +757,27 @@ def summary(points, verdicts):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m atvorn.study.sizing")
-    parser.add_argument("--netlists", required=True,
+    parser.add_argument("--netlists",
                         help="folder of the extracted INV_X1, NAND2_X1 and "
                         "NOR2_X1")
     parser.add_argument("--ci", action="store_true",
                         help="rerun the chosen step and its neighbours")
+    parser.add_argument("--report", action="store_true",
+                        help="write the report again from doc/sizing.json")
     parser.add_argument("--jobs", type=int, default=len(
         os.sched_getaffinity(0)))
     parser.add_argument("--ngspice", default="ngspice")
     args = parser.parse_args(argv)
 
-    netlists = Path(args.netlists)
     try:
+        if args.report:
+            rewrite()
+            return 0
+        if not args.netlists:
+            raise SizingError("--netlists is needed to simulate")
+        netlists = Path(args.netlists)
         lib = library(netlists / "INV_X1.spice")
+        write_headers(lib)
         pool = Pool(STUDY / "runs", args.jobs, args.ngspice)
         if args.ci:
             points, verdicts, problems = recheck(lib, pool, read_table())
@@ -703,13 +789,13 @@ def main(argv=None):
             print("sizing choice holds")
             return 0
         points = sweep(lib, pool)
-        (STUDY / "sweep.json").write_text(json.dumps(to_json(points),
-                                                     indent=1) + "\n")
         best, verdicts, least_area = choose(points, lib.limits,
                                             list(lib.corners))
         drawn = extracted_figures(lib, pool, netlists)
         run = runs.describe("make sizing", SOURCES)
-        (STUDY / "extracted.json").write_text(json.dumps(drawn, indent=1))
+        RECORD.write_text(json.dumps(record(points, verdicts, best,
+                                            least_area, lib, drawn, run),
+                                     indent=1) + "\n")
         sizing_report.write(points, verdicts, best, least_area, lib, drawn,
                             run)
         TABLE.write_text(table_text(lib, best, [p.step for p in points],
