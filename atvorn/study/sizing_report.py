@@ -193,7 +193,8 @@ def sweep(sizing, points, corners, flags):
         "is the worst INV_X1 energy per transition, and leakage is the mean "
         "and the greatest INV_X1 leakage over its input states. The ratio is "
         f"that of the search at {sizing.SEARCH_CORNER}. A step whose search "
-        "found no width has no FO4 figures.",
+        "found no ratio in the band is given with the figures of the width "
+        "nearest the band.",
         "",
     ]
     heads = ["Step", "L nmos (um)", "L pmos (um)", "Wn (um)", "Wp (um)",
@@ -230,9 +231,11 @@ def sweep(sizing, points, corners, flags):
     counts = [(point.step, len(point.tries),
                len({tuple(row[:1]) for row in point.tries}))
               for point in points]
-    text += ["The ratio search made the number of FO4 runs below at each "
-             "step.", "",
-             *table(["Step", "FO4 runs", "Wn values tried"], counts), ""]
+    text += ["The widths that the ratio search tried at each step, up to "
+             "the first in the band, are counted below. Runs of a batch "
+             "past that width are not counted, so the count does not depend "
+             "on the number of workers.", "",
+             *table(["Step", "Widths tried", "Wn values tried"], counts), ""]
     return text
 
 
@@ -372,7 +375,10 @@ def extracted(sizing, best, drawn, corners):
         "The extracted figures come from the FO4 bench run, in the same run, "
         "on the netlists named by --netlists. They are set against the "
         "prediction of the chosen step in the table below, with the ratio "
-        "of the extracted delay to the predicted one.",
+        "of the extracted delay to the predicted one. The INV_X1 rows agree "
+        "by construction, because the schematics take their wiring and "
+        "diffusion figures from that same extracted INV_X1, so they show "
+        "only that the schematic writer reproduces it.",
         "",
         *table(["Cell", "Corner", "Predicted delay (ps)",
                 "Extracted delay (ps)", "Ratio", "Predicted leakage (pW)",
