@@ -72,10 +72,14 @@ run at 4493c2d, on the cells of spec/sizing.toml, took 15 min on four
 workers in 3,479 ngspice runs. It is not part of CI.
 
 `make sizing` runs the whole sizing study, which sweeps L, sizes the
-inverter for an FO4 rise to fall ratio between 0.9 and 1.1 and every
-other network by its effective resistance, and rewrites spec/sizing.toml, doc/sizing.md and
-doc/sizing.svg. It is not part of CI. The run at commit b66460c took
-2 min 54 s on 7 workers and made 228 ngspice runs. CI runs `make
+inverter for a ratio of its FO4 output rise and fall times (10 % to 90 %)
+between 0.9 and 1.1 and every other network by its effective resistance,
+and rewrites spec/sizing.toml, doc/sizing.md, doc/sizing.svg and the
+record doc/sizing.json. It extracts INV_X1, NAND2_X1 and NOR2_X1 into its
+own folder whenever the cells change. It is not part of CI. The run at
+commit e619847 took 3 min 17 s on 8 workers and made 278 ngspice runs.
+`python -m atvorn.study.sizing --report` writes doc/sizing.md and
+doc/sizing.svg again from the record without simulating. CI runs `make
 sizing-check` as its stage `sizing`, which simulates the chosen L step and
 its neighbours again at both corners, in 64 ngspice runs, and fails
 unless the same sizes win. The cell netlists and the routing cases take
