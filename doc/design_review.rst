@@ -527,8 +527,9 @@ model work, which is not built yet.
      - Medium
      - R_eff is compared per device type as R_eff x W against the average
        V/I of a separate ngspice Id-Vds sweep of the device at
-       Vgs = VDD over the same swing, within a factor of 1.25. The nmos
-       and pmos figures differ by 2.3 to 1, so a swap fails.
+       Vgs = VDD over the same swing, within a factor of 1.03 (finding R1
+       below). The nmos and pmos figures differ by 2.3 to 1, so a swap of
+       the two R x W fails.
      - test_swapped_devices_miss, test_swap_is_outside_the_dc_factor,
        test_doubled_reff_misses_the_rc_model, test_run_doubled_reff_misses
        and test_real_sweep_of_the_nmos (tests/test_reff_hand.py), and
@@ -547,3 +548,104 @@ gated, beside it. The higher leakage of a schematic INV_X1 (1.19 pW
 against 0.66 pW extracted at A=1 and tt) came from the model's pre_layout
 switch, not from missing diffusion figures, and the study's netlists carry
 pre_layout=0 as the extracted ones do.
+
+8 Cases of the Review of the Sizing Study
+========================================
+
+The sizing study was given, after it was built and before it landed, to
+one reviewer with the requirements of the change, the plan's section on
+sizing and the thesis. The review was held after the build, not before
+it, because the study followed the plan's design. The reviewer read the
+study's datasheet and code, wrote a failing case for each finding and ran
+seven ngspice runs of its own, and ran no sweep, recheck or CI. The eight
+cases are listed below in the same form.
+
+.. list-table:: Review of the sizing study
+   :header-rows: 1
+   :widths: 5 27 12 30 26
+
+   * - No.
+     - Case
+     - Severity
+     - Fix or reason
+     - Covering test or run
+   * - R1
+     - R_eff x W was compared with the DC sweep of the same device times
+       the same W, so W cancels. The two R_eff differ by about 7 %, and a
+       swap of the two R_eff values passed within the factor of 1.25.
+     - High
+     - The factor is 1.03. The two sides agree to 0.2 % at the chosen
+       sizes, and a swap of the R_eff values moves each row by the 7 %
+       gap. Below a 3 % gap a swap would not show, and it would then move
+       the sizing targets by less than 3 %.
+     - test_r1_swapped_reff_values_miss_the_dc_sweep and
+       test_r1_whole_comparison_fails_on_a_swap
+       (tests/test_review_sizing.py).
+   * - R2
+     - The requirement gates R_eff against t_p = 0.69 R C within a factor
+       of 1.5, and the pmos row lies outside it (0.623).
+     - Low
+     - Reason. The thesis writes the model as t_p = R C with C the total
+       capacitance at the output (section 2.3.1, equation 2.21), and the
+       comparison is gated on that form. The 0.69 rows are printed and
+       not gated, and section 7 gives the reason.
+     - test_r2_requirement_model_within_factor stays as a listed miss
+       (strict xfail).
+   * - R3
+     - The study reused a model header left in its folder by an earlier
+       run, and two steps run side by side could race on its first write.
+     - Medium
+     - Every run writes the header of each corner before any deck, and a
+       deck asks for a header only from that run.
+     - test_r3_header_follows_the_kit (tests/test_review_sizing.py).
+   * - R4
+     - The committed datasheet named a ratio of delays while the search
+       used 10 % to 90 % times, and nothing compared the datasheet with
+       its generator.
+     - Low
+     - The study writes a record of the sweep (doc/sizing.json) and the
+       datasheet is written again from it by `python -m
+       atvorn.study.sizing --report`. A test compares the committed
+       datasheet and plot with the text written from the record.
+     - test_r4_datasheet_names_the_ratio_it_measured
+       (tests/test_review_sizing.py) and
+       test_committed_report_is_written_from_its_record
+       (tests/test_sizing_report.py).
+   * - R5
+     - The recorded tries and the datasheet's run count followed the
+       worker count, because whole batches were recorded.
+     - Low
+     - A batch is recorded up to its first width in the band.
+     - test_r5_tries_do_not_depend_on_workers
+       (tests/test_review_sizing.py).
+   * - R6
+     - An L without a ratio point was recorded with no figures.
+     - Low
+     - Such an L is recorded with the figures of the width whose ratio
+       lies nearest the band, and its reason names that width.
+     - test_r6_no_ratio_point_recorded_with_figures
+       (tests/test_review_sizing.py) and test_closest_try
+       (tests/test_sizing.py).
+   * - R7
+     - DFFR_X1's slave input pulls s1 down through XMN7, XMN5 and XMN6,
+       three nmos in series sized as n1 and n2, so that path's R_eff is
+       1.59 times the inverter's.
+     - Low
+     - Reason. The roles follow the routing case of DFFR_X1, whose
+       transmission gate paths the flip-flop's own work sizes, with
+       plan:cell:DFFR_X1 still open in signoff/pending.
+     - test_r7_dffr_slave_path_sized_for_its_depth stays as a listed miss
+       (strict xfail).
+   * - R8
+     - A zero or negative mean leakage was taken as a figure and won the
+       choice.
+     - Medium
+     - A delay or leakage at or below zero is refused.
+     - test_r8_garbled_leakage_sign_fails (tests/test_review_sizing.py)
+       and test_figure_refuses_zero (tests/test_sizing.py).
+
+The reviewer also noted that the sizing targets reused the signoff
+netlists whenever they existed, which could carry a drawing older than
+the cells. The study now extracts the three cells into its own folder
+whenever the cells change. The INV_X1 rows of the datasheet's comparison
+with the extracted cells agree by construction, and the datasheet says so.
