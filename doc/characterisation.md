@@ -236,8 +236,8 @@ The second hand value is a separate DC sweep of each device alone at
 |Vgs| = VDD with its drawn diffusion figures, |Vds| running from VDD down
 to VDD/2 in 100 steps. Its average V/I is 14645.7 ohm for the nmos and
 13593.8 ohm for the pmos. R_eff x W of each device must agree with the
-sweep's within a factor of 1.25, since both see the same channel over the
-same swing.
+sweep's within a factor of 1.03, since both see the same channel over the
+same swing. The two agree to 0.2 %.
 
 The rows are given in the table below.
 
@@ -253,10 +253,14 @@ The rows are given in the table below.
 The nmos and pmos values against t_p = R C would pass either way round,
 so a swap of the two devices cannot show in those rows. It shows against
 the DC sweep, where the pmos R_eff x W over the nmos sweep gives 2.324
-and the nmos R_eff x W over the pmos sweep gives 0.432, both outside the
-factor of 1.25. The module made four ngspice runs in the same `make
-hand-comparison` run, two of R_eff and two of the DC sweep, and reported
-no miss.
+and the nmos R_eff x W over the pmos sweep gives 0.432. A swap of the two
+R_eff values alone, each kept with its own W, moves the rows to 0.93 and
+1.08, outside the factor of 1.03 (those two ratios are worked from the
+figures above, not from a run). The module made four ngspice runs in the
+same `make hand-comparison` run, two of R_eff and two of the DC sweep,
+and reported no miss. That run held R x W to a factor of 1.25, which the
+review of the sizing study found too loose to show a swap of the R_eff
+values alone, and the factor is now 1.03.
 
 ## 6. Run Time
 
