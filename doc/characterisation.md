@@ -256,11 +256,11 @@ the DC sweep, where the pmos R_eff x W over the nmos sweep gives 2.324
 and the nmos R_eff x W over the pmos sweep gives 0.432. A swap of the two
 R_eff values alone, each kept with its own W, moves the rows to 0.93 and
 1.08, outside the factor of 1.03 (those two ratios are worked from the
-figures above, not from a run). The module made four ngspice runs in the
-same `make hand-comparison` run, two of R_eff and two of the DC sweep,
-and reported no miss. That run held R x W to a factor of 1.25, which the
-review of the sizing study found too loose to show a swap of the R_eff
-values alone, and the factor is now 1.03.
+figures above, not from a run). The figures of the table came from
+`make hand-comparison` at commit 9ced300 on the same store, with the
+factor of 1.03, in four ngspice runs (two of R_eff and two of the DC
+sweep), with no miss. The factor was 1.25 until the review of the sizing
+study found it too loose to show a swap of the R_eff values alone.
 
 ## 6. Run Time
 
