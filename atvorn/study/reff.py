@@ -154,13 +154,19 @@ def average(times, volts, amps, vdd, kind, start=RAMP):
         samples = [between(samples[begin - 1], samples[begin], vdd),
                    *samples[begin:]]
 
-    # ---- trapezoid in V down to VDD/2
+    return trapezoid(samples, vdd, "R_eff")
+
+
+def trapezoid(samples, vdd, label):
+    """Average of V/I over V by the trapezoid rule, from the first sample
+    (V across, |I|) down to VDD/2."""
+    half = vdd / 2
     total = 0.0
     for previous, current in zip(samples, samples[1:]):
         if previous[1] <= 0 or current[1] <= 0:
-            raise SimulationError("R_eff: no current in the path")
+            raise SimulationError(f"{label}: no current in the path")
         if current[0] > previous[0] + 1e-6 * vdd:
-            raise SimulationError("R_eff: the output turned back before "
+            raise SimulationError(f"{label}: the voltage turned back before "
                                   "VDD/2")
         if current[0] <= half:
             current = between(previous, current, half)
@@ -170,7 +176,7 @@ def average(times, volts, amps, vdd, kind, start=RAMP):
             return total / (samples[0][0] - half)
         total += 0.5 * (previous[0] / previous[1] + current[0] / current[1]) \
             * (previous[0] - current[0])
-    raise SimulationError("R_eff: the output did not reach VDD/2")
+    raise SimulationError(f"{label}: the voltage does not reach VDD/2")
 
 
 def between(first, second, volt):

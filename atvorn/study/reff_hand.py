@@ -250,21 +250,7 @@ def dc_average(volts, amps, vdd):
         samples = [reff.between(samples[begin - 1], samples[begin], vdd),
                    *samples[begin:]]
 
-    # ---- trapezoid in V down to VDD/2
-    half = vdd / 2
-    total = 0.0
-    for previous, current in zip(samples, samples[1:]):
-        if previous[1] <= 0 or current[1] <= 0:
-            raise SimulationError("DC sweep: no current in the device")
-        if current[0] <= half:
-            current = reff.between(previous, current, half)
-            total += 0.5 * (previous[0] / previous[1]
-                            + current[0] / current[1]) \
-                * (previous[0] - current[0])
-            return total / (samples[0][0] - half)
-        total += 0.5 * (previous[0] / previous[1] + current[0] / current[1]) \
-            * (previous[0] - current[0])
-    raise SimulationError("DC sweep: does not reach VDD/2")
+    return reff.trapezoid(samples, vdd, "DC sweep")
 
 
 def sweep_average(table, kind, vdd):
