@@ -15,6 +15,7 @@ from atvorn.char.data import STORE, DataError, load_cell, load_index
 from atvorn.char.decks import SETTLED, SLEW_HIGH, SLEW_LOW
 from atvorn.spice import SimulationError, extracted, fo4, kit
 from atvorn.spice.pool import Pool, Task
+from atvorn.spice.wave import crossing, integral
 from atvorn.study import supply
 from atvorn.study.supply import StudyError
 
@@ -174,8 +175,8 @@ def input_slew(trace, vdd, rising):
         raise HandError("study run result has no time or v(a)")
     first, second = (SLEW_LOW, SLEW_HIGH) if rising else \
         (SLEW_HIGH, SLEW_LOW)
-    start = supply.crossing(trace["time"], trace["v(a)"], first * vdd, rising)
-    stop = supply.crossing(trace["time"], trace["v(a)"], second * vdd, rising)
+    start = crossing(trace["time"], trace["v(a)"], first * vdd, rising)
+    stop = crossing(trace["time"], trace["v(a)"], second * vdd, rising)
     if start is None or stop is None or stop <= start:
         raise HandError("study run: input a does not cross 10 and 90 % of "
                         "the supply")
@@ -268,7 +269,7 @@ def gate_charges(trace, schematic, pin, vdd=SUPPLY):
                         "and settle")
     charges = []
     for number, (kind, _, _, values) in enumerate(devices):
-        charge = -supply.integral(time, trace[f"i(vg{number})"], time[-1])
+        charge = -integral(time, trace[f"i(vg{number})"], time[-1])
         if not charge > 0:
             raise HandError(f"gate charge run: {kind} on {pin} takes "
                             f"{charge:g} C")

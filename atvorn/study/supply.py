@@ -15,6 +15,7 @@ from atvorn import ROOT, runs
 from atvorn.netlist import NetlistError, read_info
 from atvorn.spice import SimulationError, extracted, fo4, kit
 from atvorn.spice.pool import Pool, Task
+from atvorn.spice.wave import crossing, integral, settling
 
 CELLS = ("INV_X1", "NAND2_X1", "NOR2_X1")
 
@@ -168,38 +169,6 @@ def bench(stage, corner, vdd, edge, window, ramp=None, dc=True):
 
 
 # ---- judgement of one edge -------------------------------------------------
-def crossing(time, values, level, rising):
-    for index in range(1, len(time)):
-        before, after = values[index - 1], values[index]
-        if (before < level <= after) if rising else (before > level >= after):
-            share = (level - before) / (after - before)
-            return time[index - 1] + share * (time[index] - time[index - 1])
-    return None
-
-
-def settling(time, values, target, band):
-    """Time after which the trace stays within band of target."""
-    outside = [index for index, value in enumerate(values)
-               if abs(value - target) > band]
-    if not outside:
-        return 0.0
-    if outside[-1] == len(values) - 1:
-        return None
-    return time[outside[-1] + 1]
-
-
-def integral(time, values, end):
-    total = 0.0
-    for index in range(1, len(time)):
-        if time[index - 1] >= end:
-            break
-        right = min(time[index], end)
-        share = (right - time[index - 1]) / (time[index] - time[index - 1])
-        upper = values[index - 1] + share * (values[index] - values[index - 1])
-        total += 0.5 * (values[index - 1] + upper) * (right - time[index - 1])
-    return total
-
-
 def dc_levels(table, vdd, sense, shaper=True):
     """Reason the chain's two DC states fail the band, or an empty
     string."""
