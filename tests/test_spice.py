@@ -10,7 +10,7 @@ from atvorn import ROOT
 from atvorn.netlist import CELLS, read_info
 from atvorn.spice import SimulationError, extracted, fo4, kit, read
 from atvorn.spice.pool import Pool, Task
-from sources import imported, keywords
+from sources import cycle, import_graph, imported, keywords
 
 CASES = ROOT / "tests" / "cases" / "spice"
 FAKE  = CASES / "fake_ngspice.py"
@@ -522,6 +522,39 @@ def test_layer_imports_nothing_above_it(path):
 def test_benches_stand_on_the_layer(module):
     assert any(name.startswith("atvorn.spice")
                for name in imported(PACKAGE / module))
+
+
+# ---- import graph ----------------------------------------------------------
+def test_characteriser_imports_no_study():
+    upward = {name: [other for other in imports
+                     if other.startswith("atvorn.study")]
+              for name, imports in import_graph(PACKAGE).items()
+              if name.startswith("atvorn.char")}
+    assert {name: found for name, found in upward.items() if found} == {}
+
+
+def test_package_has_no_import_cycle():
+    assert cycle(import_graph(PACKAGE)) is None
+
+
+def test_ring_of_three_is_a_cycle():
+    ring = {"a": ["b"], "b": ["c"], "c": ["a"], "d": ["a"]}
+    assert cycle(ring) == ["a", "b", "c", "a"]
+    assert cycle({"a": ["b"], "b": ["c"], "c": [], "d": ["a", "c"]}) is None
+
+
+def test_ring_of_three_modules_is_found_in_files(tmp_path):
+    package = tmp_path / "made_up"
+    package.mkdir()
+    (package / "__init__.py").write_text("")
+    (package / "first.py").write_text("from made_up import second\n")
+    (package / "second.py").write_text("import made_up.third\n")
+    (package / "third.py").write_text(
+        "def late():\n    from made_up.first import value\n")
+    found = cycle(import_graph(package))
+    assert found is not None and len(found) == 4
+    assert set(found) == {"made_up.first", "made_up.second",
+                          "made_up.third"}
 
 
 def test_boundary_scan_sees_a_timeout_and_a_subprocess(tmp_path):

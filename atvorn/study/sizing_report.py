@@ -7,6 +7,7 @@ from pathlib import Path
 from atvorn import ROOT
 from atvorn.layout.geometry import GRID
 from atvorn.study import reff
+from atvorn.study import sizing_rules as rules
 from atvorn.study.schematic import SizingError, fingers
 
 DOC = ROOT / "doc" / "sizing.md"
@@ -98,17 +99,17 @@ def table(heads, rows):
 
 
 # ---- sections --------------------------------------------------------------
-def design(sizing, lib, best):
-    low, high = sizing.RATIO_BAND
-    wn_count = len(sizing.wn_values(lib.template))
-    wp_count = len(sizing.wp_values())
+def design(rules, lib, best):
+    low, high = rules.RATIO_BAND
+    wn_count = len(rules.wn_values(lib.template))
+    wp_count = len(rules.wp_values())
     rows = [(name, f"{finite(farads, 'wiring ' + name) * 1e15:.3f}")
             for name, farads in lib.wiring.rows()]
     for name, farads in lib.wiring.rows():
         if farads <= 0:
             raise SizingError(f"wiring {name}: {farads!r} F is not positive")
 
-    _, inverter = sizing.sized_netlist(lib, best, "INV_X1")
+    _, inverter = rules.sized_netlist(lib, best, "INV_X1")
     diffusion = []
     for device in inverter.devices:
         for index, (drain, source, width, (ad, pd), (as_, ps)) in enumerate(
@@ -120,19 +121,19 @@ def design(sizing, lib, best):
     return [
         "## 1 Design",
         "",
-        f"L is swept from the kit's least value ({sizing.L_MIN['nmos']:g} um "
-        f"nmos, {sizing.L_MIN['pmos']:g} um pmos) in steps of 10 % of it, up "
-        f"to step {sizing.L_STEPS} at {1 + 0.1 * sizing.L_STEPS:g} times the "
-        f"least. Each L is rounded up to {sizing.L_GRID * 1000:.0f} nm, twice "
+        f"L is swept from the kit's least value ({rules.L_MIN['nmos']:g} um "
+        f"nmos, {rules.L_MIN['pmos']:g} um pmos) in steps of 10 % of it, up "
+        f"to step {rules.L_STEPS} at {1 + 0.1 * rules.L_STEPS:g} times the "
+        f"least. Each L is rounded up to {rules.L_GRID * 1000:.0f} nm, twice "
         f"the {GRID * 1000:g} nm layout grid, because a gate centred on a "
         "track has both edges on the grid only at such a length.",
         "",
-        f"At each L the FO4 inverter is sized at {sizing.SEARCH_CORNER} for a "
+        f"At each L the FO4 inverter is sized at {rules.SEARCH_CORNER} for a "
         f"ratio of the output's rise time to its fall time, each from 10 % to "
         f"90 % of the swing as the thesis defines them, between {low:g} and "
         f"{high:g}. Wn "
-        f"starts at {sizing.W_MIN:g} um, and Wp runs from {sizing.W_MIN:g} um "
-        f"to {sizing.WP_TOP:g} times that in steps of 10 % ({wp_count} "
+        f"starts at {rules.W_MIN:g} um, and Wp runs from {rules.W_MIN:g} um "
+        f"to {rules.WP_TOP:g} times that in steps of 10 % ({wp_count} "
         "values). When no Wp brings the ratio into the band, Wn is widened "
         "by 10 % and the Wp values are run again, up to the nmos finger "
         f"limit of {lib.template.nmos_finger_max:g} um ({wn_count} values). "
@@ -142,13 +143,13 @@ def design(sizing, lib, best):
         "does not depend on which run ends first.",
         "",
         f"Every other network is sized by its effective resistance at "
-        f"{sizing.SEARCH_CORNER} (section 5). The widths give the device "
+        f"{rules.SEARCH_CORNER} (section 5). The widths give the device "
         "sizes of every release 0.1 and 0.2 cell (section 6), and each cell "
         "is built to measure the total area.",
         "",
         "A step is infeasible when no width gives a ratio in the band, or "
         "when the worst FO4 delay of INV_X1 exceeds "
-        f"{sizing.MARGIN:g} times the specification's limit at any corner. "
+        f"{rules.MARGIN:g} times the specification's limit at any corner. "
         "The sweep ends at the first infeasible step that follows a feasible "
         "one. Steps run side by side in waves, and a step evaluated past "
         "that point is dropped from the record.",
@@ -185,20 +186,20 @@ def design(sizing, lib, best):
     ]
 
 
-def sweep(sizing, points, corners, flags):
+def sweep(rules, points, corners, flags):
     text = [
         "## 2 Sweep",
         "",
         "Delays are the worst FO4 delay of each cell over its arcs, energy "
         "is the worst INV_X1 energy per transition, and leakage is the mean "
         "and the greatest INV_X1 leakage over its input states. The ratio is "
-        f"that of the search at {sizing.SEARCH_CORNER}. A step whose search "
+        f"that of the search at {rules.SEARCH_CORNER}. A step whose search "
         "found no ratio in the band is given with the figures of the width "
         "nearest the band.",
         "",
     ]
     heads = ["Step", "L nmos (um)", "L pmos (um)", "Wn (um)", "Wp (um)",
-             "Ratio", *(f"{cell} delay (ps)" for cell in sizing.LOGIC),
+             "Ratio", *(f"{cell} delay (ps)" for cell in rules.LOGIC),
              "INV_X1 energy (fJ)", "INV_X1 mean leakage (pW)",
              "INV_X1 leakiest (pW)", "Total area (um2)", "Feasible"]
     for corner in corners:
@@ -216,7 +217,7 @@ def sweep(sizing, points, corners, flags):
                              *["not run"] * 6, area, state))
                 continue
             delays = [figure(point.figures, cell, corner, "delay", what)
-                      for cell in sizing.LOGIC]
+                      for cell in rules.LOGIC]
             inverter = [figure(point.figures, "INV_X1", corner, key, what)
                         for key in ("energy", "leakage_mean", "leakage_max")]
             rows.append((point.step, f"{point.l_nmos:g}", f"{point.l_pmos:g}",
@@ -251,14 +252,14 @@ def plot(svg):
     ]
 
 
-def choice(sizing, points, verdicts, best, least_area, lib, corners):
+def choice(rules, points, verdicts, best, least_area, lib, corners):
     least_area = finite(least_area, "least area")
     bounds = []
-    for cell in sizing.LOGIC:
+    for cell in rules.LOGIC:
         for corner in corners:
             limit = lib.limits[(cell, corner)]
             bounds.append((cell, corner, f"{limit:g}",
-                           f"{sizing.MARGIN * limit:g}"))
+                           f"{rules.MARGIN * limit:g}"))
     rows = []
     for point in points:
         verdict = entry(verdicts, point.step, "verdicts")
@@ -276,12 +277,12 @@ def choice(sizing, points, verdicts, best, least_area, lib, corners):
         "## 4 Choice",
         "",
         "A step is a candidate when it is feasible, when the worst FO4 delay "
-        f"of each of {', '.join(sizing.LOGIC[:-1])} and {sizing.LOGIC[-1]} "
-        f"is at most {sizing.MARGIN:g} times the specification's limit at "
+        f"of each of {', '.join(rules.LOGIC[:-1])} and {rules.LOGIC[-1]} "
+        f"is at most {rules.MARGIN:g} times the specification's limit at "
         "every corner, when every cell could be built, and when its total "
-        f"area is at most {sizing.AREA_RATIO:g} times the least total area "
+        f"area is at most {rules.AREA_RATIO:g} times the least total area "
         f"of the sweep. The least area is {least_area:.1f} um2, so the bound "
-        f"is {sizing.AREA_RATIO * least_area:.1f} um2. Of the candidates, "
+        f"is {rules.AREA_RATIO * least_area:.1f} um2. Of the candidates, "
         "the step with the least mean INV_X1 leakage at ss is chosen, and a "
         "tie goes to the smaller area.",
         "",
@@ -298,7 +299,7 @@ def choice(sizing, points, verdicts, best, least_area, lib, corners):
     ]
 
 
-def resistance(sizing, best):
+def resistance(rules, best):
     rows = []
     for name, value in best.networks.items():
         network = entry(reff.NETWORKS, name, "R_eff networks")
@@ -315,7 +316,7 @@ def resistance(sizing, best):
     return [
         "## 5 Effective Resistance",
         "",
-        f"Every network is sized at {sizing.SEARCH_CORNER} by its effective "
+        f"Every network is sized at {rules.SEARCH_CORNER} by its effective "
         "resistance, averaged over the output's move from its rail to VDD/2 "
         f"into a {reff.CAPACITOR * 1e15:g} fF capacitor. The inverter's own "
         "devices (n1 and p1) set the target of each kind. Every other "
@@ -330,7 +331,7 @@ def resistance(sizing, best):
     ]
 
 
-def sizes(sizing, lib, best):
+def sizes(rules, lib, best):
     text = [
         "## 6 Cell Sizes",
         "",
@@ -341,7 +342,7 @@ def sizes(sizing, lib, best):
         "",
     ]
     for number, (cell, devices) in enumerate(
-            sizing.cell_table(lib, best).items(), 1):
+            rules.cell_table(lib, best).items(), 1):
         area = finite(entry(best.areas, cell, f"step {best.step} areas"),
                       f"{cell} area")
         rows = [(device, f"{w:g}", f"{l:g}", ng)
@@ -353,9 +354,9 @@ def sizes(sizing, lib, best):
     return text
 
 
-def extracted(sizing, best, drawn, corners):
+def extracted(rules, best, drawn, corners):
     rows = []
-    for cell in sizing.LOGIC:
+    for cell in rules.LOGIC:
         for corner in corners:
             predicted = figure(best.figures, cell, corner, "delay",
                                f"step {best.step}")
@@ -389,10 +390,7 @@ def extracted(sizing, best, drawn, corners):
 
 def document(points, verdicts, best, least_area, lib, drawn, run,
              svg=SVG):
-    # sizing imports this module at load, so it is imported here
-    from atvorn.study import sizing
-
-    corners = corners_of(lib, sizing.LOGIC)
+    corners = corners_of(lib, rules.LOGIC)
     flags = [searched(point) for point in points]
     if not searched(best):
         raise SizingError(f"chosen step {best.step} has no Wn and Wp")
@@ -406,13 +404,13 @@ def document(points, verdicts, best, least_area, lib, drawn, run,
         f"Wp {best.wp:g} um. Every figure below comes from {run}.",
         "",
     ]
-    text += design(sizing, lib, best)
-    text += sweep(sizing, points, corners, flags)
+    text += design(rules, lib, best)
+    text += sweep(rules, points, corners, flags)
     text += plot(Path(svg))
-    text += choice(sizing, points, verdicts, best, least_area, lib, corners)
-    text += resistance(sizing, best)
-    text += sizes(sizing, lib, best)
-    text += extracted(sizing, best, drawn, corners)
+    text += choice(rules, points, verdicts, best, least_area, lib, corners)
+    text += resistance(rules, best)
+    text += sizes(rules, lib, best)
+    text += extracted(rules, best, drawn, corners)
     return "\n".join(text)
 
 
@@ -530,10 +528,8 @@ def write(points, verdicts, best, least_area, lib, drawn, run, doc=DOC,
     """doc/sizing.md and doc/sizing.svg, both built before either is
     written so that a bad figure leaves neither half written."""
     doc, svg = Path(doc), Path(svg)
-    from atvorn.study import sizing
-
     text = document(points, verdicts, best, least_area, lib, drawn, run, svg)
-    picture = svg_text(points, corners_of(lib, sizing.LOGIC), run)
+    picture = svg_text(points, corners_of(lib, rules.LOGIC), run)
     doc.parent.mkdir(parents=True, exist_ok=True)
     svg.parent.mkdir(parents=True, exist_ok=True)
     doc.write_text(text)
