@@ -18,35 +18,55 @@ EVERY_CELL = row_height.RELEASE_01 + row_height.RELEASE_02
 
 
 # ---- fingers ---------------------------------------------------------------
-@pytest.mark.parametrize("w, limit, ng", [
-    (0.6, 0.6, 1), (0.61, 0.6, 2), (1.2, 0.6, 2), (1.4, 0.35, 4),
-    (1.4, 0.40, 4), (2.8, 1.4, 2), (2.8, 1.0, 4), (0.6, 0.595, 2)])
-def test_least_fingers(w, limit, ng):
-    assert least_fingers(w, limit) == ng
+# 2.8 um at 1.0 um has no equal split in three fingers, so it is drawn
+# 5 nm wider rather than in four.
+@pytest.mark.parametrize("w, limit, drawn, ng", [
+    (0.6, 0.6, 0.6, 1), (0.61, 0.6, 0.61, 2), (1.2, 0.6, 1.2, 2),
+    (1.4, 0.35, 1.4, 4), (1.4, 0.40, 1.4, 4), (2.8, 1.4, 2.8, 2),
+    (2.8, 1.0, 2.805, 3), (0.6, 0.595, 0.6, 2), (1.43, 0.70, 1.44, 3)])
+def test_least_fingers(dims, w, limit, drawn, ng):
+    assert least_fingers(w, limit, dims.least_w) == (drawn, ng)
 
 
-@pytest.mark.parametrize("w, limit", [(0.0, 0.6), (0.6, 0.0), (-1.2, 0.6)])
-def test_least_fingers_refuses_nonsense(w, limit):
+@pytest.mark.parametrize("w, limit", [(0.0, 0.6), (0.6, 0.0), (-1.2, 0.6),
+                                      (1.43, 0.35), (0.51, 0.40)])
+def test_least_fingers_refuses_nonsense(dims, w, limit):
     with pytest.raises(DeviceError):
-        least_fingers(w, limit)
+        least_fingers(w, limit, dims.least_w)
 
 
-def test_schematics_follow_the_finger_limits(template, cases):
+def test_schematics_follow_the_finger_limits(template, dims, cases):
     for name, folder in [(n, CELLS) for n in row_height.RELEASE_01] + \
             [(n, cases / "cells") for n in row_height.RELEASE_02]:
         for unit in load_cell(name, folder)[1].devices:
             limit = template.nmos_finger_max if unit.kind == "nmos" \
                 else template.pmos_finger_max
-            assert unit.ng == least_fingers(unit.w, limit), \
-                f"{name} {unit.name}"
+            assert least_fingers(unit.w, limit, dims.least_w) == \
+                (unit.w, unit.ng), f"{name} {unit.name}"
 
 
-def test_refit_splits_each_device(cases):
+def test_refit_splits_each_device(dims, cases):
     netlist = load_cell("CHAIN_X1", cases / "cells")[1]
-    fitted = row_height.refit(netlist, 0.30, 0.70)
+    fitted = row_height.refit(netlist, 0.30, 0.70, dims)
     assert [unit.ng for unit in fitted.devices] == [2, 2, 2, 2, 2, 2]
     assert [unit.w for unit in fitted.devices] == \
         [unit.w for unit in netlist.devices]
+
+
+def test_refit_draws_the_rounded_width(dims, cases):
+    netlist = load_cell("AOI21_X1", cases / "cells")[1]
+    fitted = row_height.refit(netlist, 0.60, 0.70, dims)
+    pmos = [unit for unit in fitted.devices if unit.kind == "pmos"]
+    assert pmos and all((unit.w, unit.ng) == (1.44, 3) for unit in pmos)
+    for before, after in zip(netlist.devices, fitted.devices):
+        assert after.l == before.l and after.name == before.name
+
+
+def test_refit_below_least_width_is_a_failed_trial(rules, template, dims):
+    loaded = [load_cell("NAND2_X1")]
+    trial = row_height.try_template(rules, template, loaded, 18, 0.30, 1.40)
+    assert not trial.routes
+    assert "NAND2_X1" in trial.failure and "least width" in trial.failure
 
 
 def test_widths_do_not_depend_on_tracks(rules, template, cases):

@@ -463,7 +463,7 @@ def test_between():
 
 
 @pytest.mark.parametrize("limit", ["nmos_finger_max", "pmos_finger_max"])
-def test_widths_drawable(template, limit):
+def test_widths_drawable(template, dims, limit):
     limit = getattr(template, limit)
     for base in sorted({*sizing.wn_values(template), *sizing.wp_values()}):
         candidates = reff.widths(base, limit)
@@ -471,7 +471,9 @@ def test_widths_drawable(template, limit):
         assert candidates == sorted(candidates)
         for step, w in enumerate(candidates):
             assert w >= base * (1 + reff.WIDEN * step) - 1e-9
-            ng = least_fingers(w, limit)
+            split = least_fingers(w, limit, dims.least_w)
+            assert split.w == w
+            ng = split.ng
             finger = w / ng
             assert ng == max(1, math.ceil(w / limit - 1e-9))
             assert abs(finger / GRID - round(finger / GRID)) < 1e-6
@@ -569,13 +571,13 @@ def table_point():
                  networks=table["network"])
 
 
-def test_sized_refuses_unknown_or_missing(template):
+def test_sized_refuses_unknown_or_missing(template, dims):
     _, netlist = load_cell("INV_X1")
     with pytest.raises(SizingError, match="XMP0"):
-        sized(netlist, {"XMN0": (0.3, 0.45)}, template)
+        sized(netlist, {"XMN0": (0.3, 0.45)}, template, dims)
     with pytest.raises(SizingError, match="XMN1"):
         sized(netlist, {"XMN0": (0.3, 0.45), "XMP0": (0.63, 0.4),
-                        "XMN1": (0.3, 0.45)}, template)
+                        "XMN1": (0.3, 0.45)}, template, dims)
 
 
 @pytest.mark.parametrize("name", [cell for cell in sizing.ROLES])

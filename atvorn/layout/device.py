@@ -10,6 +10,7 @@ below it. Fingers share one Activ island in the kit's S G D G S order.
 
 import math
 from dataclasses import dataclass
+from typing import NamedTuple
 
 from atvorn.layout.geometry import (GRID, Rect, Shapes, snap, snap_down,
                                     snap_up)
@@ -89,6 +90,14 @@ class DeviceRules:
         return self.act_encl_cont + self.cont + self.cont_to_gate
 
     @property
+    def least_w(self):
+        """Narrowest finger, one contact wide with its Activ enclosure.
+
+        This equals the kit's least W of both hv devices, which its rule
+        table does not hold."""
+        return round(self.cont + 2 * self.act_encl_cont, 6)
+
+    @property
     def gate_to_column(self):
         """Gate edge to source/drain contact centre."""
         return self.cont_to_gate + self.cont / 2
@@ -155,18 +164,38 @@ def contact_row(start, stop, size, pitch):
 
 
 # ---- fingers ---------------------------------------------------------------
-def least_fingers(w, limit, grid=GRID):
-    """Fewest fingers no wider than the limit, each on the layout grid."""
-    if w <= 0 or limit <= 0:
-        raise DeviceError(f"W {w} um and finger limit {limit} um must be "
-                          "positive")
-    least = max(1, math.ceil(w / limit - 1e-9))
-    for ng in range(least, least + 100):
-        steps = w / ng / grid
-        if abs(steps - round(steps)) < 1e-6:
-            return ng
-    raise DeviceError(f"W {w} um splits into no fingers on the {grid} um "
-                      "grid")
+class Split(NamedTuple):
+    w: float
+    ng: int
+
+    @property
+    def finger(self):
+        return round(self.w / self.ng, 6)
+
+
+def least_fingers(w, limit, least, grid=GRID):
+    """Drawn W and count of the fewest equal fingers no wider than the
+    limit and no narrower than the least width.
+
+    A W with no equal split on the grid is rounded up to the next one at
+    that count, by less than one grid step per finger.
+    """
+    for name, value in (("W", w), ("finger limit", limit),
+                        ("least width", least), ("grid", grid)):
+        if isinstance(value, bool) or not isinstance(value, (int, float)) \
+                or not math.isfinite(value) or value <= 0:
+            raise DeviceError(f"{name} {value!r} um must be a positive "
+                              "number")
+    widest = math.floor(limit / grid + 1e-6)
+    if widest * grid < least - 1e-9:
+        raise DeviceError(f"finger limit {limit} um is below the least "
+                          f"width {least} um")
+    ng = max(1, math.ceil(w / grid / widest - 1e-6))
+    finger = round(min(math.ceil(w / grid / ng - 1e-6), widest) * grid, 6)
+    if finger < least - 1e-9:
+        raise DeviceError(f"W {w} um splits into fingers of {finger:g} um "
+                          f"(ng {ng}), below the least width {least} um")
+    return Split(round(ng * finger, 6), ng)
 
 
 # ---- finger pitch and ring extent ------------------------------------------
@@ -223,7 +252,7 @@ class Device:
         if finger > limit + 1e-9:
             raise DeviceError(f"{name}: finger W {finger} um is wider than "
                               f"the {kind} finger limit {limit} um")
-        if finger < dims.act_encl_cont * 2 + dims.cont - 1e-9:
+        if finger < dims.least_w - 1e-9:
             raise DeviceError(f"{name}: finger W {finger} um holds no "
                               "contact")
         if l < min_l - 1e-9:

@@ -69,13 +69,19 @@ def path_lines(label, kind, depth, w, l, limit, dims, template):
         [rail]
     if kind == "pmos":
         nodes.reverse()
+    # R_eff is recorded against w, so a w that the split would round up
+    # is refused rather than measured at another width.
+    split = least_fingers(w, limit, dims.least_w)
+    if abs(split.w - w) > 1e-9:
+        raise SizingError(f"{label}: W {w} um is not drawable, the "
+                          f"{kind} finger limit {limit} um draws it as "
+                          f"{split.w} um")
     lines = []
     for index in range(depth):
         upper, lower = nodes[index], nodes[index + 1]
         drain, source = (upper, lower) if kind == "nmos" else (lower, upper)
         transistor = Transistor(f"X{label}_{index}", model, drain, gate,
-                                source, bulk, w, l,
-                                least_fingers(w, limit), 1)
+                                source, bulk, split.w, l, split.ng, 1)
         lines += device_lines(transistor, dims, template)
     supply = "0" if kind == "nmos" else "vdd"
     lines.append(f"vsense_{label} {rail} {supply} 0"

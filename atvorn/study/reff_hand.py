@@ -175,13 +175,17 @@ def fo4_point(store):
 
 
 # ---- DC sweep --------------------------------------------------------------
-def transistor(kind, w, l, template):
+def transistor(kind, w, l, dims, template):
     """One device alone, its drain on d, source and bulk on their rail."""
     limit = template.nmos_finger_max if kind == "nmos" \
         else template.pmos_finger_max
     rail = "0" if kind == "nmos" else "vdd"
+    split = least_fingers(w, limit, dims.least_w)
+    if abs(split.w - w) > 1e-9:
+        raise HandError(f"{kind}: W {w} um is not drawable, it is drawn as "
+                        f"{split.w} um")
     return Transistor(f"XM{kind}", reff.MODELS[kind], "d", "g", rail, rail,
-                      w, l, least_fingers(w, limit), 1)
+                      split.w, l, split.ng, 1)
 
 
 def sweep_deck(corner, kind, w, l, dims, template, points=POINTS):
@@ -195,7 +199,8 @@ def sweep_deck(corner, kind, w, l, dims, template, points=POINTS):
              "vsupply vdd 0 {vdd}",
              f"vgate g 0 {gate}",
              "vdrain d 0 0",
-             *device_lines(transistor(kind, w, l, template), dims, template),
+             *device_lines(transistor(kind, w, l, dims, template), dims,
+                          template),
              "",
              ".control",
              "set num_threads = 1",

@@ -59,13 +59,14 @@ class Trial:
 
 
 # ---- one candidate ---------------------------------------------------------
-def refit(netlist, nmos_limit, pmos_limit):
-    """The netlist with each device split into the least fingers."""
+def refit(netlist, nmos_limit, pmos_limit, dims):
+    """The netlist with each device split into the least fingers, at the
+    drawn W of that split."""
     devices = []
     for transistor in netlist.devices:
         limit = nmos_limit if transistor.kind == "nmos" else pmos_limit
-        devices.append(replace(transistor,
-                               ng=least_fingers(transistor.w, limit)))
+        split = least_fingers(transistor.w, limit, dims.least_w)
+        devices.append(replace(transistor, w=split.w, ng=split.ng))
     return replace(netlist, devices=devices)
 
 
@@ -97,8 +98,8 @@ def try_template(rules, base, loaded, tracks, nmos_limit, pmos_limit):
     trial.channel = len(plan.trunks)
     dims = DeviceRules.from_rules(rules)
     for info, netlist in loaded:
-        fitted = refit(netlist, nmos_limit, pmos_limit)
         try:
+            fitted = refit(netlist, nmos_limit, pmos_limit, dims)
             cell = cells.build(info, fitted, rules, template)
         except (RouteError, DeviceError, place.PlaceError) as error:
             trial.failure = f"{info.name}: {error}"

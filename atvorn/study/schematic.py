@@ -57,9 +57,10 @@ def on_grid(value):
     return abs(value / GRID - round(value / GRID)) < 1e-6
 
 
-def sized(netlist, sizes, template):
+def sized(netlist, sizes, template, dims):
     """The netlist with each device at the (w, l) given for it, split into
-    the least fingers that the template's limit allows."""
+    the least fingers that the template's limit allows. W is the drawn one,
+    rounded up where the split needs it."""
     devices = []
     for transistor in netlist.devices:
         if transistor.name not in sizes:
@@ -68,8 +69,8 @@ def sized(netlist, sizes, template):
         w, l = sizes[transistor.name]
         limit = template.nmos_finger_max if transistor.kind == "nmos" \
             else template.pmos_finger_max
-        devices.append(replace(transistor, w=w, l=l,
-                               ng=least_fingers(w, limit)))
+        split = least_fingers(w, limit, dims.least_w)
+        devices.append(replace(transistor, w=split.w, l=l, ng=split.ng))
     unknown = set(sizes) - {device.name for device in netlist.devices}
     if unknown:
         raise SizingError(f"{netlist.name}: sizes for devices it does not "

@@ -277,7 +277,8 @@ def write_netlist(lib, path, point, names, overrides=None):
     for name in names:
         info, netlist = lib.loaded[name]
         if overrides and name in overrides:
-            netlist = sized(netlist, overrides[name], lib.template)
+            netlist = sized(netlist, overrides[name], lib.template,
+                            lib.dims)
         else:
             _, netlist = sized_netlist(lib, point, name)
         texts.append(subckt(info, netlist, lib.wiring, lib.dims,

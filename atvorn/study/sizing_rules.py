@@ -105,7 +105,8 @@ def sized_netlist(lib, point, name):
     info, netlist = lib.loaded[name]
     if not netlist.devices:
         return info, netlist
-    return info, sized(netlist, sizes_of(lib, point, name), lib.template)
+    return info, sized(netlist, sizes_of(lib, point, name), lib.template,
+                       lib.dims)
 
 
 def cell_table(lib, point):

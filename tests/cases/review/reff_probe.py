@@ -69,12 +69,12 @@ lines = ["* DFFR_X1 slave pull-down path beside n1", *kit.header(corner), "",
          ".option method=gear"]
 nodes = ["out_s", "m2", "c1", "rail_s"]
 for index, device in enumerate(("XMN7", "XMN5", "XMN6")):
-    w, l = cell[device]["w"], cell[device]["l"]
+    split = least_fingers(cell[device]["w"], template.nmos_finger_max,
+                          dims.least_w)
     lines += device_lines(Transistor(f"Xs{index}", "sg13_hv_nmos",
                                      nodes[index], "gate", nodes[index + 1],
-                                     "0", w, l,
-                                     least_fingers(w, template.nmos_finger_max),
-                                     1), dims, template)
+                                     "0", split.w, cell[device]["l"],
+                                     split.ng, 1), dims, template)
 lines += ["vsense_s rail_s 0 0", f"c_s out_s 0 {reff.CAPACITOR:g}",
           ".ic v(out_s)={vdd}"]
 lines += reff.path_lines("n1_0", "nmos", 1, choice["wn"], choice["l_nmos"],
