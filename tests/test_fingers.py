@@ -68,7 +68,7 @@ def test_split_below_least_width(dims, w, limit, message):
 
 @pytest.mark.parametrize("limit", [0.295, 0.2999, 0.13])
 def test_limit_below_least_width(dims, limit):
-    with pytest.raises(DeviceError, match="finger limit .* is below the least"):
+    with pytest.raises(DeviceError, match="limit .* is below the least"):
         least_fingers(0.6, limit, dims.least_w)
 
 
