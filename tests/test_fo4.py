@@ -204,6 +204,24 @@ def test_deck_input_ramps():
                           "{vdd*0}"]
 
 
+def test_deck_transient_step_and_settle_band():
+    text, _ = deck_of("INV_X1")
+    lines = text.splitlines()
+    assert "tran 1e-12 2.1e-08 0 1e-11" in lines
+    assert "let near_high = 0.999 * v(vdd)[0]" in lines
+    assert "let near_low = 0.001 * v(vdd)[0]" in lines
+
+
+@pytest.mark.parametrize("cell, folder, labels", [
+    ("NAND2_X1", CELLS, ["A fall (B=1)", "A rise (B=1)", "B fall (A=1)",
+                         "B rise (A=1)"]),
+    ("INV_X1", CELLS, ["A fall", "A rise"]),
+    ("MUX2_X1", CASES, ["A0 rise (A1=0 S=0)", "A0 fall (A1=0 S=0)"])])
+def test_arc_labels(cell, folder, labels):
+    found = [arc.label() for arc in arcs_of(cell, folder)]
+    assert found[:len(labels)] == labels
+
+
 def test_deck_refuses_ports_unlike_the_pins():
     with pytest.raises(SimulationError, match="differ"):
         deck_of("INV_X1", ["A", "Z", "VDD", "VSS"])
@@ -235,6 +253,12 @@ def test_leakiest_state_and_mean(order):
     result.leakage = dict(pairs)
     assert result.leakiest() == ((1, 1), 2e-12)
     assert result.mean_leakage() == pytest.approx(2.8e-12 / 4, rel=1e-9, abs=0)
+
+
+def test_mean_leakage_of_no_state_fails():
+    with pytest.raises(BenchError, match="^NAND2_X1: no leakage state "
+                       "measured$"):
+        CellResult("NAND2_X1").mean_leakage()
 
 
 # ---- results from printed values -------------------------------------------

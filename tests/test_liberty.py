@@ -2,6 +2,7 @@
 # test_liberty.py : Liberty writer, tool reads and Verilog delays
 # ----------------------------------------------------------------------------
 import copy
+import dataclasses
 import json
 import re
 import shutil
@@ -130,6 +131,19 @@ def test_units_and_limits(library):
     assert table(templates, "index_2") == [[0.002, 0.0168, 0.06]]
 
 
+def test_default_pin_capacitance_is_the_unit_load(library):
+    assert library["default_input_pin_cap"] == 0.0042
+    assert library["default_inout_pin_cap"] == 0.0042
+    assert library["default_output_pin_cap"] == 0
+
+
+def test_operating_conditions(library):
+    conditions = library.get_group("operating_conditions", NAME)
+    assert (conditions["process"], conditions["voltage"],
+            conditions["temperature"]) == (1, 3.3, 25)
+    assert library["nom_process"] == 1
+
+
 def test_inverter_cell(library):
     cell = cell_group(library, "INV_X1")
     assert cell["area"] == pytest.approx(2.4 * 7.56)
@@ -165,6 +179,71 @@ def test_physical_cells(library):
     tap = cell_group(library, "TAP")
     assert tap["dont_touch"] == "true" and "is_filler_cell" not in tap
     assert tap["cell_leakage_power"] == 0 and not tap.get_groups("pin")
+
+
+@pytest.mark.parametrize("state", [{"A": 1, "B": 0}, {"B": 1}, {}],
+                         ids=["extra", "other", "none"])
+def test_when_of_a_state_unlike_the_inputs(state):
+    with pytest.raises(DataError, match="does not name exactly the inputs "
+                       "\\['A'\\]"):
+        liberty.when(state, info("INV_X1"))
+
+
+def test_when_of_each_state():
+    assert liberty.when({"B": 1, "A": 0}, info("NAND2_X1")) == "!A&B"
+    assert liberty.when({"A": 1}, info("INV_X1")) == "A"
+
+
+@pytest.mark.parametrize("function", ["Y = (A", "Y = A A", "Y = !"])
+def test_garbled_function_is_a_liberty_error(function):
+    garbled = dataclasses.replace(info("INV_X1"), function=function)
+    with pytest.raises(liberty.LibertyError, match="INV_X1: function"):
+        liberty.function(garbled)
+
+
+def test_physical_cell_with_devices_is_refused():
+    _, devices = load_schematic("INV_X1")
+    with pytest.raises(liberty.LibertyError, match="TAP: a tap cell with "
+                       "devices needs a leakage figure"):
+        liberty.physical_cell(info("TAP"), devices, 1.0)
+
+
+# ---- index match -----------------------------------------------------------
+# FIRST x GRID is exactly STEP in floating point, so a load STEP away from
+# FIRST is at the tolerance to the last bit.
+FIRST = 5.293955920339377e-14
+STEP  = 2.0 ** -74
+
+
+def with_loads(loads):
+    return Index([5e-11], loads, 4.2e-15, {})
+
+
+@pytest.mark.parametrize("other, same", [
+    (FIRST - STEP, True), (FIRST + STEP, True),
+    (FIRST - 2 * STEP, False), (FIRST + 2 * STEP, False),
+    (FIRST, True)])
+def test_same_index_at_the_tolerance(other, same):
+    assert abs(FIRST - other) in (0, liberty.GRID * FIRST,
+                                  2 * liberty.GRID * FIRST)
+    assert liberty.same_index(with_loads([FIRST]), with_loads([other])) \
+        is same
+
+
+def test_same_index_of_different_lengths():
+    assert not liberty.same_index(with_loads([FIRST]),
+                                  with_loads([FIRST, 2 * FIRST]))
+    assert not liberty.same_index(with_loads([FIRST, 2 * FIRST]),
+                                  with_loads([FIRST]))
+
+
+def test_store_on_another_grid_is_refused(store):
+    path = store / "tt" / "NOR2_X1.json"
+    spoil(path, lambda raw: raw["index"].update(
+        slew=[value * 1.01 for value in raw["index"]["slew"]]))
+    with pytest.raises(DataError, match=f"^{re.escape(str(path))}: index "
+                       "differs from "):
+        liberty.build("tt", CELLS, store, LEF)
 
 
 # ---- supply pins -----------------------------------------------------------

@@ -14,10 +14,11 @@ from atvorn.spice import SimulationError, extracted, kit
 from atvorn.spice.pool import Pool
 from atvorn.study import reff, sizing
 from atvorn.study.schematic import (SizingError, check_length, fingers,
-                                    sized, subckt, wiring)
+                                    on_grid, sized, subckt, wiring)
 from atvorn.study.sizing import Point
 
 CASES     = ROOT / "tests" / "cases"
+FAKE      = CASES / "spice" / "fake_ngspice.py"
 INVERTER  = CASES / "sizing" / "INV_X1.spice"
 SUPPLY    = CASES / "supply"
 CORNERS   = ["tt", "ss"]
@@ -245,6 +246,20 @@ def test_check_length_off_grid():
         check_length(0.455)
 
 
+# Only values this small give a quotient whose distance from the grid is
+# exactly 1e-6 in floating point.
+@pytest.mark.parametrize("share, on", [(1e-6, False), (0.5e-6, True),
+                                       (0.0, True)])
+def test_grid_tolerance_edge(share, on):
+    assert abs(share * GRID / GRID - round(share * GRID / GRID)) == share
+    assert on_grid(share * GRID) is on
+    if on:
+        check_length(2 * share * GRID)
+    else:
+        with pytest.raises(SizingError, match="off the 0.005 um grid"):
+            check_length(2 * share * GRID)
+
+
 def test_width_values(template):
     for values, top in ((sizing.wn_values(template), template.nmos_finger_max),
                         (sizing.wp_values(), 6 * sizing.W_MIN)):
@@ -434,6 +449,35 @@ def test_average_nan_sample():
     volts[len(volts) // 2] = NAN
     with pytest.raises(SimulationError):
         reff.average(times, volts, amps, VDD, "nmos")
+
+
+@pytest.mark.parametrize("kind", ["nmos", "pmos"])
+def test_average_of_two_samples_after_the_ramp(kind):
+    times = [0.0, reff.RAMP, reff.RAMP + 1e-9]
+    across = [VDD, VDD, 1.0]
+    volts = [volt if kind == "nmos" else VDD - volt for volt in across]
+    amps = [0.0, VDD / RESISTANCE, 1.0 / RESISTANCE]
+    assert reff.average(times, volts, amps, VDD, kind) == \
+        pytest.approx(RESISTANCE, rel=1e-12)
+
+
+def test_average_of_one_sample_after_the_ramp():
+    with pytest.raises(SimulationError, match="fewer than two samples"):
+        reff.average([0.0, reff.RAMP], [VDD, VDD], [0.0, 1e-4], VDD, "nmos")
+
+
+@pytest.mark.parametrize("rise, turned", [(2e-6, True), (0.5e-6, False),
+                                          (0.0, False)])
+def test_average_turning_back_before_half(rise, turned):
+    times = [reff.RAMP + step * 1e-12 for step in range(4)]
+    volts = [VDD, 2.5, 2.5 + rise * VDD, 0.0]
+    amps = [volt / RESISTANCE if volt else 1e-9 for volt in volts]
+    if turned:
+        with pytest.raises(SimulationError, match="R_eff: the voltage "
+                           "turned back before VDD/2"):
+            reff.average(times, volts, amps, VDD, "nmos")
+    else:
+        assert reff.average(times, volts, amps, VDD, "nmos") > 0
 
 
 # ---- R_eff pickers and widths ----------------------------------------------
@@ -678,7 +722,50 @@ def test_recheck_fails_on_other_sizes(monkeypatch, library):
     assert problems == ["the device sizes differ from spec/sizing.toml"]
 
 
+# ---- sweep in waves ---------------------------------------------------------
+class FourWorkers:
+    jobs = 4
+
+
+@pytest.mark.parametrize("pool, evaluated", [(OneWorker(), [0, 1, 2]),
+                                             (FourWorkers(), [0, 1, 2, 3])],
+                         ids=["one", "four"])
+def test_sweep_waves_follow_the_workers(monkeypatch, pool, evaluated):
+    run = []
+
+    def evaluate(library, pool, step):
+        run.append(step)
+        return point(step, feasible=step != 2)
+
+    monkeypatch.setattr(sizing, "evaluate", evaluate)
+    found = sizing.sweep(None, pool, steps=range(5))
+    assert sorted(run) == evaluated
+    assert [(p.step, p.feasible) for p in found] == [(0, True), (1, True),
+                                                     (2, False)]
+
+
 # ---- command line ----------------------------------------------------------
+@pytest.mark.parametrize("problems, code, says", [
+    (["step 2 wins, not step 1", "the device sizes differ"], 1,
+     "sizing: the choice does not hold: step 2 wins, not step 1; the "
+     "device sizes differ\n"),
+    ([], 0, "")])
+def test_main_ci_reports_the_recheck(tmp_path, monkeypatch, capsys,
+                                     problems, code, says):
+    monkeypatch.setattr(sizing, "STUDY", tmp_path / "study")
+    monkeypatch.setattr(sizing, "read_table", lambda: {"choice": {}})
+    monkeypatch.setattr(sizing, "recheck", lambda library, pool, table:
+                        ([point(1)], {1: "chosen"}, problems))
+    (tmp_path / "netlists").mkdir()
+    (tmp_path / "netlists" / "INV_X1.spice").write_text(INVERTER.read_text())
+    assert sizing.main(["--ci", "--jobs", "1", "--ngspice", str(FAKE),
+                        "--netlists", str(tmp_path / "netlists")]) == code
+    printed = capsys.readouterr()
+    assert printed.err == says
+    assert ("sizing choice holds" in printed.out) == (code == 0)
+    assert "step  1 " in printed.out
+
+
 def test_main_fails_when_ngspice_fails(tmp_path, monkeypatch):
     monkeypatch.setattr(sizing, "STUDY", tmp_path / "study")
     (tmp_path / "netlists").mkdir()

@@ -3,12 +3,13 @@
 # ----------------------------------------------------------------------------
 import re
 import textwrap
+import time
 
 import pytest
 
 from atvorn import ROOT
 from atvorn.netlist import CELLS, read_info
-from atvorn.spice import SimulationError, extracted, fo4, kit, read
+from atvorn.spice import SimulationError, extracted, fo4, kit, pool, read
 from atvorn.spice.pool import Pool, Task
 from sources import cycle, import_graph, imported, keywords
 
@@ -118,6 +119,24 @@ def test_corners_refuse_garbled_limits(tmp_path, text, says):
     path.write_text(text)
     with pytest.raises(SimulationError, match=says):
         kit.corners(path)
+
+
+def corner_text(vdd):
+    return (f"[[corner]]\nname = 'low'\nprocess = 'tt'\nvdd = {vdd}\n"
+            "temp = 25\n")
+
+
+def test_corner_at_zero_supply_is_refused(tmp_path):
+    path = tmp_path / "limits.toml"
+    path.write_text(corner_text(0.0))
+    with pytest.raises(SimulationError, match="low has supply 0.0 V"):
+        kit.corners(path)
+
+
+def test_corner_below_one_volt_is_read(tmp_path):
+    path = tmp_path / "limits.toml"
+    path.write_text(corner_text(0.5))
+    assert kit.corners(path) == [kit.Corner("low", "tt", 0.5, 25.0)]
 
 
 def test_corners_of_a_missing_file_fail(tmp_path):
@@ -233,10 +252,27 @@ def test_task_asking_for_nothing_is_refused(tmp_path):
             fake_task("quiet", "delay = 1e-12", values=()))
 
 
+# The refusal is matched whole, because the test's own tmp_path holds
+# "plain" and every later failure names the deck under it.
 @pytest.mark.parametrize("name", ["../up", "a b", ""])
 def test_task_name_must_be_a_plain_file_name(tmp_path, name):
-    with pytest.raises(SimulationError, match="plain"):
-        Pool(tmp_path, 1, ngspice=str(FAKE)).run(fake_task(name))
+    runner = Pool(tmp_path, 1, ngspice=str(FAKE))
+    with pytest.raises(SimulationError, match=f"^deck name "
+                       f"{re.escape(repr(name))} is not a plain file name$"):
+        runner.run(fake_task(name, "delay = 1e-12"))
+    assert runner.count == 0
+    assert not (tmp_path / "up.sp").exists()
+
+
+def test_ngspice_that_cannot_run_did_not_start(tmp_path):
+    broken = tmp_path / "ngspice"
+    broken.write_bytes(b"\x00\x01 not a program\n")
+    broken.chmod(0o755)
+    runner = Pool(tmp_path / "runs", 1, ngspice=str(broken))
+    with pytest.raises(SimulationError, match="start.sp: .*ngspice did not "
+                       "start"):
+        runner.run(fake_task("start", "delay = 1e-12"))
+    assert runner.folders.qsize() == 1
 
 
 def test_stale_table_of_an_earlier_run_is_not_read(tmp_path):
@@ -252,6 +288,41 @@ def test_each_keeps_the_order_of_the_items(tmp_path):
     found = pool.each(lambda k: pool.run(fake_task(
         f"k{k}", f"delay = {k}")).values["delay"] * 2, range(6))
     assert found == [0, 2, 4, 6, 8, 10]
+
+
+class Recording(pool.ThreadPoolExecutor):
+    futures = []
+
+    def submit(self, *args, **kwargs):
+        future = super().submit(*args, **kwargs)
+        self.futures.append(future)
+        return future
+
+
+def test_each_raises_the_first_failure_over_cancelled_items(tmp_path,
+                                                            monkeypatch):
+    monkeypatch.setattr(Recording, "futures", [])
+    monkeypatch.setattr(pool, "ThreadPoolExecutor", Recording)
+    runner = Pool(tmp_path, 1, ngspice=str(FAKE))
+    started = []
+
+    # The second item holds the one worker until the items behind it are
+    # cancelled, so that the cancelled futures are there on every run.
+    def item(k):
+        started.append(k)
+        if k == 0:
+            raise SimulationError("item 0 failed")
+        for _ in range(10000):
+            futures = Recording.futures
+            if len(futures) == 6 and all(f.cancelled() for f in futures[2:]):
+                break
+            time.sleep(0.001)
+        return k
+
+    with pytest.raises(SimulationError, match="^item 0 failed$"):
+        runner.each(item, range(6))
+    assert started in ([0], [0, 1])
+    assert all(future.cancelled() for future in Recording.futures[2:])
 
 
 # ---- real ngspice ----------------------------------------------------------
@@ -350,6 +421,30 @@ def test_netlist_reads_every_subckt(tmp_path):
     assert values["ad"] == pytest.approx(0.204e-12, rel=1e-12, abs=0)
     assert inverter.capacitors == [("A", "VDD", 3.3177e-16)]
     assert len(found["NAND2_X1"].devices) == 4
+
+
+@pytest.mark.parametrize("text, value", [
+    ("450n", 450e-9), ("0.204p", 0.204e-12), ("3.3f", 3.3e-15),
+    ("1.4u", 1.4e-6), ("2m", 2e-3), ("7", 7.0)])
+def test_number_with_scale_suffix(text, value):
+    assert extracted.number(text, "w") == pytest.approx(value, rel=1e-12,
+                                                         abs=0)
+
+
+@pytest.mark.parametrize("text", ["1e999", "-1e999u"])
+def test_number_that_overflows_is_refused(text):
+    with pytest.raises(SimulationError, match=f"^x.sp:3: value "
+                       f"{re.escape(repr(text))} is not finite$"):
+        extracted.number(text, "x.sp:3")
+
+
+def test_device_without_parameters_is_read(tmp_path):
+    bare = NETLIST.replace(
+        "X0 Y A VSS VSS sg13_hv_nmos ad=0.204p pd=1.88u as=0.204p ps=1.88u "
+        "w=0.6u l=0.45u pre_layout=0", "X0 Y A VSS VSS sg13_hv_nmos")
+    inverter = extracted.read(write(tmp_path, bare))["INV_X1"]
+    assert inverter.devices[0] == ("nmos", "Y", "A", "VSS", {})
+    assert len(inverter.devices) == 2
 
 
 def test_netlist_reads_the_schematic_of_a_cell():
@@ -478,6 +573,31 @@ def test_chain_refuses_a_chain_that_is_not_one(tmp_path, options):
     stage = fo4.stages(read_info(CELLS / "NAND2_X1" / "cell.toml"),
                        nand2(tmp_path))[0]
     with pytest.raises(SimulationError):
+        fo4.Chain(stage, **options).lines()
+
+
+def test_chain_of_fanout_one(tmp_path):
+    stage = fo4.stages(read_info(CELLS / "NAND2_X1" / "cell.toml"),
+                       nand2(tmp_path))[0]
+    lines = fo4.Chain(stage, fanout=1).lines()
+    assert [line.split()[0] for line in lines if line.startswith("x")] == [
+        "xshaper", "xdut", "xload1", "xtail1_1", "xtail1_2", "xtail1_3",
+        "xtail1_4"]
+
+
+def test_chain_without_tails(tmp_path):
+    stage = fo4.stages(read_info(CELLS / "NAND2_X1" / "cell.toml"),
+                       nand2(tmp_path))[0]
+    lines = fo4.Chain(stage, tails=0).lines()
+    assert [line.split()[0] for line in lines if line.startswith("x")] == [
+        "xshaper", "xdut", "xload1", "xload2", "xload3", "xload4"]
+
+
+@pytest.mark.parametrize("options", [{"tails": -1}, {"fanout": -1}])
+def test_chain_refuses_negative_counts(tmp_path, options):
+    stage = fo4.stages(read_info(CELLS / "NAND2_X1" / "cell.toml"),
+                       nand2(tmp_path))[0]
+    with pytest.raises(SimulationError, match="build no chain"):
         fo4.Chain(stage, **options).lines()
 
 
