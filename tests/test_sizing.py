@@ -510,7 +510,7 @@ def test_between():
 def test_widths_drawable(template, dims, limit):
     limit = getattr(template, limit)
     for base in sorted({*sizing.wn_values(template), *sizing.wp_values()}):
-        candidates = reff.widths(base, limit)
+        candidates = reff.widths(base, limit, dims.least_w)
         assert len(candidates) == reff.STEPS + 1
         assert candidates == sorted(candidates)
         for step, w in enumerate(candidates):
@@ -522,14 +522,14 @@ def test_widths_drawable(template, dims, limit):
             assert ng == max(1, math.ceil(w / limit - 1e-9))
             assert abs(finger / GRID - round(finger / GRID)) < 1e-6
             assert finger <= limit + 1e-9
-            assert reff.drawable(w, limit) == w
+            assert reff.drawable(w, limit, dims.least_w) == w
 
 
 @pytest.mark.parametrize("w, limit, expected", [
     (0.3, 0.6, 0.3), (0.601, 0.6, 0.61), (1.21, 0.6, 1.215),
     (1.401, 1.4, 1.41), (2.59, 1.4, 2.59)])
-def test_drawable_cases(w, limit, expected):
-    assert reff.drawable(w, limit) == expected
+def test_drawable_cases(dims, w, limit, expected):
+    assert reff.drawable(w, limit, dims.least_w) == expected
 
 
 # ---- diffusion figures -----------------------------------------------------

@@ -5,7 +5,6 @@ import math
 from dataclasses import dataclass
 
 from atvorn.layout.device import least_fingers
-from atvorn.layout.geometry import GRID
 from atvorn.netlist import Transistor
 from atvorn.spice import SimulationError, kit
 from atvorn.spice.pool import Task
@@ -41,17 +40,14 @@ NETWORKS = {network.name: network for network in (
     Network("n1x4", "nmos", 1, 0.25), Network("p1x4", "pmos", 1, 0.25))}
 
 
-def drawable(w, limit):
-    """The least width from w up that splits into equal fingers on the
-    grid, each no wider than the limit."""
-    fingers = max(1, math.ceil(w / limit - 1e-9))
-    unit = fingers * GRID
-    return round(math.ceil(round(w / unit, 6)) * unit, 4)
+def drawable(w, limit, least):
+    """The least width from w up that the device split draws."""
+    return least_fingers(w, limit, least).w
 
 
-def widths(base, limit, steps=STEPS):
+def widths(base, limit, least, steps=STEPS):
     """Candidate widths from the base up in steps of 10 % of it."""
-    return [drawable(base * (1 + WIDEN * step), limit)
+    return [drawable(base * (1 + WIDEN * step), limit, least)
             for step in range(steps + 1)]
 
 
@@ -246,8 +242,10 @@ def size(pool, corner, wn, wp, ln, lp, dims, template, names=None):
     tasks, plans = [], []
     for name in names:
         network = NETWORKS[name]
-        candidates = widths(base[network.kind], limit[network.kind]) if network.share < 1 or \
-            network.depth > 1 else [base[network.kind]]
+        candidates = widths(base[network.kind], limit[network.kind],
+                            dims.least_w) \
+            if network.share < 1 or network.depth > 1 \
+            else [base[network.kind]]
         text = deck(corner, network, candidates, length[network.kind],
                     limit[network.kind], dims, template)
         tasks.append(Task(f"reff_{name}", text, ["supply"], ["reff.dat"]))
