@@ -338,7 +338,8 @@ def sizes(rules, lib, best):
         f"The device sizes below are those of the chosen step, with L "
         f"{best.l_nmos:g} um nmos and {best.l_pmos:g} um pmos. A device "
         "wider than the finger limit is split into the fewest equal fingers "
-        "on the grid.",
+        "on the grid, and a width with no such split is rounded up by less "
+        "than one grid step per finger.",
         "",
     ]
     for number, (cell, devices) in enumerate(

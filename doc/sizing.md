@@ -116,7 +116,7 @@ Every network is sized at tt by its effective resistance, averaged over the outp
 
 ## 6 Cell Sizes
 
-The device sizes below are those of the chosen step, with L 0.45 um nmos and 0.4 um pmos. A device wider than the finger limit is split into the fewest equal fingers on the grid.
+The device sizes below are those of the chosen step, with L 0.45 um nmos and 0.4 um pmos. A device wider than the finger limit is split into the fewest equal fingers on the grid, and a width with no such split is rounded up by less than one grid step per finger.
 
 ### 6.1 INV_X1
 
