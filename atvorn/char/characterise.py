@@ -5,10 +5,12 @@
 
 import argparse
 import os
+import shlex
 import sys
 import time
 from pathlib import Path
 
+from atvorn import runs
 from atvorn.char import decks, pick
 from atvorn.char.data import (STORE, Arc, CellData, DataError, Leakage,
                               save_cell, save_index)
@@ -21,7 +23,8 @@ from atvorn.spice import SimulationError
 from atvorn.spice.kit import corners
 from atvorn.spice.pool import Pool
 
-POINTS = 7
+POINTS  = 7
+SOURCES = ["atvorn", "benches", "cells", "spec", "signoff"]
 
 
 # ---- one cell at one corner ------------------------------------------------
@@ -111,7 +114,7 @@ def capacitance(info, corner, index, arcs):
 
 # ---- whole run -------------------------------------------------------------
 def characterise(names, netlists, jobs, store=STORE, points=POINTS,
-                 only=None, cells_dir=CELLS, log=print):
+                 only=None, cells_dir=CELLS, log=print, run=None):
     infos = [read_info(Path(cells_dir) / name / "cell.toml")
              for name in names]
     logic = [info for info in infos if info.kind == "logic"]
@@ -132,7 +135,7 @@ def characterise(names, netlists, jobs, store=STORE, points=POINTS,
         started = time.monotonic()
         pool = Pool(Path(store) / "run" / corner.name, jobs)
         index = derive(pool, corner, paths, logic, points)
-        save_index(corner, index, store)
+        save_index(corner, index, store, run)
         for info in logic:
             leak, count = leakage(pool, info, corner, paths[info.name])
             tasks, places = grid_tasks(info, corner, paths[info.name],
@@ -159,16 +162,19 @@ def main(argv=None):
     parser.add_argument("--points", type=int, default=POINTS)
     parser.add_argument("--corner", action="append")
     args = parser.parse_args(argv)
+    argv = sys.argv[1:] if argv is None else argv
+    run = runs.record(shlex.join(["python", "-m", "atvorn.char.characterise",
+                                  *argv]), SOURCES)
     try:
         names = args.cells or library_cells()
         started = time.monotonic()
-        runs = characterise(names, args.netlists, args.jobs, args.store,
-                            args.points, args.corner)
+        count = characterise(names, args.netlists, args.jobs, args.store,
+                             args.points, args.corner, run=run)
     except (SimulationError, LogicError, LibraryError, DataError,
             NetlistError, OSError) as error:
         print(f"characterise: {error}", file=sys.stderr)
         return 1
-    print(f"characterise: {runs} ngspice runs in "
+    print(f"characterise: {count} ngspice runs in "
           f"{time.monotonic() - started:.0f} s")
     return 0
 

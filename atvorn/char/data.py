@@ -13,6 +13,7 @@ from dataclasses import asdict, dataclass, field
 from pathlib import Path
 
 from atvorn import ROOT
+from atvorn.runs import RunError, checked
 from atvorn.spice.kit import Corner
 
 STORE = ROOT / "build" / "char"
@@ -183,11 +184,13 @@ def folder(corner, store=STORE):
     return Path(store) / corner
 
 
-def save_index(corner, index, store=STORE):
+def save_index(corner, index, store=STORE, run=None):
     path = folder(corner.name, store) / "index.json"
     path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(json.dumps({"corner": asdict(corner),
-                                "index": asdict(index)}, indent=1) + "\n")
+    raw = {"corner": asdict(corner), "index": asdict(index)}
+    if run is not None:
+        raw["run"] = checked(run)
+    path.write_text(json.dumps(raw, indent=1) + "\n")
     return path
 
 
@@ -198,6 +201,18 @@ def load_index(corner, store=STORE):
         return Corner(**raw["corner"]), _index(raw["index"], str(path))
     except (KeyError, TypeError) as error:
         raise DataError(f"{path}: {error}") from None
+
+
+def load_run(corner, store=STORE):
+    """The characterisation run that wrote a corner's index."""
+    path = folder(corner, store) / "index.json"
+    raw = _read(path)
+    if "run" not in raw:
+        raise DataError(f"{path}: no run record, characterise again")
+    try:
+        return checked(raw["run"], f"{path}: run")
+    except RunError as error:
+        raise DataError(str(error)) from None
 
 
 def save_cell(data, store=STORE):

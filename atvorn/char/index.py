@@ -5,10 +5,10 @@ import argparse
 import math
 import sys
 
+from atvorn import runs
 from atvorn.char import decks
-from atvorn.char.data import STORE, DataError, Index, load_index
+from atvorn.char.data import STORE, DataError, Index, load_index, load_run
 from atvorn.char.decks import RunError
-from atvorn.runs import describe
 from atvorn.spice import SimulationError
 from atvorn.spice.kit import corners
 
@@ -206,22 +206,29 @@ def document(found, run):
     return "\n".join(lines)
 
 
+def source(names, held):
+    """The characterisation runs that wrote the stored index, one phrase
+    for the whole report, since a single corner can be run again alone."""
+    if all(run == held[0] for run in held):
+        return runs.text(held[0])
+    return " and ".join(f"{runs.text(run)} (corner {name})"
+                        for name, run in zip(names, held))
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m atvorn.char.index")
     parser.add_argument("--store", default=str(STORE))
     parser.add_argument("--out", required=True)
     args = parser.parse_args(argv)
     try:
-        found = [load_index(corner.name, args.store)
-                 for corner in corners()]
+        names = [corner.name for corner in corners()]
+        found = [load_index(name, args.store) for name in names]
+        held = [load_run(name, args.store) for name in names]
     except (DataError, SimulationError) as error:
         print(f"index: {error}", file=sys.stderr)
         return 1
-    run = describe("make characterise", [
-        "atvorn/char", "atvorn/spice", "atvorn/logic.py", "benches",
-        "cells"])
     with open(args.out, "w") as out:
-        out.write(document(found, run))
+        out.write(document(found, source(names, held)))
     return 0
 
 
