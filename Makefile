@@ -7,6 +7,7 @@ VENV     := .venv
 PY       := $(VENV)/bin/python
 JOBS     ?= 4
 THREADS  ?= 4
+SIGNOFF_JOBS ?= $(shell nproc)
 CASES    := DFFR_X1 MUX2_X1 INV_X4 BUF_X2 AOI21_X1 TIEHI TIELO
 export PDK_ROOT ?= /opt/pdk
 
@@ -130,7 +131,7 @@ cases: $(VENV)/.installed
 # ---- tests, sign-off, then own checks on what signoff leaves ----
 test: library cases
 	@TIMEFORMAT='==== pytest: %0R s ===='; time $(PY) -m pytest -q -p no:cacheprovider tests
-	@TIMEFORMAT='==== signoff: %0R s ===='; time signoff run signoff/atvorn.toml
+	@TIMEFORMAT='==== signoff: %0R s ===='; time signoff run -j $(SIGNOFF_JOBS) signoff/atvorn.toml
 	@TIMEFORMAT='==== own checks: %0R s ===='; time $(MAKE) --no-print-directory rings rings-abutment \
 	    rings-block spacing spacing-abutment spacing-block connectivity
 
@@ -169,7 +170,7 @@ spacing-block: block
 # ---- router connectivity, which must agree with signoff's lvs ----
 connectivity:
 	$(PY) -m atvorn.checks.connectivity --routes build/route --lvs build/signoff/atvorn/report.json $$($(PY) -m atvorn.cli cells)
-	signoff run signoff/cases.toml --only lvs
+	signoff run -j $(SIGNOFF_JOBS) signoff/cases.toml --only lvs
 	$(PY) -m atvorn.checks.connectivity --routes build/cases/route --cells-dir tests/cases/cells --lvs build/signoff/atvorn-cases/report.json $(CASES)
 
 # ---- track count and finger limits, rewrites doc/template.md ----
@@ -223,7 +224,7 @@ pytest: $(VENV)/.installed
 	$(PY) -m pytest -q -p no:cacheprovider tests
 
 signoff:
-	signoff run signoff/atvorn.toml
+	signoff run -j $(SIGNOFF_JOBS) signoff/atvorn.toml
 
 clean:
 	rm -rf build
