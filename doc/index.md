@@ -6,7 +6,7 @@ Every Liberty table of the library is indexed by input slew and output load. The
 
 The slew index runs from the least slew of the strongest driver at one unit load to the greatest slew of the weakest driver at its largest fanout. The load index runs from one unit load to the largest fanout of the strongest drive. The FO4 slew and load of each drive strength are grid points. The remaining points are shared out among the gaps by their log length and placed geometrically, and every value is rounded to four digits. Adding a cell of another drive adds its FO4 point and moves the ends.
 
-The figures below come from `make characterise` on 2026-12-20, sources at commit 915c968.
+The figures below come from `python -m atvorn.char.characterise --jobs 2 --netlists build/char/extracted` on 2026-12-20, sources at commit 197dd15.
 
 ## 1 Corner tt (3.30 V, 25 C)
 
