@@ -1,4 +1,4 @@
-<!-- Figures from `make block` and `bash .ci/run` on clean clones of commit 395c56f on 2026-12-19, as named in each section. -->
+<!-- Figures from `make block`, the block's own checks and signoff's routed check in a clean clone of commit 5f8609e on 2026-12-20, as named in each section. -->
 
 # Atvorn Block
 
@@ -44,16 +44,16 @@ The top cell of the GDS holds the routing on Metal1 to Metal5 (8/0, 10/0, 30/0, 
 
 ## 3. Floorplan and Cells
 
-The figures below come from `make block` on a clean clone of commit 395c56f on 2026-12-19, with THREADS=4. A second run gave the same DEF.
+The figures below come from `make block` with THREADS=2 in a clone of commit 5f8609e with a clean tree, on 2026-12-20. A second run of `make block` in the same clone wrote the same DEF.
 
 | Figure | Value |
 |---|---|
-| Die | 147.84 x 143.64 um |
-| Core | 128.64 x 128.52 um, lower left corner at (9.60, 7.56) um |
-| Rows | 17, each of 268 AtvornSite sites, alternately N and FS |
-| Logic cell area | 8241.0 um2, 49.8 % of the core |
-| Logic and TAP cell area | 9228.0 um2, 55.8 % of the core |
-| TAP cells per row | 8, 18.24 um apart, so each gap between two is 17.28 um |
+| Die | 133.44 x 143.64 um |
+| Core | 114.24 x 128.52 um, lower left corner at (9.60, 7.56) um |
+| Rows | 17, each of 238 AtvornSite sites, alternately N and FS |
+| Logic cell area | 7341.1 um2, 50.0 % of the core |
+| Logic and TAP cell area | 8204.7 um2, 55.9 % of the core |
+| TAP cells per row | 7, with gaps of 17.76 um and 18.24 um between neighbours |
 | Power straps | Metal4 every 28.80 um and Metal5 every 30.24 um, 1.60 um wide |
 | Block pins | 29 signal pins on Metal2 and Metal3, VDD and VSS on the Metal5 straps |
 
@@ -62,11 +62,11 @@ The instances of each cell in the same run are given below. Logic, TAP and FILL 
 | Cell | Instances | Area (um2) |
 |---|---|---|
 | INV_X1 | 51 | 925.3 |
-| NAND2_X1 | 62 | 3149.8 |
+| NAND2_X1 | 62 | 2249.9 |
 | NOR2_X1 | 82 | 4165.9 |
-| TAP | 136 | 987.0 |
-| FILL | 2013 | 7304.8 |
-| total | 2344 | 16532.8 |
+| TAP | 119 | 863.7 |
+| FILL | 1785 | 6477.4 |
+| total | 2099 | 14682.1 |
 
 ## 4. Routing
 
@@ -74,34 +74,34 @@ Signal nets are routed on Metal2 to Metal5. The violations that the detailed rou
 
 | Iteration | Violations |
 |---|---|
-| 0th optimization | 29 |
-| 1st optimization | 11 |
-| 2nd optimization | 8 |
+| 0th optimization | 26 |
+| 1st optimization | 8 |
+| 2nd optimization | 5 |
 | 3rd guides tiles | 0 |
 
-The routed signal wires are 4420 um long (Metal2 1592 um, Metal3 2639 um, Metal4 188 um) with 580 vias.
+The routed signal wires are 3801 um long (Metal2 1467 um, Metal3 2271 um, Metal4 61 um) with 526 vias.
 
 ## 5. Checks
 
-The checks below were run on the block in `bash .ci/run` on a clean clone of commit 395c56f on 2026-12-19, pinned to two cores. Signoff's routed check took 28 s of its run.
+The checks below were run on the block of the same run, in the same clone. Signoff's routed check was run alone (`signoff run signoff/atvorn.toml --only routed -j 2`) and took 27 s.
 
 | Check | Result |
 |---|---|
-| atvorn.checks.block (in `make block`) | pass, widest TAP gap 17.280 um |
+| atvorn.checks.block (in `make block`) | pass, widest TAP gap 18.240 um |
 | signoff routed, uses of INV_X1, NAND2_X1, NOR2_X1, TAP and FILL | pass, as now drawn |
 | signoff routed, lvs | pass, 678 devices match |
 | signoff routed, drc with the kit's KLayout deck | pass, no violation |
 | own guard-ring check (`make rings-block`) | pass, 678 transistors in 678 rings |
+| own drain spacing check (`make spacing-block`) | pass, 358 nets, least 1.270 um between the drains of nets _024_ and _152_ |
 
-The own drain spacing check is not run on the block yet. Signoff's routed check does not judge timing, antennas or density, and no timing is run here because there is no Liberty yet. The gate netlist was proved equal to the RTL once with Yosys (equiv_make, equiv_simple and equiv_induct, 12 of 12 outputs) at commit 395c56f, and this proof is not part of `make block` or CI.
+Signoff's routed check does not judge timing, antennas or density, and `make block` runs no timing, although the Liberty files now exist. The gate netlist of the same run was proved equal to the RTL with Yosys (equiv_make, equiv_simple and equiv_induct, 12 of 12 outputs), and this proof is not part of `make block` or CI.
 
 ## 6. Run Time
 
-The block stage of CI is `make block` after the cells are built. Its times are listed below.
+The block stage of CI is `make block` after the cells are built. The time of the second run of section 3, with the cells already built, is given below. The CI stage times on eight and on two cores are kept in Atvorn CI Stage Times.
 
-| Run on a clean clone of commit 395c56f, 2026-12-19 | Block stage (s) |
+| Run | Block stage (s) |
 |---|---|
-| `make block` on 8 cores, THREADS=4 | 8 |
-| `bash .ci/run` with `taskset -c 0,1`, THREADS=4 | 11 |
+| `make block` with THREADS=2 and `taskset -c 0-5`, at 5f8609e on a machine shared with other runs | 25 |
 
 The budget of the block stage is 5 min on two cores.
