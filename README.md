@@ -20,46 +20,58 @@ make library
 make test
 ```
 
+`make library` needs Python 3.11 or newer as `python3` (make variable
+`PYTHON`). Every other Python command in this README is run from the
+repository folder as `.venv/bin/python`, the environment that `make
+library` creates. The system's `python3` has neither the `atvorn` package
+nor the `klayout` module, and a plain shell may have no `python` at all.
+Commands that read the kit expect `PDK_ROOT` to name its installation. The
+Makefile sets it to `/opt/pdk` unless it is set already.
+
 `make library` creates the Python environment in `.venv`, draws every cell
 and writes all views into `build/`, builds the block (`make block`), and
 characterises the logic cells and writes their Liberty files (`make
-characterise liberty`). The block is a small datapath in `block/` that Yosys maps onto
-INV_X1, NAND2_X1 and NOR2_X1 and that a plain OpenROAD flow places, taps,
-fills and routes, with its database, DEF and KLayout-merged GDS in
-`build/block` (doc/block.md). OpenROAD's thread count is the make variable
-`THREADS` (default 4). `make test` also draws the release 0.2 routing cases
-into `build/cases` (`make cases`), runs the pytest suite and `signoff run
-signoff/atvorn.toml`, and then the project's own checks on what signoff
-leaves behind. These are the guard-ring check on every cell, on signoff's
-abutment array and on the block (`make rings rings-abutment rings-block`),
-the drain spacing check on the same three (`make spacing spacing-abutment
-spacing-block`), and the router connectivity check (`make connectivity`).
-The connectivity check compares the router's wire record of each cell with
-its schematic and must give the same verdict as signoff's lvs, on the
-library cells and on the routing cases, whose LVS is run by `signoff run
-signoff/cases.toml --only lvs`. `make views` copies the views in `build/`
-over the committed ones in `lib/`, `lef/`, `verilog/`, `cdl/` and
-`doc/cells.md`,
-and signoff's rebuilt check fails when they differ.
+characterise liberty`). The block is a small datapath in `block/` that Yosys
+maps onto INV_X1, NAND2_X1 and NOR2_X1 and that a plain OpenROAD flow
+places, taps, fills and routes, with its database, DEF and KLayout-merged
+GDS in `build/block` (doc/block.md). OpenROAD's thread count is the make
+variable `THREADS` (default 4). `make test` also draws the release 0.2
+routing cases into `build/cases` (`make cases`), runs the pytest suite and
+`signoff run signoff/atvorn.toml`, and then the project's own checks on what
+signoff leaves behind. These are the guard-ring check on every cell, on
+signoff's abutment array and on the block (`make rings rings-abutment
+rings-block`), the drain spacing check on the same three (`make spacing
+spacing-abutment spacing-block`), and the router connectivity check (`make
+connectivity`). The connectivity check compares the router's wire record of
+each cell with its schematic and must give the same verdict as signoff's
+lvs, on the library cells and on the routing cases, whose LVS is run by
+`signoff run signoff/cases.toml --only lvs`. Every signoff run of `make
+test` uses as many cores as the make variable `SIGNOFF_JOBS` gives (`signoff
+run -j`), by default all the cores that the shell may use. `make views`
+copies the views in `build/` over the committed ones in `lib/`, `lef/`,
+`verilog/`, `cdl/` and `doc/cells.md`, and signoff's rebuilt check fails
+when they differ.
 
-`make characterise` extracts the cells with `signoff extract` and runs
-the characteriser (`python -m atvorn.char.characterise`) at both corners.
-It derives the slew and load index from the unit-load testbench in
-`benches/` and from drive benches on the shared FO4 chain, then
-runs one ngspice deck per arc and grid point and one per leakage state, on
-as many workers as the machine has cores (make variable `CHAR_JOBS`), and
-stores the results in `build/char`. `make liberty` writes the Liberty files
-from those stored results without simulating again, one file per corner
-(`lib/atvorn_tt_3p30V_25C.lib` and `lib/atvorn_ss_2p97V_125C.lib`). Both
-files carry the supply pins VDD and VSS on every cell. When
-the tt file is present, each logic cell's Verilog model carries its delays
-at the FO4 point of the cell's drive in a specify block. `make
-hand-comparison` sets INV_X1's internal energy and pin capacitance at the
-FO4 point beside the supply study's bench and a gate charge run of its
-devices, and also compares the inverter's effective resistance with an RC
-model of its delay and a DC sweep of each device. `make index-report`
-rewrites doc/index.md. doc/characterisation.md describes the method and
-gives the figures.
+`make characterise` extracts the cells with `signoff extract` and runs the
+characteriser (`.venv/bin/python -m atvorn.char.characterise`) at both
+corners. It derives the slew and load index from the unit-load testbench in
+`benches/` and from drive benches on the shared FO4 chain, then runs one
+ngspice deck per arc and grid point and one per leakage state, on as many
+workers as the machine has cores (make variable `CHAR_JOBS`), and stores the
+results in `build/char`, together with a record of its own run (command,
+date, commit and whether the sources were clean). `make liberty` writes the
+Liberty files from those stored results without simulating again, one file
+per corner (`lib/atvorn_tt_3p30V_25C.lib` and
+`lib/atvorn_ss_2p97V_125C.lib`). Both files carry the supply pins VDD and
+VSS on every cell. When the tt file is present, each logic cell's Verilog
+model carries its delays at the FO4 point of the cell's drive in a specify
+block. `make hand-comparison` sets INV_X1's internal energy and pin
+capacitance at the FO4 point beside the supply study's bench and a gate
+charge run of its devices, and also compares the inverter's effective
+resistance with an RC model of its delay and a DC sweep of each device.
+`make index-report` rewrites doc/index.md, which names the characterisation
+run recorded in the store rather than the commit at which the report is
+written. doc/characterisation.md describes the method and gives the figures.
 
 CI also runs `make supply`, which finds the lowest working supply of
 INV_X1, NAND2_X1 and NOR2_X1 at both corners by bisection, checks it with a
@@ -78,7 +90,7 @@ and rewrites spec/sizing.toml, doc/sizing.md, doc/sizing.svg and the
 record doc/sizing.json. It extracts INV_X1, NAND2_X1 and NOR2_X1 into its
 own folder whenever the cells change. It is not part of CI. The run at
 commit e619847 took 3 min 17 s on 8 workers and made 278 ngspice runs.
-`python -m atvorn.study.sizing --report` writes doc/sizing.md and
+`.venv/bin/python -m atvorn.study.sizing --report` writes doc/sizing.md and
 doc/sizing.svg again from the record without simulating. CI runs `make
 sizing-check` as its stage `sizing`, which simulates the chosen L step and
 its neighbours again at both corners, in 64 ngspice runs, and fails
@@ -95,7 +107,21 @@ that failed is listed in `signoff/pending`, which also lists every cell,
 study and fault of the plan that is not built yet. The configuration is
 `signoff/atvorn.toml`, and `signoff/atvorn.limits.toml` is locked.
 
-The spec check runs the project's FO4 testbench (`python -m
+The locked copy is not part of the repository. It is kept in a folder
+`shared/lock` beside the project folder, at
+`../shared/lock/signoff/atvorn.limits.toml` as seen from the project.
+`signoff lock` compares the project's file with that copy and prints `LOCK
+PASS` when they are equal. Where the folder is missing, `signoff lock`
+prints `LOCK N/A` and the lock check of `signoff run` reports N/A, and
+neither compares anything. A copy of the project kept elsewhere names the
+folder that holds `lock/` with `--shared`.
+
+```
+signoff lock
+signoff lock --shared DIR
+```
+
+The spec check runs the project's FO4 testbench (`.venv/bin/python -m
 atvorn.bench.fo4`) on the extracted INV_X1, NAND2_X1 and NOR2_X1 at both
 corners and holds the worst FO4 delay and the leakiest input state to the
 specification's limits. doc/specification.md gives the limits and the
@@ -185,13 +211,34 @@ VDD and VSS in every cell, and related_power_pin and related_ground_pin on
 every signal pin. Delays are measured at 50 percent of the supply and slews
 from 10 to 90 percent.
 
+A design is held to the limits below, which the Liberty files give on every
+output (max_capacitance) and every pin (max_transition). They are the ends
+of the characterisation index, so a net within them is timed inside the
+tables. A net that must meet both corners carries at most 57.4 fF.
+
+| Corner | max_capacitance of every output (fF) | max_transition of every pin (ns) |
+|---|---|---|
+| tt (3.30 V, 25 C) | 58.6 | 1.247 |
+| ss (2.97 V, 125 C) | 57.4 | 1.931 |
+
+The input pins present the capacitances below. Both tables are read from
+the Liberty files as committed at 5f8609e.
+
+| Cell | Pin | tt (fF) | ss (fF) |
+|---|---|---|---|
+| INV_X1 | A | 3.66 | 3.59 |
+| NAND2_X1 | A | 4.19 | 4.08 |
+| NAND2_X1 | B | 3.35 | 3.24 |
+| NOR2_X1 | A | 4.30 | 4.18 |
+| NOR2_X1 | B | 5.09 | 4.97 |
+
 The cells stand on the site AtvornSite (CLASS CORE, SYMMETRY Y), 0.48 um by
 7.56 um. The rails are VDD and VSS on Metal1, 0.44 um wide and centred on
 the top and bottom edges, so a flow lays Metal1 followpins of that width.
 Signal pins are vertical Metal2 shapes on the tracks below, and no Metal2
 or Via1 lies within 0.60 um of the top or bottom edge. The tracks that a
-flow must set are printed as Tcl variables by `python -m atvorn.cli
-template`, which block/flow.tcl sources.
+flow must set are printed as Tcl variables by `.venv/bin/python -m
+atvorn.cli template`, which block/flow.tcl sources.
 
 | Layer | Direction | Offset (um) | Pitch (um) |
 |---|---|---|---|
@@ -214,10 +261,12 @@ with FILL, because a bare gap between two cells breaks the kit's pSD.a,
 pSD.b and TGO.f rules. OpenROAD's `filler_placement FILL` does that.
 
 block/merge_gds.py writes the GDS of a routed block from its DEF, with the
-cells' own GDS put in.
+cells' own GDS put in. The command below is run from the repository
+folder, and its first line names the kit's installation.
 
 ```
-python block/merge_gds.py --def BLOCK.def \
+export PDK_ROOT=/opt/pdk
+.venv/bin/python block/merge_gds.py --def BLOCK.def \
     --lef $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef lef/*.lef \
     --map $PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.map \
     --gds build/gds/*.gds --out BLOCK.gds
@@ -230,10 +279,29 @@ work yet are listed below.
 
 | Step | State |
 |---|---|
-| Yosys `abc -liberty` | fails, because the library holds no buffer. Yosys 0.69 on this machine stops with "ABC failed with status B". It works once BUF_X2 is drawn. Until then, map with `abc -g NAND,NOR` and a techmap file, as block/synth.ys does |
+| Yosys `abc -liberty` | fails with ABC's default script, because the library holds no buffer. Yosys 0.69 on this machine stops with "ABC failed with status B". ABC's `map` alone works (below). block/synth.ys maps with `abc -g NAND,NOR` and a techmap file until BUF_X2 is drawn |
 | Yosys `hilomap` | no tie cells until TIEHI and TIELO are drawn. A constant must not reach a cell input |
 | `dfflibmap` | no flip-flop until DFFR_X1 is drawn, so the library serves combinational logic only |
 | OpenROAD `repair_design` | no buffer and no inverter stronger than INV_X1 until BUF_X2 and INV_X4 are drawn |
+
+The techmap path costs area. On the block's RTL, block/synth.ys maps 195
+cells of 7341.1 um2 in all, while ABC's `map` on the tt Liberty maps 184
+cells of 6662.5 um2, so the techmap netlist is 10.2 % larger. Both figures
+come from Yosys 0.69 at commit 5f8609e, with the commands below after
+`make block`. The netlist of the Liberty mapping was proved equal to the
+RTL with Yosys's equiv_make, equiv_simple and equiv_induct (12 of 12
+outputs).
+
+```
+yosys -p 'read_verilog -lib verilog/INV_X1.v verilog/NAND2_X1.v verilog/NOR2_X1.v
+    read_verilog build/block/gates.v
+    stat -liberty lib/atvorn_tt_3p30V_25C.lib' | grep "Chip area"
+yosys -p 'read_verilog block/atvorn_block.v
+    synth -top atvorn_block -flatten
+    abc -liberty lib/atvorn_tt_3p30V_25C.lib -script "+strash;map"
+    opt_clean -purge
+    stat -liberty lib/atvorn_tt_3p30V_25C.lib' | grep "Chip area"
+```
 
 The make variables below share a machine between several runs.
 
@@ -243,6 +311,7 @@ The make variables below share a machine between several runs.
 | THREADS | 4 | OpenROAD threads of `make block` |
 | JOBS | 4 | workers of the supply study and of `make row-height` |
 | SIZING_JOBS | the number of cores | workers of `make sizing` and `make sizing-check` |
+| SIGNOFF_JOBS | the number of cores | cores of every `signoff run` in `make test`, `make signoff` and `make connectivity` |
 
 The run times below were measured on clean clones of commit 2f53fe5 with an
 empty HOME on 2026-12-20, once with all 8 cores of the machine and once
