@@ -150,11 +150,6 @@ def test_stamps_pass_a_hex_word_that_names_no_commit():
 
 
 # ---- rebuilt files ---------------------------------------------------------
-# The writers of these views are not yet changed to say that their files
-# are rebuilt from the sources of their own commit.
-OLD_HEADERS = {"lef/*.lef", "verilog/*.v", "lib/*.lib", "cdl/atvorn.cdl"}
-
-
 def rebuilt(config):
     """Committed file -> its [[rebuilt]] pattern, for every entry."""
     entries = tomllib.loads(config.read_text()).get("rebuilt")
@@ -178,7 +173,8 @@ REBUILT_FILES = rebuilt(CONFIG)
 
 def test_rebuilt_list_covers_every_view():
     patterns = set(REBUILT_FILES.values())
-    assert {"doc/cells.md", *OLD_HEADERS} <= patterns
+    assert {"doc/cells.md", "lef/*.lef", "verilog/*.v", "lib/*.lib",
+            "cdl/atvorn.cdl"} <= patterns
 
 
 @pytest.mark.parametrize("body, says", [
@@ -201,16 +197,7 @@ def test_rebuilt_file_holds_no_date_or_commit(path):
         assert runs.stamps(handle.read()) == []
 
 
-def header_case(path):
-    if REBUILT_FILES[path] in OLD_HEADERS:
-        return pytest.param(path, marks=pytest.mark.xfail(
-            strict=True, reason="writer outside this change does not yet "
-            "say that the file is rebuilt from its own commit"))
-    return path
-
-
-@pytest.mark.parametrize("path", [header_case(path)
-                                  for path in sorted(REBUILT_FILES)],
+@pytest.mark.parametrize("path", sorted(REBUILT_FILES),
                          ids=lambda p: str(p).replace(f"{ROOT}/", ""))
 def test_rebuilt_header_says_so(path):
     with open(path) as handle:
