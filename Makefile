@@ -104,9 +104,14 @@ build/lib/atvorn_tt_3p30V_25C.lib: $(CHAR)/.done $(LIBERTY_SOURCES) build/.cells
 build/lib/atvorn_ss_2p97V_125C.lib: $(CHAR)/.done $(LIBERTY_SOURCES) build/.cells
 	$(PY) -m atvorn.char.liberty --corner ss --store $(CHAR) --lef build/lef --out $@
 
+# Both comparisons run and print before either one fails the target.
 hand-comparison: $(CHAR)/.done
-	$(PY) -m atvorn.char.hand --store $(CHAR) --netlists $(CHAR)/extracted
-	$(PY) -m atvorn.study.reff_hand --store $(CHAR) --netlists $(CHAR)/extracted
+	status=0; \
+	$(PY) -m atvorn.char.hand --store $(CHAR) --netlists $(CHAR)/extracted \
+	    --jobs $(CHAR_JOBS) || status=1; \
+	$(PY) -m atvorn.study.reff_hand --store $(CHAR) --netlists $(CHAR)/extracted \
+	    || status=1; \
+	exit $$status
 
 index-report: $(CHAR)/.done
 	$(PY) -m atvorn.char.index --store $(CHAR) --out doc/index.md

@@ -3,9 +3,11 @@
 # ----------------------------------------------------------------------------
 import json
 import math
+from pathlib import Path
 
 import pytest
 
+from atvorn import pending
 from atvorn.char import hand
 from atvorn.char.data import (Arc, CellData, Corner, DataError, Index,
                               Leakage, save_cell, save_index)
@@ -22,6 +24,8 @@ REFF   = {"nmos": 14676.2, "pmos": 16080.9}
 WIDTH  = {"nmos": 0.3, "pmos": 0.63}
 CHOICE = {"wn": 0.3, "wp": 0.63, "l_nmos": 0.45, "l_pmos": 0.4}
 VDD    = 3.3
+
+CASES  = Path(__file__).parent / "cases" / "hand"
 
 SLEWS  = [134.4e-12, 279.1e-12]
 LOADS  = [5.142e-15, 20.57e-15]
@@ -473,10 +477,10 @@ def sweeps_of(scale=1.0):
     return {kind: 0.99 * scale * REFF[kind] for kind in reff_hand.DEVICES}
 
 
-def compared(inputs, tmp_path, pool):
+def compared(inputs, tmp_path, pool, listed="empty.pending"):
     store_path, netlists, sizing_table = inputs
     return reff_hand.run(store_path, netlists, tmp_path / "runs", pool,
-                         sizing_table)
+                         sizing_table, CASES / listed)
 
 
 def row_of(lines, quantity, edge):
@@ -491,7 +495,9 @@ def row_of(lines, quantity, edge):
 def test_run_passes(inputs, tmp_path):
     pool = StandIn(REFF, sweeps_of())
     lines, passed = compared(inputs, tmp_path, pool)
-    assert passed and lines[-1] == "misses: 0"
+    assert passed and "misses: 0" in lines
+    assert lines[-1].startswith("pending hand:reff: 4 agreed, 0 listed "
+                                "misses, 0 unlisted misses, 0 stale rows")
     assert pool.count == 4
     rows = [line for line in lines if line.endswith("PASS")]
     assert len(rows) == 4
@@ -568,6 +574,57 @@ def test_run_sweeps_apart_miss(inputs, tmp_path):
     lines, passed = compared(inputs, tmp_path,
                              StandIn(REFF, sweeps_of(1.3)))
     assert not passed and "misses: 2" in lines
+
+
+def test_run_unlisted_miss_is_named(inputs, tmp_path):
+    doubled = {"nmos": REFF["nmos"], "pmos": 2 * REFF["pmos"]}
+    lines, passed = compared(inputs, tmp_path,
+                             StandIn(doubled, sweeps_of()))
+    assert not passed
+    assert [line.split()[1] for line in lines
+            if line.startswith("  UNLISTED")] == \
+        ["hand:reff:rc:rise:", "hand:reff:dc:pmos:"]
+
+
+def test_run_listed_miss_passes(inputs, tmp_path):
+    """The pmos R_eff at 1.6 times misses the RC model and is listed, the
+    DC sweep is scaled along so that it agrees."""
+    reffs = {"nmos": REFF["nmos"], "pmos": 1.6 * REFF["pmos"]}
+    sweeps = dict(sweeps_of(), pmos=0.99 * reffs["pmos"])
+    lines, passed = compared(inputs, tmp_path, StandIn(reffs, sweeps),
+                             "listed.pending")
+    assert passed and "misses: 1" in lines
+    assert any(line.startswith("  listed   hand:reff:rc:rise: pmos")
+               for line in lines)
+
+
+def test_run_stale_row_fails(inputs, tmp_path):
+    lines, passed = compared(inputs, tmp_path, StandIn(REFF, sweeps_of()),
+                             "listed.pending")
+    assert not passed
+    assert "  STALE    hand:reff:rc:rise: listed, but the comparison now " \
+        "agrees, remove the row" in lines
+
+
+@pytest.mark.parametrize("listed, says", [
+    ("bad_key.pending", "not words joined by colons"),
+    ("missing.pending", "cannot be read")])
+def test_run_garbled_or_missing_pending_file(inputs, tmp_path, listed,
+                                             says):
+    with pytest.raises(pending.PendingError, match=says):
+        compared(inputs, tmp_path, StandIn(REFF, sweeps_of()), listed)
+
+
+def test_main_garbled_pending_file(inputs, tmp_path, monkeypatch, capsys):
+    store_path, netlists, sizing_table = inputs
+    monkeypatch.setattr(reff_hand, "Pool",
+                        lambda root, jobs: StandIn(REFF, sweeps_of()))
+    monkeypatch.setattr(sizing, "TABLE", sizing_table)
+    assert reff_hand.main(["--store", str(store_path), "--netlists",
+                           str(netlists), "--out", str(tmp_path / "runs"),
+                           "--pending",
+                           str(CASES / "repeated.pending")]) == 1
+    assert "listed twice" in capsys.readouterr().err
 
 
 def test_run_ngspice_failure(inputs, tmp_path):

@@ -1,7 +1,8 @@
 # ----------------------------------------------------------------------------
 # hand.py : INV_X1 energy and pin capacitance against hand values
 # ----------------------------------------------------------------------------
-"""python -m atvorn.char.hand --store DIR --netlists DIR [--out DIR]"""
+"""python -m atvorn.char.hand --store DIR --netlists DIR [--out DIR]
+[--jobs N]"""
 
 import argparse
 import math
@@ -9,33 +10,37 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-from atvorn import ROOT, runs
+from atvorn import ROOT, pending, runs
 from atvorn.char import decks
 from atvorn.char.data import STORE, DataError, load_cell, load_index
 from atvorn.char.decks import SETTLED, SLEW_HIGH, SLEW_LOW
+from atvorn.pending import PENDING, PendingError
 from atvorn.spice import SimulationError, extracted, fo4, kit
 from atvorn.spice.pool import Pool, Task
-from atvorn.spice.wave import crossing, integral
-from atvorn.study import supply
-from atvorn.study.supply import StudyError
+from atvorn.spice.wave import integral
 
-CELL      = supply.HAND_CELL
-CORNER    = supply.HAND_CORNER
-SUPPLY    = supply.HAND_SUPPLY
+CELL      = "INV_X1"
+CORNER    = "tt"
+SUPPLY    = 3.3
 PIN       = "A"
-OUTPUT    = supply.OUTPUT
+OUTPUT    = "Y"
 FANOUT    = fo4.FANOUT
 DRIVE     = "1"                # FO4 point of this drive is the grid point
 FACTOR    = 1.5
-MATCH     = 0.01               # bench slew and load against the grid point
 MILLER    = 2
 EDGES     = ("rise", "fall")
 RAILS     = {"VDD": "vdd", "VSS": "0"}
+LEVELS    = {"VDD": "{vdd}", "VSS": "0"}
 BULKS     = {"nmos": "0", "pmos": "vdd"}
+BULK_RAIL = {"nmos": "VSS", "pmos": "VDD"}
 SCHEMATIC = ROOT / "cells" / CELL / f"{CELL}.sp"
-SOURCES   = ["atvorn/char/hand.py", "atvorn/study/supply.py", "atvorn/spice",
-             f"cells/{CELL}"]
+SOURCES   = ["atvorn/char/hand.py", "atvorn/char/decks.py",
+             "atvorn/pending.py", "atvorn/spice", f"cells/{CELL}"]
 GATE_TAIL = 2e-9               # gate charge run, after the ramp
+BALANCE   = 1e-3               # of the largest charge of a split run
+TABLE     = "energy.dat"
+KEYS      = "hand:char"
+JOBS      = 2
 RUNS      = ROOT / "build" / "char" / "hand"
 SWAP      = "a swap of rise and fall cannot show here"
 SCALE     = 1e15               # J to fJ, F to fF, C to fC
@@ -144,45 +149,18 @@ def grid_point(index, drive=DRIVE):
     return tuple(found)
 
 
-def same_point(bench, grid, where, match=MATCH):
-    """The bench value must lie within match of the grid value."""
-    bench = finite(bench, f"{where} of the bench")
-    grid = finite(grid, f"{where} of the grid point")
-    if bench <= 0 or grid <= 0:
-        raise HandError(f"{where}: bench {bench:g} and grid {grid:g} must "
-                        f"be positive")
-    if abs(bench / grid - 1) > match:
-        raise HandError(f"{where}: bench {bench:g} is not within "
-                        f"{match:.0%} of the grid point {grid:g}")
-    return bench
+def inside(index, i, j):
+    """The comparison point must not lie on the first or last slew or
+    load of the index."""
+    for name, axis, position in (("slew", index.slew, i),
+                                 ("load", index.load, j)):
+        if not 0 < position < len(axis) - 1:
+            raise HandError(f"{CORNER}/index.json: the FO4 point is {name}"
+                            f"[{position}] of {len(axis)}, on the edge of "
+                            f"the index")
 
 
 # ---- hand values -----------------------------------------------------------
-def study_internal(energy, load, vdd, edge):
-    """The study's energy of an edge less C V^2 of its load on a rising
-    output, the characteriser's rule for internal energy."""
-    energy = finite(energy, f"study energy {edge}")
-    load = finite(load, f"load {edge}")
-    vdd = finite(vdd, "supply")
-    if edge not in EDGES:
-        raise HandError(f"edge {edge!r} is not rise or fall")
-    return energy - load * vdd ** 2 if edge == "rise" else energy
-
-
-def input_slew(trace, vdd, rising):
-    """10 to 90 % time of the cell's input (node a) in a study run."""
-    if "time" not in trace or "v(a)" not in trace:
-        raise HandError("study run result has no time or v(a)")
-    first, second = (SLEW_LOW, SLEW_HIGH) if rising else \
-        (SLEW_HIGH, SLEW_LOW)
-    start = crossing(trace["time"], trace["v(a)"], first * vdd, rising)
-    stop = crossing(trace["time"], trace["v(a)"], second * vdd, rising)
-    if start is None or stop is None or stop <= start:
-        raise HandError("study run: input a does not cross 10 and 90 % of "
-                        "the supply")
-    return stop - start
-
-
 def gated(netlist, pin):
     """Devices gated by the pin, as (kind, drain, source, values)."""
     found = [(kind, drain, source, values)
@@ -301,7 +279,7 @@ def pin_hand(charges, capacitors, vdd=SUPPLY):
 # ---- stored results --------------------------------------------------------
 def characterised(store, cell=CELL, corner=CORNER):
     """Stored index and cell data of the comparison, checked against the
-    supply and temperature the study runs at."""
+    supply and temperature it runs at."""
     stored_corner, index = load_index(corner, store)
     data = load_cell(corner, cell, store)
     temp = kit.corner(corner).temp
@@ -310,7 +288,7 @@ def characterised(store, cell=CELL, corner=CORNER):
                 or not math.isclose(record.temp, temp):
             raise HandError(f"{name}: stored corner {record.name} at "
                             f"{record.vdd:g} V and {record.temp:g} C, the "
-                            f"study runs {corner} at {SUPPLY:g} V and "
+                            f"comparison runs {corner} at {SUPPLY:g} V and "
                             f"{temp:g} C")
     if data.index.slew != index.slew or data.index.load != index.load:
         raise HandError(f"{cell}: stored on another index than "
@@ -332,122 +310,323 @@ def characterised(store, cell=CELL, corner=CORNER):
     return index, data, arcs
 
 
-# ---- study runs ------------------------------------------------------------
-class Recorder:
-    """Runs of the pool, each result's tables kept by its deck."""
-
-    def __init__(self, pool):
-        self.pool = pool
-        self.traces = {}
-
-    @property
-    def count(self):
-        return self.pool.count
-
-    def run(self, task):
-        result = self.pool.run(task)
-        self.traces[task.deck] = result.tables
-        return result
+# ---- split energy bench ----------------------------------------------------
+@dataclass(frozen=True)
+class Source:
+    name: str                    # ngspice source, lower case
+    group: str                   # VDD, VSS, PIN, input or load
+    part: str                    # element and terminal it measures
+    sign: int                    # charge is sign x the integral of i(name)
 
 
-def study_edges(study, runner):
-    """The study's edges of the cell at the corner and supply, and the
-    input slew of the run each edge was taken from."""
-    point = study.point(CELL, CORNER, SUPPLY)
-    if not point.working:
-        raise HandError(f"study: {CELL} not working at {SUPPLY:g} V, "
-                        f"{point.reason}")
-    edges = {edge.edge: edge for edge in point.edges if edge.pin == PIN}
-    stages = [stage for stage in study.stages[CELL] if stage.pin == PIN]
-    if len(stages) != 1:
-        raise HandError(f"study: {len(stages)} stages of {CELL} switch "
-                        f"{PIN}, expected one")
-    stage, = stages
-    slews = {}
-    for edge in EDGES:
-        if edge not in edges or edges[edge].energy is None:
-            raise HandError(f"study: no energy of the output {edge}")
-        # the edge's last run swept the DC states too when it was the
-        # first run of the rising edge, so either deck may be the one
-        decks = [study.deck(CORNER, round(SUPPLY, 4), stage, edge,
-                            edges[edge].window, dc) for dc in (True, False)]
-        found = [deck for deck in decks if deck in runner.traces]
-        if len(found) != 1:
-            raise HandError(f"study: {len(found)} run results of the "
-                            f"output {edge} at its window, expected one")
-        slews[edge] = input_slew(runner.traces[found[0]]["bench.dat"],
-                                 SUPPLY, rising=edge == "fall")
-    return edges, slews
+def split(netlist, pin=PIN, output=OUTPUT):
+    """The cell's elements, each terminal on a rail on a source of its own
+    and each terminal on the pin behind a probe of its own, as element
+    lines and sources. A supply source's charge is the charge it delivers
+    into the cell, a probe's the charge from the pin into its element."""
+    lines, sources = [], []
+
+    def tie(node, name, part):
+        if node in LEVELS:
+            lines.append(f"v{name} n{name} 0 {LEVELS[node]}")
+            sources.append(Source(f"v{name}", node, part, -1))
+            return f"n{name}"
+        if node == pin:
+            lines.append(f"v{name} a n{name} 0")
+            sources.append(Source(f"v{name}", pin, part, 1))
+            return f"n{name}"
+        if node == output:
+            return "y"
+        raise HandError(f"{netlist.path}: node {node} is not a rail, {pin} "
+                        f"or {output}, expected an inverter")
+
+    for number, (kind, drain, gate, source, values) in enumerate(
+            netlist.devices):
+        size = (f"{kind} {values.get('w', 0) * 1e6:g} x "
+                f"{values.get('l', 0) * 1e6:g} um")
+        nodes = [tie(drain, f"d{number}", f"{size} drain"),
+                 tie(gate, f"g{number}", f"{size} gate"),
+                 tie(source, f"s{number}", f"{size} source"),
+                 # The netlist reader keeps no bulk. Every device sits in
+                 # its own ring tied to the rail of its kind, so that rail
+                 # is taken as the bulk.
+                 tie(BULK_RAIL[kind], f"b{number}", f"{size} bulk")]
+        parameters = " ".join(f"{key}={value:g}"
+                              for key, value in values.items())
+        lines.append(f"xm{number} {' '.join(nodes)} sg13_hv_{kind} "
+                     f"{parameters}")
+    for number, (first, second, farads) in enumerate(netlist.capacitors):
+        if first == second:
+            continue
+        ends = [tie(first, f"c{number}a", f"capacitor to {second}"),
+                tie(second, f"c{number}b", f"capacitor to {first}")]
+        lines.append(f"cw{number} {' '.join(ends)} {farads:.6e}")
+    if not any(source.group == pin for source in sources):
+        raise HandError(f"{netlist.path}: no element on {pin}")
+    return lines, sources
+
+
+def energy_deck(netlist, edge, slew, load, corner, fanout=None):
+    """The cell from an ideal ramp on its pin, with every rail terminal,
+    the input source and the load measured apart. The load is the
+    capacitor, or with a fanout that many copies of the cell, each loaded
+    by as many more, all on a supply of their own."""
+    lines, sources = split(netlist)
+    rising_in = edge == "fall"
+    stop = decks.stop_time(slew)
+    title = (f"* {netlist.name} split energy bench, {corner.name}, output "
+             f"{edge}, slew {slew:.4e} s, ")
+    title += f"{fanout} {netlist.name} inputs" if fanout \
+        else f"load {load:.4e} F"
+    load_lines = ["vload y yl 0"]
+    if fanout:
+        load_lines.append("vfan fan 0 {vdd}")
+        for copy in range(1, fanout + 1):
+            load_lines.append(extracted.instance(
+                f"load{copy}", netlist, {PIN: "yl", OUTPUT: f"l{copy}",
+                                         "VDD": "fan", "VSS": "0"}))
+            for tail in range(1, fanout + 1):
+                load_lines.append(extracted.instance(
+                    f"tail{copy}_{tail}", netlist,
+                    {PIN: f"l{copy}", OUTPUT: f"t{copy}_{tail}",
+                     "VDD": "fan", "VSS": "0"}))
+    else:
+        load_lines.append(f"cload yl 0 {load:.6e}")
+    sources += [Source("vin", "input", "source", -1),
+                Source("vload", "load", "taken from Y", 1)]
+    probes = " ".join(f"i({source.name})" for source in sources)
+    text = "\n".join([
+        title,
+        *kit.header(corner),
+        *([f".include {Path(netlist.path).resolve()}"] if fanout else []),
+        "",
+        decks.ramp("vin", "a", rising_in, slew),
+        *lines,
+        *load_lines,
+        "",
+        ".control",
+        "set num_threads = 1",
+        f"tran {decks.STEP:g} {stop:.6e} 0 {decks.MAX_STEP:g}",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        f"wrdata {TABLE} v(y) {probes}",
+        "quit",
+        ".endc",
+        ".end",
+        ""])
+    return text, sources
+
+
+def booked(trace, sources, vdd, end, edge):
+    """Charge of each source over the run and its current at the start,
+    the operating point of the state before the edge, both with the
+    source's sign."""
+    names = ["time", "v(y)"] + [f"i({source.name})" for source in sources]
+    missing = [name for name in names if name not in trace]
+    if missing:
+        raise HandError(f"split run: no {', '.join(missing)}")
+    time, output = trace["time"], trace["v(y)"]
+    if len(time) < 3 or not math.isclose(time[-1], end, rel_tol=1e-3):
+        raise HandError(f"split run ends at {time[-1] if time else None} s, "
+                        f"not {end:.4e} s")
+    first, last = (0.0, vdd) if edge == "rise" else (vdd, 0.0)
+    if abs(output[0] - first) > SETTLED * vdd \
+            or abs(output[-1] - last) > SETTLED * vdd:
+        raise HandError(f"split run: y does not {edge} from {first:g} V to "
+                        f"{last:g} V and settle")
+    charges, standing = {}, {}
+    for source in sources:
+        current = trace[f"i({source.name})"]
+        charges[source.name] = source.sign * integral(time, current, end)
+        standing[source.name] = source.sign * current[0]
+    for value in [*charges.values(), *standing.values()]:
+        finite(value, "split run")
+
+    # ---- charge balance
+    # Every charge the supplies and the input source deliver must leave
+    # through the load, so a lost or doubled column shows here.
+    delivered = sum(charges[source.name] for source in sources
+                    if source.group in ("VDD", "VSS", "input"))
+    largest = max(abs(value) for value in charges.values())
+    if abs(delivered - charges["vload"]) > BALANCE * largest:
+        raise HandError(f"split run: the sources deliver "
+                        f"{delivered * SCALE:.4f} fC and the load takes "
+                        f"{charges['vload'] * SCALE:.4f} fC")
+    return charges, standing
+
+
+def group_sum(values, sources, group):
+    return sum(values[source.name] for source in sources
+               if source.group == group)
+
+
+def split_internal(charges, before, after, sources, vdd, middle, end, edge):
+    """Energy of the VDD sources less the standing power of the state
+    before up to the input's middle and of the state after from there,
+    less VDD times the charge into the load on a rising output."""
+    energy = vdd * group_sum(charges, sources, "VDD")
+    energy -= vdd * (group_sum(before, sources, "VDD") * middle
+                     + group_sum(after, sources, "VDD") * (end - middle))
+    if edge == "rise":
+        energy -= vdd * charges["vload"]
+    return energy
+
+
+def characteriser_charges(arc, data, i, j, load, vdd, window):
+    """The characteriser's charge of VDD over the run, rebuilt from its
+    stored internal energy, and its stored input charge."""
+    power = {tuple(sorted(item.state.items())): item.power
+             for item in data.leakage}
+    states = [dict(arc.side, **{arc.pin: int(arc.input == edge)})
+              for edge in ("fall", "rise")]
+    try:
+        standing = sum(power[tuple(sorted(state.items()))]
+                       for state in states) / 2
+    except KeyError as error:
+        raise HandError(f"{CELL}: no leakage of state {error}") from None
+    energy = finite(arc.energy[i][j], f"energy {arc.output_edge}")
+    drawn = energy + standing * window
+    if arc.output_edge == "rise":
+        drawn += load * vdd ** 2
+    return drawn / vdd, finite(arc.charge[i][j], f"charge {arc.input}")
 
 
 # ---- whole comparison ------------------------------------------------------
-def run(store, netlists, out, runner=None, schematic=SCHEMATIC):
+def gate_rows(name, rows):
+    return [pending.Row(f"{KEYS}:{name}:{row.edge}", row.passed, row.reason)
+            for row in rows]
+
+
+def charge_table(split_runs, variants):
+    """Charge of each source per run, fC, grouped by the node it ties."""
+    sources = split_runs[variants[0], EDGES[0]][0]
+    keys = [(variant, edge) for variant in variants for edge in EDGES]
+    heads = [f"{variant} {edge}" for variant, edge in keys]
+    lines = [f"{'charge (fC)':<34}" + "".join(f"{head:>17}"
+                                              for head in heads)]
+    for group in ("VDD", "VSS", PIN, "input", "load"):
+        members = [source for source in sources if source.group == group]
+        rows = [(f"{group} {source.part}",
+                 [split_runs[key][2][source.name] for key in keys])
+                for source in members]
+        if group in ("VDD", "VSS", PIN):
+            rows.append((f"{group} total",
+                         [group_sum(split_runs[key][2], sources, group)
+                          for key in keys]))
+        lines += [f"{label:<34}" + "".join(f"{value * SCALE:17.4f}"
+                                           for value in values)
+                  for label, values in rows]
+    return lines
+
+
+def run(store, netlists, out, runner=None, schematic=SCHEMATIC,
+        pending_path=PENDING, jobs=JOBS):
     index, data, arcs = characterised(store)
     netlist = extracted.netlist(Path(netlists) / f"{CELL}.spice", CELL)
     drawn = extracted.netlist(schematic, CELL)
     same_devices(drawn, netlist, PIN)
     capacitors = coupled(netlist, PIN)
     i, j = grid_point(index)
+    inside(index, i, j)
     slew, load = index.slew[i], index.load[j]
+    corner = kit.corner(CORNER)
+    if not math.isclose(corner.vdd, SUPPLY):
+        raise HandError(f"corner {CORNER} runs at {corner.vdd:g} V, the "
+                        f"comparison at {SUPPLY:g} V")
+    for edge in EDGES:
+        if (arcs[edge].input == "rise") is not (edge == "fall"):
+            raise HandError(f"{CELL}: the output {edge} follows an input "
+                            f"{arcs[edge].input}, expected an inverter")
 
+    # ---- runs
+    variants = ("capacitor", "FO4 inputs")
+    tasks, places = [], []
+    for variant in variants:
+        for edge in EDGES:
+            text, sources = energy_deck(
+                netlist, edge, slew, load, corner,
+                FANOUT if variant != "capacitor" else None)
+            suffix = "_fo4" if variant != "capacitor" else ""
+            tasks.append(Task(f"{CELL}_energy_{edge}{suffix}", text,
+                              tables=[TABLE]))
+            places.append((variant, edge, sources))
+    tasks.append(Task(f"{CELL}_gate_{PIN}", gate_deck(drawn, PIN, slew),
+                      tables=["gate.dat"]))
     if runner is None:
-        runner = Recorder(Pool(Path(out) / "runs", 1))
-    study = supply.Study(runner, netlists, (CELL,),
-                         ramp=slew / (SLEW_HIGH - SLEW_LOW))
-    edges, slews = study_edges(study, runner)
-    gate = Task(f"{CELL}_gate_{PIN}", gate_deck(drawn, PIN, slew),
-                tables=["gate.dat"])
-    charges = gate_charges(runner.run(gate).tables["gate.dat"], drawn, PIN)
+        runner = Pool(Path(out) / "runs", jobs)
+    results = runner.map(tasks)
+    charges = gate_charges(results[-1].tables["gate.dat"], drawn, PIN)
     pin_capacitance = pin_hand(charges, capacitors)
 
-    # ---- energy at the grid point
-    header = [f"hand comparison {CELL} {CORNER} {SUPPLY:.2f} V, tolerance "
-              f"a factor of {FACTOR:g}",
-              runs.describe("make hand-comparison", SOURCES),
-              f"Both figures are taken at the FO4 point of drive {DRIVE}. "
-              f"The study's bench drives input a straight from a ramp of "
-              f"its slew and loads the output with {FANOUT} {CELL} inputs "
-              f"and nothing else.",
-              f"{'edge':<12} {'bench slew':>10} {'index slew':>18} "
-              f"{'bench load':>27} {'index load':>17}"]
-    values, hands, loads = {}, {}, {}
-    for edge in EDGES:
-        # The loads' inputs move with the cell's output, so an output rise
-        # is loaded by the rise capacitance of A.
-        single = finite(data.capacitance[PIN][edge],
-                        f"capacitance {PIN} {edge}")
-        loads[edge] = FANOUT * single
-        same_point(slews[edge], slew, f"input slew {edge}")
-        same_point(loads[edge], load, f"load {edge}")
-        values[edge] = arcs[edge].energy[i][j]
-        hands[edge] = study_internal(edges[edge].energy, loads[edge],
-                                     SUPPLY, edge)
-        header.append(
-            f"{'output ' + edge:<12} {slews[edge] * 1e12:7.1f} ps "
-            f"{f'slew[{i}]':>9} {slew * 1e12:5.1f} ps "
-            f"{f'{FANOUT} x {single * SCALE:.3f} fF':>16} = "
-            f"{loads[edge] * SCALE:5.2f} fF {f'load[{j}]':>8} "
-            f"{load * SCALE:5.2f} fF")
-
+    # ---- charges and energies
+    end = decks.stop_time(slew)
+    middle = decks.START + slew / (SLEW_HIGH - SLEW_LOW) / 2
+    split_runs = {}
+    for (variant, edge, sources), result in zip(places, results):
+        if TABLE not in result.tables:
+            raise HandError(f"split run {variant} {edge}: no {TABLE}")
+        found, standing = booked(result.tables[TABLE], sources, SUPPLY, end,
+                                 edge)
+        split_runs[variant, edge] = (sources, standing, found)
+    hands = {variant: {} for variant in variants}
+    for variant in variants:
+        for edge, other in zip(EDGES, EDGES[::-1]):
+            sources, before, found = split_runs[variant, edge]
+            after = split_runs[variant, other][1]
+            hands[variant][edge] = split_internal(found, before, after,
+                                                  sources, SUPPLY, middle,
+                                                  end, edge)
+    values = {edge: arcs[edge].energy[i][j] for edge in EDGES}
     energy_rows, energy_note = compare_edges("internal energy", values,
-                                             hands, "fJ")
-
-    # ---- pin capacitance
+                                             hands["capacitor"], "fJ")
+    context, _ = compare_edges("internal energy, FO4 inputs", values,
+                               hands["FO4 inputs"], "fJ")
     capacitance_rows, capacitance_note = compare_edges(
         f"capacitance of {PIN}", data.capacitance[PIN],
         {edge: pin_capacitance for edge in EDGES}, "fF")
 
-    # ---- how the hand values were made
+    # ---- report
+    header = [f"hand comparison {CELL} {CORNER} {SUPPLY:.2f} V, tolerance "
+              f"a factor of {FACTOR:g}",
+              runs.describe("make hand-comparison", SOURCES),
+              f"Both figures are taken at the FO4 point of drive {DRIVE}, "
+              f"slew[{i}] {slew * 1e12:.1f} ps and load[{j}] "
+              f"{load * SCALE:.2f} fF, inside the index."]
+    own = {edge: characteriser_charges(arcs[edge], data, i, j, load,
+                                       SUPPLY, end) for edge in EDGES}
     details = [
-        f"internal energy hand: the study's energy drawn from the cell's "
-        f"own supply over the whole run "
-        f"({edges['rise'].window * 1e9:g} ns) less leakage (rise "
-        f"{edges['rise'].energy * SCALE:.2f} fJ, fall "
-        f"{edges['fall'].energy * SCALE:.2f} fJ), less "
-        f"{loads['rise'] * SCALE:.2f} fF x ({SUPPLY:g} V)^2 = "
-        f"{loads['rise'] * SUPPLY ** 2 * SCALE:.2f} fJ on the rise only. "
-        f"The cell's own output wiring and drains are inside both "
-        f"netlists.",
+        f"The characterised internal energy holds the charge of the "
+        f"cell's VDD pin over the run ({end * 1e9:.4g} ns), every element "
+        f"that ends on VDD together, times VDD, less the mean leakage of "
+        f"the two states over the run, less the load's C V^2 on a rising "
+        f"output. The input source's charge goes into the pin capacitance "
+        f"and the VSS charge into no figure. Rebuilt from the stored "
+        f"figures, its VDD charge is "
+        + ", ".join(f"{own[edge][0] * SCALE:.4f} fC on the output {edge}"
+                    for edge in EDGES)
+        + " and its input charge "
+        + ", ".join(f"{own[edge][1] * SCALE:.4f} fC on the output {edge}"
+                    for edge in EDGES) + ".",
+        f"The hand value comes from a second run of the extracted {CELL}, "
+        f"flattened, from the same ideal ramp into a capacitor of the "
+        f"grid load, with every terminal on a rail on a source of its own "
+        f"and every terminal on {PIN} behind a probe. It holds the charges "
+        f"of the VDD sources below times VDD, less the standing power of "
+        f"each state from its own operating point, less VDD times the "
+        f"charge measured into the load on a rising output. The charge of "
+        f"{PIN} through the pmos gate and the capacitor to VDD is booked "
+        f"to VDD in both figures.",
+        f"The FO4 inputs columns load the output with {FANOUT} {CELL} "
+        f"inputs, each driving {FANOUT} more, on a supply of their own in "
+        f"place of the capacitor. Their rows are printed for the cause of "
+        f"the difference and are not gated.",
+        *charge_table(split_runs, variants)]
+    details += [f"{row.quantity} ({row.unit}) {row.edge}: "
+                f"{row.value * SCALE:.3f} against {row.hand * SCALE:.3f}, "
+                f"{row.ratio:.3f}, not gated" if row.ratio is not None else
+                f"{row.quantity} ({row.unit}) {row.edge}: {row.reason}, "
+                f"not gated" for row in context]
+    details += [
         f"capacitance hand: the gate charge from the kit's model over 0 "
         f"to {SUPPLY:g} V with the drains joined at {OUTPUT} ("
         + ", ".join(f"{kind} {width * 1e6:g} x {length * 1e6:g} um "
@@ -459,10 +638,14 @@ def run(store, netlists, out, runner=None, schematic=SCHEMATIC):
                     + (f" x {factor}" if factor != 1 else "")
                     for other, farads, factor in capacitors)
         + f", for a total of {pin_capacitance * SCALE:.3f} fF.",
-        f"{runner.count} ngspice runs, {runner.count - 1} of the study's "
+        f"{runner.count} ngspice runs, {len(tasks) - 1} of the split "
         f"bench and 1 of the gate charge"]
-    return report(header, energy_rows + capacitance_rows,
-                  [energy_note, capacitance_note], details)
+    lines = report(header, energy_rows + capacitance_rows,
+                   [energy_note, capacitance_note], details)
+    verdict = pending.judge(KEYS, gate_rows("energy", energy_rows)
+                            + gate_rows("capacitance", capacitance_rows),
+                            pending_path)
+    return lines + verdict.lines(), verdict.passed
 
 
 def main(argv=None):
@@ -470,15 +653,18 @@ def main(argv=None):
     parser.add_argument("--store", default=str(STORE))
     parser.add_argument("--netlists", required=True)
     parser.add_argument("--out", default=str(RUNS))
+    parser.add_argument("--jobs", type=int, default=JOBS)
+    parser.add_argument("--pending", default=str(PENDING))
     args = parser.parse_args(argv)
     try:
-        lines = run(args.store, args.netlists, args.out)
-    except (HandError, DataError, StudyError, SimulationError,
+        lines, passed = run(args.store, args.netlists, args.out,
+                            pending_path=args.pending, jobs=args.jobs)
+    except (HandError, DataError, PendingError, SimulationError,
             OSError) as error:
         print(f"hand: {error}", file=sys.stderr)
         return 1
     print("\n".join(lines))
-    return 0
+    return 0 if passed else 1
 
 
 if __name__ == "__main__":

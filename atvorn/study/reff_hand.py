@@ -1,14 +1,15 @@
 # ----------------------------------------------------------------------------
 # reff_hand.py : inverter R_eff against RC model and DC sweep
 # ----------------------------------------------------------------------------
-"""python -m atvorn.study.reff_hand --store DIR --netlists DIR [--out DIR]"""
+"""python -m atvorn.study.reff_hand --store DIR --netlists DIR [--out DIR]
+[--pending FILE]"""
 
 import argparse
 import math
 import sys
 from pathlib import Path
 
-from atvorn import ROOT, runs
+from atvorn import ROOT, pending, runs
 from atvorn.char import hand
 from atvorn.char.data import STORE, DataError
 from atvorn.char.hand import HandError, finite
@@ -16,6 +17,7 @@ from atvorn.layout import template as templates
 from atvorn.layout.device import DeviceError, DeviceRules, least_fingers
 from atvorn.layout.rules import Rules
 from atvorn.netlist import Transistor
+from atvorn.pending import PENDING, PendingError
 from atvorn.spice import SimulationError, extracted, kit
 from atvorn.spice.pool import Pool, Task
 from atvorn.study import reff, sizing, supply
@@ -45,8 +47,10 @@ TABLE      = "sweep.dat"
 RUNS       = ROOT / "build" / "char" / "reff_hand"
 SOURCES    = ["atvorn/study/reff_hand.py", "atvorn/study/reff.py",
               "atvorn/study/schematic.py", "atvorn/char/hand.py",
-              "atvorn/spice", "spec/sizing.toml", f"cells/{CELL}"]
+              "atvorn/pending.py", "atvorn/spice", "spec/sizing.toml",
+              f"cells/{CELL}"]
 SWAP       = "a swap of nmos and pmos cannot show here"
+KEYS       = "hand:reff"
 KILO       = 1e3
 FEMTO      = 1e15
 PICO       = 1e12
@@ -342,7 +346,12 @@ def report(header, rows, notes, details, ungated=()):
 
 
 # ---- whole comparison ------------------------------------------------------
-def run(store, netlists, out, pool=None, table=None):
+def gate_rows(name, rows):
+    return [pending.Row(f"{KEYS}:{name}:{row.edge}", row.passed, row.reason)
+            for row in rows]
+
+
+def run(store, netlists, out, pool=None, table=None, pending_path=PENDING):
     choice = chosen(sizing.read_table(table or sizing.TABLE))
     netlist = extracted.netlist(Path(netlists) / f"{CELL}.spice", CELL)
     same_sizes(netlist, choice)
@@ -428,8 +437,11 @@ def run(store, netlists, out, pool=None, table=None):
             f"{row.ratio:.3f} {'PASS' if row.passed else 'MISS'}"
             for row, other in zip(crossed, DEVICES[::-1])),
         f"{pool.count} ngspice runs, 2 of R_eff and 2 of the DC sweep"]
-    return report(header, rows, [model_note, device_note], details,
-                  step_rows)
+    lines, _ = report(header, rows, [model_note, device_note], details,
+                      step_rows)
+    verdict = pending.judge(KEYS, gate_rows("rc", model_rows)
+                            + gate_rows("dc", device_rows), pending_path)
+    return lines + verdict.lines(), verdict.passed
 
 
 def main(argv=None):
@@ -437,11 +449,13 @@ def main(argv=None):
     parser.add_argument("--store", default=str(STORE))
     parser.add_argument("--netlists", required=True)
     parser.add_argument("--out", default=str(RUNS))
+    parser.add_argument("--pending", default=str(PENDING))
     args = parser.parse_args(argv)
     try:
-        lines, passed = run(args.store, args.netlists, args.out)
-    except (HandError, DataError, SizingError, SimulationError, DeviceError,
-            OSError) as error:
+        lines, passed = run(args.store, args.netlists, args.out,
+                            pending_path=args.pending)
+    except (HandError, DataError, PendingError, SizingError,
+            SimulationError, DeviceError, OSError) as error:
         print(f"reff_hand: {error}", file=sys.stderr)
         return 1
     print("\n".join(lines))
