@@ -846,15 +846,25 @@ def test_run_garbled_or_missing_pending_file(tmp_path, listed, says):
         compared(tmp_path, listed=listed)
 
 
-def test_run_point_on_the_edge_of_the_index(tmp_path):
+def test_run_reads_the_pending_file_before_any_run(tmp_path):
+    pool = StandIn()
+    with pytest.raises(pending.PendingError):
+        compared(tmp_path, pool, listed="missing.pending")
+    assert pool.count == 0
+
+
+@pytest.mark.parametrize("name, value, says", [
+    ("slew", SLEWS[2], r"slew\[2\] of 3, on the edge"),
+    ("load", LOADS[0], r"load\[0\] of 3, on the edge")])
+def test_run_point_on_the_edge_of_the_index(tmp_path, name, value, says):
     store(tmp_path / "store")
     path = tmp_path / "store" / "tt" / "index.json"
     raw = json.loads(path.read_text())
-    raw["index"]["fo4"]["1"]["slew"] = SLEWS[2]
+    raw["index"]["fo4"]["1"][name] = value
     path.write_text(json.dumps(raw))
     index, _, _ = hand.characterised(tmp_path / "store")
     i, j = hand.grid_point(index)
-    with pytest.raises(HandError, match=r"slew\[2\] of 3, on the edge"):
+    with pytest.raises(HandError, match=says):
         hand.inside(index, i, j)
 
 

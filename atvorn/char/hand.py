@@ -2,7 +2,7 @@
 # hand.py : INV_X1 energy and pin capacitance against hand values
 # ----------------------------------------------------------------------------
 """python -m atvorn.char.hand --store DIR --netlists DIR [--out DIR]
-[--jobs N]"""
+[--jobs N] [--pending FILE]"""
 
 import argparse
 import math
@@ -521,6 +521,7 @@ def charge_table(split_runs, variants):
 
 def run(store, netlists, out, runner=None, schematic=SCHEMATIC,
         pending_path=PENDING, jobs=JOBS):
+    listed = pending.read(pending_path)
     index, data, arcs = characterised(store)
     netlist = extracted.netlist(Path(netlists) / f"{CELL}.spice", CELL)
     drawn = extracted.netlist(schematic, CELL)
@@ -644,7 +645,7 @@ def run(store, netlists, out, runner=None, schematic=SCHEMATIC,
                    [energy_note, capacitance_note], details)
     verdict = pending.judge(KEYS, gate_rows("energy", energy_rows)
                             + gate_rows("capacitance", capacitance_rows),
-                            pending_path)
+                            pending_path, listed)
     return lines + verdict.lines(), verdict.passed
 
 

@@ -352,6 +352,7 @@ def gate_rows(name, rows):
 
 
 def run(store, netlists, out, pool=None, table=None, pending_path=PENDING):
+    listed = pending.read(pending_path)
     choice = chosen(sizing.read_table(table or sizing.TABLE))
     netlist = extracted.netlist(Path(netlists) / f"{CELL}.spice", CELL)
     same_sizes(netlist, choice)
@@ -440,7 +441,8 @@ def run(store, netlists, out, pool=None, table=None, pending_path=PENDING):
     lines, _ = report(header, rows, [model_note, device_note], details,
                       step_rows)
     verdict = pending.judge(KEYS, gate_rows("rc", model_rows)
-                            + gate_rows("dc", device_rows), pending_path)
+                            + gate_rows("dc", device_rows), pending_path,
+                            listed)
     return lines + verdict.lines(), verdict.passed
 
 

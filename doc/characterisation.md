@@ -111,21 +111,62 @@ and rebuilt 15 of 15, and the whole run ended in SIGNOFF PASS.
 
 ### 5.1 Internal Energy and Pin Capacitance
 
-Two figures that the arcs check only judges as a sum or within a factor
-of 1.35 are compared per edge, once, for INV_X1 at tt. Both are taken at
-the FO4 point of drive 1 (371.0 ps and 14.65 fF at the sizes of
-spec/sizing.toml), which is a grid point of the index, and each should
-agree within a factor of 1.5.
+Two figures that the arcs check judges only as a sum or within a factor of
+1.35 are compared per edge, once, for INV_X1 at tt. Both are taken at the
+FO4 point of drive 1 (slew[2] = 371.0 ps and load[3] = 14.65 fF at the
+sizes of spec/sizing.toml), which is a grid point inside the index, and
+each must agree within a factor of 1.5. The comparison stops with an error
+when that point lies on the first or last slew or load of the index.
 
-The internal energy of each output edge is set beside the supply study's
-energy of that edge at 3.3 V, drawn from the cell's own supply over the
-whole run less leakage, less the C V^2 of its four INV_X1 loads on a
-rising output. For this comparison the study's bench drives input A
-straight from a ramp of the FO4 slew instead of from a copy of the cell.
-The four loads come to 4 x 3.665 fF (14.66 fF) with the characterised
-capacitance of A, so the rising edge's 196.87 fJ loses 159.64 fJ of
-C V^2. The comparison stops with an error when the input slew measured in
-the bench or this load lies more than 1 % from the grid point.
+The characterised internal energy holds the charge that the arc deck's VDD
+source delivers over the run (10.51 ns at this slew), times VDD, less the
+mean leakage of the two states over the run, less the load's C V^2 on a
+rising output. Every element of the extracted cell that ends on VDD is in
+that charge, the capacitor from A to VDD and the pmos gate included, so
+the charge that the input couples into VDD through them is booked to VDD.
+The input source's charge goes into the pin capacitance, and the charge of
+VSS into no figure.
+
+The hand value of the internal energy is a second ngspice run of the same
+extracted elements, written out flat, from the same ideal ramp on A into a
+capacitor of the grid load. Each terminal on a rail has a voltage source of
+its own and each terminal on A is fed through a 0 V probe of its own, so
+the charge of every element is measured apart. The netlist reader keeps no
+bulk terminal, so the pmos bulk is placed on VDD and the nmos bulk on VSS,
+where the guard ring of each device ties it. The hand value holds the
+charges of the VDD sources times VDD, less the standing power of the state
+before the edge up to the middle of the input ramp and of the state after
+from there, each from its own operating point, less VDD times the charge
+measured into the load on a rising output. The charges that the sources
+deliver must match the charge taken by the load within 0.1 % of the
+largest charge of the run, or the comparison stops with an error.
+
+The charges of the run are given in the table below, in fC. A supply's
+charge is the charge it delivers into the cell, and a probe's the charge
+from A into its element.
+
+| Source | Output rise | Output fall |
+|---|---|---|
+| VDD, pmos source | 59.7744 | -0.7996 |
+| VDD, pmos bulk | -0.4293 | 0.4298 |
+| VDD, capacitor to A | 0.9667 | -0.9667 |
+| VDD, capacitor to Y | -0.8343 | 0.8343 |
+| VDD, capacitor to VSS | 0.0000 | 0.0000 |
+| VDD, total | 59.4776 | -0.5022 |
+| VSS, nmos source | 0.5147 | -59.4505 |
+| VSS, nmos bulk | 0.2249 | -0.2640 |
+| VSS, capacitor to A | 1.4096 | -1.4096 |
+| VSS, capacitor to Y | -1.1869 | 1.1869 |
+| VSS, total | 0.9623 | -59.9373 |
+| A, nmos gate | -2.2992 | 2.3008 |
+| A, pmos gate | -3.0320 | 3.0295 |
+| A, capacitors to VDD, VSS and Y | -6.7638 | 6.7639 |
+| A, total (input source) | -12.0951 | 12.0941 |
+| Taken by the load | 48.3449 | -48.3453 |
+
+Rebuilt from the stored internal energy, the characteriser's VDD charge is
+59.4764 fC on the output rise and -0.5024 fC on the output fall, and its
+stored input charge is -12.0948 fC and 12.0941 fC.
 
 The capacitance of pin A is set beside the charge that the kit's model
 gives the two gates of INV_X1 over the 0 to 3.3 V swing, plus the
@@ -156,41 +197,45 @@ The comparison is given in the table below.
 
 | Figure | Characterised | Hand | Ratio | Result |
 |---|---|---|---|---|
-| Internal energy, output rise (fJ) | 36.734 | 37.227 | 0.987 | pass |
-| Internal energy, output fall (fJ) | -1.658 | -1.080 | 1.536 | miss |
+| Internal energy, output rise (fJ) | 36.734 | 36.738 | 1.000 | pass |
+| Internal energy, output fall (fJ) | -1.658 | -1.657 | 1.000 | pass |
 | Capacitance of A, rise (fF) | 3.665 | 3.665 | 1.000 | pass |
 | Capacitance of A, fall (fF) | 3.665 | 3.665 | 1.000 | pass |
 
-The internal energy of the falling output misses. It is 1.54 times the
-hand value, outside the factor of 1.5, where it was 1.285 times at the
-earlier sizes. The falling output draws little from its own supply, so
-its energy is a small difference of two large supply charges and the
-figure most sensitive to the difference between four real inputs and the
-characteriser's ideal capacitor. atvorn/char/hand.py prints the row as a
-MISS but exits 0 even when a row misses, so this miss does not fail
-`make hand-comparison` or the CI stage `characterise`. It is listed in
-signoff/pending as plan:hand:internal_energy.
+Both hand values are second simulations of the elements that the
+characteriser drives, so they check the characteriser's booking (the
+source it integrates, its window, its signs, the load and leakage it takes
+off, the edge and the grid point it stores) and the elements counted on
+the pin, not the model. The capacitances agree to the printed 0.001 fF,
+because the gate charge of a charge-conserving model depends only on the
+terminal voltages at the two ends of the swing. The two energies differ in
+sign, so a swap of the edges fails, and a doubled energy of either edge
+lies outside the factor. The rise and fall capacitances of A are equal as
+printed, so a swap of those cannot show.
 
-The capacitances agree to the printed 0.001 fF. The gate charge of a
-charge-conserving model depends only on the terminal voltages at the two
-ends of the swing, and the hand value holds the same elements as the
-extracted cell that the characteriser drives. This comparison therefore
-checks the characteriser's charge measurement and the elements counted
-on the pin, not the model.
+Until commit 2d42827 the energy's hand value came from the supply study's
+bench, which drives A from the same ramp but loads Y with four INV_X1
+inputs, and the falling output missed at -1.658 fJ against -1.080 fJ (1.54
+times, in the run at commit 915c968 on the store built at commit
+b66460c). The same split run with those four inputs, each driving four more
+on a supply of its own, in place of the capacitor is printed beside the
+comparison and not gated. It gives 37.172 fJ on the rise (0.988) and
+-1.093 fJ on the fall (1.517). Both loads book the same charges to the same
+sources. Every VDD element carries the same charge to 0.0001 fC except the
+pmos source, which returns 0.6284 fC to VDD on the output fall with the
+four inputs against 0.7996 fC with the capacitor. That current flows
+through the pmos while the input ramps and depends on the shape of the
+output's fall, which the four real inputs and a capacitor of the same
+charge over the swing give differently. The falling output's net VDD
+charge is only -0.5022 fC, the charge that A couples into VDD less the
+charges that the pmos and the output's capacitance draw, so the 0.171 fC
+shift moves it by a third. The miss therefore came from the load, not from
+the booking, and the hand value now takes the characteriser's capacitor.
 
-The rise and fall capacitances of A are equal as printed, so a swap of
-the two edges cannot show there. The two energies differ in sign, so a
-swap of those fails.
-
-The figures were made by `make hand-comparison` on 2026-12-20 in four
-ngspice runs, three of the study's bench and one of the gate charge. The
-output names commit 915c968, whose hand comparison sources are those of
-581dea1, since 581dea1 changes only doc/index.md. The characterised
-values come from the store that `make views CHAR_JOBS=6` built at commit
-b66460c. The first run of the comparison, at the earlier sizes and before
-the supply study integrated over the whole run, found the study's rising
-energy cut off at the 10 % settling point (a ratio of 15.8), and the
-study was corrected.
+The figures were made by `make hand-comparison` at commit 2d42827 in five
+ngspice runs, four of the split bench and one of the gate charge, on the
+store that `make library CHAR_JOBS=2` built at commit 5f8609e, whose
+characteriser sources are those of 2d42827.
 
 ### 5.2 Effective Resistance
 
@@ -226,8 +271,8 @@ below.
 
 The total is that of the unrounded parts. The junctions are taken at
 zero bias with the kit's area and sidewall figures, which overstates
-them. R_eff must agree with R = t_p / C within a factor of 1.5, and a
-miss makes the module exit non-zero. The same comparison with t_p = 0.69
+them. R_eff must agree with R = t_p / C within a factor of 1.5, and an
+unlisted miss makes the module exit non-zero (section 5.3). The same comparison with t_p = 0.69
 R C is printed and not gated, because 0.69 is the 50 % point of a step
 into an RC while the FO4 delay is measured with an input slew of 371.0
 ps.
@@ -257,10 +302,41 @@ and the nmos R_eff x W over the pmos sweep gives 0.432. A swap of the two
 R_eff values alone, each kept with its own W, moves the rows to 0.93 and
 1.08, outside the factor of 1.03 (those two ratios are worked from the
 figures above, not from a run). The figures of the table came from
-`make hand-comparison` at commit 9ced300 on the same store, with the
-factor of 1.03, in four ngspice runs (two of R_eff and two of the DC
-sweep), with no miss. The factor was 1.25 until the review of the sizing
-study found it too loose to show a swap of the R_eff values alone.
+`make hand-comparison` at commit 9ced300 on the store built at commit
+b66460c, with the factor of 1.03, in four ngspice runs (two of R_eff and
+two of the DC sweep), with no miss. The run at commit 2d42827 on the store
+of section 5.1 gave the same figures. The factor was 1.25 until the review
+of the sizing study found it too loose to show a swap of the R_eff values
+alone.
+
+### 5.3 Misses and the Pending List
+
+Each hand comparison gives every gated row a key under its own prefix and
+exits with status 1 on a miss unless signoff/pending holds a row of
+exactly that key with its reason. A row under the comparison's prefix
+whose comparison now agrees, or that names no row of the comparison, also
+fails, so that the row is removed. A listed miss therefore never fails
+`make hand-comparison`, and an unlisted one always does. The command
+prints every listed miss with the reason from the file, every unlisted
+miss and every stale row. `make hand-comparison` runs both comparisons and
+fails when either fails.
+
+The keys of the gated rows are given in the table below. The t_p = 0.69 R
+C rows and the rows with four INV_X1 inputs as load are printed without a
+key and are never misses.
+
+| Comparison | Prefix | Rows |
+|---|---|---|
+| Internal energy and pin capacitance (section 5.1) | hand:char | energy:rise, energy:fall, capacitance:rise, capacitance:fall |
+| Effective resistance (section 5.2) | hand:reff | rc:fall, rc:rise, dc:nmos, dc:pmos |
+
+The pending file is read strictly. Lines that start with '#' and blank
+lines are skipped, and every other line is a key of words joined by
+colons, then white space and the reason. A line without a reason, a
+repeated key, a key of another form and a missing file stop the
+comparison with an error. signoff reads the same file and takes the keys
+that start with its configuration's name (atvorn) as its own, so no hand
+comparison's prefix may start with that name.
 
 ## 6. Run Time
 
