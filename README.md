@@ -65,10 +65,13 @@ per corner (`lib/atvorn_tt_3p30V_25C.lib` and
 `lib/atvorn_ss_2p97V_125C.lib`). Both files carry the supply pins VDD and
 VSS on every cell. When the tt file is present, each logic cell's Verilog
 model carries its delays at the FO4 point of the cell's drive in a specify
-block. `make hand-comparison` sets INV_X1's internal energy and pin
-capacitance at the FO4 point beside the supply study's bench and a gate
-charge run of its devices, and also compares the inverter's effective
-resistance with an RC model of its delay and a DC sweep of each device.
+block. `make hand-comparison` sets INV_X1's internal energy of each edge
+beside a second run of the cell in which every supply terminal and the input
+have sources of their own, its pin capacitance beside a gate charge run of
+its devices, and the inverter's effective resistance beside an RC model of
+its delay and a DC sweep of each device. It fails on any miss that
+signoff/pending does not list under its own key, and on a listed row whose
+comparison now agrees.
 `make index-report` rewrites doc/index.md, which names the characterisation
 run recorded in the store rather than the commit at which the report is
 written. doc/characterisation.md describes the method and gives the figures.
