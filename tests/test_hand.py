@@ -43,6 +43,10 @@ def passes(rows):
     return [row.passed for row in rows]
 
 
+# record of a made-up characterisation run
+STORE_RUN = {"command": "made up as a test store", "date": "2026-12-20",
+             "commit": "unknown", "clean": None}
+
 # ---- one figure against its hand value -------------------------------------
 def test_equal_passes():
     row = hand.compare("capacitance of A", "rise", 5e-15, 5e-15, "fF")
@@ -361,7 +365,7 @@ def store(tmp_path, vdd=3.3, arcs=("rise", "fall"), energy=ENERGY):
     corner = Corner("tt", "tt", vdd, 25.0)
     index = Index(SLEWS, LOADS, 5.142e-15,
                   {"1": {"slew": SLEWS[1], "load": LOADS[1]}})
-    save_index(corner, index, tmp_path)
+    save_index(corner, index, tmp_path, STORE_RUN)
     data = CellData("INV_X1", corner, index, "INV_X1.spice",
                     leakage=[Leakage({"A": 0}, 2.4e-13),
                              Leakage({"A": 1}, 6.6e-13)])

@@ -73,6 +73,10 @@ def delay_of(resistance, capacitance=TOTAL):
     return resistance * capacitance
 
 
+# record of a made-up characterisation run
+STORE_RUN = {"command": "made up as a test store", "date": "2026-12-20",
+             "commit": "unknown", "clean": None}
+
 # ---- output capacitance ----------------------------------------------------
 def test_own_capacitance_by_hand(tmp_path):
     cell = netlist(tmp_path, OUTPUT_NODE)
@@ -380,7 +384,7 @@ def store(tmp_path, delays=None):
     corner = Corner("tt", "tt", VDD, 25.0)
     index = Index(SLEWS, LOADS, 5.142e-15,
                   {"1": {"slew": SLEWS[1], "load": LOADS[1]}})
-    save_index(corner, index, tmp_path)
+    save_index(corner, index, tmp_path, STORE_RUN)
     data = CellData("INV_X1", corner, index, "INV_X1.spice",
                     leakage=[Leakage({"A": 0}, 2.4e-13),
                              Leakage({"A": 1}, 6.6e-13)])

@@ -12,7 +12,8 @@ from pathlib import Path
 
 from atvorn import ROOT, pending, runs
 from atvorn.char import decks
-from atvorn.char.data import STORE, DataError, load_cell, load_index
+from atvorn.char.data import (STORE, DataError, load_cell, load_index,
+                              load_run)
 from atvorn.char.decks import SETTLED, SLEW_HIGH, SLEW_LOW
 from atvorn.pending import PENDING, PendingError
 from atvorn.spice import SimulationError, extracted, fo4, kit
@@ -590,6 +591,8 @@ def run(store, netlists, out, runner=None, schematic=SCHEMATIC,
     header = [f"hand comparison {CELL} {CORNER} {SUPPLY:.2f} V, tolerance "
               f"a factor of {FACTOR:g}",
               runs.describe("make hand-comparison", SOURCES),
+              f"Characterised figures from the store of "
+              f"{runs.text(load_run(CORNER, store))}",
               f"Both figures are taken at the FO4 point of drive {DRIVE}, "
               f"slew[{i}] {slew * 1e12:.1f} ps and load[{j}] "
               f"{load * SCALE:.2f} fF, inside the index."]

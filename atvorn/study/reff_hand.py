@@ -11,7 +11,7 @@ from pathlib import Path
 
 from atvorn import ROOT, pending, runs
 from atvorn.char import hand
-from atvorn.char.data import STORE, DataError
+from atvorn.char.data import STORE, DataError, load_run
 from atvorn.char.hand import HandError, finite
 from atvorn.layout import template as templates
 from atvorn.layout.device import DeviceError, DeviceRules, least_fingers
@@ -402,6 +402,8 @@ def run(store, netlists, out, pool=None, table=None, pending_path=PENDING):
         f"tolerance a factor of {FACTOR:g} against the RC model and "
         f"{DC_FACTOR:g} against the DC sweep",
         runs.describe("make hand-comparison", SOURCES),
+        f"Characterised delays from the store of "
+        f"{runs.text(load_run(CORNER, store))}",
         f"Sizes of the sizing table's choice: Wn {choice['wn']:g} um, "
         f"Wp {choice['wp']:g} um, L {choice['l_nmos']:g} um (nmos) and "
         f"{choice['l_pmos']:g} um (pmos), the same as the extracted "
