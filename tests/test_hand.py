@@ -47,6 +47,7 @@ def passes(rows):
 STORE_RUN = {"command": "made up as a test store", "date": "2026-12-20",
              "commit": "unknown", "clean": None}
 
+
 # ---- one figure against its hand value -------------------------------------
 def test_equal_passes():
     row = hand.compare("capacitance of A", "rise", 5e-15, 5e-15, "fF")

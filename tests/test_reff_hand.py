@@ -77,6 +77,7 @@ def delay_of(resistance, capacitance=TOTAL):
 STORE_RUN = {"command": "made up as a test store", "date": "2026-12-20",
              "commit": "unknown", "clean": None}
 
+
 # ---- output capacitance ----------------------------------------------------
 def test_own_capacitance_by_hand(tmp_path):
     cell = netlist(tmp_path, OUTPUT_NODE)
