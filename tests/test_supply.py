@@ -5,6 +5,7 @@ import json
 import re
 import shutil
 import subprocess
+import sys
 import xml.etree.ElementTree as ElementTree
 from dataclasses import asdict
 from pathlib import Path
@@ -13,8 +14,8 @@ import pytest
 
 from atvorn import ROOT
 from atvorn.netlist import CELLS, read_info
-from atvorn.spice import extracted, fo4, kit
-from atvorn.spice.pool import Pool, Result
+from atvorn.spice import SimulationError, extracted, fo4, kit
+from atvorn.spice.pool import Pool, Result, Task
 from atvorn.study import supply
 from atvorn.study.supply import StudyError
 
@@ -312,22 +313,25 @@ def test_dc_result_missing_or_garbled(change):
 
 # ---- stand-in pool ---------------------------------------------------------
 def deck_point(deck):
-    """Supply, output edge and window of a supply study deck."""
+    """Supply, output edge and window of a supply study deck. A deck of the
+    DC states alone has no window."""
     vdd = float(re.search(r"^\.param vdd=(\S+)$", deck, re.M).group(1))
     edge = re.search(r"output (rise|fall)", deck.splitlines()[0]).group(1)
-    window = float(re.search(r"^tran \S+ (\S+)", deck, re.M).group(1))
-    return vdd, edge, window
+    window = re.search(r"^tran \S+ (\S+)", deck, re.M)
+    return vdd, edge, float(window.group(1)) if window else None
 
 
 class Ladder:
-    """Stand-in pool whose edges settle from a window of settle_from(vdd)
-    on, with the DC result dc(vdd)."""
+    """Stand-in sessions whose edges settle from a window of
+    settle_from(vdd) on, with the DC result dc(vdd)."""
 
     def __init__(self, settle_from=None, dc=dc_table, order=list):
         self.settle_from = settle_from
         self.dc = dc
         self.order = order
         self.tasks = []
+        self.started = 0
+        self.repeats = 0
 
     @property
     def count(self):
@@ -335,17 +339,22 @@ class Ladder:
 
     @property
     def windows(self):
-        return [deck_point(task.deck)[2] for task in self.tasks]
+        return [deck_point(task.deck)[2] for task in self.tasks
+                if "bench.dat" in task.tables]
 
-    def run(self, task):
-        vdd, edge, window = deck_point(task.deck)
-        self.tasks.append(task)
+    def simulate(self, job):
+        vdd, edge, window = deck_point(job.deck)
+        self.tasks.append(job)
+        if window is None:
+            return Result({}, {"dc.dat": self.dc(vdd)})
         settles = self.settle_from is not None \
             and window >= self.settle_from(vdd) * (1 - 1e-6)
         drift = None if settles else (0.85 if edge == "rise" else 0.15) * vdd
         return Result({}, {"bench.dat": trace(vdd, window=window, edge=edge,
-                                              drift=drift),
-                           "dc.dat": self.dc(vdd)})
+                                              drift=drift)})
+
+    def close(self):
+        self.closed = True
 
     def each(self, function, items):
         """function on the items in the given order, results in theirs."""
@@ -374,7 +383,7 @@ def test_ladder_stops_after_28_doublings():
     edge = study.edge("INV_X1", "tt", 1.0, stage, "rise", 0)
     assert not edge.working and edge.rung == 28
     assert "limit of 28 doublings" in edge.reason
-    assert runner.count == 29
+    assert runner.count == 30 and len(runner.windows) == 29
     assert edge.window == pytest.approx(0.536870912, rel=1e-12, abs=0)
 
 
@@ -403,7 +412,7 @@ def test_dc_level_just_inside_lets_the_point_run():
     study = supply.Study(runner, NETLISTS, ["INV_X1"])
     point = study.point("INV_X1", "tt", 1.0)
     assert point.working
-    assert runner.count == 2
+    assert runner.count == 3
 
 
 def test_dc_level_fails_before_the_window_would_double():
@@ -418,8 +427,11 @@ def test_dc_states_are_swept_once_per_stage():
     study = supply.Study(runner, NETLISTS, ["INV_X1"])
     assert study.point("INV_X1", "tt", 1.0).working
     assert [task.tables for task in runner.tasks] == [
-        ["bench.dat", "dc.dat"], ["bench.dat"]]
-    assert ["dc vin" in task.deck for task in runner.tasks] == [True, False]
+        ["dc.dat"], ["bench.dat"], ["bench.dat"]]
+    assert ["dc vin" in task.deck for task in runner.tasks] == [
+        True, False, False]
+    assert ["tran " in task.deck for task in runner.tasks] == [
+        False, True, True]
 
 
 def test_doubled_window_runs_without_the_dc_sweep():
@@ -428,7 +440,38 @@ def test_doubled_window_runs_without_the_dc_sweep():
     stage = study.stages["INV_X1"][0]
     edge = study.edge("INV_X1", "tt", 1.0, stage, "rise", 0)
     assert edge.working and runner.windows == [2e-9, 4e-9]
-    assert ["dc vin" in task.deck for task in runner.tasks] == [True, False]
+    assert ["dc vin" in task.deck for task in runner.tasks] == [
+        True, False, False]
+
+
+class Plain(Ladder):
+    """Stand-in pool of batch decks, without sessions."""
+    simulate = None
+
+    def run(self, task):
+        vdd, edge, window = deck_point(task.deck)
+        tables = Ladder.simulate(self, task).tables
+        if "dc.dat" in task.tables:
+            tables["dc.dat"] = self.dc(vdd)
+        return Result({}, tables)
+
+
+@pytest.mark.parametrize("dc", [dc_table, off_rail(0.2)])
+def test_plain_pool_sweeps_the_dc_states_in_the_first_deck(dc):
+    sessions = Ladder(settle_from=lambda vdd: 4e-9, dc=dc)
+    by_session = supply.Study(sessions, NETLISTS, ["INV_X1"]).point(
+        "INV_X1", "tt", 1.0)
+    plain = Plain(settle_from=lambda vdd: 4e-9, dc=dc)
+    by_deck = supply.Study(plain, NETLISTS, ["INV_X1"]).point(
+        "INV_X1", "tt", 1.0)
+    assert asdict(by_session) == asdict(by_deck)
+    assert all(isinstance(task, Task) for task in plain.tasks)
+    tables = [["bench.dat", "dc.dat"], ["bench.dat"], ["bench.dat"]]
+    if not by_deck.working:
+        tables = tables[:1]
+    assert [sorted(task.tables) for task in plain.tasks] == tables
+    assert [task.deck for task in plain.tasks[1:]] == [
+        job.deck for job in sessions.tasks[2:]]
 
 
 # ---- first rung of a point -------------------------------------------------
@@ -459,42 +502,65 @@ def working_from(lowest):
         off_rail(0.5)(vdd)
 
 
-def first_windows(order):
-    """First window of every dense point, with the pool finishing the
-    points in the given order."""
-    runner = Ladder(settle_from=needed, dc=working_from(0.15), order=order)
+def first_windows(jobs):
+    """First window of every check sweep point, and every point, with the
+    bisection and the sweep on the given number of workers."""
+    runner = Ladder(settle_from=needed, dc=working_from(0.15))
     study = supply.Study(runner, NETLISTS, ["INV_X1"])
-    found = supply.search(study, runner)
-    start = runner.count
-    swept = supply.dense(study, runner, {pair: (0.10, 0.30)
-                                         for pair in found})
+    _, swept = supply.search(study, jobs, lambda pair, value: (0.10, 0.30))
     first = {}
-    for task in runner.tasks[start:]:
+    for task in runner.tasks:
         vdd, _, window = deck_point(task.deck)
-        first.setdefault(vdd, window)
+        if window is not None:
+            first.setdefault(vdd, set()).add(window)
     return first, {pair: [asdict(point) for point in points]
                    for pair, points in swept.items()}
 
 
 def test_first_rung_does_not_depend_on_the_order_points_finish():
-    forward, forward_points = first_windows(list)
-    backward, backward_points = first_windows(
-        lambda indices: list(reversed(indices)))
-    assert len(forward) == 41
-    assert forward == backward
-    assert forward_points == backward_points
+    one, one_points = first_windows(1)
+    three, three_points = first_windows(3)
+    assert len(one_points[("INV_X1", "tt")]) == 41
+    assert one == three
+    assert one_points == three_points
 
 
-def test_dense_points_read_the_record_and_never_write_it():
+def test_check_points_read_the_record_and_never_write_it():
     runner = Ladder(settle_from=needed, dc=working_from(0.15))
     study = supply.Study(runner, NETLISTS, ["INV_X1"])
-    supply.search(study, runner)
-    record = study.records[("INV_X1", "tt")]
-    written = list(record.rungs.items())
-    assert record.closed and len(written) > 3
-    swept = supply.dense(study, runner, {("INV_X1", "tt"): (0.10, 0.30)})
-    assert list(record.rungs.items()) == written
-    assert sum(point.working for point in swept[("INV_X1", "tt")]) == 31
+    written = {}
+
+    def window(pair, value):
+        written[pair] = list(study.records[pair].rungs.items())
+        return (0.10, 0.30)
+
+    found, swept = supply.search(study, 2, window)
+    assert found == {("INV_X1", "tt"): 0.15, ("INV_X1", "ss"): 0.15}
+    for pair, record in study.records.items():
+        assert record.closed and len(written[pair]) > 3
+        assert list(record.rungs.items()) == written[pair]
+        assert sum(point.working for point in swept[pair]) == 31
+        assert [point.vdd for point in swept[pair]] == supply.grid(0.10, 0.30)
+
+
+class Failing(Ladder):
+    """Stand-in whose runs at one supply raise."""
+
+    def __init__(self, supply_at):
+        super().__init__(settle_from=lambda vdd: 2e-9)
+        self.supply_at = supply_at
+
+    def simulate(self, job):
+        if deck_point(job.deck)[0] == self.supply_at:
+            raise SimulationError(f"{job.name}: planted failure")
+        return super().simulate(job)
+
+
+@pytest.mark.parametrize("supply_at", [3.3, 0.1])
+def test_search_raises_the_failure_of_a_run(supply_at):
+    study = supply.Study(Failing(supply_at), NETLISTS, ["INV_X1"])
+    with pytest.raises(SimulationError, match="planted failure"):
+        supply.search(study, 2, lambda pair, value: (0.05, 0.15))
 
 
 def test_closed_record_refuses_a_write():
@@ -715,6 +781,175 @@ def test_study_of_a_cell_without_description(tmp_path):
         supply.Study(None, NETLISTS, ["INV_X1"], descriptions=tmp_path)
 
 
+# ---- ngspice sessions ------------------------------------------------------
+@pytest.mark.parametrize("value", [0.17, 0.16999999999999998, 3.3, 5e-11,
+                                   1.0, 0.0, 2.0 ** -70, 1.5e6,
+                                   2.0 ** 53 - 1])
+def test_exact_evaluates_to_the_double(value):
+    expression = supply.exact(value)
+    integers = [int(word) for word in re.findall(r"\d+", expression)]
+    assert all(integer < 2 ** 53 for integer in integers)
+    assert eval(expression) == value
+
+
+@pytest.mark.parametrize("value", [float("nan"), float("inf"), "garbled",
+                                   2.0 ** 53])
+def test_exact_of_no_number(value):
+    with pytest.raises((StudyError, ValueError)):
+        supply.exact(value)
+
+
+PRINTED = ("ngspice 12 -> print @vin[pwl]\n"
+           "@vin[pwl] = (  0.00000000000000000e+00\t1.69999999999999984e-01"
+           "\t5.00000000000000018e-11\n\t0.00000000000000000e+00\t)\n"
+           "ngspice 13 -> print miss\n"
+           "miss = 0.000000e+00\n")
+
+
+def test_printed_value_and_list():
+    assert supply.printed(PRINTED, "miss", "x.sp") == [0.0]
+    assert supply.printed(PRINTED, "@vin[pwl]", "x.sp") == [
+        0.0, 0.16999999999999998, 5e-11, 0.0]
+
+
+@pytest.mark.parametrize("log", [
+    "ngspice 13 -> print miss\n",
+    "miss = 0.000000e+00\nmiss = 0.000000e+00\n",
+    "miss = none\n",
+    "miss = nan\n",
+    "miss = \n",
+    "@vin[pwl] = (  0.0e+00\t1.0e-01\n",
+])
+def test_printed_missing_or_garbled(log):
+    name = "@vin[pwl]" if log.startswith("@vin") else "miss"
+    with pytest.raises(SimulationError):
+        supply.printed(log, name, "x.sp")
+
+
+def test_session_circuit_of_a_chain():
+    stage = stages("NAND2_X1")[1]
+    text = supply.session_circuit(stage, TT)
+    lines = text.splitlines()
+    assert lines[0] == ("* NAND2_X1 FO4 supply session, tt, B switching, "
+                        "A=1")
+    assert lines[1:] == supply.circuit(stage, TT, 3.3, "rise") + [".end"]
+    assert ".control" not in text
+
+
+def test_session_circuit_with_another_supply_reader(monkeypatch):
+    lines = supply.circuit
+    monkeypatch.setattr(supply, "circuit", lambda *args: lines(*args)
+                        + ["rleak y 0 {vdd}"])
+    with pytest.raises(StudyError, match="rleak"):
+        supply.session_circuit(stages("INV_X1")[0], TT)
+
+
+SS = kit.corner("ss")
+RUNS = [(0.5, "rise", 6, True, False), (0.5, "rise", 6, False, True),
+        (0.3, "fall", 10, False, True), (3.3, "rise", 0, True, True),
+        (0.5, "rise", 6, False, True), (0.3, "rise", 10, True, False),
+        (0.3, "fall", 10, False, True)]
+
+
+def test_session_runs_equal_the_batch_decks(tmp_path):
+    sessions = supply.Sessions(tmp_path / "sessions", 1)
+    plain = Pool(tmp_path / "plain", 1)
+    found = []
+    try:
+        for runner in (sessions, plain):
+            study = supply.Study(runner, NETLISTS, ["INV_X1"])
+            stage = study.stages["INV_X1"][0]
+            found.append([study.simulate(
+                f"run{index}", "INV_X1", "ss", vdd, stage, edge,
+                supply.FIRST_WINDOW * 2 ** rung, dc, tran)
+                for index, (vdd, edge, rung, dc, tran) in enumerate(RUNS)])
+    finally:
+        sessions.close()
+    assert found[0] == found[1]
+    assert (sessions.started, sessions.simulated, sessions.repeats) == \
+        (1, 5, 2)
+
+
+def test_probe_reads_the_parsed_supply(tmp_path):
+    sessions = supply.Sessions(tmp_path, 1)
+    try:
+        vdd, length = sessions.values("0.17", "5.000e-11")
+    finally:
+        sessions.close()
+    assert vdd == 0.16999999999999998 and vdd != float("0.17")
+    assert length == 5e-11
+
+
+def session_job(study, vdd, commands, tables=("bench.dat",)):
+    stage = study.stages["INV_X1"][0]
+    return supply.Job("job", supply.session_circuit(stage, TT),
+                      supply.supply_text(TT, vdd), ("5.000e-11", False, True),
+                      list(commands), list(tables), "* job deck\n")
+
+
+def test_failed_run_discards_its_session(tmp_path):
+    sessions = supply.Sessions(tmp_path, 1)
+    study = supply.Study(sessions, NETLISTS, ["INV_X1"])
+    tran = supply.analyses(study.stages["INV_X1"][0], 3.3, 2e-9)
+    try:
+        with pytest.raises(SimulationError, match="no such vector"):
+            sessions.simulate(session_job(study, 3.3, [
+                tran[0], "wrdata bench.dat v(nowhere)"]))
+        assert sessions.simulate(session_job(study, 3.3, tran)).tables
+    finally:
+        sessions.close()
+    assert (sessions.started, sessions.simulated) == (2, 1)
+
+
+FAKE = """#!{python}
+import sys
+probe = False
+for line in sys.stdin:
+    words = line.split()
+    if not words:
+        continue
+    if words[0] == "echo":
+        print(" ".join(words[1:]), flush=True)
+    elif line.startswith("set numdgt"):
+        probe = True
+    elif words[0] == "source" and "{mode}" != "no circuit":
+        print("Circuit: * fake", flush=True)
+    elif line.startswith("print @vdd"):
+        print("@vdd[dc] = {vdd}", flush=True)
+    elif line.startswith("print @vin"):
+        print("@vin[pwl] = (  0.0e+00\\t0.0e+00\\t5.0e-11\\n\\t{vdd}\\t)",
+              flush=True)
+    elif line.startswith("print miss"):
+        print("miss = " + ("0.0e+00" if probe or "{mode}" != "miss"
+                           else "1.0e-17"), flush=True)
+    elif words[0] == "alter" and "{mode}" == "error":
+        print("Error: no such device or model name vdd", flush=True)
+    elif words[0] == "quit" or "{mode}" == "exit":
+        sys.exit(3)
+"""
+
+
+@pytest.mark.parametrize("mode, vdd, message", [
+    ("exit",       "1.7e-01", "ended with 3"),
+    ("no circuit", "1.7e-01", "loaded no circuit"),
+    ("garbled",    "1.7e-O1", "not a number"),
+    ("miss",       "1.7e-01", "differ from the deck's"),
+    ("error",      "1.7e-01", "no such device"),
+])
+def test_fake_ngspice_fails_the_run(tmp_path, mode, vdd, message):
+    fake = tmp_path / "ngspice"
+    fake.write_text(FAKE.format(python=sys.executable, mode=mode, vdd=vdd))
+    fake.chmod(0o755)
+    sessions = supply.Sessions(tmp_path / "runs", 1, ngspice=str(fake))
+    study = supply.Study(sessions, NETLISTS, ["INV_X1"])
+    try:
+        with pytest.raises(SimulationError, match=message):
+            sessions.simulate(session_job(study, 0.17, ["tran 1e-12 1e-9"]))
+    finally:
+        sessions.close()
+    assert sessions.simulated == 0
+
+
 # ---- hand comparison ---------------------------------------------------------
 HAND = {"delay_fall": 130e-12, "delay_rise": 125e-12, "cv2": 260e-15}
 MEASURED = {"delay_fall": 133e-12, "delay_rise": 129e-12,
@@ -836,7 +1071,7 @@ def test_ci_exit_code(tmp_path, monkeypatch, holes, hand_fails, code):
         measured["energy_rise"] *= 2
     hand = dict(HAND, capacitance=100e-15, resistance_down=2000.0,
                 resistance_up=2500.0)
-    monkeypatch.setattr(supply, "Pool", lambda root, jobs: Ladder())
+    monkeypatch.setattr(supply, "Sessions", lambda root, jobs: Ladder())
     monkeypatch.setattr(supply, "Study",
                         lambda pool, netlists: Threshold(holes))
     monkeypatch.setattr(supply, "hand_comparison", lambda study: (
@@ -852,7 +1087,8 @@ def test_ci_exit_code(tmp_path, monkeypatch, holes, hand_fails, code):
 
 
 def test_simulation_failure_exits_with_one(tmp_path, monkeypatch, capsys):
-    monkeypatch.setattr(supply, "Pool", lambda root, jobs: Pool(
+    sessions = supply.Sessions
+    monkeypatch.setattr(supply, "Sessions", lambda root, jobs: sessions(
         root, jobs, ngspice=str(tmp_path / "no-ngspice")))
     assert supply.main(["--netlists", str(NETLISTS), "--ci", "--jobs", "1",
                         "--out", str(tmp_path / "out")]) == 1

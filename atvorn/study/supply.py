@@ -7,14 +7,19 @@ import argparse
 import json
 import math
 import os
+import re
+import shutil
+import subprocess
 import sys
+import threading
+from concurrent.futures import FIRST_COMPLETED, ThreadPoolExecutor, wait
 from dataclasses import asdict, dataclass, field
 from pathlib import Path
 
 from atvorn import ROOT, runs
 from atvorn.netlist import NetlistError, read_info
-from atvorn.spice import SimulationError, extracted, fo4, kit
-from atvorn.spice.pool import Pool, Task
+from atvorn.spice import SimulationError, extracted, fo4, kit, read
+from atvorn.spice.pool import Pool, Result, Task
 from atvorn.spice.wave import crossing, integral, settling
 
 CELLS = ("INV_X1", "NAND2_X1", "NOR2_X1")
@@ -33,7 +38,7 @@ FULL_WINDOW  = (0.05, 0.60)
 SWEEP_RATIO  = 1.10
 SWEEP_TOP    = 3.3
 NODES        = ("a", "y", "l1", "t1_1")
-TABLES       = ("bench.dat", "dc.dat")
+MARK         = "atvorn-session-mark"
 
 # ---- hand comparison -------------------------------------------------------
 # Oxide thickness and zero-bias junction capacitance of sg13g2_hv_*_psp in
@@ -125,41 +130,73 @@ def rails(source, sense, shaper=True):
 
 
 # ---- testbench -------------------------------------------------------------
-def bench(stage, corner, vdd, edge, window, ramp=None, dc=True):
-    """FO4 chain of the stage at one supply. With a ramp length the cell's
-    input a is driven straight by an ideal ramp of that length and the
-    shaper is left out. With dc, a DC sweep of the source to 0 and to VDD
-    runs ahead of the transient."""
+def wave(stage, edge, ramp=None):
+    """Node, ramp length and the two levels of the input source, each level
+    0 or the supply."""
     shaper = ramp is None
     high = source_level(edge, stage.sense, shaper)
-    start, end = ("0", "{vdd}") if high else ("{vdd}", "0")
-    title = (f"* {stage.netlist.name} FO4 supply point, {corner.name}, "
-             f"{stage.label()}, output {edge}")
+    levels = (False, True) if high else (True, False)
     if shaper:
-        source = f"vin in 0 PWL(0 {start} {RAMP:.3e} {end})"
-    else:
-        title += f", ramp {ramp:.6e} s on a"
-        source = f"vin a 0 PWL(0 {start} {ramp:.6e} {end})"
-    chain = fo4.Chain(stage, shaper=shaper)
-    nodes = " ".join(f"v({node})" for node in NODES)
-    probes = f"v(in) {nodes}" if shaper else nodes
-    lines = [
-        title,
+        return "in", f"{RAMP:.3e}", levels
+    return "a", f"{ramp:.6e}", levels
+
+
+def supply_text(corner, vdd):
+    """The supply as the deck header writes it."""
+    lines = [line for line in kit.header(corner, vdd)
+             if line.startswith(".param vdd=")]
+    if len(lines) != 1:
+        raise StudyError(f"deck header sets the supply {len(lines)} times")
+    return lines[0][len(".param vdd="):]
+
+
+def circuit(stage, corner, vdd, edge, ramp=None):
+    """Netlist of the FO4 chain of the stage, without title and control."""
+    node, length, (start, end) = wave(stage, edge, ramp)
+    level = {False: "0", True: "{vdd}"}
+    chain = fo4.Chain(stage, shaper=ramp is None)
+    return [
         *kit.header(corner, vdd),
         f".include {stage.netlist.path.resolve()}",
         "",
         "vdd vdd 0 {vdd}",
-        source,
+        f"vin {node} 0 PWL(0 {level[start]} {length} {level[end]})",
         *chain.lines(),
+    ]
+
+
+def analyses(stage, vdd, window, ramp=None, dc=True, tran=True):
+    """Control lines of one run: the DC states, the transient or both."""
+    nodes = " ".join(f"v({node})" for node in NODES)
+    probes = f"v(in) {nodes}" if ramp is None else nodes
+    lines = []
+    if dc:
+        lines += [f"dc vin 0 {vdd:g} {vdd:g}", f"wrdata dc.dat {nodes}"]
+    if tran:
+        lines += [f"tran {window / 1000:.4e} {window:.4e} 0 "
+                  f"{window / 200:.4e}",
+                  f"wrdata bench.dat {probes} i(vvdut)"]
+    return lines
+
+
+def bench(stage, corner, vdd, edge, window, ramp=None, dc=True, tran=True):
+    """FO4 chain of the stage at one supply. With a ramp length the cell's
+    input a is driven straight by an ideal ramp of that length and the
+    shaper is left out. With dc, a DC sweep of the source to 0 and to VDD
+    runs ahead of the transient."""
+    title = (f"* {stage.netlist.name} FO4 supply point, {corner.name}, "
+             f"{stage.label()}, output {edge}")
+    if ramp is not None:
+        title += f", ramp {ramp:.6e} s on a"
+    lines = [
+        title,
+        *circuit(stage, corner, vdd, edge, ramp),
         "",
         ".control",
         "set num_threads = 1",
         "set wr_singlescale",
         "set wr_vecnames",
-        *([f"dc vin 0 {vdd:g} {vdd:g}", f"wrdata dc.dat {nodes}"] if dc
-          else []),
-        f"tran {window / 1000:.4e} {window:.4e} 0 {window / 200:.4e}",
-        f"wrdata bench.dat {probes} i(vvdut)",
+        *analyses(stage, vdd, window, ramp, dc, tran),
         "quit",
         ".endc",
         ".end",
@@ -274,6 +311,323 @@ def hint(record, vdd):
     return max(0, min(DOUBLINGS, guess))
 
 
+# ---- ngspice sessions ------------------------------------------------------
+@dataclass
+class Job:
+    name: str                    # of its deck and log
+    circuit: str                 # chain a session loads once
+    supply: str                  # .param vdd as the deck writes it
+    wave: tuple                  # ramp length, and each level True at VDD
+    commands: list               # analyses of this run
+    tables: list                 # wrdata files it writes
+    deck: str                    # the same run as a batch deck
+
+
+def session_circuit(stage, corner, ramp=None):
+    """The chain of a stage as a session loads it. Only the supply sources
+    and the input source may read the supply, because a session moves
+    nothing else."""
+    lines = circuit(stage, corner, corner.vdd, "rise", ramp)
+    readers = sorted(line.split()[0] for line in lines if "{vdd}" in line)
+    if readers != ["vdd", "vin", "vvdut"]:
+        raise StudyError(f"{stage.netlist.name} {stage.label()}: the supply "
+                         f"is read by {readers}, not only by vdd, vvdut and "
+                         "vin")
+    title = (f"* {stage.netlist.name} FO4 supply session, {corner.name}, "
+             f"{stage.label()}")
+    if ramp is not None:
+        title += f", ramp {ramp:.6e} s on a"
+    return "\n".join([title, *lines, ".end", ""])
+
+
+def exact(value):
+    """Expression that ngspice's front end evaluates to exactly the double
+    value, as an integer over a product of powers of two. A decimal number
+    would not do, because the front end and the netlist parser round the
+    same digits to different doubles."""
+    value = float(value)
+    if not math.isfinite(value):
+        raise StudyError(f"{value!r} is not a finite number")
+    numerator, denominator = value.as_integer_ratio()
+    if abs(numerator) >= 2 ** 53:
+        raise StudyError(f"{value!r} has no exact expression in integers "
+                         "the front end reads exactly")
+    factors = []
+    while denominator > 1:
+        factor = min(denominator, 1 << 30)
+        factors.append(str(factor))
+        denominator //= factor
+    if not factors:
+        return f"({numerator})"
+    return f"({numerator} / ({' * '.join(factors)}))"
+
+
+def printed(log, name, deck):
+    """The numbers printed once as 'name = value' or as 'name = (values)'
+    in a log, the list running on over lines up to its bracket."""
+    lines = log.splitlines()
+    starts = [index for index, line in enumerate(lines)
+              if line.startswith(f"{name} = ")]
+    if len(starts) != 1:
+        raise SimulationError(f"{deck}: {len(starts)} values of {name} "
+                              "printed, expected one")
+    index = starts[0]
+    value = lines[index][len(name) + 3:]
+    if value.lstrip().startswith("("):
+        while ")" not in value and index + 1 < len(lines):
+            index += 1
+            value += " " + lines[index]
+        if ")" not in value or value.strip()[-1] != ")":
+            raise SimulationError(f"{deck}: {name} = {value!r} is not "
+                                  "closed")
+        value = value.strip()[1:-1]
+    try:
+        numbers = [float(word) for word in value.split()]
+    except ValueError:
+        raise SimulationError(f"{deck}: {name} = {value!r} is not a "
+                              "number list") from None
+    if not numbers or not all(math.isfinite(number) for number in numbers):
+        raise SimulationError(f"{deck}: {name} = {value!r} is not a "
+                              "finite number list")
+    return numbers
+
+
+class Session:
+    """ngspice in pipe mode, reading commands from the study and marking
+    the end of each answer with an echo."""
+
+    def __init__(self, folder, ngspice, environment):
+        self.folder = Path(folder)
+        self.folder.mkdir(parents=True)
+        shutil.copy(kit.spiceinit(), self.folder / ".spiceinit")
+        self.marks = 0
+        try:
+            self.process = subprocess.Popen(
+                [ngspice, "-p"], cwd=self.folder, env=environment,
+                stdin=subprocess.PIPE, stdout=subprocess.PIPE,
+                stderr=subprocess.STDOUT, text=True, bufsize=1)
+        except OSError as error:
+            raise SimulationError(f"{self.folder}: {ngspice} did not start "
+                                  f"({error})") from None
+
+    def send(self, commands, deck):
+        """Output of the commands, up to the mark echoed after them. Every
+        log is checked, and an error line fails the run."""
+        self.marks += 1
+        mark = f"{MARK}{self.marks}"
+        try:
+            self.process.stdin.write("".join(
+                f"{line}\n" for line in [*commands, f"echo {mark}"]))
+            self.process.stdin.flush()
+        except OSError as error:
+            raise SimulationError(f"{deck}: ngspice session closed "
+                                  f"({error})") from None
+        lines = []
+        for line in self.process.stdout:
+            if line.rstrip("\n") == mark:
+                log = "".join(lines)
+                with Path(deck).with_suffix(".log").open("a") as file:
+                    file.write(log)
+                read.check_log(log, deck)
+                return log
+            lines.append(line)
+        code = self.process.wait()
+        with Path(deck).with_suffix(".log").open("a") as file:
+            file.write("".join(lines))
+        raise SimulationError(f"{deck}: ngspice session ended with {code} "
+                              "before its answer")
+
+    def load(self, name, text):
+        deck = self.folder / f"{name}.sp"
+        deck.write_text(text)
+        log = self.send([f"source {deck.name}"], deck)
+        if not any(line.startswith("Circuit: ") for line in
+                   log.splitlines()):
+            raise SimulationError(f"{deck}: ngspice loaded no circuit")
+        return deck
+
+    def close(self):
+        if self.process.poll() is None:
+            try:
+                self.process.stdin.write("quit\n")
+                self.process.stdin.close()
+            except OSError:
+                pass
+        self.process.wait()
+
+
+class Probe(Session):
+    """Doubles that ngspice's netlist parser makes of a supply and a ramp
+    length, read from a deck of the two sources alone."""
+
+    def __init__(self, folder, ngspice, environment):
+        super().__init__(folder, ngspice, environment)
+        self.values = {}
+        try:
+            self.send(["set numdgt = 17"], self.folder / "probe.sp")
+        except BaseException:
+            self.close()
+            raise
+
+    def __call__(self, supply, length):
+        if (supply, length) in self.values:
+            return self.values[(supply, length)]
+        name = f"probe{len(self.values)}"
+        deck = self.load(name, "\n".join([
+            "* supply and ramp as a bench deck writes them",
+            f".param vdd={supply}",
+            "vdd vdd 0 {vdd}",
+            f"vin in 0 PWL(0 0 {length} {{vdd}})",
+            "rdd vdd 0 1",
+            "rin in 0 1",
+            ".end",
+            ""]))
+        log = self.send(["print @vdd[dc]", "print @vin[pwl]"], deck)
+        vdd, = printed(log, "@vdd[dc]", deck)
+        wave = printed(log, "@vin[pwl]", deck)
+        if len(wave) != 4 or wave[:2] != [0.0, 0.0] or wave[3] != vdd:
+            raise SimulationError(f"{deck}: ramp {wave} is not 0 to "
+                                  f"{vdd!r} V")
+        found = (vdd, wave[2])
+
+        # the front end must evaluate both expressions to the parsed doubles
+        log = self.send([
+            "let probed = @vin[pwl]",
+            f"let miss = abs(@vdd[dc] - {exact(found[0])}) "
+            f"+ abs(probed[2] - {exact(found[1])})",
+            "print miss", "remcirc"], deck)
+        if printed(log, "miss", deck) != [0.0]:
+            raise SimulationError(f"{deck}: {exact(found[0])} and "
+                                  f"{exact(found[1])} miss the parsed "
+                                  "values")
+        self.values[(supply, length)] = found
+        return found
+
+
+class Chain(Session):
+    """A session with one chain loaded. Every job moves the supply and the
+    edge with alter, so the models are read once per session and not once
+    per run."""
+
+    def __init__(self, folder, text, ngspice, environment):
+        super().__init__(folder, ngspice, environment)
+        try:
+            self.send(["set num_threads = 1", "set wr_singlescale",
+                       "set wr_vecnames"], self.folder / "circuit.sp")
+            self.load("circuit", text)
+        except BaseException:
+            self.close()
+            raise
+
+    def run(self, job, vdd, length):
+        """One job, with the supply and ramp length as the probe read
+        them from a deck."""
+        for name in job.tables:
+            (self.folder / name).unlink(missing_ok=True)
+        deck = self.folder / f"{job.name}.sp"
+        deck.write_text(job.deck)
+        first, second = (exact(vdd) if level else "0" for level in job.wave[1:])
+        supply = exact(vdd)
+        log = self.send([
+            f"alter vdd dc = {supply}",
+            f"alter vvdut dc = {supply}",
+            "let ramp = vector(4)",
+            "let ramp[0] = 0",
+            f"let ramp[1] = {first}",
+            f"let ramp[2] = {exact(length)}",
+            f"let ramp[3] = {second}",
+            "alter @vin[pwl] = ramp",
+            f"let miss = abs(@vdd[dc] - {supply}) "
+            f"+ abs(@vvdut[dc] - {supply}) "
+            "+ vecmax(abs(@vin[pwl] - ramp))",
+            "print miss",
+            *job.commands,
+            "destroy all"], deck)
+        if printed(log, "miss", deck) != [0.0]:
+            raise SimulationError(f"{deck}: the session's sources differ "
+                                  "from the deck's")
+        return Result({}, {name: read.table(self.folder / name, deck)
+                           for name in job.tables})
+
+
+class Sessions:
+    """Chain sessions of every stage in use, on the workers of a pool that
+    also runs the plain decks. A job already run, with the same chain and
+    the same commands, is answered from its first result, because a
+    session's run does not depend on the runs before it."""
+
+    def __init__(self, root, jobs, ngspice="ngspice"):
+        self.pool = Pool(Path(root) / "decks", jobs, ngspice)
+        self.root = Path(root) / "sessions"
+        if self.root.exists():
+            shutil.rmtree(self.root)
+        self.probe = None
+        self.idle = {}
+        self.results = {}
+        self.started = 0
+        self.simulated = 0
+        self.repeats = 0
+        self.lock = threading.Lock()
+        self.probing = threading.Lock()
+
+    @property
+    def count(self):
+        return self.pool.count + self.simulated
+
+    def run(self, task):
+        return self.pool.run(task)
+
+    def each(self, function, items):
+        return self.pool.each(function, items)
+
+    def values(self, supply, length):
+        with self.probing:
+            if self.probe is None:
+                self.probe = Probe(self.root / "probe", self.pool.ngspice,
+                                   self.pool.environment)
+            return self.probe(supply, length)
+
+    def simulate(self, job):
+        key = (job.circuit, job.supply, job.wave, tuple(job.commands),
+               tuple(job.tables))
+        session = None
+        with self.lock:
+            if key in self.results:
+                self.repeats += 1
+                return self.results[key]
+            waiting = self.idle.get(job.circuit)
+            if waiting:
+                session = waiting.pop()
+            else:
+                self.started += 1
+                number = self.started
+        try:
+            vdd, length = self.values(job.supply, job.wave[0])
+            if session is None:
+                session = Chain(self.root / f"session{number}", job.circuit,
+                                self.pool.ngspice, self.pool.environment)
+            result = session.run(job, vdd, length)
+        except BaseException:
+            if session is not None:
+                session.close()
+            raise
+        with self.lock:
+            self.simulated += 1
+            self.results[key] = result
+            self.idle.setdefault(job.circuit, []).append(session)
+        return result
+
+    def close(self):
+        with self.lock:
+            sessions = [session for waiting in self.idle.values()
+                        for session in waiting]
+            self.idle = {}
+        if self.probe is not None:
+            sessions.append(self.probe)
+        for session in sessions:
+            session.close()
+
+
 # ---- one supply point ------------------------------------------------------
 class Study:
     def __init__(self, runner, netlists, cells=CELLS, ramp=None,
@@ -291,28 +645,58 @@ class Study:
             self.stages[cell] = fo4.stages(info, found)
         self.ramp = ramp
         self.records = {}
+        self.circuits = {}
 
     def pairs(self):
         return [(cell, corner) for cell in self.netlists
                 for corner in self.corners]
 
-    def deck(self, corner, vdd, stage, edge, window, dc=True):
+    def deck(self, corner, vdd, stage, edge, window, dc=True, tran=True):
         return bench(stage, self.corners[corner], vdd, edge, window,
-                     self.ramp, dc)
+                     self.ramp, dc, tran)
+
+    def simulate(self, name, cell, corner, vdd, stage, edge, window,
+                 dc=False, tran=True):
+        """Tables of one run, in a session when the runner keeps them and
+        as a batch deck otherwise."""
+        deck = self.deck(corner, vdd, stage, edge, window, dc, tran)
+        tables = ["dc.dat"] * dc + ["bench.dat"] * tran
+        simulate = getattr(self.runner, "simulate", None)
+        if simulate is None:
+            return self.runner.run(Task(name, deck, tables=tables)).tables
+        key = (cell, corner, stage.pin, stage.label())
+        if key not in self.circuits:
+            self.circuits[key] = session_circuit(
+                stage, self.corners[corner], self.ramp)
+        _, length, levels = wave(stage, edge, self.ramp)
+        return simulate(Job(name, self.circuits[key],
+                            supply_text(self.corners[corner], vdd),
+                            (length, *levels),
+                            analyses(stage, vdd, window, self.ramp, dc,
+                                     tran), tables, deck)).tables
 
     def edge(self, cell, corner, vdd, stage, edge, rung, dc=True):
-        """The ladder of one edge. With dc, its first run also sweeps the
-        DC states, which do not depend on the edge or the window, so the
-        point runs that sweep once per stage."""
+        """The ladder of one edge. With dc, the DC states are swept too.
+        They do not depend on the edge or the window, so the point sweeps
+        them once per stage. Sessions sweep them first, so that a state off
+        its rail fails the point before any transient runs. A pool of batch
+        decks sweeps them in the edge's first deck, ahead of the
+        transient."""
         name = f"{cell}_{corner}_{vdd:.4f}_{stage.pin}_{edge}"
+        if dc and getattr(self.runner, "simulate", None) is not None:
+            window = FIRST_WINDOW * 2 ** rung
+            tables = self.simulate(f"{name}_dc", cell, corner, vdd, stage,
+                                   edge, window, dc=True, tran=False)
+            reason = dc_levels(tables["dc.dat"], vdd, stage.sense,
+                               self.ramp is None)
+            if reason:
+                return Edge(stage.pin, edge, False, reason, window, rung)
+            dc = False
+
         while True:
             window = FIRST_WINDOW * 2 ** rung
-            deck = self.deck(corner, vdd, stage, edge, window, dc)
-            tables = self.runner.run(Task(
-                f"{name}_{rung}", deck,
-                tables=list(TABLES) if dc else ["bench.dat"])).tables
-
-            # A DC state off its rail will not settle in any window.
+            tables = self.simulate(f"{name}_{rung}", cell, corner, vdd,
+                                   stage, edge, window, dc=dc)
             if dc:
                 reason = dc_levels(tables["dc.dat"], vdd, stage.sense,
                                    self.ramp is None)
@@ -593,25 +977,53 @@ def hand_comparison(study):
 
 
 # ---- parallel work ---------------------------------------------------------
-# Every point after the bisections reads the closed records only, so the
-# order in which the pool finishes them changes no window.
-def search(study, pool):
+# A pair's check sweep starts as soon as its own bisection has closed its
+# record, while the other bisections still run. Every sweep point reads
+# that closed record only, so the order in which the runs finish changes
+# no window.
+def search(study, jobs, window):
+    """Bisected supply and check sweep of every pair. window(pair, value)
+    gives the ends of the pair's sweep."""
+    found, points = {}, {}
+    with ThreadPoolExecutor(jobs) as executor:
+        items = {executor.submit(study.lowest, *pair): pair
+                 for pair in study.pairs()}
+        order = list(items)
+        running = set(items)
+        while running:
+            done, running = wait(running, return_when=FIRST_COMPLETED)
+            if any(future.exception() is not None for future in done):
+                break
+            for future in done:
+                item = items[future]
+                if len(item) == 3:
+                    points[item] = future.result()
+                    continue
+                found[item] = future.result()
+                for vdd in grid(*window(item, found[item])):
+                    point = executor.submit(study.point, *item, vdd)
+                    items[point] = (*item, vdd)
+                    order.append(point)
+                    running.add(point)
+
+        # the first failure in submission order is raised once the runs
+        # already started have ended, and the rest are not started
+        for future in order:
+            future.cancel()
+        wait(order)
+        for future in order:
+            if not future.cancelled() and future.exception() is not None:
+                raise future.exception()
+
     pairs = study.pairs()
-    return dict(zip(pairs, pool.each(lambda pair: study.lowest(*pair),
-                                     pairs)))
+    swept = {pair: sorted((point for item, point in points.items()
+                           if item[:2] == pair), key=lambda point: point.vdd)
+             for pair in pairs}
+    return {pair: found[pair] for pair in pairs}, swept
 
 
 def each_point(study, pool, jobs):
     return pool.each(lambda job: study.point(*job), jobs)
-
-
-def dense(study, pool, windows):
-    jobs = [(cell, corner, vdd) for (cell, corner), (low, high)
-            in windows.items() for vdd in grid(low, high)]
-    swept = {}
-    for point in each_point(study, pool, jobs):
-        swept.setdefault((point.cell, point.corner), []).append(point)
-    return swept
 
 
 def supply_sweep(study, pool, found):
@@ -678,7 +1090,8 @@ def print_summary(found, rows, hand_result, runner, out=sys.stdout):
           file=out)
     for failure in failures:
         print(f"  FAIL {failure}", file=out)
-    print(f"{runner.count} ngspice runs", file=out)
+    print(f"{runner.count} ngspice runs, {runner.started} sessions, "
+          f"{runner.repeats} repeats taken from the first run", file=out)
     return per_cell, library
 
 
@@ -907,23 +1320,27 @@ def main(argv=None):
 
     jobs = max(1, min(options.jobs, 3, len(os.sched_getaffinity(0))))
     out = Path(options.out)
+    pool = None
     try:
-        pool = Pool(out / "runs", jobs)
+        pool = Sessions(out / "runs", jobs)
         study = Study(pool, options.netlists)
-        found = search(study, pool)
         if options.ci:
-            windows = {pair: (round(value - DENSE_SIDE, 4),
-                              round(value + DENSE_SIDE, 4))
-                       for pair, value in found.items()}
+            def window(pair, value):
+                return (round(value - DENSE_SIDE, 4),
+                        round(value + DENSE_SIDE, 4))
         else:
-            windows = {pair: FULL_WINDOW for pair in found}
-        swept = dense(study, pool, windows)
+            def window(pair, value):
+                return FULL_WINDOW
+        found, swept = search(study, jobs, window)
         rows, disagrees = check_agreement(found, swept)
         hand_result = hand_comparison(study)
         sweeps = {} if options.ci else supply_sweep(study, pool, found)
     except (StudyError, SimulationError) as error:
         print(f"supply study: {error}", file=sys.stderr)
         return 1
+    finally:
+        if pool is not None:
+            pool.close()
 
     print_summary(found, rows, hand_result, pool)
     report = {
