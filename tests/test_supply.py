@@ -345,13 +345,17 @@ class Ladder:
     def simulate(self, job):
         vdd, edge, window = deck_point(job.deck)
         self.tasks.append(job)
-        if window is None:
-            return Result({}, {"dc.dat": self.dc(vdd)})
-        settles = self.settle_from is not None \
-            and window >= self.settle_from(vdd) * (1 - 1e-6)
-        drift = None if settles else (0.85 if edge == "rise" else 0.15) * vdd
-        return Result({}, {"bench.dat": trace(vdd, window=window, edge=edge,
-                                              drift=drift)})
+        tables = {}
+        if "dc.dat" in job.tables:
+            tables["dc.dat"] = self.dc(vdd)
+        if "bench.dat" in job.tables:
+            settles = self.settle_from is not None \
+                and window >= self.settle_from(vdd) * (1 - 1e-6)
+            drift = None if settles else (0.85 if edge == "rise"
+                                          else 0.15) * vdd
+            tables["bench.dat"] = trace(vdd, window=window, edge=edge,
+                                        drift=drift)
+        return Result({}, tables)
 
     def close(self):
         self.closed = True
@@ -427,9 +431,9 @@ def test_dc_states_are_swept_once_per_stage():
     study = supply.Study(runner, NETLISTS, ["INV_X1"])
     assert study.point("INV_X1", "tt", 1.0).working
     assert [task.tables for task in runner.tasks] == [
-        ["dc.dat"], ["bench.dat"], ["bench.dat"]]
+        ["dc.dat"], ["dc.dat", "bench.dat"], ["bench.dat"]]
     assert ["dc vin" in task.deck for task in runner.tasks] == [
-        True, False, False]
+        True, True, False]
     assert ["tran " in task.deck for task in runner.tasks] == [
         False, True, True]
 
@@ -441,7 +445,7 @@ def test_doubled_window_runs_without_the_dc_sweep():
     edge = study.edge("INV_X1", "tt", 1.0, stage, "rise", 0)
     assert edge.working and runner.windows == [2e-9, 4e-9]
     assert ["dc vin" in task.deck for task in runner.tasks] == [
-        True, False, False]
+        True, True, False]
 
 
 class Plain(Ladder):
@@ -449,11 +453,7 @@ class Plain(Ladder):
     simulate = None
 
     def run(self, task):
-        vdd, edge, window = deck_point(task.deck)
-        tables = Ladder.simulate(self, task).tables
-        if "dc.dat" in task.tables:
-            tables["dc.dat"] = self.dc(vdd)
-        return Result({}, tables)
+        return Ladder.simulate(self, task)
 
 
 @pytest.mark.parametrize("dc", [dc_table, off_rail(0.2)])
@@ -470,8 +470,11 @@ def test_plain_pool_sweeps_the_dc_states_in_the_first_deck(dc):
     if not by_deck.working:
         tables = tables[:1]
     assert [sorted(task.tables) for task in plain.tasks] == tables
-    assert [task.deck for task in plain.tasks[1:]] == [
-        job.deck for job in sessions.tasks[2:]]
+    if by_deck.working:
+        assert [task.deck for task in plain.tasks] == [
+            job.deck for job in sessions.tasks[1:]]
+    else:
+        assert [job.tables for job in sessions.tasks] == [["dc.dat"]]
 
 
 # ---- first rung of a point -------------------------------------------------
@@ -848,7 +851,8 @@ SS = kit.corner("ss")
 RUNS = [(0.5, "rise", 6, True, False), (0.5, "rise", 6, False, True),
         (0.3, "fall", 10, False, True), (3.3, "rise", 0, True, True),
         (0.5, "rise", 6, False, True), (0.3, "rise", 10, True, False),
-        (0.3, "fall", 10, False, True)]
+        (0.3, "fall", 10, False, True), (0.6, "fall", 10, False, True),
+        (0.16, "rise", 0, True, False), (0.16, "rise", 20, True, True)]
 
 
 def test_session_runs_equal_the_batch_decks(tmp_path):
@@ -863,19 +867,27 @@ def test_session_runs_equal_the_batch_decks(tmp_path):
                 f"run{index}", "INV_X1", "ss", vdd, stage, edge,
                 supply.FIRST_WINDOW * 2 ** rung, dc, tran)
                 for index, (vdd, edge, rung, dc, tran) in enumerate(RUNS)])
+        processes = [session.process for waiting in sessions.idle.values()
+                     for session in waiting]
     finally:
         sessions.close()
     assert found[0] == found[1]
     assert (sessions.started, sessions.simulated, sessions.repeats) == \
-        (1, 5, 2)
+        (1, 8, 2)
+    assert len(processes) == 1
+    assert all(process.poll() is not None for process in processes)
 
 
 def test_probe_reads_the_parsed_supply(tmp_path):
     sessions = supply.Sessions(tmp_path, 1)
+    study = supply.Study(sessions, NETLISTS, ["INV_X1"])
+    stage = study.stages["INV_X1"][0]
+    session = supply.Session(tmp_path / "probe", supply.session_circuit(
+        stage, TT), sessions.pool.environment)
     try:
-        vdd, length = sessions.values("0.17", "5.000e-11")
+        vdd, length = session.probe("probe", "0.17", "5.000e-11")
     finally:
-        sessions.close()
+        session.close()
     assert vdd == 0.16999999999999998 and vdd != float("0.17")
     assert length == 5e-11
 
@@ -901,31 +913,33 @@ def test_failed_run_discards_its_session(tmp_path):
     assert (sessions.started, sessions.simulated) == (2, 1)
 
 
-FAKE = """#!{python}
-import sys
-probe = False
-for line in sys.stdin:
-    words = line.split()
-    if not words:
-        continue
-    if words[0] == "echo":
-        print(" ".join(words[1:]), flush=True)
-    elif line.startswith("set numdgt"):
-        probe = True
-    elif words[0] == "source" and "{mode}" != "no circuit":
-        print("Circuit: * fake", flush=True)
-    elif line.startswith("print @vdd"):
-        print("@vdd[dc] = {vdd}", flush=True)
-    elif line.startswith("print @vin"):
-        print("@vin[pwl] = (  0.0e+00\\t0.0e+00\\t5.0e-11\\n\\t{vdd}\\t)",
-              flush=True)
-    elif line.startswith("print miss"):
-        print("miss = " + ("0.0e+00" if probe or "{mode}" != "miss"
-                           else "1.0e-17"), flush=True)
-    elif words[0] == "alter" and "{mode}" == "error":
-        print("Error: no such device or model name vdd", flush=True)
-    elif words[0] == "quit" or "{mode}" == "exit":
+FAKE = """
+import json, sys
+from pathlib import Path
+for request in sys.stdin:
+    order = json.loads(request)
+    if "{mode}" == "exit":
         sys.exit(3)
+    lines = []
+    job = any(command.startswith("alter") for command in order["commands"])
+    for command in order["commands"]:
+        if command.startswith("source") and "{mode}" != "no circuit":
+            lines.append("Circuit: * fake")
+        elif command.startswith("print @vdd"):
+            lines.append("@vdd[dc] = {vdd}")
+        elif command.startswith("print @vin"):
+            lines.append("@vin[pwl] = (  0.0e+00\\t0.0e+00\\t5.0e-11")
+            lines.append("\\t{vdd}\\t)")
+        elif command.startswith("print miss"):
+            lines.append("miss = " + ("1.0e-17" if job and "{mode}" == "miss"
+                                      else "0.0e+00"))
+        elif command.startswith("alter") and "{mode}" == "error":
+            lines.append("Error: no such device or model name vdd")
+    if not (job and "{mode}" == "no log"):
+        Path(order["log"]).write_text("\\n".join(lines) + "\\n")
+    code = -11 if job and "{mode}" == "crash" else 0
+    print("nonsense" if job and "{mode}" == "answer" else
+          json.dumps({{"code": code}}), flush=True)
 """
 
 
@@ -935,19 +949,24 @@ for line in sys.stdin:
     ("garbled",    "1.7e-O1", "not a number"),
     ("miss",       "1.7e-01", "differ from the deck's"),
     ("error",      "1.7e-01", "no such device"),
+    ("crash",      "1.7e-01", "ended with -11"),
+    ("answer",     "1.7e-01", "answered 'nonsense'"),
+    ("no log",     "1.7e-01", "wrote no log"),
 ])
-def test_fake_ngspice_fails_the_run(tmp_path, mode, vdd, message):
-    fake = tmp_path / "ngspice"
-    fake.write_text(FAKE.format(python=sys.executable, mode=mode, vdd=vdd))
-    fake.chmod(0o755)
-    sessions = supply.Sessions(tmp_path / "runs", 1, ngspice=str(fake))
+def test_fake_session_fails_the_run(tmp_path, monkeypatch, mode, vdd,
+                                    message):
+    fake = tmp_path / "fake.py"
+    fake.write_text(FAKE.format(mode=mode, vdd=vdd))
+    monkeypatch.setattr(supply.Session, "command", [sys.executable,
+                                                    str(fake)])
+    sessions = supply.Sessions(tmp_path / "runs", 1)
     study = supply.Study(sessions, NETLISTS, ["INV_X1"])
     try:
         with pytest.raises(SimulationError, match=message):
             sessions.simulate(session_job(study, 0.17, ["tran 1e-12 1e-9"]))
     finally:
         sessions.close()
-    assert sessions.simulated == 0
+    assert sessions.simulated == 0 and not sessions.idle
 
 
 # ---- hand comparison ---------------------------------------------------------

@@ -4,6 +4,8 @@
 """python -m atvorn.study.supply --netlists DIR [--ci] [--jobs N]"""
 
 import argparse
+import ctypes
+import ctypes.util
 import json
 import math
 import os
@@ -38,7 +40,6 @@ FULL_WINDOW  = (0.05, 0.60)
 SWEEP_RATIO  = 1.10
 SWEEP_TOP    = 3.3
 NODES        = ("a", "y", "l1", "t1_1")
-MARK         = "atvorn-session-mark"
 
 # ---- hand comparison -------------------------------------------------------
 # Oxide thickness and zero-bias junction capacitance of sg13g2_hv_*_psp in
@@ -392,88 +393,130 @@ def printed(log, name, deck):
     return numbers
 
 
-class Session:
-    """ngspice in pipe mode, reading commands from the study and marking
-    the end of each answer with an echo."""
+# A session is a Python process holding libngspice with one chain loaded.
+# Every run is a forked copy of it, so that each run starts from the state
+# of a freshly loaded deck, as a batch run does, without reading the models
+# again. A run in a process that has run before can converge to another
+# operating point near the lowest supply, where the device currents are
+# close to ngspice's absolute tolerance.
+def serve():
+    """Session side: JSON orders on stdin, one JSON answer each."""
+    answers = os.fdopen(os.dup(1), "w")
+    os.dup2(2, 1)
+    library = ctypes.CDLL(ctypes.util.find_library("ngspice")
+                          or "libngspice.so.0")
+    lines = []
 
-    def __init__(self, folder, ngspice, environment):
+    def collect(text, ident, user):
+        line = text.decode(errors="replace")
+        lines.append(line.split(" ", 1)[1] if " " in line else "")
+        return 0
+
+    def quiet(*arguments):
+        return 0
+
+    callbacks = (
+        ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_char_p, ctypes.c_int,
+                         ctypes.c_void_p)(collect),
+        ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_char_p, ctypes.c_int,
+                         ctypes.c_void_p)(quiet),
+        ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_int, ctypes.c_bool,
+                         ctypes.c_bool, ctypes.c_int, ctypes.c_void_p)(quiet),
+        ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_bool, ctypes.c_int,
+                         ctypes.c_void_p)(quiet))
+    library.ngSpice_Init(callbacks[0], callbacks[1], callbacks[2], None,
+                         None, callbacks[3], None)
+
+    def obey(order):
+        lines.clear()
+        for command in order["commands"]:
+            library.ngSpice_Command(command.encode())
+        Path(order["log"]).write_text("\n".join(lines) + "\n")
+
+    for request in sys.stdin:
+        order = json.loads(request)
+        if order["fork"]:
+            child = os.fork()
+            if child == 0:
+                try:
+                    obey(order)
+                finally:
+                    os._exit(0)
+            _, status = os.waitpid(child, 0)
+            code = os.waitstatus_to_exitcode(status)
+        else:
+            obey(order)
+            code = 0
+        answers.write(json.dumps({"code": code}) + "\n")
+        answers.flush()
+    return 0
+
+
+class Session:
+    """The study's side of a session, in its own folder."""
+    command = [sys.executable, "-m", "atvorn.study.supply", "--session"]
+
+    def __init__(self, folder, text, environment):
         self.folder = Path(folder)
         self.folder.mkdir(parents=True)
         shutil.copy(kit.spiceinit(), self.folder / ".spiceinit")
-        self.marks = 0
-        try:
-            self.process = subprocess.Popen(
-                [ngspice, "-p"], cwd=self.folder, env=environment,
-                stdin=subprocess.PIPE, stdout=subprocess.PIPE,
-                stderr=subprocess.STDOUT, text=True, bufsize=1)
-        except OSError as error:
-            raise SimulationError(f"{self.folder}: {ngspice} did not start "
-                                  f"({error})") from None
-
-    def send(self, commands, deck):
-        """Output of the commands, up to the mark echoed after them. Every
-        log is checked, and an error line fails the run."""
-        self.marks += 1
-        mark = f"{MARK}{self.marks}"
-        try:
-            self.process.stdin.write("".join(
-                f"{line}\n" for line in [*commands, f"echo {mark}"]))
-            self.process.stdin.flush()
-        except OSError as error:
-            raise SimulationError(f"{deck}: ngspice session closed "
-                                  f"({error})") from None
-        lines = []
-        for line in self.process.stdout:
-            if line.rstrip("\n") == mark:
-                log = "".join(lines)
-                with Path(deck).with_suffix(".log").open("a") as file:
-                    file.write(log)
-                read.check_log(log, deck)
-                return log
-            lines.append(line)
-        code = self.process.wait()
-        with Path(deck).with_suffix(".log").open("a") as file:
-            file.write("".join(lines))
-        raise SimulationError(f"{deck}: ngspice session ended with {code} "
-                              "before its answer")
-
-    def load(self, name, text):
-        deck = self.folder / f"{name}.sp"
+        deck = self.folder / "circuit.sp"
         deck.write_text(text)
-        log = self.send([f"source {deck.name}"], deck)
-        if not any(line.startswith("Circuit: ") for line in
-                   log.splitlines()):
-            raise SimulationError(f"{deck}: ngspice loaded no circuit")
-        return deck
-
-    def close(self):
-        if self.process.poll() is None:
-            try:
-                self.process.stdin.write("quit\n")
-                self.process.stdin.close()
-            except OSError:
-                pass
-        self.process.wait()
-
-
-class Probe(Session):
-    """Doubles that ngspice's netlist parser makes of a supply and a ramp
-    length, read from a deck of the two sources alone."""
-
-    def __init__(self, folder, ngspice, environment):
-        super().__init__(folder, ngspice, environment)
-        self.values = {}
         try:
-            self.send(["set numdgt = 17"], self.folder / "probe.sp")
+            with (self.folder / "session.err").open("w") as errors:
+                self.process = subprocess.Popen(
+                    self.command, cwd=self.folder, env=environment,
+                    stdin=subprocess.PIPE, stdout=subprocess.PIPE,
+                    stderr=errors, text=True, bufsize=1)
+        except OSError as error:
+            raise SimulationError(f"{deck}: session did not start "
+                                  f"({error})") from None
+        try:
+            log = self.order(["set num_threads = 1", "set wr_singlescale",
+                              "set wr_vecnames", "source circuit.sp"],
+                             deck, fork=False)
+            if not any(line.startswith("Circuit: ") for line in
+                       log.splitlines()):
+                raise SimulationError(f"{deck}: ngspice loaded no circuit")
         except BaseException:
             self.close()
             raise
 
-    def __call__(self, supply, length):
-        if (supply, length) in self.values:
-            return self.values[(supply, length)]
-        name = f"probe{len(self.values)}"
-        deck = self.load(name, "\n".join([
+    def order(self, commands, deck, fork=True):
+        """Log of the commands, run in a forked copy of the session unless
+        fork is off. Every log is checked, and an error line fails it."""
+        log = Path(deck).with_suffix(".log")
+        log.unlink(missing_ok=True)
+        try:
+            self.process.stdin.write(json.dumps({
+                "commands": commands, "log": log.name, "fork": fork}) + "\n")
+            self.process.stdin.flush()
+            answer = self.process.stdout.readline()
+        except OSError as error:
+            raise SimulationError(f"{deck}: session closed ({error})") \
+                from None
+        if not answer:
+            raise SimulationError(f"{deck}: session ended with "
+                                  f"{self.process.wait()} before its answer")
+        try:
+            code = json.loads(answer)["code"]
+        except (ValueError, KeyError, TypeError):
+            raise SimulationError(f"{deck}: session answered "
+                                  f"{answer.strip()!r}") from None
+        if not log.is_file():
+            raise SimulationError(f"{deck}: the run wrote no log")
+        text = log.read_text()
+        if code != 0:
+            raise SimulationError(f"{deck}: the run ended with {code}")
+        read.check_log(text, deck)
+        return text
+
+    def probe(self, name, supply, length):
+        """Doubles that the netlist parser makes of a supply and a ramp
+        length, read from a deck of the two sources alone in a copy of the
+        session."""
+        deck = self.folder / f"{name}.sp"
+        deck.write_text("\n".join([
             "* supply and ramp as a bench deck writes them",
             f".param vdd={supply}",
             "vdd vdd 0 {vdd}",
@@ -482,42 +525,24 @@ class Probe(Session):
             "rin in 0 1",
             ".end",
             ""]))
-        log = self.send(["print @vdd[dc]", "print @vin[pwl]"], deck)
+        log = self.order([f"source {deck.name}", "set numdgt = 17",
+                          "print @vdd[dc]", "print @vin[pwl]"], deck)
         vdd, = printed(log, "@vdd[dc]", deck)
         wave = printed(log, "@vin[pwl]", deck)
         if len(wave) != 4 or wave[:2] != [0.0, 0.0] or wave[3] != vdd:
             raise SimulationError(f"{deck}: ramp {wave} is not 0 to "
                                   f"{vdd!r} V")
-        found = (vdd, wave[2])
 
         # the front end must evaluate both expressions to the parsed doubles
-        log = self.send([
-            "let probed = @vin[pwl]",
-            f"let miss = abs(@vdd[dc] - {exact(found[0])}) "
-            f"+ abs(probed[2] - {exact(found[1])})",
-            "print miss", "remcirc"], deck)
+        log = self.order([
+            f"source {deck.name}", "let probed = @vin[pwl]",
+            f"let miss = abs(@vdd[dc] - {exact(vdd)}) "
+            f"+ abs(probed[2] - {exact(wave[2])})",
+            "print miss"], deck)
         if printed(log, "miss", deck) != [0.0]:
-            raise SimulationError(f"{deck}: {exact(found[0])} and "
-                                  f"{exact(found[1])} miss the parsed "
-                                  "values")
-        self.values[(supply, length)] = found
-        return found
-
-
-class Chain(Session):
-    """A session with one chain loaded. Every job moves the supply and the
-    edge with alter, so the models are read once per session and not once
-    per run."""
-
-    def __init__(self, folder, text, ngspice, environment):
-        super().__init__(folder, ngspice, environment)
-        try:
-            self.send(["set num_threads = 1", "set wr_singlescale",
-                       "set wr_vecnames"], self.folder / "circuit.sp")
-            self.load("circuit", text)
-        except BaseException:
-            self.close()
-            raise
+            raise SimulationError(f"{deck}: {exact(vdd)} and "
+                                  f"{exact(wave[2])} miss the parsed values")
+        return vdd, wave[2]
 
     def run(self, job, vdd, length):
         """One job, with the supply and ramp length as the probe read
@@ -526,9 +551,10 @@ class Chain(Session):
             (self.folder / name).unlink(missing_ok=True)
         deck = self.folder / f"{job.name}.sp"
         deck.write_text(job.deck)
-        first, second = (exact(vdd) if level else "0" for level in job.wave[1:])
+        first, second = (exact(vdd) if level else "0"
+                         for level in job.wave[1:])
         supply = exact(vdd)
-        log = self.send([
+        log = self.order([
             f"alter vdd dc = {supply}",
             f"alter vvdut dc = {supply}",
             "let ramp = vector(4)",
@@ -541,34 +567,40 @@ class Chain(Session):
             f"+ abs(@vvdut[dc] - {supply}) "
             "+ vecmax(abs(@vin[pwl] - ramp))",
             "print miss",
-            *job.commands,
-            "destroy all"], deck)
+            *job.commands], deck)
         if printed(log, "miss", deck) != [0.0]:
             raise SimulationError(f"{deck}: the session's sources differ "
                                   "from the deck's")
         return Result({}, {name: read.table(self.folder / name, deck)
                            for name in job.tables})
 
+    def close(self):
+        if self.process.poll() is None:
+            try:
+                self.process.stdin.close()
+            except OSError:
+                pass
+        self.process.wait()
+
 
 class Sessions:
-    """Chain sessions of every stage in use, on the workers of a pool that
-    also runs the plain decks. A job already run, with the same chain and
-    the same commands, is answered from its first result, because a
-    session's run does not depend on the runs before it."""
+    """Sessions of every chain in use, on the workers of a pool that also
+    runs the plain decks. A job already run, with the same chain and the
+    same commands, is answered from its first result, because every run
+    starts from the freshly loaded chain."""
 
     def __init__(self, root, jobs, ngspice="ngspice"):
         self.pool = Pool(Path(root) / "decks", jobs, ngspice)
         self.root = Path(root) / "sessions"
         if self.root.exists():
             shutil.rmtree(self.root)
-        self.probe = None
         self.idle = {}
         self.results = {}
+        self.values = {}
         self.started = 0
         self.simulated = 0
         self.repeats = 0
         self.lock = threading.Lock()
-        self.probing = threading.Lock()
 
     @property
     def count(self):
@@ -579,13 +611,6 @@ class Sessions:
 
     def each(self, function, items):
         return self.pool.each(function, items)
-
-    def values(self, supply, length):
-        with self.probing:
-            if self.probe is None:
-                self.probe = Probe(self.root / "probe", self.pool.ngspice,
-                                   self.pool.environment)
-            return self.probe(supply, length)
 
     def simulate(self, job):
         key = (job.circuit, job.supply, job.wave, tuple(job.commands),
@@ -601,18 +626,22 @@ class Sessions:
             else:
                 self.started += 1
                 number = self.started
+            probed = (job.supply, job.wave[0])
+            values = self.values.get(probed)
         try:
-            vdd, length = self.values(job.supply, job.wave[0])
             if session is None:
-                session = Chain(self.root / f"session{number}", job.circuit,
-                                self.pool.ngspice, self.pool.environment)
-            result = session.run(job, vdd, length)
+                session = Session(self.root / f"session{number}",
+                                  job.circuit, self.pool.environment)
+            if values is None:
+                values = session.probe(f"{job.name}_probe", *probed)
+            result = session.run(job, *values)
         except BaseException:
             if session is not None:
                 session.close()
             raise
         with self.lock:
             self.simulated += 1
+            self.values[probed] = values
             self.results[key] = result
             self.idle.setdefault(job.circuit, []).append(session)
         return result
@@ -622,8 +651,6 @@ class Sessions:
             sessions = [session for waiting in self.idle.values()
                         for session in waiting]
             self.idle = {}
-        if self.probe is not None:
-            sessions.append(self.probe)
         for session in sessions:
             session.close()
 
@@ -676,12 +703,13 @@ class Study:
                                      tran), tables, deck)).tables
 
     def edge(self, cell, corner, vdd, stage, edge, rung, dc=True):
-        """The ladder of one edge. With dc, the DC states are swept too.
-        They do not depend on the edge or the window, so the point sweeps
-        them once per stage. Sessions sweep them first, so that a state off
-        its rail fails the point before any transient runs. A pool of batch
-        decks sweeps them in the edge's first deck, ahead of the
-        transient."""
+        """The ladder of one edge. With dc, its first run sweeps the DC
+        states ahead of the transient. They do not depend on the edge or
+        the window, so the point sweeps them once per stage. Sessions sweep
+        them alone first, so that a state off its rail fails the point
+        before any transient runs, and sweep them again ahead of the first
+        transient, whose operating point starts from the swept one in a
+        batch deck too."""
         name = f"{cell}_{corner}_{vdd:.4f}_{stage.pin}_{edge}"
         if dc and getattr(self.runner, "simulate", None) is not None:
             window = FIRST_WINDOW * 2 ** rung
@@ -691,7 +719,6 @@ class Study:
                                self.ramp is None)
             if reason:
                 return Edge(stage.pin, edge, False, reason, window, rung)
-            dc = False
 
         while True:
             window = FIRST_WINDOW * 2 ** rung
@@ -1368,4 +1395,4 @@ def main(argv=None):
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(serve() if sys.argv[1:] == ["--session"] else main())
