@@ -3,7 +3,7 @@
 
 Each cell is run in the FO4 chain of the signoff bench (Atvorn Simulation Layer, section 4) on the netlist written by `signoff extract`. An ideal 50 ps ramp drives a copy of the cell, which drives the cell under test, and its output drives four copies, each loaded by four more. Inputs that do not switch are tied to the level at which the switching input moves the output. The signoff bench uses 100 ps ramps, and the copy between the ramp and the cell under test makes the cell's own input edge differ little between the two. The tt corner is run at 25 C and the ss corner at 125 C. The library's corners stay at 3.30 V (tt) and 2.97 V (ss).
 
-Every figure below comes from `make study` on 2026-12-20, sources at commit 4493c2d.
+Every figure below comes from `make study` on 2026-12-20, sources at commit 929573f.
 
 ## 1 Lowest Working Supply
 
