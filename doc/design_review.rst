@@ -649,3 +649,123 @@ netlists whenever they existed, which could carry a drawing older than
 the cells. The study now extracts the three cells into its own folder
 whenever the cells change. The INV_X1 rows of the datasheet's comparison
 with the extracted cells agree by construction, and the datasheet says so.
+
+
+9 Findings of the Review before the Repair
+==========================================
+
+After the sizing study landed, a review of the whole repository found
+eight things to repair before the leakage model and the release 0.2 cells
+were added. Three of them are faults of the design, P1 to P3 below. The
+same repair also takes up three findings of the review of the repair,
+AOI21_X1, MUX2_X1 and datasheet plans (L2, L4 and L5), which bear on parts
+built before it. Each is listed with the test or run that covers it.
+
+.. list-table:: Review before the repair
+   :header-rows: 1
+   :widths: 5 27 12 30 26
+
+   * - No.
+     - Case
+     - Severity
+     - Fix or reason
+     - Covering test or run
+   * - P1
+     - `python -m atvorn.char.hand` printed MISS and still exited with 0,
+       so `make hand-comparison` could not fail on the energy or
+       capacitance rows, and a new miss would have passed CI unseen.
+     - High, because a hand comparison is the only check of a figure that
+       signoff does not simulate again.
+     - Every hand comparison gives each gated row a key under its own
+       prefix (hand:char, hand:reff, hand:supply) and is judged by
+       atvorn.pending against signoff/pending. A miss passes only when
+       the file holds a row of exactly its key, and a listed row whose
+       comparison now agrees, or that names no row of the comparison,
+       fails as stale. A missing or garbled pending file fails.
+     - test_unlisted_miss_fails, test_listed_miss_passes,
+       test_listed_row_that_now_agrees_is_stale, test_garbled_file_fails
+       and test_missing_file_fails (tests/test_pending.py),
+       test_run_swapped_energies_fail and test_run_doubled_energy_fails
+       (tests/test_hand.py), test_main_exit_code and
+       test_main_garbled_pending_file (tests/test_reff_hand.py), and the
+       supply study's tests of its gate (tests/test_supply.py). On a
+       scratch copy with one hand figure doubled, `make hand-comparison`
+       named hand:char:energy:fall as an unlisted miss and failed.
+   * - P2
+     - The falling output's internal energy of INV_X1 was -1.658 fJ from
+       the characteriser against -1.080 fJ by hand, 1.54 times, outside
+       the factor of 1.5.
+     - Medium, because signoff compares only the sum of a pin's rise and
+       fall energy, so each edge rests on this comparison alone.
+     - Both figures book the same charges to VDD, the charge that A
+       couples into VDD through the pmos gate and the A to VDD capacitor
+       included. The hand value came from the supply study's bench, in
+       which four INV_X1 inputs load the output, and with that load the
+       pmos source returns 0.171 fC less to VDD than with a capacitor of
+       the same charge over the swing. The net VDD charge of the falling
+       edge is only -0.50 fC, so the load moved it by a third. The hand
+       value is now a second run of the extracted cell from the same
+       ideal ramp into the same capacitor, with each rail terminal and
+       the input on a source of its own, and both edges agree within
+       0.1 %. The four-input figure is printed beside it and not gated.
+       The comparison checks the characteriser's booking, window, load,
+       leakage and edge, not the device physics, because both runs use
+       the same elements and models.
+     - test_split_books_every_rail_terminal, test_charge_balance_limit,
+       test_run_swapped_energies_fail and test_run_doubled_energy_fails
+       (tests/test_hand.py), and `make hand-comparison` in the
+       characterise stage of CI. The characterisation datasheet gives
+       the charges of each source.
+   * - P3
+     - atvorn.layout.device.least_fingers split a 1.43 um device at a
+       0.70 um limit into 11 fingers of 0.13 um, below the kit's least
+       width of 0.30 um, because it looked only for equal fingers on the
+       5 nm grid.
+     - Medium, because the row height study refused such candidates for
+       a reason that was the splitter's, not the template's.
+     - The fewest fingers no wider than the limit are taken, and a width
+       with no equal split at that count is rounded up by less than one
+       grid step per finger (1.43 um becomes three fingers of 0.48 um).
+       The drawn width is the rounded one in every view. A finger below
+       the least width, or a limit below it, is refused. The least width
+       is that of a contacted finger from the kit's rule table. The
+       R_eff study takes its candidate widths from the same split. Every
+       cell drawn today splits exactly and is unchanged.
+     - test_exact_and_rounded_splits,
+       test_width_without_equal_split_is_rounded_up,
+       test_split_below_least_width, test_limit_below_least_width,
+       test_sizing_table_splits_exactly and
+       test_netlists_split_exactly (tests/test_fingers.py). A run of
+       `make row-height` on two workers at commit cffac78, with the new
+       split, chose the template of spec/template.toml (18 tracks,
+       0.60 um and 1.40 um, 758.42 um2).
+   * - L2
+     - A rebuilt file that names the commit of its run can never equal
+       the committed one, so doc/cells.md, which named one, would fail
+       signoff's rebuilt check on every landing.
+     - High
+     - Files that CI rebuilds and compares carry no date and no commit,
+       and their header says that they are rebuilt from the sources of
+       their own commit. A document written from a committed record of
+       a run names the run that the record holds: doc/index.md names the
+       characterisation run recorded in the store, not the commit at
+       which the report is written.
+     - test_rebuilt_file_holds_no_date_or_commit and
+       test_rebuilt_header_says_so on every file of the [[rebuilt]]
+       entries of signoff/atvorn.toml, test_index_report_names_the_stored_run,
+       test_committed_index_report_names_a_characterisation_run and
+       test_sizing_report_names_the_record_run
+       (tests/test_provenance.py), and signoff's rebuilt check in CI.
+   * - L5
+     - A rule that no two modules import each other misses a ring of
+       three.
+     - Low
+     - The test fails on any cycle of the package's import graph, at any
+       depth of a module's source. No module of char/ imports a study.
+       The sizing study and its report now share a module of bounds,
+       device roles and sized tables instead of importing each other.
+     - test_package_has_no_import_cycle,
+       test_characteriser_imports_no_study,
+       test_ring_of_three_is_a_cycle and
+       test_ring_of_three_modules_is_found_in_files
+       (tests/test_spice.py).

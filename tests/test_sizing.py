@@ -12,7 +12,7 @@ from atvorn.layout.geometry import GRID
 from atvorn.netlist import CELLS, Transistor, load_cell
 from atvorn.spice import SimulationError, extracted, kit
 from atvorn.spice.pool import Pool
-from atvorn.study import reff, sizing
+from atvorn.study import reff, sizing, sizing_rules
 from atvorn.study.schematic import (SizingError, check_length, fingers,
                                     on_grid, sized, subckt, wiring)
 from atvorn.study.sizing import Point
@@ -222,7 +222,7 @@ def test_worst_refuses(values):
 def test_lengths(step):
     for kind, l, before in zip(("nmos", "pmos"), sizing.lengths(step),
                                sizing.lengths(step - 1)):
-        least = sizing.L_MIN[kind]
+        least = sizing_rules.L_MIN[kind]
         unrounded = least * (1 + 0.1 * step)
         assert abs(l / 0.01 - round(l / 0.01)) < 1e-6
         assert l >= least * (1 + 0.1 * (step - 1)) + 0.1 * least - 1e-9
@@ -262,8 +262,8 @@ def test_grid_tolerance_edge(share, on):
 
 def test_width_values(template):
     for values, top in ((sizing.wn_values(template), template.nmos_finger_max),
-                        (sizing.wp_values(), 6 * sizing.W_MIN)):
-        assert values[0] == sizing.W_MIN
+                        (sizing.wp_values(), 6 * sizing_rules.W_MIN)):
+        assert values[0] == sizing_rules.W_MIN
         assert values == sorted(set(values))
         assert values[-1] <= top + 1e-9
         assert all(abs(w / GRID - round(w / GRID)) < 1e-6 for w in values)

@@ -615,10 +615,11 @@ PACKAGE = ROOT / "atvorn"
 SOURCES = sorted(PACKAGE.rglob("*.py"))
 
 
-def test_ngspice_is_started_by_the_pool_alone():
+def test_ngspice_is_started_by_the_pool_and_sessions_alone():
     starters = [path.relative_to(ROOT).as_posix() for path in SOURCES
-                if "subprocess" in imported(path)]
-    assert starters == ["atvorn/runs.py", "atvorn/spice/pool.py"]
+                if {"subprocess", "ctypes"} & imported(path)]
+    assert starters == ["atvorn/runs.py", "atvorn/spice/pool.py",
+                        "atvorn/spice/session.py"]
     assert "ngspice" not in (PACKAGE / "runs.py").read_text()
 
 

@@ -14,7 +14,7 @@ import pytest
 
 from atvorn import ROOT
 from atvorn.netlist import CELLS, read_info
-from atvorn.spice import SimulationError, extracted, fo4, kit
+from atvorn.spice import SimulationError, extracted, fo4, kit, session
 from atvorn.spice.pool import Pool, Result, Task
 from atvorn.study import supply
 from atvorn.study.supply import StudyError
@@ -789,7 +789,7 @@ def test_study_of_a_cell_without_description(tmp_path):
                                    1.0, 0.0, 2.0 ** -70, 1.5e6,
                                    2.0 ** 53 - 1])
 def test_exact_evaluates_to_the_double(value):
-    expression = supply.exact(value)
+    expression = session.exact(value)
     integers = [int(word) for word in re.findall(r"\d+", expression)]
     assert all(integer < 2 ** 53 for integer in integers)
     assert eval(expression) == value
@@ -798,8 +798,8 @@ def test_exact_evaluates_to_the_double(value):
 @pytest.mark.parametrize("value", [float("nan"), float("inf"), "garbled",
                                    2.0 ** 53])
 def test_exact_of_no_number(value):
-    with pytest.raises((StudyError, ValueError)):
-        supply.exact(value)
+    with pytest.raises((SimulationError, ValueError)):
+        session.exact(value)
 
 
 PRINTED = ("ngspice 12 -> print @vin[pwl]\n"
@@ -810,8 +810,8 @@ PRINTED = ("ngspice 12 -> print @vin[pwl]\n"
 
 
 def test_printed_value_and_list():
-    assert supply.printed(PRINTED, "miss", "x.sp") == [0.0]
-    assert supply.printed(PRINTED, "@vin[pwl]", "x.sp") == [
+    assert session.printed(PRINTED, "miss", "x.sp") == [0.0]
+    assert session.printed(PRINTED, "@vin[pwl]", "x.sp") == [
         0.0, 0.16999999999999998, 5e-11, 0.0]
 
 
@@ -826,7 +826,7 @@ def test_printed_value_and_list():
 def test_printed_missing_or_garbled(log):
     name = "@vin[pwl]" if log.startswith("@vin") else "miss"
     with pytest.raises(SimulationError):
-        supply.printed(log, name, "x.sp")
+        session.printed(log, name, "x.sp")
 
 
 def test_session_circuit_of_a_chain():
@@ -882,7 +882,7 @@ def test_probe_reads_the_parsed_supply(tmp_path):
     sessions = supply.Sessions(tmp_path, 1)
     study = supply.Study(sessions, NETLISTS, ["INV_X1"])
     stage = study.stages["INV_X1"][0]
-    session = supply.Session(tmp_path / "probe", supply.session_circuit(
+    session = supply.ChainSession(tmp_path / "probe", supply.session_circuit(
         stage, TT), sessions.pool.environment)
     try:
         vdd, length = session.probe("probe", "0.17", "5.000e-11")
@@ -957,7 +957,7 @@ def test_fake_session_fails_the_run(tmp_path, monkeypatch, mode, vdd,
                                     message):
     fake = tmp_path / "fake.py"
     fake.write_text(FAKE.format(mode=mode, vdd=vdd))
-    monkeypatch.setattr(supply.Session, "command", [sys.executable,
+    monkeypatch.setattr(supply.ChainSession, "command", [sys.executable,
                                                     str(fake)])
     sessions = supply.Sessions(tmp_path / "runs", 1)
     study = supply.Study(sessions, NETLISTS, ["INV_X1"])
@@ -1103,6 +1103,59 @@ def test_ci_exit_code(tmp_path, monkeypatch, holes, hand_fails, code):
     agreeing = [row[3] for row in report["agreement"]]
     assert agreeing == [not holes] * 6
     assert bool(report["hand"]["failures"]) == hand_fails
+
+
+def ci_with_pending(tmp_path, monkeypatch, text, energy=1.0):
+    """Exit code of a CI run whose hand comparison takes the rising energy
+    times energy, judged against a pending file of the text, or against
+    no file when text is None."""
+    measured = dict(MEASURED, energy_rise=MEASURED["energy_rise"] * energy)
+    hand = dict(HAND, capacitance=100e-15, resistance_down=2000.0,
+                resistance_up=2500.0)
+    monkeypatch.setattr(supply, "Sessions", lambda root, jobs: Ladder())
+    monkeypatch.setattr(supply, "Study",
+                        lambda pool, netlists: Threshold())
+    monkeypatch.setattr(supply, "hand_comparison", lambda study: (
+        measured, hand, supply.hand_check(measured, hand)))
+    path = tmp_path / "pending"
+    if text is not None:
+        path.write_text(text)
+    return supply.main(["--netlists", str(tmp_path), "--ci", "--jobs", "1",
+                        "--out", str(tmp_path / "out"), "--pending",
+                        str(path)])
+
+
+def test_hand_rows_have_one_key_each():
+    rows = supply.hand_rows(MEASURED, HAND)
+    assert [row.key for row in rows] == [
+        "hand:supply:delay:fall", "hand:supply:delay:rise",
+        "hand:supply:energy:rise", "hand:supply:energy:fall"]
+    assert all(row.passed for row in rows)
+
+
+def test_unlisted_hand_miss_fails(tmp_path, monkeypatch, capsys):
+    assert ci_with_pending(tmp_path, monkeypatch, "# none\n", 2.0) == 1
+    assert "UNLISTED hand:supply:energy:rise" in capsys.readouterr().out
+
+
+def test_listed_hand_miss_passes(tmp_path, monkeypatch, capsys):
+    text = "hand:supply:energy:rise  doubled in this test\n"
+    assert ci_with_pending(tmp_path, monkeypatch, text, 2.0) == 0
+    assert "listed   hand:supply:energy:rise" in capsys.readouterr().out
+
+
+def test_stale_hand_row_fails(tmp_path, monkeypatch, capsys):
+    text = "hand:supply:energy:rise  agrees again in this test\n"
+    assert ci_with_pending(tmp_path, monkeypatch, text) == 1
+    assert "STALE    hand:supply:energy:rise" in capsys.readouterr().out
+
+
+@pytest.mark.parametrize("text", [None, "hand:supply:energy:rise\n",
+                                  "not a key  reason\n"])
+def test_missing_or_garbled_pending_fails(tmp_path, monkeypatch, capsys,
+                                          text):
+    assert ci_with_pending(tmp_path, monkeypatch, text) == 1
+    assert capsys.readouterr().err.startswith("supply study: ")
 
 
 def test_simulation_failure_exits_with_one(tmp_path, monkeypatch, capsys):

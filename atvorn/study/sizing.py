@@ -25,12 +25,11 @@ from atvorn.netlist import CELLS, NetlistError, load_cell
 from atvorn.spice import SimulationError, extracted, kit
 from atvorn.spice.pool import Pool, Task
 from atvorn.study import reff, sizing_report
-from atvorn.study.sizing_rules import (AREA_RATIO, CHOICE_CORNER, L_GRID,
-                                       L_MIN, L_STEPS, LOGIC, MARGIN,
-                                       RATIO_BAND, RELEASE_01, RELEASE_02,
-                                       ROLES, SEARCH_CORNER, W_MIN, WP_TOP,
-                                       cell_table, lengths, sized_netlist,
-                                       sizes_of, wn_values, wp_values)
+from atvorn.study.sizing_rules import (AREA_RATIO, CHOICE_CORNER, L_STEPS,
+                                       LOGIC, MARGIN, RATIO_BAND,
+                                       RELEASE_01, RELEASE_02, ROLES,
+                                       SEARCH_CORNER, cell_table, lengths,
+                                       sized_netlist, wn_values, wp_values)
 from atvorn.study.schematic import (SizingError, Wiring, sized, subckt,
                                     wiring)
 

@@ -4,23 +4,22 @@
 """python -m atvorn.study.supply --netlists DIR [--ci] [--jobs N]"""
 
 import argparse
-import ctypes
-import ctypes.util
 import json
 import math
 import os
 import shutil
-import subprocess
 import sys
 import threading
 from concurrent.futures import FIRST_COMPLETED, ThreadPoolExecutor, wait
 from dataclasses import asdict, dataclass, field
 from pathlib import Path
 
-from atvorn import ROOT, runs
+from atvorn import ROOT, pending, runs
 from atvorn.netlist import NetlistError, read_info
-from atvorn.spice import SimulationError, extracted, fo4, kit, read
+from atvorn.pending import PendingError, Row
+from atvorn.spice import SimulationError, extracted, fo4, kit, read, session
 from atvorn.spice.pool import Pool, Result, Task
+from atvorn.spice.session import exact, printed
 from atvorn.spice.wave import crossing, integral, settling
 
 CELLS = ("INV_X1", "NAND2_X1", "NOR2_X1")
@@ -51,6 +50,7 @@ FACTOR   = 1.5
 FALL_MAX = 0.25
 OUTPUT   = "Y"
 HAND_CELL, HAND_CORNER, HAND_SUPPLY = "INV_X1", "tt", 3.3
+HAND_PREFIX = "hand:supply"
 
 STUDY   = ROOT / "build" / "study" / "supply"
 DOC     = ROOT / "doc" / "supply.md"
@@ -340,175 +340,9 @@ def session_circuit(stage, corner, ramp=None):
     return "\n".join([title, *lines, ".end", ""])
 
 
-def exact(value):
-    """Expression that ngspice's front end evaluates to exactly the double
-    value, as an integer over a product of powers of two. A decimal number
-    would not do, because the front end and the netlist parser round the
-    same digits to different doubles."""
-    value = float(value)
-    if not math.isfinite(value):
-        raise StudyError(f"{value!r} is not a finite number")
-    numerator, denominator = value.as_integer_ratio()
-    if abs(numerator) >= 2 ** 53:
-        raise StudyError(f"{value!r} has no exact expression in integers "
-                         "the front end reads exactly")
-    factors = []
-    while denominator > 1:
-        factor = min(denominator, 1 << 30)
-        factors.append(str(factor))
-        denominator //= factor
-    if not factors:
-        return f"({numerator})"
-    return f"({numerator} / ({' * '.join(factors)}))"
-
-
-def printed(log, name, deck):
-    """The numbers printed once as 'name = value' or as 'name = (values)'
-    in a log, the list running on over lines up to its bracket."""
-    lines = log.splitlines()
-    starts = [index for index, line in enumerate(lines)
-              if line.startswith(f"{name} = ")]
-    if len(starts) != 1:
-        raise SimulationError(f"{deck}: {len(starts)} values of {name} "
-                              "printed, expected one")
-    index = starts[0]
-    value = lines[index][len(name) + 3:]
-    if value.lstrip().startswith("("):
-        while ")" not in value and index + 1 < len(lines):
-            index += 1
-            value += " " + lines[index]
-        if ")" not in value or value.strip()[-1] != ")":
-            raise SimulationError(f"{deck}: {name} = {value!r} is not "
-                                  "closed")
-        value = value.strip()[1:-1]
-    try:
-        numbers = [float(word) for word in value.split()]
-    except ValueError:
-        raise SimulationError(f"{deck}: {name} = {value!r} is not a "
-                              "number list") from None
-    if not numbers or not all(math.isfinite(number) for number in numbers):
-        raise SimulationError(f"{deck}: {name} = {value!r} is not a "
-                              "finite number list")
-    return numbers
-
-
-# A session is a Python process holding libngspice with one chain loaded.
-# Every run is a forked copy of it, so that each run starts from the state
-# of a freshly loaded deck, as a batch run does, without reading the models
-# again. A run in a process that has run before can converge to another
-# operating point near the lowest supply, where the device currents are
-# close to ngspice's absolute tolerance.
-def serve():
-    """Session side: JSON orders on stdin, one JSON answer each."""
-    answers = os.fdopen(os.dup(1), "w")
-    os.dup2(2, 1)
-    library = ctypes.CDLL(ctypes.util.find_library("ngspice")
-                          or "libngspice.so.0")
-    lines = []
-
-    def collect(text, ident, user):
-        line = text.decode(errors="replace")
-        lines.append(line.split(" ", 1)[1] if " " in line else "")
-        return 0
-
-    def quiet(*arguments):
-        return 0
-
-    callbacks = (
-        ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_char_p, ctypes.c_int,
-                         ctypes.c_void_p)(collect),
-        ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_char_p, ctypes.c_int,
-                         ctypes.c_void_p)(quiet),
-        ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_int, ctypes.c_bool,
-                         ctypes.c_bool, ctypes.c_int, ctypes.c_void_p)(quiet),
-        ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_bool, ctypes.c_int,
-                         ctypes.c_void_p)(quiet))
-    library.ngSpice_Init(callbacks[0], callbacks[1], callbacks[2], None,
-                         None, callbacks[3], None)
-
-    def obey(order):
-        lines.clear()
-        for command in order["commands"]:
-            library.ngSpice_Command(command.encode())
-        Path(order["log"]).write_text("\n".join(lines) + "\n")
-
-    for request in sys.stdin:
-        order = json.loads(request)
-        if order["fork"]:
-            child = os.fork()
-            if child == 0:
-                try:
-                    obey(order)
-                finally:
-                    os._exit(0)
-            _, status = os.waitpid(child, 0)
-            code = os.waitstatus_to_exitcode(status)
-        else:
-            obey(order)
-            code = 0
-        answers.write(json.dumps({"code": code}) + "\n")
-        answers.flush()
-    return 0
-
-
-class Session:
-    """The study's side of a session, in its own folder."""
-    command = [sys.executable, "-m", "atvorn.study.supply", "--session"]
-
-    def __init__(self, folder, text, environment):
-        self.folder = Path(folder)
-        self.folder.mkdir(parents=True)
-        shutil.copy(kit.spiceinit(), self.folder / ".spiceinit")
-        deck = self.folder / "circuit.sp"
-        deck.write_text(text)
-        try:
-            with (self.folder / "session.err").open("w") as errors:
-                self.process = subprocess.Popen(
-                    self.command, cwd=self.folder, env=environment,
-                    stdin=subprocess.PIPE, stdout=subprocess.PIPE,
-                    stderr=errors, text=True, bufsize=1)
-        except OSError as error:
-            raise SimulationError(f"{deck}: session did not start "
-                                  f"({error})") from None
-        try:
-            log = self.order(["set num_threads = 1", "set wr_singlescale",
-                              "set wr_vecnames", "source circuit.sp"],
-                             deck, fork=False)
-            if not any(line.startswith("Circuit: ") for line in
-                       log.splitlines()):
-                raise SimulationError(f"{deck}: ngspice loaded no circuit")
-        except BaseException:
-            self.close()
-            raise
-
-    def order(self, commands, deck, fork=True):
-        """Log of the commands, run in a forked copy of the session unless
-        fork is off. Every log is checked, and an error line fails it."""
-        log = Path(deck).with_suffix(".log")
-        log.unlink(missing_ok=True)
-        try:
-            self.process.stdin.write(json.dumps({
-                "commands": commands, "log": log.name, "fork": fork}) + "\n")
-            self.process.stdin.flush()
-            answer = self.process.stdout.readline()
-        except OSError as error:
-            raise SimulationError(f"{deck}: session closed ({error})") \
-                from None
-        if not answer:
-            raise SimulationError(f"{deck}: session ended with "
-                                  f"{self.process.wait()} before its answer")
-        try:
-            code = json.loads(answer)["code"]
-        except (ValueError, KeyError, TypeError):
-            raise SimulationError(f"{deck}: session answered "
-                                  f"{answer.strip()!r}") from None
-        if not log.is_file():
-            raise SimulationError(f"{deck}: the run wrote no log")
-        text = log.read_text()
-        if code != 0:
-            raise SimulationError(f"{deck}: the run ended with {code}")
-        read.check_log(text, deck)
-        return text
+class ChainSession(session.Session):
+    """A session holding one chain of the study, moved to a supply and
+    ramp by alter."""
 
     def probe(self, name, supply, length):
         """Doubles that the netlist parser makes of a supply and a ramp
@@ -573,14 +407,6 @@ class Session:
         return Result({}, {name: read.table(self.folder / name, deck)
                            for name in job.tables})
 
-    def close(self):
-        if self.process.poll() is None:
-            try:
-                self.process.stdin.close()
-            except OSError:
-                pass
-        self.process.wait()
-
 
 class Sessions:
     """Sessions of every chain in use, on the workers of a pool that also
@@ -629,7 +455,7 @@ class Sessions:
             values = self.values.get(probed)
         try:
             if session is None:
-                session = Session(self.root / f"session{number}",
+                session = ChainSession(self.root / f"session{number}",
                                   job.circuit, self.pool.environment)
             if values is None:
                 values = session.probe(f"{job.name}_probe", *probed)
@@ -951,30 +777,39 @@ def on_resistance(runner, netlist, corner, vdd, pull):
     return sum(volts / amps for volts, amps in zip(across, current)) / 2
 
 
-def hand_check(measured, hand, factor=FACTOR, fall_max=FALL_MAX):
-    """Failures of measured delays and edge energies against hand values.
+def hand_rows(measured, hand, factor=FACTOR, fall_max=FALL_MAX):
+    """Gated rows of the delays and edge energies against hand values,
+    each under its own key of the pending file.
 
     measured: delay_fall, delay_rise, energy_rise, energy_fall
     hand:     delay_fall, delay_rise, cv2
     """
-    failures = []
     for name in ("delay_fall", "delay_rise", "energy_rise", "energy_fall"):
         measure(measured, name)
     for name in ("delay_fall", "delay_rise", "cv2"):
         if measure(hand, name) <= 0:
             raise StudyError(f"hand {name} is not positive")
-    for name in ("delay_fall", "delay_rise"):
-        ratio = measured[name] / hand[name]
-        if not 1 / factor <= ratio <= factor:
-            failures.append(f"{name} {ratio:.2f} times the hand value")
+    rows = []
+    for edge in ("fall", "rise"):
+        ratio = measured[f"delay_{edge}"] / hand[f"delay_{edge}"]
+        rows.append(Row(f"{HAND_PREFIX}:delay:{edge}",
+                        1 / factor <= ratio <= factor,
+                        f"delay_{edge} {ratio:.2f} times the hand value"))
     ratio = measured["energy_rise"] / hand["cv2"]
-    if not 1 / factor <= ratio <= factor:
-        failures.append(f"rising energy {ratio:.2f} times C V^2")
+    rows.append(Row(f"{HAND_PREFIX}:energy:rise",
+                    1 / factor <= ratio <= factor,
+                    f"rising energy {ratio:.2f} times C V^2"))
     ratio = measured["energy_fall"] / hand["cv2"]
-    if not ratio < fall_max:
-        failures.append(f"falling energy {ratio:.2f} times C V^2, "
-                        f"not under {fall_max}")
-    return failures
+    rows.append(Row(f"{HAND_PREFIX}:energy:fall", ratio < fall_max,
+                    f"falling energy {ratio:.2f} times C V^2, not under "
+                    f"{fall_max}"))
+    return rows
+
+
+def hand_check(measured, hand, factor=FACTOR, fall_max=FALL_MAX):
+    """Failures of measured delays and edge energies against hand values."""
+    return [row.reason for row in hand_rows(measured, hand, factor, fall_max)
+            if not row.passed]
 
 
 def hand_comparison(study):
@@ -1342,12 +1177,15 @@ def main(argv=None):
     parser.add_argument("--out", default=str(STUDY))
     parser.add_argument("--doc", default=str(DOC))
     parser.add_argument("--svg", default=str(SVG))
+    parser.add_argument("--pending", default=str(pending.PENDING),
+                        help="listed misses of the hand comparison")
     options = parser.parse_args(argv)
 
     jobs = max(1, min(options.jobs, 3, len(os.sched_getaffinity(0))))
     out = Path(options.out)
     pool = None
     try:
+        listed = pending.read(options.pending)
         pool = Sessions(out / "runs", jobs)
         study = Study(pool, options.netlists)
         if options.ci:
@@ -1360,8 +1198,10 @@ def main(argv=None):
         found, swept = search(study, jobs, window)
         rows, disagrees = check_agreement(found, swept)
         hand_result = hand_comparison(study)
+        verdict = pending.judge(HAND_PREFIX, hand_rows(*hand_result[:2]),
+                                options.pending, listed)
         sweeps = {} if options.ci else supply_sweep(study, pool, found)
-    except (StudyError, SimulationError) as error:
+    except (StudyError, SimulationError, PendingError) as error:
         print(f"supply study: {error}", file=sys.stderr)
         return 1
     finally:
@@ -1369,6 +1209,7 @@ def main(argv=None):
             pool.close()
 
     print_summary(found, rows, hand_result, pool)
+    print("\n".join(verdict.lines()))
     report = {
         "lowest": {f"{cell} {corner}": value
                    for (cell, corner), value in found.items()},
@@ -1390,8 +1231,8 @@ def main(argv=None):
         Path(options.doc).write_text(document(found, rows, sweeps,
                                               hand_result, source,
                                               list(study.corners.values())))
-    return 1 if disagrees or hand_result[2] else 0
+    return 1 if disagrees or not verdict.passed else 0
 
 
 if __name__ == "__main__":
-    sys.exit(serve() if sys.argv[1:] == ["--session"] else main())
+    sys.exit(main())

@@ -78,13 +78,18 @@ written. doc/characterisation.md describes the method and gives the figures.
 
 CI also runs `make supply`, which finds the lowest working supply of
 INV_X1, NAND2_X1 and NOR2_X1 at both corners by bisection, checks it with a
-5 mV sweep 50 mV on each side, and compares INV_X1 with a hand calculation.
-`make study` runs the whole supply study (a sweep from 0.05 V to 0.60 V and
-the delay and energy sweep to 3.3 V) and rewrites doc/supply.md and
-doc/supply.svg. Two runs at commit 40c22a1 took 27 min and 26 min on three
-workers, on a machine shared with other runs, and wrote the same report. The
-run at 4493c2d, on the cells of spec/sizing.toml, took 15 min on four
-workers in 3,479 ngspice runs. It is not part of CI.
+5 mV sweep 50 mV on each side, and compares INV_X1 with a hand calculation,
+whose misses are gated by signoff/pending like those of `make
+hand-comparison`. The study loads each FO4 chain once into an ngspice
+session (atvorn/spice/session.py, which needs the shared library
+libngspice) and runs every supply point in a forked copy of it, so that
+each run starts from the freshly loaded chain as a batch deck does without
+reading the models again. `make study` runs the whole supply study (a
+sweep from 0.05 V to 0.60 V and the delay and energy sweep to 3.3 V) and
+rewrites doc/supply.md and doc/supply.svg. The run at 929573f took 14 min
+30 s on two workers pinned to two cores, in 4,529 runs (the DC runs
+counted apart), and left every figure of doc/supply.md unchanged. It is
+not part of CI.
 
 `make sizing` runs the whole sizing study, which sweeps L, sizes the
 inverter for a ratio of its FO4 output rise and fall times (10 % to 90 %)
