@@ -115,10 +115,9 @@ that failed is listed in `signoff/pending`, which also lists every cell,
 study and fault of the plan that is not built yet. The configuration is
 `signoff/atvorn.toml`, and `signoff/atvorn.limits.toml` is locked.
 
-The locked copy is not part of the repository. It is kept in a folder
-`shared/lock` beside the project folder, at
-`../shared/lock/signoff/atvorn.limits.toml` as seen from the project.
-`signoff lock` compares the project's file with that copy and prints `LOCK
+The locked copy is not part of the repository. It is kept in the folder
+`shared/lock` that stands beside the project folder, under the same path
+as the project's file (`signoff/atvorn.limits.toml`). `signoff lock` compares the project's file with that copy and prints `LOCK
 PASS` when they are equal. Where the folder is missing, `signoff lock`
 prints `LOCK N/A` and the lock check of `signoff run` reports N/A, and
 neither compares anything. A copy of the project kept elsewhere names the
