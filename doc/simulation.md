@@ -15,12 +15,15 @@ The layer and the two small modules beside it are listed in the table below.
 | Module | Contents |
 |---|---|
 | `atvorn/spice/kit.py` | kit paths, the corners of the locked limits file, the deck header |
-| `atvorn/spice/pool.py` | tasks, the worker pool with one run folder per worker, the one place where ngspice is started |
+| `atvorn/spice/pool.py` | tasks, the worker pool with one run folder per worker, where every batch run of ngspice is started |
+| `atvorn/spice/session.py` | sessions that hold libngspice with one circuit loaded and run each order in a forked copy of it, exact number expressions and the reader of printed vectors |
+| `atvorn/spice/wave.py` | crossings, settling times and trapezoid integrals of sampled traces |
 | `atvorn/spice/read.py` | strict readers of printed values, of `wrdata` tables and of the run log |
 | `atvorn/spice/extracted.py` | reader of the netlists that `signoff extract` writes, instance lines |
 | `atvorn/spice/fo4.py` | the FO4 chain builder |
 | `atvorn/logic.py` | parser and evaluator of a cell's Boolean function, sensitised inputs |
 | `atvorn/library.py` | the library's cell list, read from signoff/atvorn.toml |
+| `atvorn/pending.py` | reader of signoff/pending and the gate of every hand comparison on it |
 
 The packages stand on the layer as shown below. No module of `atvorn.spice`
 imports from `bench`, `study`, `char`, `views` or `cli`, and `char` no longer
@@ -31,9 +34,9 @@ imports `cli`.
 | `atvorn.spice` | `atvorn`, `atvorn.logic`, `atvorn.netlist` |
 | `atvorn.logic` | nothing of the project |
 | `atvorn.bench` | `atvorn.spice`, `atvorn.logic`, `atvorn.netlist` |
-| `atvorn.study.supply` | `atvorn.spice`, `atvorn.logic`, `atvorn.netlist`, `atvorn.runs` |
+| `atvorn.study.supply` | `atvorn.spice`, `atvorn.logic`, `atvorn.netlist`, `atvorn.runs`, `atvorn.pending` |
 | `atvorn.char` | `atvorn.spice`, `atvorn.logic`, `atvorn.library`, `atvorn.netlist` |
-| `atvorn.char.hand` | as `atvorn.char`, and `atvorn.study.supply` for the FO4 run and the trace helpers of the energy comparison |
+| `atvorn.char.hand` | as `atvorn.char`, and `atvorn.runs` and `atvorn.pending`. No module of `atvorn.char` imports a study |
 | `atvorn.views` | `atvorn.logic`, `atvorn.netlist` |
 | `atvorn.cli` | `atvorn.library`, `atvorn.layout`, `atvorn.views` |
 
@@ -160,6 +163,24 @@ t1_1 lies outside 10 % of its rail in either state, the point fails at once
 with the DC level as its reason, and no window is doubled for it. A point
 that settles today has passed both states as the operating points of its
 transients, so the check fails no working point.
+
+The supply study runs its transients and DC sweeps in sessions rather
+than as batch decks, because loading the hv models took about 39 % of each
+batch run. A session is a Python process that loads libngspice and one FO4
+chain once. Every run of that chain is an order to the session, which runs
+it in a forked copy of itself, so each run starts from the freshly loaded
+chain as a batch deck does. Reusing one loaded circuit across runs is not
+equivalent, because near the lowest supply the device currents are close
+to ngspice's absolute tolerance and the operating point then depends on the
+previous run (NOR2_X1 at tt failed at 0.1595 V that way). The supply and the
+input ramp are moved by `alter` to values written as exact expressions of
+the doubles that the netlist parser makes of a bench deck's numbers, and
+each run checks that the sources hold exactly those values. An order whose
+log holds an error line, that writes no log, or whose forked copy ends with
+a non-zero status fails like a batch run. A run whose chain, supply, ramp
+and commands equal an earlier one takes that run's result. In the runs of `make supply` at
+929573f and later, build/study/supply/ci.json was byte for byte the file
+written by the batch runs at a82c26e.
 
 ## 6 Boolean Functions
 
