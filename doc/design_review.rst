@@ -756,6 +756,21 @@ built before it. Each is listed with the test or run that covers it.
        test_committed_index_report_names_a_characterisation_run and
        test_sizing_report_names_the_record_run
        (tests/test_provenance.py), and signoff's rebuilt check in CI.
+   * - L4
+     - The supply stage took 271 s on 8 cores of one machine and 157 s on
+       8 cores of another, and stage times move by about a third within a
+       day, so a budget row closed on one favourable pinned run would be
+       over budget on the next machine.
+     - Medium
+     - A budget row leaves signoff/pending only when its stage takes at
+       most two thirds of its budget in a run pinned to two cores. The
+       supply study now loads each FO4 chain once into an ngspice session
+       and runs every point in a forked copy of it, and a repeated run
+       takes its first result. Its figures are unchanged.
+     - plan:budget:supply_stage in signoff/pending. The supply stage took
+       128 s in the CI run pinned to two cores at commit f95edec, against
+       190 s at b2d1f49 before the change, and stays over the 120 s that
+       would close the row. The CI Stage Times document gives both runs.
    * - L5
      - A rule that no two modules import each other misses a ring of
        three.
