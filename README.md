@@ -320,16 +320,17 @@ The make variables below share a machine between several runs.
 | SIZING_JOBS | the number of cores | workers of `make sizing` and `make sizing-check` |
 | SIGNOFF_JOBS | the number of cores | cores of every `signoff run` in `make test`, `make signoff` and `make connectivity` |
 
-The run times below were measured on clean clones of commit 2f53fe5 with an
+The run times below were measured on clean clones of commit 4f54fda with an
 empty HOME on 2026-12-20, once with all 8 cores of the machine and once
-pinned to two of them with `taskset -c 0,1`. `make library` includes the
-Python environment (about 40 s of pip) and the characterisation of both
-corners (1,020 ngspice runs), and `make test` includes the signoff run.
+pinned to two of them with `taskset -c 0,1`, one after the other with
+nothing else running. `make library` includes the Python environment
+(about 25 s of pip) and the characterisation of both corners (1,020 ngspice
+runs), and `make test` includes the pytest suite and the signoff run.
 
 | Command | 8 cores (s) | 2 cores (s) |
 |---|---|---|
-| `make library` | 103 | 254 |
-| `make test` | 153 | 188 |
+| `make library` | 96 | 138 |
+| `make test` | 168 | 243 |
 
 `make test` prints SIGNOFF PARTIAL for signoff/cases.toml. The routing cases
 of release 0.2 are drawn by `make cases` and run through signoff's lvs
