@@ -382,15 +382,8 @@ def energy_deck(netlist, edge, slew, load, corner, fanout=None):
     load_lines = ["vload y yl 0"]
     if fanout:
         load_lines.append("vfan fan 0 {vdd}")
-        for copy in range(1, fanout + 1):
-            load_lines.append(extracted.instance(
-                f"load{copy}", netlist, {PIN: "yl", OUTPUT: f"l{copy}",
-                                         "VDD": "fan", "VSS": "0"}))
-            for tail in range(1, fanout + 1):
-                load_lines.append(extracted.instance(
-                    f"tail{copy}_{tail}", netlist,
-                    {PIN: f"l{copy}", OUTPUT: f"t{copy}_{tail}",
-                     "VDD": "fan", "VSS": "0"}))
+        stage = fo4.Stage(netlist, PIN, OUTPUT, (), -1)
+        load_lines += fo4.fanout_lines(stage, "yl", fanout, fanout, "fan")
     else:
         load_lines.append(f"cload yl 0 {load:.6e}")
     sources += [Source("vin", "input", "source", -1),

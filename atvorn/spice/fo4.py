@@ -106,11 +106,20 @@ class Chain:
         if self.load is not None:
             lines.append(f"c{node('load')} {node('y')} 0 {self.load:.6e}")
             return lines
-        for load in range(1, self.fanout + 1):
-            lines.append(stage.line(node(f"load{load}"), node("y"),
-                                    node(f"l{load}")))
-            for tail in range(1, self.tails + 1):
-                lines.append(stage.line(node(f"tail{load}_{tail}"),
-                                        node(f"l{load}"),
-                                        node(f"t{load}_{tail}")))
-        return lines
+        return lines + fanout_lines(stage, node("y"), self.fanout,
+                                    self.tails, suffix=self.suffix)
+
+
+def fanout_lines(stage, source, fanout=FANOUT, tails=FANOUT, supply="vdd",
+                 suffix=""):
+    """Copies of the stage on the source node, each loaded by as many
+    tails, with outputs l1 to l4 and t1_1 to t4_4."""
+    lines = []
+    for load in range(1, fanout + 1):
+        lines.append(stage.line(f"load{load}{suffix}", source,
+                                f"l{load}{suffix}", supply))
+        for tail in range(1, tails + 1):
+            lines.append(stage.line(f"tail{load}_{tail}{suffix}",
+                                    f"l{load}{suffix}",
+                                    f"t{load}_{tail}{suffix}", supply))
+    return lines
