@@ -266,33 +266,46 @@ DRIVE_LINES = [
 def test_drive_deck_chain_is_the_fo4_chain(tmp_path, name):
     cell = info(name)
     path = netlist_file(tmp_path, cell)
-    task = decks.drive_task(cell, TT, path, 2e-14, f"tt_drive_{name}_4")
-    stage = fo4.stages(cell, extracted.netlist(path, name))[0]
-    chain = fo4.Chain(stage, shaper_load=4, load=2e-14,
-                      own_supply=False).lines()
-    lines = task.deck.splitlines()
-    start = lines.index(chain[0])
-    assert lines[start:start + len(chain)] == chain
-    assert sum(line.startswith("x") for line in lines) == 5
+    for stage in decks.drive_stages(cell, path):
+        task = decks.drive_task(stage, TT, path, 2e-14, f"tt_drive_{name}_4")
+        chain = fo4.Chain(stage, shaper_load=4, load=2e-14,
+                          own_supply=False).lines()
+        lines = task.deck.splitlines()
+        start = lines.index(chain[0])
+        assert lines[start:start + len(chain)] == chain
+        assert sum(line.startswith("x") for line in lines) == 5
+        assert stage.label() in lines[0]
 
-    # one supply, as in the committed deck: a second ideal source moves the
-    # solver's time points and the slews in their fifth digit
-    assert not any("vdut" in line for line in lines)
-    assert all(line in lines for line in DRIVE_LINES)
-    assert task.values == ["rise", "fall"]
+        # one supply, as in the committed deck: a second ideal source moves
+        # the solver's time points and the slews in their fifth digit
+        assert not any("vdut" in line for line in lines)
+        assert all(line in lines for line in DRIVE_LINES)
+        assert task.values == ["rise", "fall"]
 
 
-# The committed benches had their stage from the first rising arc, and the
-# drive chain must keep it so that the index does not move.
 @pytest.mark.parametrize("path", [CELLS / "INV_X1" / "cell.toml",
                                   CELLS / "NAND2_X1" / "cell.toml",
                                   CELLS / "NOR2_X1" / "cell.toml", MUX2],
                          ids=["INV_X1", "NAND2_X1", "NOR2_X1", "MUX2_X1"])
-def test_drive_stage_is_the_first_rising_arc(tmp_path, path):
+def test_drive_stages_are_the_states_of_the_arcs(tmp_path, path):
+    cell = read_info(path)
+    states = [(arc.pin, arc.side) for arc in decks.arcs(cell)
+              if arc.input == "rise"]
+    stages = decks.drive_stages(cell, netlist_file(tmp_path, cell))
+    assert [(stage.pin, stage.side) for stage in stages] == states
+    assert [decks.stage_label(stage) for stage in stages] == \
+        list(index.stage_names(cell))
+
+
+# The committed unit-load bench had its stage from the first rising arc,
+# and the index keeps it so that the unit load does not move.
+@pytest.mark.parametrize("path", [CELLS / "INV_X1" / "cell.toml",
+                                  CELLS / "NAND2_X1" / "cell.toml", MUX2],
+                         ids=["INV_X1", "NAND2_X1", "MUX2_X1"])
+def test_first_stage_is_the_first_rising_arc(tmp_path, path):
     cell = read_info(path)
     first = next(arc for arc in decks.arcs(cell) if arc.input == "rise")
-    stage = decks.drive_chain(cell, netlist_file(tmp_path, cell),
-                              1e-14).stage
+    stage = decks.first_stage(cell, netlist_file(tmp_path, cell))
     assert (stage.pin, stage.output, stage.side) == \
         (first.pin, first.output, first.side)
 

@@ -178,22 +178,33 @@ def stage(info, netlist, name="STAGE"):
         f".ends {name}", ""])
 
 
-def drive_chain(info, netlist, load):
+def drive_stages(info, netlist):
+    """Every sensitised stage of the cell, each benched on its own."""
+    return fo4.stages(info, extracted.netlist(netlist, info.name))
+
+
+def stage_label(stage):
+    """Switching input and side levels as a plain name (B_A1)."""
+    return stage.pin + "".join(f"_{pin}{level}" for pin, level in stage.side)
+
+
+def drive_chain(stage, load):
     """Shaper loaded by the cell and three copies, the cell on vdd, a
     capacitor."""
-    return fo4.Chain(first_stage(info, netlist), shaper_load=SHAPER_LOAD,
-                     load=load, own_supply=False)
+    return fo4.Chain(stage, shaper_load=SHAPER_LOAD, load=load,
+                     own_supply=False)
 
 
-def drive_task(info, corner, netlist, load, name):
-    """Output slew of the cell at one load, 10 to 90 % of the supply."""
-    lines = [f"* {info.name} drive bench, load {load:.4e} F",
+def drive_task(stage, corner, netlist, load, name):
+    """Output slew of one stage at one load, 10 to 90 % of the supply."""
+    lines = [f"* {stage.netlist.name} drive bench, {stage.label()}, "
+             f"load {load:.4e} F",
              *kit.header(corner),
              f".include {Path(netlist).resolve()}",
              "",
              "VDD vdd 0 {vdd}",
              DRIVE_SOURCE,
-             *drive_chain(info, netlist, load).lines()]
+             *drive_chain(stage, load).lines()]
     analysis = [
         DRIVE_TRAN,
         f"let low = {SLEW_LOW:g} * v(vdd)[0]",

@@ -4,8 +4,11 @@
 import argparse
 import math
 import sys
+from pathlib import Path
 
-from atvorn import runs
+from liberty.parser import LibertyParserError, parse_liberty
+
+from atvorn import logic, runs
 from atvorn.char import decks
 from atvorn.char.data import STORE, DataError, Index, load_index, load_run
 from atvorn.char.decks import RunError
@@ -56,6 +59,61 @@ def reference_cell(drivers, drive):
     return (inverters or same)[0]
 
 
+def drivers_of(infos):
+    return [info for info in infos
+            if info.kind == "logic" and len(info.outputs) == 1]
+
+
+def stage_names(info):
+    """Label and text of every sensitised stage of a cell, in the order of
+    the drive benches (B_A1 and input B with A=1)."""
+    try:
+        found = list(logic.sensitised(info))
+    except logic.LogicError as error:
+        raise RunError(str(error)) from None
+    names = {}
+    for pin, side, _ in found:
+        label = pin + "".join(f"_{other}{level}" for other, level in side)
+        levels = ", ".join(f"{other}={level}" for other, level in side)
+        names[label] = f"input {pin}" + (f" ({levels})" if levels else "")
+    if not names:
+        raise RunError(f"{info.name}: no input moves the output")
+    return names
+
+
+def fanouts(info):
+    return sorted({1, FO4 * info.drive, MAX_FANOUT * info.drive})
+
+
+def bench_name(corner, cell, label, fanout):
+    return f"{corner.name}_drive_{cell}_{label}_{fanout}"
+
+
+def checked_slews(slews):
+    for key, edges in slews.items():
+        for edge in ("rise", "fall"):
+            if edges.get(edge, 0) <= 0:
+                raise RunError(f"drive bench {key}: {edge} slew "
+                               f"{edges.get(edge)!r} is not positive")
+
+
+def extreme(slews, keys, pick):
+    """Least or greatest slew over the benches and both edges, as (slew,
+    key, edge); ties go to the first key in sorted order."""
+    try:
+        found = [(slews[key][edge], key, edge) for key in sorted(keys)
+                 for edge in ("rise", "fall")]
+    except KeyError as error:
+        raise RunError(f"drive bench {error} was not run") from None
+    if not found:
+        raise RunError("no drive bench to take an index end from")
+    best = found[0]
+    for entry in found[1:]:
+        if pick(entry[0], best[0]):
+            best = entry
+    return best
+
+
 def derive(pool, corner, netlists, infos, points):
     """Index of one corner from the unit-load and drive benches."""
     drivers = [info for info in infos
@@ -80,7 +138,8 @@ def derive(pool, corner, netlists, infos, points):
     for info in drivers:
         for fanout in fanouts[info.name]:
             tasks.append(decks.drive_task(
-                info, corner, netlists[info.name], fanout * unit_load,
+                decks.first_stage(info, netlists[info.name]), corner,
+                netlists[info.name], fanout * unit_load,
                 f"{corner.name}_drive_{info.name}_{fanout}"))
             keys.append((info.name, fanout))
     slews = dict(zip(keys, [result.values for result in pool.map(tasks)]))
@@ -155,6 +214,91 @@ def unit_capacitance(unit):
 
 def reference_drive(drivers, name):
     return next(info.drive for info in drivers if info.name == name)
+
+
+# ---- index end against every stage -----------------------------------------
+def largest_tasks(corner, netlists, infos, unit_load):
+    """Drive benches of every stage of every logic cell at the largest
+    fanout of its drive, with their keys as choose takes them."""
+    tasks, keys = [], []
+    for info in drivers_of(infos):
+        fanout = MAX_FANOUT * info.drive
+        for stage in decks.drive_stages(info, netlists[info.name]):
+            label = decks.stage_label(stage)
+            tasks.append(decks.drive_task(
+                stage, corner, netlists[info.name], fanout * unit_load,
+                bench_name(corner, info.name, label, fanout)))
+            keys.append((info.name, label, fanout))
+    return tasks, keys
+
+
+def past_end(end, slews):
+    """Greatest slew over the benches and both edges, and every edge whose
+    slew, rounded as the index rounds, lies past the slew index end."""
+    checked_slews(slews)
+    greatest = extreme(slews, list(slews), lambda value, best: value > best)
+    misses = [(edges[edge], key, edge) for key, edges in sorted(slews.items())
+              for edge in ("rise", "fall") if rounded(edges[edge]) > end]
+    return greatest, sorted(misses, key=lambda miss: -miss[0])
+
+
+def _value(item):
+    return getattr(item, "value", item)
+
+
+def _axis(group, key, where):
+    rows = group.get_attributes(key)
+    if len(rows) != 1 or not isinstance(rows[0], list) or len(rows[0]) != 1:
+        raise RunError(f"{where}: needs one {key} row")
+    try:
+        values = [float(item) for item in str(_value(rows[0][0])).split(",")]
+    except ValueError:
+        raise RunError(f"{where}: cannot read {key} "
+                       f"{_value(rows[0][0])!r}") from None
+    if not all(math.isfinite(value) and value > 0 for value in values):
+        raise RunError(f"{where}: {key} {values} is not positive")
+    return values
+
+
+def liberty_ends(path):
+    """Slew index end (s) and least load (F) of a Liberty file. Every
+    template must hold the same index, and every max_transition must
+    repeat its end."""
+    path = Path(path)
+    try:
+        library = parse_liberty(path.read_text())
+    except (OSError, LibertyParserError) as error:
+        raise RunError(f"{path}: {error}") from None
+    if str(_value(library.get("time_unit"))) != "1ns" or \
+            library.get_attributes("capacitive_load_unit") != [[1, "pf"]]:
+        raise RunError(f"{path}: units are not 1ns and (1, pf)")
+    templates = [*library.get_groups("lu_table_template"),
+                 *library.get_groups("power_lut_template")]
+    if not templates:
+        raise RunError(f"{path}: no table template")
+    axes = {(tuple(_axis(group, "index_1", f"{path} {group.args}")),
+             tuple(_axis(group, "index_2", f"{path} {group.args}")))
+            for group in templates}
+    if len(axes) != 1:
+        raise RunError(f"{path}: the templates hold {len(axes)} indexes")
+    slew, load = axes.pop()
+    end = slew[-1]
+    limits = [("library", library.get("default_max_transition"))]
+    for cell in library.get_groups("cell"):
+        for pin in cell.get_groups("pin"):
+            limits.append((f"{cell.args[0]}/{pin.args[0]}",
+                           pin.get("max_transition")))
+    if len(limits) == 1:
+        raise RunError(f"{path}: no pin")
+    for where, value in limits:
+        try:
+            same = float(_value(value)) == end
+        except (TypeError, ValueError):
+            same = False
+        if not same:
+            raise RunError(f"{path}: {where} max_transition {value!r} is "
+                           f"not the slew index end {end:g}")
+    return rounded(end * 1e-9), rounded(load[0] * 1e-12)
 
 
 # ---- report ----------------------------------------------------------------
