@@ -116,17 +116,36 @@ def driver(name, drive=1):
                     ("A",), ("Y",), drive, 5)
 
 
+def nand(name="NAND2_X1", drive=1):
+    return CellInfo(name, "logic", "Y = !(A & B)",
+                    ("A", "B", "Y", "VDD", "VSS"), ("A", "B"), ("Y",),
+                    drive, 10)
+
+
 UNIT = {"rising": 5e-15, "falling": 5e-15}
 
 
 def slews(fast, slow):
     """Drive benches of two cells; fast leads at one load, slow at 16."""
-    return {("INV_X1", 1): {"rise": fast, "fall": fast + 1e-12},
-            ("INV_X1", 4): {"rise": 200e-12, "fall": 210e-12},
-            ("INV_X1", 16): {"rise": slow, "fall": slow - 1e-12},
-            ("NOR2_X1", 1): {"rise": fast + 20e-12, "fall": fast + 30e-12},
-            ("NOR2_X1", 4): {"rise": 250e-12, "fall": 260e-12},
-            ("NOR2_X1", 16): {"rise": slow + 50e-12, "fall": slow}}
+    return {("INV_X1", "A", 1): {"rise": fast, "fall": fast + 1e-12},
+            ("INV_X1", "A", 4): {"rise": 200e-12, "fall": 210e-12},
+            ("INV_X1", "A", 16): {"rise": slow, "fall": slow - 1e-12},
+            ("NOR2_X1", "A", 1): {"rise": fast + 20e-12,
+                                  "fall": fast + 30e-12},
+            ("NOR2_X1", "A", 4): {"rise": 250e-12, "fall": 260e-12},
+            ("NOR2_X1", "A", 16): {"rise": slow + 50e-12, "fall": slow}}
+
+
+def nand_slews(a_slow, b_slow, a_fast=150e-12, b_fast=160e-12):
+    """Inverter and two-input benches with the given edges of each input
+    at 16 and at one unit load."""
+    return {**slews(100e-12, 800e-12),
+            ("NAND2_X1", "A_B1", 1): {"rise": a_fast, "fall": 170e-12},
+            ("NAND2_X1", "A_B1", 4): {"rise": 240e-12, "fall": 230e-12},
+            ("NAND2_X1", "A_B1", 16): {"rise": 810e-12, "fall": a_slow},
+            ("NAND2_X1", "B_A1", 1): {"rise": 175e-12, "fall": b_fast},
+            ("NAND2_X1", "B_A1", 4): {"rise": 250e-12, "fall": 245e-12},
+            ("NAND2_X1", "B_A1", 16): {"rise": b_slow, "fall": 815e-12}}
 
 
 @pytest.mark.parametrize("order", [("INV_X1", "NOR2_X1"),
@@ -143,17 +162,56 @@ def test_index_ends_from_strongest_and_weakest(order):
 
 def test_index_weakest_follows_the_slower_cell():
     benches = slews(100e-12, 800e-12)
-    benches["INV_X1", 16] = {"rise": 900e-12, "fall": 880e-12}
+    benches["INV_X1", "A", 16] = {"rise": 900e-12, "fall": 880e-12}
     found = index.choose(UNIT, benches, [driver("INV_X1"),
                                          driver("NOR2_X1")], 5)
     assert found.slew[-1] == pytest.approx(900e-12, rel=1e-9, abs=0)
 
 
-def test_index_missing_bench_fails():
-    benches = slews(100e-12, 800e-12)
-    del benches["NOR2_X1", 16]
-    with pytest.raises(RunError, match="was not run"):
-        index.choose(UNIT, benches, [driver("INV_X1"), driver("NOR2_X1")], 5)
+# The end of the slew index must follow whichever input of a cell gives
+# the slower edge at the largest fanout, and the start the faster one at
+# one unit load.
+@pytest.mark.parametrize("a_slow, b_slow, named", [
+    (900e-12, 950e-12, "NAND2_X1 input B (A=1) at 16 unit loads, output "
+                       "rise, 950.00 ps"),
+    (950e-12, 900e-12, "NAND2_X1 input A (B=1) at 16 unit loads, output "
+                       "fall, 950.00 ps")], ids=["B-slower", "A-slower"])
+def test_index_end_follows_the_slower_input(a_slow, b_slow, named):
+    found = index.choose(UNIT, nand_slews(a_slow, b_slow),
+                         [driver("INV_X1"), driver("NOR2_X1"), nand()], 5)
+    assert found.slew[-1] == pytest.approx(950e-12, rel=1e-9, abs=0)
+    assert found.anchors[2] == f"greatest slew: {named}"
+
+
+@pytest.mark.parametrize("a_fast, b_fast, named", [
+    (90e-12, 95e-12, "NAND2_X1 input A (B=1) at one unit load, output "
+                     "rise, 90.00 ps"),
+    (95e-12, 90e-12, "NAND2_X1 input B (A=1) at one unit load, output "
+                     "fall, 90.00 ps")], ids=["A-faster", "B-faster"])
+def test_index_start_follows_the_faster_input(a_fast, b_fast, named):
+    found = index.choose(UNIT, nand_slews(900e-12, 900e-12, a_fast, b_fast),
+                         [driver("INV_X1"), driver("NOR2_X1"), nand()], 5)
+    assert found.slew[0] == pytest.approx(90e-12, rel=1e-9, abs=0)
+    assert found.anchors[1] == f"least slew: {named}"
+
+
+def test_index_fo4_point_of_a_drive_without_inverter_is_its_first_input():
+    benches = {key: edges for key, edges in nand_slews(900e-12, 950e-12)
+               .items() if key[0] == "NAND2_X1"}
+    found = index.choose(UNIT, benches, [nand()], 5)
+    assert found.fo4["1"] == {"slew": 235e-12, "load": 20e-15}
+
+
+@pytest.mark.parametrize("key", [("NOR2_X1", "A", 16),
+                                 ("NAND2_X1", "B_A1", 1),
+                                 ("NAND2_X1", "B_A1", 4)])
+def test_index_missing_bench_fails(key):
+    benches = nand_slews(900e-12, 950e-12)
+    del benches[key]
+    with pytest.raises(RunError, match=re.escape(f"drive bench {key} was "
+                                                 "not run")):
+        index.choose(UNIT, benches, [driver("INV_X1"), driver("NOR2_X1"),
+                                     nand()], 5)
 
 
 def test_index_bad_unit_load_fails():
@@ -165,9 +223,9 @@ def test_index_bad_unit_load_fails():
 # A bad slew is placed where the index would not use it, so that only the
 # bench check can stop it.
 @pytest.mark.parametrize("key, edges, shown", [
-    (("INV_X1", 16),  {"rise": 800e-12, "fall": 0.0},     "0.0"),
-    (("NOR2_X1", 16), {"rise": 850e-12, "fall": -1e-12},  "-1e-12"),
-    (("NOR2_X1", 16), {"rise": 850e-12},                  "None"),
+    (("INV_X1", "A", 16),  {"rise": 800e-12, "fall": 0.0},     "0.0"),
+    (("NOR2_X1", "A", 16), {"rise": 850e-12, "fall": -1e-12},  "-1e-12"),
+    (("NOR2_X1", "A", 16), {"rise": 850e-12},                  "None"),
 ], ids=["zero", "negative", "missing"])
 def test_index_bad_drive_slew_fails(key, edges, shown):
     benches = slews(100e-12, 800e-12)
@@ -178,12 +236,12 @@ def test_index_bad_drive_slew_fails(key, edges, shown):
 
 
 def test_index_load_reaches_largest_fanout_of_drive_two():
-    benches = {("INV_X1", 1):  {"rise": 100e-12, "fall": 110e-12},
-               ("INV_X1", 4):  {"rise": 200e-12, "fall": 210e-12},
-               ("INV_X1", 16): {"rise": 800e-12, "fall": 790e-12},
-               ("INV_X2", 1):  {"rise": 90e-12,  "fall": 95e-12},
-               ("INV_X2", 8):  {"rise": 220e-12, "fall": 230e-12},
-               ("INV_X2", 32): {"rise": 780e-12, "fall": 770e-12}}
+    benches = {("INV_X1", "A", 1):  {"rise": 100e-12, "fall": 110e-12},
+               ("INV_X1", "A", 4):  {"rise": 200e-12, "fall": 210e-12},
+               ("INV_X1", "A", 16): {"rise": 800e-12, "fall": 790e-12},
+               ("INV_X2", "A", 1):  {"rise": 90e-12,  "fall": 95e-12},
+               ("INV_X2", "A", 8):  {"rise": 220e-12, "fall": 230e-12},
+               ("INV_X2", "A", 32): {"rise": 780e-12, "fall": 770e-12}}
     found = index.choose(UNIT, benches, [driver("INV_X1"),
                                          driver("INV_X2", 2)], 7)
     assert found.load[0] == 5e-15
@@ -198,7 +256,8 @@ class BenchPool:
 
     def __init__(self, unit, benches):
         self.unit = unit
-        self.benches = benches
+        self.benches = {index.bench_name(TT, *key): edges
+                        for key, edges in benches.items()}
         self.tasks = []
 
     def map(self, tasks):
@@ -208,8 +267,7 @@ class BenchPool:
             if task.name == "tt_unit_load":
                 found.append(Result(self.unit, {}))
                 continue
-            cell, fanout = task.name.removeprefix("tt_drive_").rsplit("_", 1)
-            found.append(Result(self.benches[cell, int(fanout)], {}))
+            found.append(Result(self.benches[task.name], {}))
         return found
 
 
@@ -218,26 +276,36 @@ def test_derive_runs_unit_load_and_every_drive_bench(tmp_path):
                                      "FILL")]
     netlists = {item.name: netlist_file(tmp_path, item)
                 for item in infos[:3]}
-    benches = slews(100e-12, 800e-12)
-    benches.update({("NAND2_X1", 1):  {"rise": 130e-12, "fall": 140e-12},
-                    ("NAND2_X1", 4):  {"rise": 240e-12, "fall": 230e-12},
-                    ("NAND2_X1", 16): {"rise": 820e-12, "fall": 810e-12}})
+    benches = nand_slews(900e-12, 950e-12)
+    benches.update({("NOR2_X1", "A_B0", fanout): edges for
+                    (cell, _, fanout), edges in slews(100e-12, 800e-12)
+                    .items() if cell == "NOR2_X1"})
+    benches.update({("NOR2_X1", "B_A0", 1): {"rise": 140e-12,
+                                             "fall": 150e-12},
+                    ("NOR2_X1", "B_A0", 4): {"rise": 270e-12,
+                                             "fall": 255e-12},
+                    ("NOR2_X1", "B_A0", 16): {"rise": 990e-12,
+                                              "fall": 700e-12}})
+    del benches["NOR2_X1", "A", 1], benches["NOR2_X1", "A", 4], \
+        benches["NOR2_X1", "A", 16]
     unit = {"rising": 5.1e-15, "falling": 5.3e-15}
     pool = BenchPool(unit, benches)
 
     found = index.derive(pool, TT, netlists, infos, 7)
-    assert found.runs == len(pool.tasks) == 10
+    assert found.runs == len(pool.tasks) == 16
     expected = index.choose(unit, benches, infos[:3], 7)
     assert (found.slew, found.load, found.fo4) == \
         (expected.slew, expected.load, expected.fo4)
+    assert found.slew[-1] == pytest.approx(990e-12, rel=1e-9, abs=0)
 
     # drive loads in units of 5.2 fF
     for task in pool.tasks[1:]:
         fanout = int(task.name.rsplit("_", 1)[1])
         assert f"cload y 0 {fanout * 5.2e-15:.6e}" in task.deck.splitlines()
     assert [task.name for task in pool.tasks if task.name.endswith("_16")] \
-        == ["tt_drive_INV_X1_16", "tt_drive_NAND2_X1_16",
-            "tt_drive_NOR2_X1_16"]
+        == ["tt_drive_INV_X1_A_16", "tt_drive_NAND2_X1_A_B1_16",
+            "tt_drive_NAND2_X1_B_A1_16", "tt_drive_NOR2_X1_A_B0_16",
+            "tt_drive_NOR2_X1_B_A0_16"]
 
 
 # The drive bench was a committed deck of STAGE subcircuits until the FO4
@@ -293,7 +361,7 @@ def test_drive_stages_are_the_states_of_the_arcs(tmp_path, path):
               if arc.input == "rise"]
     stages = decks.drive_stages(cell, netlist_file(tmp_path, cell))
     assert [(stage.pin, stage.side) for stage in stages] == states
-    assert [decks.stage_label(stage) for stage in stages] == \
+    assert [decks.stage_label(stage.pin, stage.side) for stage in stages] == \
         list(index.stage_names(cell))
 
 

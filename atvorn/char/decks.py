@@ -183,9 +183,9 @@ def drive_stages(info, netlist):
     return fo4.stages(info, extracted.netlist(netlist, info.name))
 
 
-def stage_label(stage):
+def stage_label(pin, side):
     """Switching input and side levels as a plain name (B_A1)."""
-    return stage.pin + "".join(f"_{pin}{level}" for pin, level in stage.side)
+    return pin + "".join(f"_{other}{level}" for other, level in side)
 
 
 def drive_chain(stage, load):

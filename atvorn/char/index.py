@@ -73,7 +73,7 @@ def stage_names(info):
         raise RunError(str(error)) from None
     names = {}
     for pin, side, _ in found:
-        label = pin + "".join(f"_{other}{level}" for other, level in side)
+        label = decks.stage_label(pin, side)
         levels = ", ".join(f"{other}={level}" for other, level in side)
         names[label] = f"input {pin}" + (f" ({levels})" if levels else "")
     if not names:
@@ -87,6 +87,38 @@ def fanouts(info):
 
 def bench_name(corner, cell, label, fanout):
     return f"{corner.name}_drive_{cell}_{label}_{fanout}"
+
+
+def derive(pool, corner, netlists, infos, points):
+    """Index of one corner from the unit-load and drive benches."""
+    drivers = drivers_of(infos)
+    unit = [info for info in drivers if info.name == UNIT_CELL]
+    if not unit:
+        raise RunError(f"{UNIT_CELL} is needed for the unit load")
+
+    # ---- unit load
+    text = decks.stage(unit[0], netlists[UNIT_CELL])
+    task = decks.bench_task("unit_load", f"{corner.name}_unit_load", corner,
+                            {"stage.sp": text}, ["rising", "falling"])
+    values = pool.map([task])[0].values
+    unit_load = unit_capacitance(values)
+    runs = 1
+
+    # ---- drive benches of every stage at one unit, FO4 and the largest
+    tasks, keys = [], []
+    for info in drivers:
+        for stage in decks.drive_stages(info, netlists[info.name]):
+            label = decks.stage_label(stage.pin, stage.side)
+            for fanout in fanouts(info):
+                tasks.append(decks.drive_task(
+                    stage, corner, netlists[info.name], fanout * unit_load,
+                    bench_name(corner, info.name, label, fanout)))
+                keys.append((info.name, label, fanout))
+    slews = dict(zip(keys, [result.values for result in pool.map(tasks)]))
+    runs += len(tasks)
+    index = choose(values, slews, drivers, points)
+    index.runs = runs
+    return index
 
 
 def checked_slews(slews):
@@ -114,94 +146,65 @@ def extreme(slews, keys, pick):
     return best
 
 
-def derive(pool, corner, netlists, infos, points):
-    """Index of one corner from the unit-load and drive benches."""
-    drivers = [info for info in infos
-               if info.kind == "logic" and len(info.outputs) == 1]
-    unit = [info for info in drivers if info.name == UNIT_CELL]
-    if not unit:
-        raise RunError(f"{UNIT_CELL} is needed for the unit load")
-
-    # ---- unit load
-    text = decks.stage(unit[0], netlists[UNIT_CELL])
-    task = decks.bench_task("unit_load", f"{corner.name}_unit_load", corner,
-                            {"stage.sp": text}, ["rising", "falling"])
-    values = pool.map([task])[0].values
-    unit_load = unit_capacitance(values)
-    runs = 1
-
-    # ---- drive benches at one unit, FO4 and the largest fanout
-    fanouts = {info.name: sorted({1, FO4 * info.drive,
-                                  MAX_FANOUT * info.drive})
-               for info in drivers}
-    tasks, keys = [], []
-    for info in drivers:
-        for fanout in fanouts[info.name]:
-            tasks.append(decks.drive_task(
-                decks.first_stage(info, netlists[info.name]), corner,
-                netlists[info.name], fanout * unit_load,
-                f"{corner.name}_drive_{info.name}_{fanout}"))
-            keys.append((info.name, fanout))
-    slews = dict(zip(keys, [result.values for result in pool.map(tasks)]))
-    runs += len(tasks)
-    index = choose(values, slews, drivers, points)
-    index.runs = runs
-    return index
-
-
 def choose(unit, slews, drivers, points):
     """Index from the unit-load capacitances and the drive benches' output
-    slews, keyed by (cell, fanout in unit loads)."""
+    slews, keyed by (cell, stage label, fanout in unit loads)."""
     unit_load = unit_capacitance(unit)
-    for key, edges in slews.items():
-        for edge in ("rise", "fall"):
-            if edges.get(edge, 0) <= 0:
-                raise RunError(f"drive bench {key}: {edge} slew "
-                               f"{edges.get(edge)!r} is not positive")
-    try:
-        at_one = {info.name: min(slews[info.name, 1].values())
-                  for info in drivers}
-        at_most = {info.name: max(slews[info.name, MAX_FANOUT * info.drive]
-                                  .values()) for info in drivers}
-    except KeyError as error:
-        raise RunError(f"drive bench {error} was not run") from None
+    checked_slews(slews)
+    names = {info.name: stage_names(info) for info in drivers}
+    expected = [(info.name, label, fanout) for info in drivers
+                for label in names[info.name] for fanout in fanouts(info)]
+    missing = [key for key in expected if key not in slews]
+    if missing:
+        raise RunError(f"drive bench {missing[0]} was not run")
 
-    # ---- anchors
-    strongest = min(at_one, key=lambda name: (at_one[name], name))
-    weakest = max(at_most, key=lambda name: (at_most[name], name))
+    # ---- ends over every stage and both edges
+    least = extreme(slews, [(info.name, label, 1) for info in drivers
+                            for label in names[info.name]],
+                    lambda value, best: value < best)
+    greatest = extreme(slews, [(info.name, label, MAX_FANOUT * info.drive)
+                               for info in drivers
+                               for label in names[info.name]],
+                       lambda value, best: value > best)
     largest = max(MAX_FANOUT * info.drive for info in drivers)
+
+    # ---- FO4 point of each drive, from its reference cell's first stage
     fo4, anchors = {}, []
-    slew_anchors = [at_one[strongest], at_most[weakest]]
+    slew_anchors = [least[0], greatest[0]]
     load_anchors = [unit_load, largest * unit_load]
     for drive in sorted({info.drive for info in drivers}):
-        cell = reference_cell(drivers, drive).name
-        if (cell, FO4 * drive) not in slews:
-            raise RunError(f"drive bench ({cell!r}, {FO4 * drive}) was "
-                           "not run")
-        edges = slews[cell, FO4 * drive]
+        reference = reference_cell(drivers, drive)
+        cell = reference.name
+        label = next(iter(names[cell]))
+        edges = slews[cell, label, FO4 * drive]
         point = {"slew": rounded(0.5 * (edges["rise"] + edges["fall"])),
                  "load": rounded(FO4 * drive * unit_load)}
         fo4[str(drive)] = point
         slew_anchors.append(point["slew"])
         load_anchors.append(point["load"])
-        anchors.append(f"FO4 of drive {drive}: {cell} at {FO4 * drive} "
-                       f"unit loads, output slew rise "
-                       f"{edges['rise'] * 1e12:.2f} ps, fall "
-                       f"{edges['fall'] * 1e12:.2f} ps")
+        anchors.append(f"FO4 of drive {drive}: {cell} "
+                       f"{names[cell][label]} at {FO4 * drive} unit loads, "
+                       f"output slew rise {edges['rise'] * 1e12:.2f} ps, "
+                       f"fall {edges['fall'] * 1e12:.2f} ps")
     anchors.insert(0, f"unit load: {UNIT_CELL} input, rising "
                    f"{unit['rising'] * 1e15:.4f} fF, falling "
                    f"{unit['falling'] * 1e15:.4f} fF")
-    anchors.insert(1, f"least slew: {strongest} at one unit load, "
-                   f"{at_one[strongest] * 1e12:.2f} ps")
-    anchors.insert(2, f"greatest slew: {weakest} at "
-                   f"{MAX_FANOUT * reference_drive(drivers, weakest)} unit "
-                   f"loads, {at_most[weakest] * 1e12:.2f} ps")
-    for (name, fanout), edges in slews.items():
-        anchors.append(f"drive bench: {name} at {fanout} unit loads, rise "
+    anchors.insert(1, ends_text("least", least, names))
+    anchors.insert(2, ends_text("greatest", greatest, names))
+    for (cell, label, fanout), edges in slews.items():
+        anchors.append(f"drive bench: {cell} {names[cell][label]} at "
+                       f"{fanout} unit loads, rise "
                        f"{edges['rise'] * 1e12:.2f} ps, fall "
                        f"{edges['fall'] * 1e12:.2f} ps")
     return Index(fill(slew_anchors, points), fill(load_anchors, points),
                  unit_load, fo4, anchors)
+
+
+def ends_text(which, end, names):
+    slew, (cell, label, fanout), edge = end
+    loads = "one unit load" if fanout == 1 else f"{fanout} unit loads"
+    return (f"{which} slew: {cell} {names[cell][label]} at {loads}, output "
+            f"{edge}, {slew * 1e12:.2f} ps")
 
 
 def unit_capacitance(unit):
@@ -212,10 +215,6 @@ def unit_capacitance(unit):
     return rounded(0.5 * (unit["rising"] + unit["falling"]))
 
 
-def reference_drive(drivers, name):
-    return next(info.drive for info in drivers if info.name == name)
-
-
 # ---- index end against every stage -----------------------------------------
 def largest_tasks(corner, netlists, infos, unit_load):
     """Drive benches of every stage of every logic cell at the largest
@@ -224,7 +223,7 @@ def largest_tasks(corner, netlists, infos, unit_load):
     for info in drivers_of(infos):
         fanout = MAX_FANOUT * info.drive
         for stage in decks.drive_stages(info, netlists[info.name]):
-            label = decks.stage_label(stage)
+            label = decks.stage_label(stage.pin, stage.side)
             tasks.append(decks.drive_task(
                 stage, corner, netlists[info.name], fanout * unit_load,
                 bench_name(corner, info.name, label, fanout)))
@@ -316,17 +315,21 @@ def document(found, run):
         "over the swing is the unit load. In the drive bench, built on the "
         "FO4 chain of the simulation layer, a copy of each logic cell drives "
         "the cell under test and three more copies, and the cell under test "
-        "drives a capacitor. Its output slew (10 % to 90 %) is measured at "
-        "one unit load, at four unit loads per drive strength and at "
-        "sixteen.", "",
-        "The slew index runs from the least slew of the strongest driver "
-        "at one unit load to the greatest slew of the weakest driver at its "
-        "largest fanout. The load index runs from one unit load to the "
-        "largest fanout of the strongest drive. The FO4 slew and load of "
-        "each drive strength are grid points. The remaining points are "
-        "shared out among the gaps by their log length and placed "
-        "geometrically, and every value is rounded to four digits. Adding "
-        "a cell of another drive adds its FO4 point and moves the ends.", "",
+        "drives a capacitor. Every input is switched in turn, in each state "
+        "of the other inputs that lets it move the output, and the output "
+        "slew (10 % to 90 %) of both edges is measured at one unit load, at "
+        "four unit loads per drive strength and at sixteen.", "",
+        "The slew index runs from the least slew over every input and both "
+        "edges at one unit load to the greatest at the largest fanout of the "
+        "cell's drive. The load index runs from one unit load to the "
+        "largest fanout of the strongest drive. The FO4 slew of each drive "
+        "strength is the mean of the two edges of its inverter, or of the "
+        "first input of its first cell where it has no inverter, at four "
+        "unit loads per drive, and the FO4 slew and load are grid points. "
+        "The remaining points are shared out among the gaps by their log "
+        "length and placed geometrically, and every value is rounded to four "
+        "digits. Adding a cell of another drive adds its FO4 point and moves "
+        "the ends.", "",
         f"The figures below come from {run}.", ""]
     for number, (corner, index) in enumerate(found, start=1):
         lines += [f"## {number} Corner {corner.name} "

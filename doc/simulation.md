@@ -125,7 +125,7 @@ bench's. The users of the builder are listed in the table below.
 |---|---|---|---|
 | signoff `[[bench]]` fo4 | FO4, one chain per sensitised state in one deck | two edges, at 1 ns and 11 ns, 100 ps ramps | delay, settling, charge of vdut, leakage copies |
 | supply study | FO4, one chain per run | one edge at 0, 50 ps ramp, window doubled | levels and crossings from `wrdata` |
-| characteriser drive benches | the first sensitised state, shaper loaded by the cell and three more copies, the cell on vdd, a capacitor of 1, 4 x drive or 16 x drive unit loads in place of the loads | two edges, at 50 ps and 10 ns, 100 ps ramps | output slew, 10 % to 90 % |
+| characteriser drive benches | one chain per sensitised state, each in its own run, shaper loaded by the cell and three more copies, the cell on vdd, a capacitor of 1, 4 x drive or 16 x drive unit loads in place of the loads | two edges, at 50 ps and 10 ns, 100 ps ramps | output slew, 10 % to 90 % |
 | INV_X1 hand comparison | no shaper, the ramp drives a | one edge at the characterised slew | energy |
 
 The drive bench measures no supply current, so its cell under test stays on
@@ -134,9 +134,11 @@ value changes the solver's time points, and it moved three of the bench's
 slews in their fifth digit and with them the index comment of the Liberty
 files.
 
-The first sensitised state is that of the first input in the cell's order,
-with the other inputs' levels counted up in binary, and it sets the drive
-bench's stage as before, so the index does not move.
+The sensitised states are taken in the cell's input order, with the other
+inputs' levels counted up in binary. The first of them sets the stage of
+the unit-load bench and, for a drive strength without an inverter, the
+FO4 point of the index. The drive benches run every state, so that the
+ends of the slew index cover the slower and faster inputs of each cell.
 
 The supply study keeps its 50 ps input ramp so that its published figures
 stay as they are. The shaper sits between the ramp and the cell under test in
