@@ -89,6 +89,21 @@ def bench_name(corner, cell, label, fanout):
     return f"{corner.name}_drive_{cell}_{label}_{fanout}"
 
 
+def drive_benches(corner, netlists, drivers, unit_load, fanouts_of):
+    """Drive bench tasks of every stage of each cell at the fanouts that
+    fanouts_of gives it, with their keys (cell, stage label, fanout)."""
+    tasks, keys = [], []
+    for info in drivers:
+        for stage in decks.drive_stages(info, netlists[info.name]):
+            label = decks.stage_label(stage.pin, stage.side)
+            for fanout in fanouts_of(info):
+                tasks.append(decks.drive_task(
+                    stage, corner, netlists[info.name], fanout * unit_load,
+                    bench_name(corner, info.name, label, fanout)))
+                keys.append((info.name, label, fanout))
+    return tasks, keys
+
+
 def derive(pool, corner, netlists, infos, points):
     """Index of one corner from the unit-load and drive benches."""
     drivers = drivers_of(infos)
@@ -105,15 +120,7 @@ def derive(pool, corner, netlists, infos, points):
     runs = 1
 
     # ---- drive benches of every stage at one unit, FO4 and the largest
-    tasks, keys = [], []
-    for info in drivers:
-        for stage in decks.drive_stages(info, netlists[info.name]):
-            label = decks.stage_label(stage.pin, stage.side)
-            for fanout in fanouts(info):
-                tasks.append(decks.drive_task(
-                    stage, corner, netlists[info.name], fanout * unit_load,
-                    bench_name(corner, info.name, label, fanout)))
-                keys.append((info.name, label, fanout))
+    tasks, keys = drive_benches(corner, netlists, drivers, unit_load, fanouts)
     slews = dict(zip(keys, [result.values for result in pool.map(tasks)]))
     runs += len(tasks)
     index = choose(values, slews, drivers, points)
@@ -130,8 +137,8 @@ def checked_slews(slews):
 
 
 def extreme(slews, keys, pick):
-    """Least or greatest slew over the benches and both edges, as (slew,
-    key, edge); ties go to the first key in sorted order."""
+    """Least or greatest slew (pick is min or max) over the benches and both
+    edges, as (slew, key, edge); ties go to the first key in sorted order."""
     try:
         found = [(slews[key][edge], key, edge) for key in sorted(keys)
                  for edge in ("rise", "fall")]
@@ -139,11 +146,7 @@ def extreme(slews, keys, pick):
         raise RunError(f"drive bench {error} was not run") from None
     if not found:
         raise RunError("no drive bench to take an index end from")
-    best = found[0]
-    for entry in found[1:]:
-        if pick(entry[0], best[0]):
-            best = entry
-    return best
+    return pick(found, key=lambda entry: entry[0])
 
 
 def choose(unit, slews, drivers, points):
@@ -160,12 +163,10 @@ def choose(unit, slews, drivers, points):
 
     # ---- ends over every stage and both edges
     least = extreme(slews, [(info.name, label, 1) for info in drivers
-                            for label in names[info.name]],
-                    lambda value, best: value < best)
+                            for label in names[info.name]], min)
     greatest = extreme(slews, [(info.name, label, MAX_FANOUT * info.drive)
                                for info in drivers
-                               for label in names[info.name]],
-                       lambda value, best: value > best)
+                               for label in names[info.name]], max)
     largest = max(MAX_FANOUT * info.drive for info in drivers)
 
     # ---- FO4 point of each drive, from its reference cell's first stage
@@ -173,8 +174,7 @@ def choose(unit, slews, drivers, points):
     slew_anchors = [least[0], greatest[0]]
     load_anchors = [unit_load, largest * unit_load]
     for drive in sorted({info.drive for info in drivers}):
-        reference = reference_cell(drivers, drive)
-        cell = reference.name
+        cell = reference_cell(drivers, drive).name
         label = next(iter(names[cell]))
         edges = slews[cell, label, FO4 * drive]
         point = {"slew": rounded(0.5 * (edges["rise"] + edges["fall"])),
@@ -219,23 +219,15 @@ def unit_capacitance(unit):
 def largest_tasks(corner, netlists, infos, unit_load):
     """Drive benches of every stage of every logic cell at the largest
     fanout of its drive, with their keys as choose takes them."""
-    tasks, keys = [], []
-    for info in drivers_of(infos):
-        fanout = MAX_FANOUT * info.drive
-        for stage in decks.drive_stages(info, netlists[info.name]):
-            label = decks.stage_label(stage.pin, stage.side)
-            tasks.append(decks.drive_task(
-                stage, corner, netlists[info.name], fanout * unit_load,
-                bench_name(corner, info.name, label, fanout)))
-            keys.append((info.name, label, fanout))
-    return tasks, keys
+    return drive_benches(corner, netlists, drivers_of(infos), unit_load,
+                         lambda info: [MAX_FANOUT * info.drive])
 
 
 def past_end(end, slews):
     """Greatest slew over the benches and both edges, and every edge whose
     slew, rounded as the index rounds, lies past the slew index end."""
     checked_slews(slews)
-    greatest = extreme(slews, list(slews), lambda value, best: value > best)
+    greatest = extreme(slews, list(slews), max)
     misses = [(edges[edge], key, edge) for key, edges in sorted(slews.items())
               for edge in ("rise", "fall") if rounded(edges[edge]) > end]
     return greatest, sorted(misses, key=lambda miss: -miss[0])
