@@ -473,10 +473,12 @@ six cases are listed below in the same form.
        test_benches_stand_on_the_layer (tests/test_spice.py) for hand.py.
 
 The reviewer also noted that the design did not say which sensitised state
-sets the drive bench's stage. The rule is now in section 4 of the
-simulation layer document, and test_first_state_is_the_first_input_with_the_sides_counted_up
-(tests/test_logic.py) and test_drive_stage_is_the_first_rising_arc
-(tests/test_char.py) hold it. One deck of the reviewer's, an ideal
+sets the drive bench's stage. The drive benches now run every state (F1 in
+section 10), and the order of the states is in section 4 of the
+simulation layer document, held by
+test_first_state_is_the_first_input_with_the_sides_counted_up
+(tests/test_logic.py), test_first_stage_is_the_first_rising_arc and
+test_drive_stages_are_the_states_of_the_arcs (tests/test_char.py). One deck of the reviewer's, an ideal
 current switch that oscillates, ran on until it was stopped. ngspice-45
 bounds no total count of time points (`.option itl5` is ignored), so such a
 deck is not stopped by the layer, and the cells' benches hold no such
@@ -784,3 +786,26 @@ built before it. Each is listed with the test or run that covers it.
        test_ring_of_three_is_a_cycle and
        test_ring_of_three_modules_is_found_in_files
        (tests/test_spice.py).
+
+
+10 Faults Found after the Repair
+================================
+
+The fault below was found in the built library after the repair of
+section 9.
+
+.. list-table:: After the repair
+   :header-rows: 1
+   :widths: 5 35 10 25 25
+
+   * - No.
+     - Case
+     - Severity
+     - Fix or reason
+     - Covering test or run
+   * - F1
+     - The ss slew index ended at 1931 ps, below NOR2_X1's 1957 ps output
+       rise through input B at 16 unit loads.
+     - Low
+     - The drive benches switch every input.
+     - tests/test_index_end.py

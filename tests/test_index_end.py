@@ -108,17 +108,7 @@ def test_missing_liberty_fails(tmp_path):
 # Runs the drive bench at 16 unit loads per drive for every sensitised
 # stage on the extracted netlists of make characterise, and holds the
 # greatest output slew to the end of the committed Liberty's slew index.
-# The index benches input A alone, and at ss input B of NAND2_X1 and NOR2_X1
-# gives the slower rising edge at 16 unit loads.
-MISSES = {"ss": "index:end:ss in signoff/pending: NOR2_X1 switched on B "
-                "gives a 1957 ps output rise at 16 unit loads against the "
-                "1931 ps end"}
-
-
-@pytest.mark.parametrize("name", [
-    pytest.param(corner.name, marks=pytest.mark.xfail(
-        strict=True, reason=MISSES[corner.name]))
-    if corner.name in MISSES else corner.name for corner in corners()])
+@pytest.mark.parametrize("name", [corner.name for corner in corners()])
 def test_every_stage_at_the_largest_fanout_is_inside_the_index(tmp_path,
                                                                name):
     corner = next(entry for entry in corners() if entry.name == name)

@@ -226,10 +226,11 @@ tables. A net that must meet both corners carries at most 57.4 fF.
 | Corner | max_capacitance of every output (fF) | max_transition of every pin (ns) |
 |---|---|---|
 | tt (3.30 V, 25 C) | 58.6 | 1.247 |
-| ss (2.97 V, 125 C) | 57.4 | 1.931 |
+| ss (2.97 V, 125 C) | 57.4 | 1.957 |
 
 The input pins present the capacitances below. Both tables are read from
-the Liberty files as committed at 5f8609e.
+the Liberty files written from the characterisation run at commit a005269
+(doc/index.md).
 
 | Cell | Pin | tt (fF) | ss (fF) |
 |---|---|---|---|

@@ -49,15 +49,18 @@ stops on a cell whose cell.toml does not list both supplies among its pins.
 The slew and load index are derived at each corner by the unit-load
 testbench in `benches/` and by drive benches built on the FO4 chain of the
 simulation layer (Atvorn Simulation Layer, section 4). Both are described,
-with the bench results, in the Atvorn Characterisation Template. Each axis
-has seven points. The figures below are those of the index in the store
-that `make views CHAR_JOBS=6` built at commit b66460c on 2026-12-20, at
-the cell sizes of spec/sizing.toml.
+with the bench results, in the Atvorn Characterisation Template. The drive
+benches switch every input of each logic cell in turn, so the ends of the
+slew index hold for whichever input is fastest at one unit load and
+slowest at the largest fanout. Each axis has seven points. The figures
+below are those of the index in the store written by `python -m
+atvorn.char.characterise --jobs 4 --netlists build/char/extracted` at
+commit a005269 on 2026-12-21, at the cell sizes of spec/sizing.toml.
 
-| Corner | Slew (ps) | Load (fF) |
-|---|---|---|
-| tt | 183.2 to 1247 | 3.663 to 58.61 |
-| ss | 282.7 to 1931 | 3.587 to 57.39 |
+| Corner | Slew (ps) | Load (fF) | Slowest edge at the largest fanout |
+|---|---|---|---|
+| tt | 183.2 to 1247 | 3.663 to 58.61 | NAND2_X1 input A, output fall |
+| ss | 282.7 to 1957 | 3.587 to 57.39 | NOR2_X1 input B, output rise |
 
 The least load is one INV_X1 input. The FO4 point of drive 1 (371.0 ps
 and 14.65 fF at tt, slew[2] and load[3]) is a grid point, and the Verilog
@@ -66,8 +69,7 @@ models take their specify delays from the tt tables there.
 ## 3. Results
 
 The figures below are from the tables at the FO4 point of drive 1 at each
-corner, in the same store. The characteriser sources of commit b66460c are
-those of commit 06a3fc9. Each delay is the slowest arc to that output
+corner, in the same store. Each delay is the slowest arc to that output
 edge, and the mean leakage is over the input states. The pin capacitance
 is the mean of the rise and fall values, as the Liberty capacitance
 attribute gives it.
@@ -93,8 +95,8 @@ which is taken over both edges. NOR2_X1 at tt gives 255.2 ps on the
 output rise against 266.3 ps in the testbench, where the worst edge is
 the output fall.
 
-The store records 1,020 ngspice runs for the two corners. At each corner
-10 runs set the index, 10 measure the leakage states and 490 fill the
+The store records 1,032 ngspice runs for the two corners. At each corner
+16 runs set the index, 10 measure the leakage states and 490 fill the
 tables.
 
 ## 4. Sign-off

@@ -2,11 +2,11 @@
      stored results of make characterise; do not edit -->
 # Atvorn Characterisation Template
 
-Every Liberty table of the library is indexed by input slew and output load. The index is derived again at each corner from two testbenches, run on the netlists that signoff extract writes. The unit-load bench (benches/unit_load.sp) drives INV_X1 from a copy of itself and loads it with four more, and its input charge over the swing is the unit load. In the drive bench, built on the FO4 chain of the simulation layer, a copy of each logic cell drives the cell under test and three more copies, and the cell under test drives a capacitor. Its output slew (10 % to 90 %) is measured at one unit load, at four unit loads per drive strength and at sixteen.
+Every Liberty table of the library is indexed by input slew and output load. The index is derived again at each corner from two testbenches, run on the netlists that signoff extract writes. The unit-load bench (benches/unit_load.sp) drives INV_X1 from a copy of itself and loads it with four more, and its input charge over the swing is the unit load. In the drive bench, built on the FO4 chain of the simulation layer, a copy of each logic cell drives the cell under test and three more copies, and the cell under test drives a capacitor. Every input is switched in turn, in each state of the other inputs that lets it move the output, and the output slew (10 % to 90 %) of both edges is measured at one unit load, at four unit loads per drive strength and at sixteen.
 
-The slew index runs from the least slew of the strongest driver at one unit load to the greatest slew of the weakest driver at its largest fanout. The load index runs from one unit load to the largest fanout of the strongest drive. The FO4 slew and load of each drive strength are grid points. The remaining points are shared out among the gaps by their log length and placed geometrically, and every value is rounded to four digits. Adding a cell of another drive adds its FO4 point and moves the ends.
+The slew index runs from the least slew over every input and both edges at one unit load to the greatest at the largest fanout of the cell's drive. The load index runs from one unit load to the largest fanout of the strongest drive. The FO4 slew of each drive strength is the mean of the two edges of its inverter, or of the first input of its first cell where it has no inverter, at four unit loads per drive, and the FO4 slew and load are grid points. The remaining points are shared out among the gaps by their log length and placed geometrically, and every value is rounded to four digits. Adding a cell of another drive adds its FO4 point and moves the ends.
 
-The figures below come from `python -m atvorn.char.characterise --jobs 2 --netlists build/char/extracted` on 2026-12-20, sources at commit 197dd15.
+The figures below come from `python -m atvorn.char.characterise --jobs 4 --netlists build/char/extracted` on 2026-12-21, sources at commit a005269.
 
 ## 1 Corner tt (3.30 V, 25 C)
 
@@ -22,21 +22,27 @@ The index at tt holds the points below. The unit load is 3.663 fF. The FO4 point
 | 6 | 921.0 | 36.920 |
 | 7 | 1247.0 | 58.610 |
 
-The benches gave the results below, from which the ends and FO4 points were taken (10 ngspice runs).
+The benches gave the results below, from which the ends and FO4 points were taken (16 ngspice runs).
 
 - unit load: INV_X1 input, rising 3.6635 fF, falling 3.6632 fF
-- least slew: INV_X1 at one unit load, 183.24 ps
-- greatest slew: NAND2_X1 at 16 unit loads, 1247.18 ps
-- FO4 of drive 1: INV_X1 at 4 unit loads, output slew rise 373.47 ps, fall 368.50 ps
-- drive bench: INV_X1 at 1 unit loads, rise 186.76 ps, fall 183.24 ps
-- drive bench: INV_X1 at 4 unit loads, rise 373.47 ps, fall 368.50 ps
-- drive bench: INV_X1 at 16 unit loads, rise 1171.34 ps, fall 1156.77 ps
-- drive bench: NAND2_X1 at 1 unit loads, rise 226.10 ps, fall 226.76 ps
-- drive bench: NAND2_X1 at 4 unit loads, rise 422.82 ps, fall 429.34 ps
-- drive bench: NAND2_X1 at 16 unit loads, rise 1215.88 ps, fall 1247.18 ps
-- drive bench: NOR2_X1 at 1 unit loads, rise 208.88 ps, fall 250.80 ps
-- drive bench: NOR2_X1 at 4 unit loads, rise 399.27 ps, fall 443.67 ps
-- drive bench: NOR2_X1 at 16 unit loads, rise 1204.13 ps, fall 1238.03 ps
+- least slew: INV_X1 input A at one unit load, output fall, 183.24 ps
+- greatest slew: NAND2_X1 input A (B=1) at 16 unit loads, output fall, 1247.18 ps
+- FO4 of drive 1: INV_X1 input A at 4 unit loads, output slew rise 373.47 ps, fall 368.50 ps
+- drive bench: INV_X1 input A at 1 unit loads, rise 186.76 ps, fall 183.24 ps
+- drive bench: INV_X1 input A at 4 unit loads, rise 373.47 ps, fall 368.50 ps
+- drive bench: INV_X1 input A at 16 unit loads, rise 1171.34 ps, fall 1156.77 ps
+- drive bench: NAND2_X1 input A (B=1) at 1 unit loads, rise 226.10 ps, fall 226.76 ps
+- drive bench: NAND2_X1 input A (B=1) at 4 unit loads, rise 422.82 ps, fall 429.34 ps
+- drive bench: NAND2_X1 input A (B=1) at 16 unit loads, rise 1215.88 ps, fall 1247.18 ps
+- drive bench: NAND2_X1 input B (A=1) at 1 unit loads, rise 226.21 ps, fall 196.64 ps
+- drive bench: NAND2_X1 input B (A=1) at 4 unit loads, rise 423.68 ps, fall 393.73 ps
+- drive bench: NAND2_X1 input B (A=1) at 16 unit loads, rise 1232.43 ps, fall 1231.63 ps
+- drive bench: NOR2_X1 input A (B=0) at 1 unit loads, rise 208.88 ps, fall 250.80 ps
+- drive bench: NOR2_X1 input A (B=0) at 4 unit loads, rise 399.27 ps, fall 443.67 ps
+- drive bench: NOR2_X1 input A (B=0) at 16 unit loads, rise 1204.13 ps, fall 1238.03 ps
+- drive bench: NOR2_X1 input B (A=0) at 1 unit loads, rise 241.76 ps, fall 227.24 ps
+- drive bench: NOR2_X1 input B (A=0) at 4 unit loads, rise 439.36 ps, fall 420.12 ps
+- drive bench: NOR2_X1 input B (A=0) at 16 unit loads, rise 1221.50 ps, fall 1197.87 ps
 
 ## 2 Corner ss (2.97 V, 125 C)
 
@@ -47,23 +53,29 @@ The index at ss holds the points below. The unit load is 3.587 fF. The FO4 point
 | 1 | 282.7 | 3.587 |
 | 2 | 401.0 | 5.694 |
 | 3 | 568.9 | 9.040 |
-| 4 | 772.2 | 14.350 |
-| 5 | 1048.0 | 22.780 |
-| 6 | 1423.0 | 36.160 |
-| 7 | 1931.0 | 57.390 |
+| 4 | 774.8 | 14.350 |
+| 5 | 1055.0 | 22.780 |
+| 6 | 1437.0 | 36.160 |
+| 7 | 1957.0 | 57.390 |
 
-The benches gave the results below, from which the ends and FO4 points were taken (10 ngspice runs).
+The benches gave the results below, from which the ends and FO4 points were taken (16 ngspice runs).
 
 - unit load: INV_X1 input, rising 3.5865 fF, falling 3.5879 fF
-- least slew: INV_X1 at one unit load, 282.75 ps
-- greatest slew: NAND2_X1 at 16 unit loads, 1931.05 ps
-- FO4 of drive 1: INV_X1 at 4 unit loads, output slew rise 583.13 ps, fall 554.65 ps
-- drive bench: INV_X1 at 1 unit loads, rise 283.87 ps, fall 282.75 ps
-- drive bench: INV_X1 at 4 unit loads, rise 583.13 ps, fall 554.65 ps
-- drive bench: INV_X1 at 16 unit loads, rise 1852.80 ps, fall 1699.17 ps
-- drive bench: NAND2_X1 at 1 unit loads, rise 354.27 ps, fall 357.99 ps
-- drive bench: NAND2_X1 at 4 unit loads, rise 668.24 ps, fall 673.24 ps
-- drive bench: NAND2_X1 at 16 unit loads, rise 1926.35 ps, fall 1931.05 ps
-- drive bench: NOR2_X1 at 1 unit loads, rise 318.48 ps, fall 382.59 ps
-- drive bench: NOR2_X1 at 4 unit loads, rise 628.93 ps, fall 667.70 ps
-- drive bench: NOR2_X1 at 16 unit loads, rise 1930.14 ps, fall 1822.89 ps
+- least slew: INV_X1 input A at one unit load, output fall, 282.75 ps
+- greatest slew: NOR2_X1 input B (A=0) at 16 unit loads, output rise, 1957.10 ps
+- FO4 of drive 1: INV_X1 input A at 4 unit loads, output slew rise 583.13 ps, fall 554.65 ps
+- drive bench: INV_X1 input A at 1 unit loads, rise 283.87 ps, fall 282.75 ps
+- drive bench: INV_X1 input A at 4 unit loads, rise 583.13 ps, fall 554.65 ps
+- drive bench: INV_X1 input A at 16 unit loads, rise 1852.80 ps, fall 1699.17 ps
+- drive bench: NAND2_X1 input A (B=1) at 1 unit loads, rise 354.27 ps, fall 357.99 ps
+- drive bench: NAND2_X1 input A (B=1) at 4 unit loads, rise 668.24 ps, fall 673.24 ps
+- drive bench: NAND2_X1 input A (B=1) at 16 unit loads, rise 1926.35 ps, fall 1931.05 ps
+- drive bench: NAND2_X1 input B (A=1) at 1 unit loads, rise 352.58 ps, fall 306.09 ps
+- drive bench: NAND2_X1 input B (A=1) at 4 unit loads, rise 668.02 ps, fall 613.23 ps
+- drive bench: NAND2_X1 input B (A=1) at 16 unit loads, rise 1950.71 ps, fall 1903.53 ps
+- drive bench: NOR2_X1 input A (B=0) at 1 unit loads, rise 318.48 ps, fall 382.59 ps
+- drive bench: NOR2_X1 input A (B=0) at 4 unit loads, rise 628.93 ps, fall 667.70 ps
+- drive bench: NOR2_X1 input A (B=0) at 16 unit loads, rise 1930.14 ps, fall 1822.89 ps
+- drive bench: NOR2_X1 input B (A=0) at 1 unit loads, rise 372.20 ps, fall 353.92 ps
+- drive bench: NOR2_X1 input B (A=0) at 4 unit loads, rise 692.41 ps, fall 639.83 ps
+- drive bench: NOR2_X1 input B (A=0) at 16 unit loads, rise 1957.10 ps, fall 1768.57 ps
