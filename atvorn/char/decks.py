@@ -160,7 +160,7 @@ def leakage_task(info, corner, netlist, state):
 # ---- index benches ---------------------------------------------------------
 def first_stage(info, netlist):
     """The cell as a one-input stage in its first sensitised state."""
-    return fo4.stages(info, extracted.netlist(netlist, info.name))[0]
+    return drive_stages(info, netlist)[0]
 
 
 def stage(info, netlist, name="STAGE"):

@@ -139,11 +139,8 @@ def checked_slews(slews):
 def extreme(slews, keys, pick):
     """Least or greatest slew (pick is min or max) over the benches and both
     edges, as (slew, key, edge); ties go to the first key in sorted order."""
-    try:
-        found = [(slews[key][edge], key, edge) for key in sorted(keys)
-                 for edge in ("rise", "fall")]
-    except KeyError as error:
-        raise RunError(f"drive bench {error} was not run") from None
+    found = [(slews[key][edge], key, edge) for key in sorted(keys)
+             for edge in ("rise", "fall")]
     if not found:
         raise RunError("no drive bench to take an index end from")
     return pick(found, key=lambda entry: entry[0])
